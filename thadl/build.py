@@ -1,0 +1,81 @@
+"""Cell build: schematic, layout and abstract"""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from thadl.circuits import CircuitError, load
+from thadl.layout.draw import draw, write_gds
+from thadl.layout.lef import write as write_lef
+from thadl.layout.place import place
+from thadl.layout.recheck import RLIMIT, recheck
+from thadl.layout.row import LayoutError, Row, columns_of
+from thadl.stage import stage
+from thadl.tech import TechError
+from thadl.views.cdl import write as write_cdl
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["thadl_tgdly4_1", "thadl_hold_1"]
+LIMITS = Path(__file__).resolve().parent / "layout" / "solve_limits.toml"
+
+
+def solve_limit(cell, path=LIMITS):
+    limits = tomllib.loads(Path(path).read_text())
+    if cell not in limits:
+        raise LayoutError(f"{path}: no deterministic-time limit for {cell}")
+    return float(limits[cell])
+
+
+def build_cell(cell, row, gds_folder, views_folder, rlimit=RLIMIT):
+    circuit = load(cell)
+    cdl = write_cdl(circuit, Path(views_folder) / "cdl")
+    columns = columns_of(circuit, row)
+    ties = any(column.kind == "tied" for column in columns)
+    placement = place(columns, row, ties, solve_limit(cell))
+    drawing = draw(cell, columns, placement, row, circuit.ports, ties)
+    checked = recheck(drawing, row.rules, rlimit)
+    gds = Path(gds_folder) / f"{cell}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    write_gds(drawing, gds)
+    lef = write_lef(drawing, circuit, Path(views_folder) / "lef")
+    effort = placement.effort
+    area = drawing.width * drawing.height / 1e6
+    print(f"{cell}: {len(columns)} columns, width {drawing.width / 1000:.2f} um "
+          f"({drawing.width // row.site} sites), area {area:.2f} um2, order {' '.join(placement.order)}")
+    print(f"{cell}: CP-SAT OPTIMAL in {effort['deterministic_time']:.4f} of {effort['limit']} "
+          f"deterministic time, {effort['branches']} branches, {effort['conflicts']} conflicts; "
+          f"z3 unsat over {checked['checks']} checks, rlimit {checked['spent']} of {checked['rlimit']}")
+    print(f"{cell}: wrote {cdl.relative_to(ROOT) if cdl.is_relative_to(ROOT) else cdl}, "
+          f"{gds}, {lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef}")
+    return {"cell": cell, "columns": len(columns), "width": drawing.width, "area": area,
+            "placement": placement, "recheck": checked}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--views", default=str(ROOT / "build" / "views"))
+    args = parser.parse_args(argv)
+    failed = []
+    with stage("build of the cells"):
+        try:
+            row = Row()
+        except (TechError, KeyError) as error:
+            print(f"build: template or rule table unusable: {error}", file=sys.stderr)
+            return 1
+        for cell in args.cells:
+            try:
+                build_cell(cell, row, args.gds, args.views)
+            except (CircuitError, LayoutError, TechError) as error:
+                print(f"{cell}: FAILED: {error}", file=sys.stderr)
+                failed.append(cell)
+    if failed:
+        print(f"build: {len(failed)} cell(s) failed: {' '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

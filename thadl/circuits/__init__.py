@@ -1,0 +1,176 @@
+"""Circuit descriptions and their reader"""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+GRID_NM = 5
+MIN_W_NM = 150
+MIN_L_NM = 130
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class CircuitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: int
+    l: int
+
+    @property
+    def model(self):
+        return MODELS[self.type]
+
+
+@dataclass(frozen=True)
+class Column:
+    name: str
+    nmos: Device
+    pmos: Device
+
+
+@dataclass
+class Circuit:
+    cell: str
+    ports: list
+    inputs: list
+    outputs: list
+    function: dict
+    family: str
+    columns: list
+    source: Path = field(default=None)
+
+    @property
+    def devices(self):
+        return [device for column in self.columns for device in (column.nmos, column.pmos)]
+
+    def nets(self):
+        found = []
+        for device in self.devices:
+            for net in (device.d, device.g, device.s, device.b):
+                if net not in found:
+                    found.append(net)
+        return found
+
+
+def _fail(path, message):
+    raise CircuitError(f"{path}: {message}")
+
+
+def _length(path, where, value, least):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        _fail(path, f"{where} must be a number in um, not {value!r}")
+    count = round(value * 1000)
+    if abs(count - value * 1000) > 1e-6 or count % GRID_NM:
+        _fail(path, f"{where} = {value} is off the {GRID_NM} nm grid")
+    if count < least:
+        _fail(path, f"{where} = {value} is under the least {least / 1000} um")
+    return count
+
+
+def _device(path, where, data):
+    if not isinstance(data, dict):
+        _fail(path, f"{where} must be a table")
+    known = {"name", "type", "d", "g", "s", "b", "w", "l"}
+    extra = set(data) - known
+    if extra:
+        _fail(path, f"{where} has unknown keys {sorted(extra)}")
+    missing = {"name", "type", "d", "g", "s", "w", "l"} - set(data)
+    if missing:
+        _fail(path, f"{where} lacks {sorted(missing)}")
+    kind = data["type"]
+    if kind not in RAILS:
+        _fail(path, f"{where} type must be nmos or pmos, not {kind!r}")
+    for pin in ("name", "d", "g", "s"):
+        if not isinstance(data[pin], str) or not data[pin]:
+            _fail(path, f"{where} {pin} must be a name")
+    bulk = data.get("b", RAILS[kind])
+    if bulk != RAILS[kind]:
+        _fail(path, f"{where} bulk must be {RAILS[kind]}, not {bulk!r}")
+    return Device(data["name"], kind, data["d"], data["g"], data["s"], bulk,
+                  _length(path, f"{where} w", data["w"], MIN_W_NM),
+                  _length(path, f"{where} l", data["l"], MIN_L_NM))
+
+
+def read_circuit(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CircuitError(f"{path}: cannot read ({error.strerror})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise CircuitError(f"{path}: not valid TOML ({error})") from error
+
+    known = {"cell", "ports", "inputs", "outputs", "function", "family", "column"}
+    extra = set(data) - known
+    if extra:
+        _fail(path, f"unknown keys {sorted(extra)}")
+    for key in known:
+        if key not in data:
+            _fail(path, f"missing key {key!r}")
+    if data["cell"] != path.stem:
+        _fail(path, f"cell {data['cell']!r} differs from the file name")
+    ports = data["ports"]
+    if not isinstance(ports, list) or not all(isinstance(port, str) for port in ports):
+        _fail(path, "ports must be a list of names")
+    for rail in ("VDD", "VSS"):
+        if rail not in ports:
+            _fail(path, f"ports lack {rail}")
+    for key in ("inputs", "outputs"):
+        if not isinstance(data[key], list) or not set(data[key]) <= set(ports):
+            _fail(path, f"{key} must be a list of ports")
+    if set(data["inputs"]) & set(data["outputs"]):
+        _fail(path, "a port is both an input and an output")
+    function = data["function"]
+    if not isinstance(function, dict) or set(function) != set(data["outputs"]):
+        _fail(path, "function must give one expression for each output")
+
+    columns, names = [], set()
+    if not isinstance(data["column"], list) or not data["column"]:
+        _fail(path, "no [[column]] entries")
+    for index, entry in enumerate(data["column"]):
+        where = f"column {index + 1}"
+        if not isinstance(entry, dict) or set(entry) != {"name", "devices"}:
+            _fail(path, f"{where} must hold exactly name and devices")
+        devices = entry["devices"]
+        if not isinstance(devices, list) or len(devices) != 2:
+            _fail(path, f"{where} ({entry['name']}) must hold one nmos and one pmos")
+        parsed = [_device(path, f"{where} device {number + 1}", device)
+                  for number, device in enumerate(devices)]
+        by_type = {device.type: device for device in parsed}
+        if set(by_type) != {"nmos", "pmos"}:
+            _fail(path, f"{where} ({entry['name']}) must hold one nmos and one pmos")
+        for device in parsed:
+            if device.name in names:
+                _fail(path, f"device name {device.name} is used twice")
+            names.add(device.name)
+        columns.append(Column(entry["name"], by_type["nmos"], by_type["pmos"]))
+
+    circuit = Circuit(data["cell"], ports, data["inputs"], data["outputs"], function,
+                      data["family"], columns, path)
+    nets = circuit.nets()
+    for port in ports:
+        if port not in nets:
+            _fail(path, f"port {port} is on no device")
+    return circuit
+
+
+def circuit_path(cell):
+    return HERE / f"{cell}.toml"
+
+
+def load(cell):
+    path = circuit_path(cell)
+    if not path.is_file():
+        raise CircuitError(f"{path}: no circuit description for {cell}")
+    return read_circuit(path)

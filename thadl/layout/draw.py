@@ -1,0 +1,274 @@
+"""Shapes of a placed cell, and its GDS"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from thadl.tech import LAYERS
+
+RAILS = ("VSS", "VDD")
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str = None
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+
+@dataclass
+class Drawing:
+    cell: str
+    width: int
+    height: int
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)      # (net, x, y, pin shape)
+    gates: list = field(default_factory=list)       # (device, Shape of poly over active)
+    terminals: list = field(default_factory=list)   # (device, pin, net, Shape of its diffusion)
+    routes: dict = field(default_factory=dict)      # net -> channel wire Shape
+
+    def add(self, layer, x0, y0, x1, y1, net=None):
+        shape = Shape(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net)
+        self.shapes.append(shape)
+        return shape
+
+    def on(self, layer):
+        return [shape for shape in self.shapes if shape.layer == layer]
+
+
+def contact_rows(low, high, rules):
+    """Contact bottoms spread evenly between low and high."""
+    size, space = rules["Cnt.a"], rules["Cnt.b"]
+    count = max(1, (high - low + space) // (size + space))
+    if count == 1:
+        middle = (low + high - size) // 2
+        return [middle - middle % rules["grid"]]
+    step = (high - low - size) // (count - 1)
+    step -= step % rules["grid"]
+    return [low + index * step for index in range(count)]
+
+
+def draw(cell, columns, placement, row, ports, ties):
+    rules = row.rules
+    by_name = {column.name: column for column in columns}
+    ordered = [by_name[name] for name in placement.order]
+    drawing = Drawing(cell, 0, row.height)
+    cont, enclosure = rules["Cnt.a"], rules["Cnt.c"]
+
+    # x plan of every column
+    cursor = row.margin["GatPoly"] + row.tie_pad + row.tie_gap if ties else row.margin["Activ"]
+    plans = []
+    for position, column in enumerate(ordered):
+        shared_left = position > 0 and placement.shared[position - 1]
+        shared_right = position < len(ordered) - 1 and placement.shared[position]
+        left_part = column.half(rules) if shared_left else column.end(rules)
+        gate_x0 = cursor + left_part
+        gate_x1 = gate_x0 + column.length
+        right_part = column.half(rules) if shared_right else column.end(rules)
+        flipped = placement.flips[column.name]
+        left_side, right_side = (1, 0) if flipped else (0, 1)
+        plans.append({"column": column, "gate": (gate_x0, gate_x1), "right_part": right_part,
+                      "left_contact": gate_x0 - column.to_gate - cont,
+                      "right_contact": gate_x1 + column.to_gate,
+                      "sides": (left_side, right_side), "shared_left": shared_left,
+                      "shared_right": shared_right})
+        cursor = gate_x1 + right_part
+        if not shared_right:
+            cursor += rules["Act.b"]
+    content_right = cursor - rules["Act.b"]
+    if ties:
+        vdd_pad_x0 = content_right + row.tie_gap
+        content_right = vdd_pad_x0 + row.tie_pad + row.margin["GatPoly"]
+    else:
+        content_right += row.margin["Activ"]
+    site = row.site
+    width = -(-content_right // site) * site
+    drawing.width = width
+
+    # devices and their diffusion
+    n_top, p_bottom = row.n_top, row.p_bottom
+    places = []
+    for plan in plans:
+        column = plan["column"]
+        gate_x0, gate_x1 = plan["gate"]
+        active_x0 = plan["left_contact"] - enclosure
+        active_x1 = plan["right_contact"] + cont + enclosure
+        bands = {"nmos": (n_top - column.nmos.w, n_top), "pmos": (p_bottom, p_bottom + column.pmos.w)}
+        for device in (column.nmos, column.pmos):
+            y0, y1 = bands[device.type]
+            drawing.add("Activ", active_x0, y0, active_x1, y1)
+            drawing.gates.append((device, drawing.add("gate", gate_x0, y0, gate_x1, y1)))
+            if device.w < row.head:
+                head = (n_top - row.head, n_top) if device.type == "nmos" else (p_bottom, p_bottom + row.head)
+                for contact_x in (plan["left_contact"], plan["right_contact"]):
+                    drawing.add("Activ", contact_x - enclosure, head[0], contact_x + cont + enclosure, head[1])
+        for side_position, contact_x in ((0, plan["left_contact"]), (1, plan["right_contact"])):
+            side_index = plan["sides"][side_position]
+            n_net, p_net = column.sides[side_index]
+            pins = {}
+            for device, net in ((column.nmos, n_net), (column.pmos, p_net)):
+                pin = "s" if device.s == net else "d"
+                pins[device.type] = (device, pin)
+                if device.w < row.head:
+                    band = (n_top - row.head, n_top) if device.type == "nmos" else (p_bottom, p_bottom + row.head)
+                else:
+                    band = bands[device.type]
+                drawing.terminals.append((device, pin, net, drawing.add(
+                    "diffusion", contact_x - enclosure, band[0], contact_x + cont + enclosure, band[1], net)))
+            if side_position == 0 and plan["shared_left"]:
+                continue
+            places.append({"x": contact_x, "n": n_net, "p": p_net, "column": column,
+                           "bands": {kind: ((n_top - row.head, n_top) if kind == "nmos" else
+                                            (p_bottom, p_bottom + row.head))
+                                     if getattr(column, kind).w < row.head else bands[kind]
+                                     for kind in ("nmos", "pmos")}})
+
+        # gate poly
+        if column.kind == "gate":
+            drawing.add("GatPoly", gate_x0, bands["nmos"][0] - rules["Gat.c"],
+                        gate_x1, bands["pmos"][1] + rules["Gat.c"], column.gate)
+        else:
+            drawing.add("GatPoly", gate_x0, row.low_bar[0], gate_x1, n_top + rules["Gat.c"], "VDD")
+            drawing.add("GatPoly", gate_x0, p_bottom - rules["Gat.c"], gate_x1, row.high_bar[1], "VSS")
+
+    # diffusion contacts and straps
+    rail_mid = {"VSS": (row.vss[0] + row.vss[1]) // 2, "VDD": (row.vdd[0] + row.vdd[1]) // 2}
+    end = rules["M1.c1"]
+    for place in places:
+        x0, x1 = place["x"], place["x"] + cont
+        rows = {}
+        for kind in ("nmos", "pmos"):
+            low, high = place["bands"][kind]
+            rows[kind] = contact_rows(low + enclosure, high - enclosure, rules)
+            net = place["n"] if kind == "nmos" else place["p"]
+            for bottom in rows[kind]:
+                drawing.add("Cont", x0, bottom, x1, bottom + cont, net)
+        n_low, n_high = rows["nmos"][0], rows["nmos"][-1] + cont
+        p_low, p_high = rows["pmos"][0], rows["pmos"][-1] + cont
+        n_net, p_net = place["n"], place["p"]
+        if n_net == p_net:
+            drawing.add("Metal1", x0, n_low - end, x1, p_high + end, n_net)
+            continue
+        if n_net == "VSS":
+            drawing.add("Metal1", x0, rail_mid["VSS"], x1, n_high + end, "VSS")
+        else:
+            top = n_high + end
+            if n_net in placement.tracks:
+                top = row.tracks[placement.tracks[n_net]][1]
+            drawing.add("Metal1", x0, n_low - end, x1, top, n_net)
+        if p_net == "VDD":
+            drawing.add("Metal1", x0, p_low - end, x1, rail_mid["VDD"], "VDD")
+        else:
+            bottom = p_low - end
+            if p_net in placement.tracks:
+                bottom = row.tracks[placement.tracks[p_net]][0]
+            drawing.add("Metal1", x0, bottom, x1, p_high + end, p_net)
+
+    # gate contacts on the rail side
+    pad_width = max(cont + 2 * end, -(-rules["M1.d"] // row.track_height))
+    pad_width += -pad_width % rules["grid"]
+    pads = {}
+    for plan in plans:
+        column = plan["column"]
+        if column.kind != "gate":
+            continue
+        bottom, top = row.tracks[placement.tracks[column.gate]]
+        middle = (bottom + top) // 2
+        gate_x0, gate_x1 = plan["gate"]
+        on_left = plan["sides"][0] == 0
+        contact_x = plan["left_contact"] if on_left else plan["right_contact"]
+        if on_left:
+            drawing.add("GatPoly", contact_x - rules["Cnt.d"], middle - cont // 2 - rules["Cnt.d"],
+                        gate_x1, middle + cont // 2 + rules["Cnt.d"], column.gate)
+            metal = drawing.add("Metal1", contact_x - end, bottom, contact_x - end + pad_width, top, column.gate)
+        else:
+            drawing.add("GatPoly", gate_x0, middle - cont // 2 - rules["Cnt.d"],
+                        contact_x + cont + rules["Cnt.d"], middle + cont // 2 + rules["Cnt.d"], column.gate)
+            metal = drawing.add("Metal1", contact_x + cont + end - pad_width, bottom,
+                                contact_x + cont + end, top, column.gate)
+        drawing.add("Cont", contact_x, middle - cont // 2, contact_x + cont, middle + cont // 2, column.gate)
+        pads.setdefault(column.gate, []).append(metal)
+
+    # channel wires
+    for net, track in placement.tracks.items():
+        spans = [(place["x"], place["x"] + cont) for place in places if net in (place["n"], place["p"])]
+        spans += [(pad.x0, pad.x1) for pad in pads.get(net, [])]
+        bottom, top = row.tracks[track]
+        drawing.routes[net] = drawing.add("Metal1", min(x for x, _ in spans), bottom,
+                                          max(x for _, x in spans), top, net)
+
+    # poly bars and their rail ties
+    if ties:
+        tied = [plan["gate"] for plan in plans if plan["column"].kind == "tied"]
+        left_pad = row.margin["GatPoly"]
+        drawing.add("GatPoly", left_pad, row.high_bar[0], max(x1 for _, x1 in tied), row.high_bar[1], "VSS")
+        drawing.add("GatPoly", left_pad, row.vss_tie["pad"][0], left_pad + row.tie_pad, row.vss_tie["pad"][1], "VSS")
+        contact_x = left_pad + rules["Cnt.d"]
+        low, high = row.vss_tie["contact"]
+        drawing.add("Cont", contact_x, low, contact_x + cont, high, "VSS")
+        drawing.add("Metal1", contact_x, rail_mid["VSS"], contact_x + cont, high + end, "VSS")
+
+        drawing.add("GatPoly", min(x0 for x0, _ in tied), row.low_bar[0], vdd_pad_x0 + row.tie_pad, row.low_bar[1], "VDD")
+        drawing.add("GatPoly", vdd_pad_x0, row.vdd_tie["pad"][0], vdd_pad_x0 + row.tie_pad, row.vdd_tie["pad"][1], "VDD")
+        contact_x = vdd_pad_x0 + rules["Cnt.d"]
+        low, high = row.vdd_tie["contact"]
+        drawing.add("Cont", contact_x, low, contact_x + cont, high, "VDD")
+        drawing.add("Metal1", contact_x, low - end, contact_x + cont, rail_mid["VDD"], "VDD")
+
+    # rails, taps, wells and implant
+    rails = {"VSS": drawing.add("Metal1", 0, row.vss[0], width, row.vss[1], "VSS"),
+             "VDD": drawing.add("Metal1", 0, row.vdd[0], width, row.vdd[1], "VDD")}
+    for name, net in (("ptap", "VSS"), ("ntap", "VDD")):
+        tap = row.taps[name]
+        drawing.add("Activ", 0, tap["y"][0], width, tap["y"][1], net)
+        x = tap["offset"]
+        while x + cont <= width - tap["offset"]:
+            drawing.add("Cont", x, tap["contact_y"], x + cont, tap["contact_y"] + cont, net)
+            x += tap["pitch"]
+    for low, high, beyond in (row.psd_tap, row.psd_pmos):
+        drawing.add("pSD", -beyond, low, width + beyond, high)
+    drawing.add("NWell", -row.nwell[2], row.nwell[0], width + row.nwell[2], row.nwell[1], "VDD")
+    drawing.add("prBoundary", 0, 0, width, row.height)
+
+    # port labels on Metal1
+    for port in ports:
+        if port in RAILS:
+            rail = rails[port]
+            drawing.labels.append((port, width // 2, (rail.y0 + rail.y1) // 2, rail))
+            continue
+        candidates = pads.get(port) or [shape for shape in drawing.on("Metal1") if shape.net == port]
+        if not candidates:
+            raise ValueError(f"port {port} has no Metal1 shape")
+        pin = max(candidates, key=lambda shape: shape.width * shape.height)
+        drawing.labels.append((port, (pin.x0 + pin.x1) // 2, (pin.y0 + pin.y1) // 2, pin))
+    return drawing
+
+
+def write_gds(drawing, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(drawing.cell)
+    regions = {}
+    for shape in drawing.shapes:
+        if shape.layer in LAYERS:
+            regions.setdefault(shape.layer, db.Region()).insert(
+                db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
+    for _, _, _, pin in drawing.labels:
+        regions.setdefault("Metal1.pin", db.Region()).insert(db.Box(pin.x0, pin.y0, pin.x1, pin.y1))
+    for name, region in regions.items():
+        top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+    text_layer = layout.layer(*LAYERS["Metal1.text"])
+    for net, x, y, _ in drawing.labels:
+        top.shapes(text_layer).insert(db.Text(net, db.Trans(x, y)))
+    layout.write(str(path))

@@ -1,0 +1,161 @@
+"""Single-height row geometry and layout columns"""
+
+from dataclasses import dataclass
+
+from thadl.tech import load_rules, load_template, nm
+
+
+class LayoutError(Exception):
+    pass
+
+
+class Row:
+    """Vertical plan of a single-height cell, in nm, from the template and the rules."""
+
+    def __init__(self, rules=None, template=None):
+        self.rules = rules = rules or load_rules()
+        template = template or load_template()
+        single = template["single"]
+        self.height = nm(single["height"])
+        self.site = nm(single["site_width"])
+        self.vss = (nm(single["rail"]["VSS"]["bottom"]), nm(single["rail"]["VSS"]["top"]))
+        self.vdd = (nm(single["rail"]["VDD"]["bottom"]), nm(single["rail"]["VDD"]["top"]))
+        self.taps = {}
+        for name in ("ptap", "ntap"):
+            tap = single["tap"][name]
+            self.taps[name] = {"y": (nm(tap["bottom"]), nm(tap["top"])),
+                               "contact_y": nm(tap["contact_bottom"]),
+                               "pitch": nm(tap["contact_pitch"]),
+                               "offset": nm(tap["contact_offset"])}
+        self.nwell = (nm(single["nwell"]["bottom"]), nm(single["nwell"]["top"]),
+                      nm(single["nwell"]["beyond_edge"]))
+        self.psd_tap = (nm(single["psd_tap"]["bottom"]), nm(single["psd_tap"]["top"]),
+                        nm(single["psd_tap"]["beyond_edge"]))
+        self.psd_pmos = (nm(single["psd_pmos"]["bottom"]), nm(single["psd_pmos"]["top"]),
+                         nm(single["psd_pmos"]["beyond_edge"]))
+
+        # device bands next to the channel
+        self.n_top = min(self.nwell[0] - rules["NW.d"], self.psd_pmos[0] - rules["pSD.j"])
+        self.p_bottom = max(self.nwell[0] + rules["NW.c"], self.psd_pmos[0] + rules["pSD.i"])
+
+        # poly bars that tie the TG gates to the rails
+        ptap_top = self.taps["ptap"]["y"][1]
+        ntap_bottom = self.taps["ntap"]["y"][0]
+        self.low_bar = (ptap_top + rules["Gat.d"], ptap_top + rules["Gat.d"] + rules["Gat.a"])
+        self.high_bar = (ntap_bottom - rules["Gat.d"] - rules["Gat.a"], ntap_bottom - rules["Gat.d"])
+
+        # gate columns keep their end caps clear of the bars
+        self.n_floor = max(self.low_bar[1] + rules["Gat.b"] + rules["Gat.c"],
+                           self.psd_tap[1] + rules["pSD.j"])
+        self.p_ceiling = min(self.high_bar[0] - rules["Gat.b"] - rules["Gat.c"],
+                             self.psd_pmos[1] - rules["pSD.i"])
+
+        # channel tracks between the device bands
+        self.track_height = rules["Cnt.a"] + 2 * rules["M1.c1"]
+        low = self.n_top - rules["Cnt.c"] + rules["M1.c1"] + rules["M1.b"]
+        high = self.p_bottom + rules["Cnt.c"] - rules["M1.c1"] - rules["M1.b"]
+        pitch = self.track_height + rules["M1.b"]
+        count = max(0, (high - low + rules["M1.b"]) // pitch)
+        spare = (high - low) - (count * pitch - rules["M1.b"])
+        start = low + self.snap(spare // 2)
+        self.tracks = [(start + index * pitch, start + index * pitch + self.track_height)
+                       for index in range(count)]
+
+        # rail ties of the poly bars
+        contact = rules["Cnt.a"]
+        bottom = max(self.vss[1] + rules["M1.b"] + rules["M1.c1"], ptap_top + rules["Cnt.e"])
+        self.vdd_tie = {"contact": (bottom, bottom + contact),
+                        "pad": (self.low_bar[0], bottom + contact + rules["Cnt.d"])}
+        top = min(self.vdd[0] - rules["M1.b"] - rules["M1.c1"], ntap_bottom - rules["Cnt.e"])
+        self.vss_tie = {"contact": (top - contact, top),
+                        "pad": (top - contact - rules["Cnt.d"], self.high_bar[1])}
+        self.tie_pad = contact + 2 * rules["Cnt.d"]
+        self.tie_gap = max(rules["M1.b"] - rules["Cnt.d"] - (rules["Cnt.c"] - rules["M1.c1"]),
+                           rules["Cnt.e"] - rules["Cnt.d"], rules["Gat.d"])
+
+        # side margins that abut every kit cell and every cell of ours
+        kit = {layer: nm(value) for layer, value in single["kit_edge"].items()}
+        self.margin = {
+            "Activ": self.snap_up(max(rules["Act.b"] / 2, rules["Act.b"] - kit["Activ"])),
+            "GatPoly": self.snap_up(max(rules["Gat.b"] / 2, rules["Gat.b"] - kit["GatPoly"])),
+            "Metal1": self.snap_up(max(rules["M1.b"] / 2, rules["M1.b"] - kit["Metal1"])),
+        }
+
+        # diffusion contacts of narrow devices sit on a widened head
+        self.head = contact + 2 * rules["Cnt.c"]
+
+    def snap(self, value):
+        grid = self.rules["grid"]
+        return int(value // grid) * grid
+
+    def snap_up(self, value):
+        grid = self.rules["grid"]
+        return int(-(-value // grid)) * grid
+
+    def n_room(self):
+        return self.n_top - self.n_floor
+
+    def p_room(self):
+        return self.p_ceiling - self.p_bottom
+
+
+@dataclass
+class LayoutColumn:
+    name: str
+    kind: str            # "gate" (shared poly) or "tied" (gates on the rails)
+    nmos: object
+    pmos: object
+    gate: str            # gate net of a gate column, None for a tied column
+    sides: tuple         # ((n net, p net) of side a, (n net, p net) of side b)
+    length: int          # gate length in nm
+    to_gate: int         # contact to gate spacing in nm
+    pad_side: str        # "a" when the gate contact sits over side a, else None
+
+    def end(self, rules):
+        return self.to_gate + rules["Cnt.a"] + rules["Cnt.c"]
+
+    def half(self, rules):
+        return self.to_gate + rules["Cnt.a"] // 2
+
+    def widths(self):
+        return (self.nmos.w, self.pmos.w)
+
+
+def columns_of(circuit, row):
+    rules = row.rules
+    columns = []
+    for column in circuit.columns:
+        nmos, pmos = column.nmos, column.pmos
+        narrow = min(nmos.w, pmos.w) < row.head
+        to_gate = max(rules["Cnt.f"], rules["Gat.d"] + rules["Cnt.c"]) if narrow else rules["Cnt.f"]
+        if nmos.g == "VDD" and pmos.g == "VSS":
+            if {nmos.d, nmos.s} != {pmos.d, pmos.s}:
+                raise LayoutError(f"column {column.name}: a tied TG needs the same two nets on "
+                                  f"both devices, not {nmos.d}/{nmos.s} and {pmos.d}/{pmos.s}")
+            if nmos.l != pmos.l:
+                raise LayoutError(f"column {column.name}: a tied TG needs one gate length, "
+                                  f"not {nmos.l} and {pmos.l} nm")
+            first, second = nmos.d, nmos.s
+            columns.append(LayoutColumn(column.name, "tied", nmos, pmos, None,
+                                        ((first, first), (second, second)),
+                                        nmos.l, to_gate, None))
+        elif nmos.g == pmos.g:
+            if nmos.l != pmos.l:
+                raise LayoutError(f"column {column.name}: a shared gate needs one length, "
+                                  f"not {nmos.l} and {pmos.l} nm")
+            source, drain = (nmos.s, pmos.s), (nmos.d, pmos.d)
+            if drain == ("VSS", "VDD"):
+                source, drain = drain, source
+            if source != ("VSS", "VDD"):
+                raise LayoutError(f"column {column.name}: the gate contact needs a side on the "
+                                  f"rails, and this column has {source} and {drain}")
+            columns.append(LayoutColumn(column.name, "gate", nmos, pmos, nmos.g,
+                                        (source, drain), nmos.l, to_gate, "a"))
+        else:
+            raise LayoutError(f"column {column.name}: gates {nmos.g} and {pmos.g} are neither "
+                              f"shared nor tied to the rails")
+        for side in columns[-1].sides:
+            if side[0] == "VDD" or side[1] == "VSS":
+                raise LayoutError(f"column {column.name}: a diffusion on the far rail "
+                                  f"({side}) has no strap in this row style")
+    return columns

@@ -1,0 +1,10 @@
+"""Shared test fixtures"""
+
+import pytest
+
+from thadl.layout.row import Row
+
+
+@pytest.fixture(scope="session")
+def row():
+    return Row()

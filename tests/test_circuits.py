@@ -1,0 +1,75 @@
+"""Circuit descriptions and the CDL writer"""
+
+import pytest
+
+from thadl.circuits import CircuitError, load, read_circuit
+from thadl.views.cdl import render
+
+GOOD = """
+cell = "thadl_case_1"
+ports = ["A", "X", "VDD", "VSS"]
+inputs = ["A"]
+outputs = ["X"]
+function = {X = "!A"}
+family = "thadl_case"
+
+[[column]]
+name = "inverter"
+devices = [
+  {name = "MN0", type = "nmos", d = "X", g = "A", s = "VSS", w = 0.42, l = 0.13},
+  {name = "MP0", type = "pmos", d = "X", g = "A", s = "VDD", w = 0.64, l = 0.13},
+]
+"""
+
+
+def write(tmp_path, text, name="thadl_case_1"):
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text)
+    return path
+
+
+def test_good_description_reads(tmp_path):
+    circuit = read_circuit(write(tmp_path, GOOD))
+    assert [device.w for device in circuit.devices] == [420, 640]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("[[column]]", "[[column]"), "not valid TOML"),
+    (lambda text: text.replace('family = "thadl_case"\n', ""), "missing key 'family'"),
+    (lambda text: text.replace("w = 0.42", "w = 0.422"), "off the 5 nm grid"),
+    (lambda text: text.replace("w = 0.42", "w = 0.145"), "under the least 0.15 um"),
+    (lambda text: text.replace("l = 0.13}", "l = 0.125}", 1), "under the least 0.13 um"),
+    (lambda text: text.replace('type = "pmos"', 'type = "pnp"'), "type must be nmos or pmos"),
+    (lambda text: text.replace('s = "VSS",', 's = "VSS", b = "VDD",'), "bulk must be VSS"),
+    (lambda text: text.replace('"VDD", "VSS"]', '"VDD"]'), "ports lack VSS"),
+    (lambda text: text.replace('w = 0.42', 'w = "wide"'), "must be a number"),
+])
+def test_garbled_description_fails(tmp_path, change, message):
+    with pytest.raises(CircuitError, match=message):
+        read_circuit(write(tmp_path, change(GOOD)))
+
+
+def test_missing_description_fails():
+    with pytest.raises(CircuitError, match="no circuit description for thadl_nokit_1"):
+        load("thadl_nokit_1")
+
+
+def test_cell_name_must_match_the_file(tmp_path):
+    with pytest.raises(CircuitError, match="differs from the file name"):
+        read_circuit(write(tmp_path, GOOD, "thadl_case_2"))
+
+
+@pytest.mark.parametrize("cell", ["thadl_tgdly4_1", "thadl_hold_1"])
+def test_cdl_keeps_port_order_and_sizes(cell):
+    circuit = load(cell)
+    lines = render(circuit).splitlines()
+    assert lines[1] == f".SUBCKT {cell} A X VDD VSS"
+    devices = [line.split() for line in lines if line.startswith("M")]
+    assert len(devices) == len(circuit.devices)
+    for fields, device in zip(devices, circuit.devices):
+        sizes = dict(field.split("=") for field in fields[6:])
+        width = float(sizes["w"][:-1]) * (1000 if sizes["w"].endswith("u") else 1)
+        length = float(sizes["l"][:-1]) * (1000 if sizes["l"].endswith("u") else 1)
+        print(fields[0], fields[5], width, length)
+        assert fields[:6] == [device.name, device.d, device.g, device.s, device.b, device.model]
+        assert (round(width), round(length)) == (device.w, device.l)

@@ -1,0 +1,53 @@
+"""CP-SAT placement"""
+
+import math
+from dataclasses import replace
+
+import pytest
+
+from thadl.circuits import load
+from thadl.layout.place import SolveError, place
+from thadl.layout.row import columns_of
+
+STEP = 0.0001
+
+
+def tgdly4_columns(row):
+    return columns_of(load("thadl_tgdly4_1"), row)
+
+
+def test_fitting_cell_is_optimal(row):
+    placement = place(tgdly4_columns(row), row, True, 1.0)
+    print("order", placement.order, "width", placement.width, "effort", placement.effort)
+    assert placement.order == ["input", "tg1", "tg2", "tg3", "tg4", "output"]
+    assert placement.shared == [False, True, True, True, False]
+    assert set(placement.tracks) == {"A", "n0", "n4"}
+
+
+def test_limit_one_step_short_fails(row):
+    columns = tgdly4_columns(row)
+    needed = place(columns, row, True, 1.0).effort["deterministic_time"]
+    enough = math.ceil(needed / STEP) * STEP
+    if enough <= needed:
+        enough += STEP
+    print(f"solve needs {needed:.6f}; limit {enough:.4f} passes, {enough - STEP:.4f} must fail")
+    assert place(columns, row, True, enough).width > 0
+    with pytest.raises(SolveError, match="not OPTIMAL"):
+        place(columns, row, True, enough - STEP)
+
+
+def test_column_too_tall_names_its_cause(row):
+    circuit = load("thadl_tgdly4_1")
+    output = circuit.columns[-1]
+    wide = replace(output.nmos, w=row.n_room() + row.rules["grid"])
+    circuit.columns[-1] = replace(output, nmos=wide)
+    print("output NMOS widened to", wide.w, "nm against a room of", row.n_room())
+    with pytest.raises(SolveError, match="INFEASIBLE.*column output fits the row"):
+        place(columns_of(circuit, row), row, True, 1.0)
+
+
+def test_column_at_the_room_fits(row):
+    circuit = load("thadl_tgdly4_1")
+    output = circuit.columns[-1]
+    circuit.columns[-1] = replace(output, nmos=replace(output.nmos, w=row.n_room()))
+    assert place(columns_of(circuit, row), row, True, 1.0).width > 0

@@ -1,0 +1,55 @@
+# THADL
+
+THADL (transmission-gate hold and delay lines) is a library of delay, hold-fix and programmable delay cells for IHP SG13G2 at 1.2 V. Every cell is non-inverting (X = A) and is generated from Python source: a circuit description gives the schematic, a CP-SAT placer gives the layout, and z3 re-checks the drawn shapes against the layout rules before the GDS is written. The kit's DRC deck, Magic and netgen judge the result through the `signoff` command.
+
+Two single-height cells are drawn so far. They sit on the kit's CoreSite and abut sg13g2_stdcell cells.
+
+| cell | structure | size |
+|---|---|---|
+| thadl_tgdly4_1 | input inverter, four minimum TGs, output inverter | 5.76 x 3.78 um |
+| thadl_hold_1 | input inverter, four long-channel TGs, output inverter | 7.20 x 3.78 um |
+
+The TG gates are tied to the rails through poly bars (NMOS gates to VDD, PMOS gates to VSS), so each TG is a fixed resistor. The other cells of the first release are listed in `signoff/pending` until they are drawn.
+
+## Setting up
+
+You need:
+
+- the ihp-sg13g2 kit, with `PDK_ROOT` pointing at the folder that holds it
+- Python 3.11 with pip, and the KLayout Python module
+- GNU make, KLayout, Magic, Netgen and ngspice
+- `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+Two commands set up a fresh checkout:
+
+```
+make library    # installs the Python packages, then builds every cell and view into build/
+make check      # runs the unit tests and the whole sign-off on what was just built
+```
+
+`.ci/run` installs the same packages, checks that the tools exist, calls `make check` and prints `signoff/pending`. Every stage prints its CPU and wall minutes.
+
+## Building a cell
+
+`python3 -m thadl.build [CELL ...]` takes each cell through these steps:
+
+1. The circuit description (`thadl/circuits/CELL.toml`) lists the devices with their nets, W and L, grouped into columns of one PMOS over one NMOS.
+2. The CDL schematic is written from the description, never from the layout.
+3. CP-SAT orders and flips the columns, chooses where neighbours share a diffusion, and assigns the channel tracks. The solve uses one worker, seed 1 and the deterministic-time limit in `thadl/layout/solve_limits.toml`. It must end OPTIMAL.
+4. The shapes are drawn in nm and z3 is asked for a violation of the rule table (`thadl/tech/rules.toml`). It must answer unsat within its resource limit.
+5. The GDS goes to `build/gds/` and the CDL and LEF to `build/views/`.
+
+The build prints each cell's column count, width, area and solve effort. After a change that moves a view, run `make views` and commit `cells/cdl` and `cells/lef`. The sign-off compares the committed views with the ones it has just built.
+
+The row template (`thadl/tech/template.toml`) is read from the kit's cells by `make template`. Do not edit it.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, views |
+| cells/ | committed views: cdl/, lef/ |
+| signoff/ | thadl.toml, the locked thadl.limits.toml, pending |
+| tests/ | unit tests |
+| study/ | schematic studies and the second review's cases |
+| doc/ | design review |

@@ -20,8 +20,8 @@ def test_fitting_cell_is_optimal(row):
     placement = place(tgdly4_columns(row), row, True, 1.0)
     print("order", placement.order, "width", placement.width, "effort", placement.effort)
     assert placement.order == ["input", "tg1", "tg2", "tg3", "tg4", "output"]
-    assert placement.shared == [False, True, True, True, False]
-    assert set(placement.tracks) == {"A", "n0", "n4"}
+    assert placement.shared == [True, True, True, True, False]
+    assert set(placement.tracks) == {"A", "n4"}
 
 
 def test_limit_one_step_short_fails(row):

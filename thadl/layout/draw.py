@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from thadl.layout.row import shared_to_gate
 from thadl.tech import LAYERS
 
 RAILS = ("VSS", "VDD")
@@ -72,20 +73,22 @@ def draw(cell, columns, placement, row, ports, ties):
     for position, column in enumerate(ordered):
         shared_left = position > 0 and placement.shared[position - 1]
         shared_right = position < len(ordered) - 1 and placement.shared[position]
-        left_part = column.half(rules) if shared_left else column.end(rules)
-        gate_x0 = cursor + left_part
+        if shared_left:
+            left_gap = shared_to_gate(ordered[position - 1], column, rules)[1]
+            left_contact = plans[-1]["right_contact"]
+        else:
+            left_gap = column.to_gate
+            left_contact = cursor + enclosure
+        gate_x0 = left_contact + cont + left_gap
         gate_x1 = gate_x0 + column.length
-        right_part = column.half(rules) if shared_right else column.end(rules)
+        right_gap = shared_to_gate(column, ordered[position + 1], rules)[0] if shared_right else column.to_gate
         flipped = placement.flips[column.name]
         left_side, right_side = (1, 0) if flipped else (0, 1)
-        plans.append({"column": column, "gate": (gate_x0, gate_x1), "right_part": right_part,
-                      "left_contact": gate_x0 - column.to_gate - cont,
-                      "right_contact": gate_x1 + column.to_gate,
+        plans.append({"column": column, "gate": (gate_x0, gate_x1),
+                      "left_contact": left_contact, "right_contact": gate_x1 + right_gap,
                       "sides": (left_side, right_side), "shared_left": shared_left,
                       "shared_right": shared_right})
-        cursor = gate_x1 + right_part
-        if not shared_right:
-            cursor += rules["Act.b"]
+        cursor = gate_x1 + right_gap + cont + enclosure + rules["Act.b"]
     content_right = cursor - rules["Act.b"]
     if ties:
         vdd_pad_x0 = content_right + row.tie_gap
@@ -126,13 +129,15 @@ def draw(cell, columns, placement, row, ports, ties):
                     band = bands[device.type]
                 drawing.terminals.append((device, pin, net, drawing.add(
                     "diffusion", contact_x - enclosure, band[0], contact_x + cont + enclosure, band[1], net)))
+            own = {kind: ((n_top - row.head, n_top) if kind == "nmos" else (p_bottom, p_bottom + row.head))
+                   if getattr(column, kind).w < row.head else bands[kind] for kind in ("nmos", "pmos")}
             if side_position == 0 and plan["shared_left"]:
+                # contacts of a shared diffusion sit where both actives are
+                shared = places[-1]["bands"]
+                for kind in shared:
+                    shared[kind] = (max(shared[kind][0], own[kind][0]), min(shared[kind][1], own[kind][1]))
                 continue
-            places.append({"x": contact_x, "n": n_net, "p": p_net, "column": column,
-                           "bands": {kind: ((n_top - row.head, n_top) if kind == "nmos" else
-                                            (p_bottom, p_bottom + row.head))
-                                     if getattr(column, kind).w < row.head else bands[kind]
-                                     for kind in ("nmos", "pmos")}})
+            places.append({"x": contact_x, "n": n_net, "p": p_net, "column": column, "bands": own})
 
         # gate poly
         if column.kind == "gate":

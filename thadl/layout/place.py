@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
-from thadl.layout.row import LayoutError
+from thadl.layout.row import LayoutError, shared_to_gate
 
 RAILS = ("VSS", "VDD")
 SEED = 1
@@ -42,8 +42,6 @@ def can_share(left, left_side, right, right_side):
     """Whether left's side and right's side may be one diffusion."""
     if left.sides[left_side] != right.sides[right_side]:
         return False
-    if left.widths() != right.widths() or left.to_gate != right.to_gate:
-        return False
     if left.pad_side == "ab"[left_side] or right.pad_side == "ab"[right_side]:
         return False
     return True
@@ -61,8 +59,9 @@ def fixed_width(columns, row, ties):
 
 
 def share_saving(left, right, rules):
+    left_gap, right_gap = shared_to_gate(left, right, rules)
     return (left.end(rules) + right.end(rules) + rules["Act.b"]
-            - left.half(rules) - right.half(rules))
+            - left_gap - right_gap - rules["Cnt.a"])
 
 
 def place(columns, row, ties, max_time, rlimit_note=None):

@@ -121,6 +121,21 @@ class LayoutColumn:
         return (self.nmos.w, self.pmos.w)
 
 
+def shared_to_gate(left, right, rules):
+    """Contact to gate spacing on each side of a shared diffusion.
+
+    Where one column's device is wider, its active ends beside the other
+    column's gate, so that gate keeps Gat.d plus Cnt.c from the contact.
+    """
+    clear = rules["Gat.d"] + rules["Cnt.c"]
+    left_gap, right_gap = left.to_gate, right.to_gate
+    if any(wide > narrow for wide, narrow in zip(left.widths(), right.widths())):
+        right_gap = max(right_gap, clear)
+    if any(wide > narrow for wide, narrow in zip(right.widths(), left.widths())):
+        left_gap = max(left_gap, clear)
+    return left_gap, right_gap
+
+
 def columns_of(circuit, row):
     rules = row.rules
     columns = []

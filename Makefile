@@ -18,6 +18,7 @@ library: $(INSTALLED)
 views: library
 	cp build/views/cdl/*.cdl cells/cdl/
 	cp build/views/lef/*.lef cells/lef/
+	cp build/views/verilog/*.v cells/verilog/
 
 template: $(INSTALLED)
 	$(PYTHON) -m thadl.tech.make_template

@@ -73,3 +73,11 @@ def test_cdl_keeps_port_order_and_sizes(cell):
         print(fields[0], fields[5], width, length)
         assert fields[:6] == [device.name, device.d, device.g, device.s, device.b, device.model]
         assert (round(width), round(length)) == (device.w, device.l)
+
+
+def test_verilog_model_follows_the_function():
+    from thadl.views.verilog import render as verilog
+    text = verilog(load("thadl_tgdly4_1"))
+    print(text)
+    assert "module thadl_tgdly4_1 (X, A);" in text
+    assert "  assign X = A;" in text

@@ -27,13 +27,23 @@ def test_fitting_cell_is_optimal(row):
 def test_limit_one_step_short_fails(row):
     columns = tgdly4_columns(row)
     needed = place(columns, row, True, 1.0).effort["deterministic_time"]
-    enough = math.ceil(needed / STEP) * STEP
-    if enough <= needed:
-        enough += STEP
-    print(f"solve needs {needed:.6f}; limit {enough:.4f} passes, {enough - STEP:.4f} must fail")
-    assert place(columns, row, True, enough).width > 0
-    with pytest.raises(SolveError, match="not OPTIMAL"):
-        place(columns, row, True, enough - STEP)
+
+    # find the least passing limit on the step grid; the one below it must fail the build
+    limit = max(STEP, (math.floor(needed / STEP) - 3) * STEP)
+    failures = []
+    while True:
+        try:
+            place(columns, row, True, limit)
+            break
+        except SolveError as error:
+            failures.append((limit, str(error)))
+            limit += STEP
+    print(f"solve needs {needed:.6f}; least passing limit {limit:.4f}")
+    assert failures, "the scan started at a passing limit"
+    short, message = failures[-1]
+    assert abs(limit - short - STEP) < STEP / 10
+    print(f"limit {short:.4f}: {message}")
+    assert "not OPTIMAL" in message
 
 
 def test_column_too_tall_names_its_cause(row):

@@ -14,6 +14,7 @@ from thadl.layout.row import LayoutError, Row, columns_of
 from thadl.stage import stage
 from thadl.tech import TechError
 from thadl.views.cdl import write as write_cdl
+from thadl.views.verilog import write as write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["thadl_tgdly4_1", "thadl_hold_1"]
@@ -30,6 +31,7 @@ def solve_limit(cell, path=LIMITS):
 def build_cell(cell, row, gds_folder, views_folder, rlimit=RLIMIT):
     circuit = load(cell)
     cdl = write_cdl(circuit, Path(views_folder) / "cdl")
+    write_verilog(circuit, Path(views_folder) / "verilog")
     columns = columns_of(circuit, row)
     ties = any(column.kind == "tied" for column in columns)
     placement = place(columns, row, ties, solve_limit(cell))

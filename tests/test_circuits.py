@@ -4,6 +4,7 @@ import pytest
 
 from thadl.circuits import CircuitError, load, read_circuit
 from thadl.views.cdl import render
+from thadl.views.verilog import render as verilog
 
 GOOD = """
 cell = "thadl_case_1"
@@ -76,7 +77,6 @@ def test_cdl_keeps_port_order_and_sizes(cell):
 
 
 def test_verilog_model_follows_the_function():
-    from thadl.views.verilog import render as verilog
     text = verilog(load("thadl_tgdly4_1"))
     print(text)
     assert "module thadl_tgdly4_1 (X, A);" in text

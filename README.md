@@ -6,8 +6,8 @@ Two single-height cells are drawn so far. They sit on the kit's CoreSite and abu
 
 | cell | structure | size |
 |---|---|---|
-| thadl_tgdly4_1 | input inverter, four minimum TGs, output inverter | 5.76 x 3.78 um |
-| thadl_hold_1 | input inverter, four long-channel TGs, output inverter | 7.20 x 3.78 um |
+| thadl_tgdly4_1 | input inverter, four minimum TGs, output inverter | 5.28 x 3.78 um (19.96 um2) |
+| thadl_hold_1 | input inverter, four TGs with 0.7 um channels, output inverter | 7.68 x 3.78 um (29.03 um2) |
 
 The TG gates are tied to the rails through poly bars (NMOS gates to VDD, PMOS gates to VSS), so each TG is a fixed resistor. The other cells of the first release are listed in `signoff/pending` until they are drawn.
 

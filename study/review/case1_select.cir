@@ -8,26 +8,26 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* A rises once and stays high
+* Raise A once and hold it
 Va a 0 pwl(0 0 {ta} 0 {ta+tr} {vdd})
 
-* Select goes high while the branch end is still low, and once after it settled
+* Raise S while the branch end is still low, and once after it settled
 Vs1 s_early 0 pwl(0 0 {tearly} 0 {tearly+tr} {vdd})
 Vs2 s_late 0 pwl(0 0 {tlate} 0 {tlate+tr} {vdd})
 
-* Stage under test, fed as stage 2 would feed it
+* Feed the stage as stage 2 would
 XD1 a e1 vdd vss inv
 XD2 e1 in_early vdd vss inv
 XE in_early s_early x_early vdd vss stage3
 XLE x_early le vdd vss inv
 
-* Control stage with the late select change
+* Build the control stage
 XD3 a e2 vdd vss inv
 XD4 e2 in_late vdd vss inv
 XL in_late s_late x_late vdd vss stage3
 XLL x_late ll vdd vss inv
 
-* Unit delay for both edges on a separate branch copy
+* Time both edges on a separate branch copy
 Vp p 0 pulse(0 {vdd} {ta} {tr} {tr} 1.5n 4n)
 XD5 p e3 vdd vss inv
 XD6 e3 ref_in vdd vss inv

@@ -6,10 +6,10 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* Reset pulse
+* Reset the flops
 Vr rst 0 pwl(0 0 200p 0 220p {vdd})
 
-* Clocks shaped by buf_1, one toggle flop each
+* Shape each clock with buf_1 and divide it with one toggle flop
 Vc400 src400 0 pulse(0 {vdd} 500p 10p 10p 190p 400p)
 XB400 clk400 src400 vdd vss sg13g2_buf_1
 XF400 q400 qn400 clk400 qn400 rst vdd vss sg13g2_dfrbp_1

@@ -8,7 +8,7 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* One 1 ns pulse, then 5 cycles of a 500 MHz clock
+* Send one 1 ns pulse, then 5 cycles of a 500 MHz clock
 Va a 0 pwl(0 0 1n 0 {1n+tr} {vdd} 2n {vdd} {2n+tr} 0
 + 6n 0 {6n+tr} {vdd} 7n {vdd} {7n+tr} 0
 + 8n 0 {8n+tr} {vdd} 9n {vdd} {9n+tr} 0
@@ -16,7 +16,7 @@ Va a 0 pwl(0 0 1n 0 {1n+tr} {vdd} 2n {vdd} {2n+tr} 0
 + 12n 0 {12n+tr} {vdd} 13n {vdd} {13n+tr} 0
 + 14n 0 {14n+tr} {vdd} 15n {vdd} {15n+tr} 0)
 
-* Line of 24 units between two inverter pairs
+* Build the 24-unit line
 XD1 a d1 vdd vss inv
 XD2 d1 in vdd vss inv
 X1 in n8 vdd vss chain8
@@ -32,12 +32,11 @@ meas tran t_in_rise when v(in)=half rise=1
 meas tran t_in_fall when v(in)=half fall=1
 meas tran t_out_rise when v(out)=half rise=1
 meas tran t_out_fall when v(out)=half fall=1
-meas tran out_mid find v(out) at=3.1n
 let delay_rise = t_out_rise - t_in_rise
 let delay_fall = t_out_fall - t_in_fall
 let width_in = t_in_fall - t_in_rise
 let width_out = t_out_fall - t_out_rise
-print delay_rise delay_fall width_in width_out out_mid
+print delay_rise delay_fall width_in width_out
 wrdata chain.dat v(in) v(out)
 .endc
 

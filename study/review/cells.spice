@@ -1,6 +1,6 @@
 * Review cells
 
-* Devices with the kit's diffusion geometry
+* Give devices the kit's diffusion geometry
 .subckt nch d g s b w=0.15u l=0.13u
 XM d g s b sg13_lv_nmos w={w} l={l} ng=1 ad={w*0.34e-6} as={w*0.34e-6} pd={2*(w+0.34e-6)} ps={2*(w+0.34e-6)} m=1
 .ends
@@ -38,7 +38,7 @@ X7 n6 n7 vdd vss unit
 X8 n7 y vdd vss unit
 .ends
 
-* TG 2:1 select, a0 when s is low
+* TG 2:1 select, passing a0 while s is low
 .subckt select a0 a1 s y vdd vss
 X0 s sb vdd vss inv
 XN0 a0 sb y vss nch
@@ -57,17 +57,17 @@ X2 m1 y vdd vss inv
 
 * Short delay cells
 .subckt tgdly2 a x vdd vss
-XI a n0 vdd vss inv wn=0.42u wp=0.64u
+XI a n0 vdd vss inv wn=0.15u wp=0.97u
 XT1 n0 n1 vdd vss tg
 XT2 n1 n2 vdd vss tg
-XO n2 x vdd vss inv wn=0.73u wp=0.97u
+XO n2 x vdd vss inv wn=0.5u wp=0.5u
 .ends
 
 .subckt tgdly4 a x vdd vss
-XI a n0 vdd vss inv wn=0.42u wp=0.64u
+XI a n0 vdd vss inv wn=0.15u wp=0.97u
 XT1 n0 n1 vdd vss tg
 XT2 n1 n2 vdd vss tg
 XT3 n2 n3 vdd vss tg
 XT4 n3 n4 vdd vss tg
-XO n4 x vdd vss inv wn=0.73u wp=0.97u
+XO n4 x vdd vss inv wn=0.5u wp=0.5u
 .ends

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Review runs"""
+# Review case runs
 
 import os
 import re
@@ -11,8 +11,6 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 BUILD = HERE.parents[1] / "build" / "study" / "review"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
 
 CORNERS = {
     "tt": ("mos_tt", 1.2, 25),
@@ -38,17 +36,31 @@ def say(text):
     print(text, flush=True)
 
 
+def kit_root():
+    # Stop early when PDK_ROOT is missing, because ngspice then fails on the first include
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set. Point it at the folder that holds ihp-sg13g2.")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        sys.exit(f"PDK_ROOT is {root}, but {kit} does not exist.")
+    return kit
+
+
 def run_deck(deck, corner):
+    kit = kit_root()
     folder = BUILD / f"{deck}_{corner}"
+    # Start each run in a clean folder of its own
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     section, vdd, temp = CORNERS[corner]
     (folder / "corner.spice").write_text(
         f".lib cornerMOSlv.lib {section}\n.param vdd={vdd}\n.temp {temp}\n")
 
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    # Run ngspice on one thread
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(HERE / f"{deck}.cir")],
                                 cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
@@ -100,6 +112,7 @@ def divider(time, clock, output, level, start):
     if len(output_edges) < 3:
         return ring, len(clock_edges), None, len(output_edges), False
     divided = (output_edges[-1] - output_edges[1]) / (len(output_edges) - 2)
+    # Require exactly two clock edges in every divider cycle
     spans = [sum(1 for t in clock_edges if first < t <= second)
              for first, second in zip(output_edges, output_edges[1:])]
     exact = all(span == 2 for span in spans)
@@ -157,8 +170,10 @@ def case4(folders):
         edges_in = len(crossings(time, line_in, vdd / 2))
         edges_out = len(crossings(time, line_out, vdd / 2))
         delay = (value["delay_rise"] + value["delay_fall"]) / 2
+        middle = (value["t_out_rise"] + value["t_out_fall"]) / 2
+        level = min(line_out[index] for index, t in enumerate(time) if abs(t - middle) < 0.2e-9)
         say(f"  {corner}: delay {delay * 1e9:.2f} ns (rise {value['delay_rise'] * 1e9:.2f}, fall {value['delay_fall'] * 1e9:.2f}), "
-            f"1 ns pulse leaves {value['width_out'] * 1e9:.2f} ns wide at {value['out_mid']:.2f} V, "
+            f"1 ns pulse leaves {value['width_out'] * 1e9:.2f} ns wide, at least {level:.2f} V in its middle 0.4 ns, "
             f"rising edges in {edges_in}, out {edges_out}")
 
     say("\nCase 4: Verilog delay models in Icarus Verilog (delay_model.v, delay_model_tb.v)")
@@ -168,6 +183,7 @@ def case4(folders):
     folder.mkdir(parents=True)
     version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()[0]
     say(f"  {version}")
+    # Compile with specify blocks, then run with and without pulse plusargs
     subprocess.run(["iverilog", "-Wall", "-gspecify", "-o", "tb.vvp",
                     str(HERE / "delay_model.v"), str(HERE / "delay_model_tb.v")], cwd=folder, check=True)
     for plusargs in ([], ["+pulse_r/0", "+pulse_e/0"]):
@@ -180,8 +196,10 @@ def case4(folders):
 
 
 def main():
+    kit_root()
     BUILD.mkdir(parents=True, exist_ok=True)
     say(f"Running {len(RUNS)} ngspice decks, 3 at a time, in {BUILD}")
+    # Keep to three cores
     with ThreadPoolExecutor(max_workers=3) as pool:
         folders = dict(zip(RUNS, pool.map(lambda run: run_deck(*run), RUNS)))
     case1(folders)

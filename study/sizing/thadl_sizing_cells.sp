@@ -1,11 +1,8 @@
-* THADL sizing study: schematic subcircuits of the two transmission-gate cells
-* Ports: A X VDD VSS (X = A). Defaults are the chosen sizes (see README.md);
-* the sweep decks override them on the instance line.
-* Topology: inverter A->n0, four TGs n0->n1->n2->n3->n4, inverter n4->X.
-* TG NMOS gates tied to VDD, TG PMOS gates tied to VSS.
+* THADL sizing study cells
 
+* Input inverter, four rail-tied TGs, output inverter
 .subckt thadl_tgdly4_1 A X VDD VSS
-+ wn0=0.3u wp0=0.5u wnt=0.15u wpt=0.15u lt=0.13u wn1=0.5u wp1=0.74u
++ wn0=0.15u wp0=0.97u wnt=0.15u wpt=0.15u lt=0.13u wn1=0.5u wp1=0.5u
 XN0 n0 A VSS VSS sg13_lv_nmos w={wn0} l=0.13u ng=1 m=1
 XP0 n0 A VDD VDD sg13_lv_pmos w={wp0} l=0.13u ng=1 m=1
 XTN1 n0 VDD n1 VSS sg13_lv_nmos w={wnt} l={lt} ng=1 m=1
@@ -20,8 +17,9 @@ XN1 X n4 VSS VSS sg13_lv_nmos w={wn1} l=0.13u ng=1 m=1
 XP1 X n4 VDD VDD sg13_lv_pmos w={wp1} l=0.13u ng=1 m=1
 .ends
 
+* Same chain with long-channel TGs
 .subckt thadl_hold_1 A X VDD VSS
-+ wn0=0.3u wp0=0.5u wnt=0.15u wpt=0.15u lt=0.5u wn1=0.5u wp1=0.74u
++ wn0=0.15u wp0=0.3u wnt=0.15u wpt=0.5u lt=0.7u wn1=0.5u wp1=0.97u
 XN0 n0 A VSS VSS sg13_lv_nmos w={wn0} l=0.13u ng=1 m=1
 XP0 n0 A VDD VDD sg13_lv_pmos w={wp0} l=0.13u ng=1 m=1
 XTN1 n0 VDD n1 VSS sg13_lv_nmos w={wnt} l={lt} ng=1 m=1

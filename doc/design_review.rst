@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of the library was reviewed before design work began. Each row below is a failing case that the review showed on a concrete example, the fix that the plan took, and the test or run that covers it. Where that test is not built yet, the row names its entry in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The nrdly_1 restorer at the least width and length holds the node at 0.85 V (tt) and 0.75 V (ss) against two minimum pass NMOS, above the restoring inverter's threshold of 0.58 V, so the node can never be written low. A wider restorer is worse.
+     - high
+     - The restorer is 0.15 um wide and its strength is set by its length (near 1 um). The drawn W/L is at most half of the largest W/L that still writes, at tt and ss.
+     - restorer_sweep and logic on thadl_nrdly_1 (pending: ``thadl:spec:restorer_sweep``, ``plan:cell:thadl_nrdly_1``)
+   * - R2
+     - nrdly_1 with an input inverter, the restoring inverter and an output inverter inverts three times, so X = !A and a ring of a NAND2 and the cell latches.
+     - high
+     - The restoring inverter drives X. Every cell has an even count of inversions.
+     - logic on every cell (pending: ``thadl:logic``); ring_jitter prints a period for every ring (pending: ``plan:bench:ring_jitter``)
+   * - R3
+     - pdly4 with an inverting stage after each select sends opposite edges through alternate stages. The step from code 7 to 8 was 2.05 LSB (A falling) and 0.57 LSB (A rising) at tt in a 124-transistor schematic.
+     - high
+     - Two inverters follow each select, so every stage and every unit carries the same edge.
+     - pdly_codes at both corners and both edges (pending: ``thadl:spec:pdly_min_step``, ``thadl:spec:pdly_max_step``)
+   * - R4
+     - A stated LSB of 30 ps cannot be met. Two minimum inverters alone take 56 ps at tt, and the slow corner is 1.7 times slower, so a fixed window of 15 to 45 ps fails at ss.
+     - high
+     - The typical LSB is taken from the study's measured unit and stated once, at tt within 20%. Each corner's steps are judged against its own LSB, (t15 - t0) / 15.
+     - pdly_codes at both corners, and a unit test of the step judgement at 0.49, 0.51 and 1.51 LSB (pending: ``thadl:spec:pdly_lsb``, ``plan:study``)
+   * - R5
+     - The block flow's remove_buffers deletes the shift register's hold cells, because their function is X = A, and the resizer may swap a thadl cell for a buffer.
+     - high
+     - dont_touch on every thadl instance and its nets, every thadl cell in DONT_USE_CELLS, and a count of each cell in the final database against the netlist generator.
+     - routed, and the cell count after the flow (pending: ``thadl:routed``, ``plan:block:cell_count``)
+   * - R6
+     - nrdly_level had no meaningful DC limit. Without the restorer the node creeps up about 75 mV a decade of time, and with the restorer's gate cut the DC level at ss is within 3 mV of VDD, so that fault would pass.
+     - medium
+     - Both levels are read 2 ns after the edge, the unrestored chain is built in the deck, Vtn comes from the model in the same deck, DC levels are printed without limits, and the node is labelled in the top cell.
+     - nrdly_level at tt and ss, and the fault restorer_gate_cut (pending: ``thadl:spec:nrdly_level_restored``, ``thadl:spec:nrdly_level_unrestored``, ``plan:fault:restorer_gate_cut``)
+   * - R7
+     - CI did not fit its time: the full pdly4 grid at every code was 3,136 runs, the pdly4 ring took up to 37 minutes, and 30 mismatch samples cost 40 CPU-minutes a cell.
+     - high
+     - Full grid at codes 0 and 15 only, three points for the other codes, rings with one divider flop for 50 periods, 10 mismatch samples, and budgets kept in CPU-minutes.
+     - every stage prints its CPU and wall minutes (build, unit tests, sign-off); CI on two cores is not timed yet (pending: ``plan:budget:two_cores``)
+   * - R8
+     - pdly4 was sized at 35 to 45 columns, but it needs about 70, so the top-level solve and the block floorplan would be 1.5 to 1.8 times too small.
+     - medium
+     - Restated as about 140 transistors in about 70 columns. The build prints columns, width and solve effort for every cell.
+     - the build's printed figures, once pdly4 is drawn (pending: ``plan:cell:thadl_pdly4_1``)
+   * - R9
+     - A fault planted in the layout alone gives an extracted netlist that does not match the schematic, so a bench on that netlist cannot run, and a crash is no catch.
+     - medium
+     - Each such fault has two entries: the layout-only patch must fail lvs, and the same change in the circuit description must fail the bench.
+     - the five fault entries (pending: ``plan:fault:pdly_select_swap_layout``, ``plan:fault:pdly_select_swap``, ``plan:fault:restorer_gate_cut_layout``, ``plan:fault:restorer_gate_cut``, ``plan:fault:equal_length_dropped``)
+
+Second review
+-------------
+
+A second reading of the plan raised five cases. Each was put on the shortest simulation that could show it, in schematic form at one or two corners, by the decks in ``study/review`` (figures and decks in its README). Cases 1, 4 and 5 held, case 2 did not, and case 3 is for a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A select change of pdly4 while A is steady puts a false low pulse on X. One stage with an 8-unit branch, S rising while the branch end is still low, gave a full-swing pulse of 208 ps (tt) and 595 ps (ss). Liberty has no arc or check on S, so timing analysis cannot see it.
+     - high
+     - S may change only after A has been steady for the code 15 delay, and must then stay until the select has settled. This goes into Liberty and Verilog as S-to-A checks, and the proving block changes ring codes only with the enable low.
+     - pdly4's Liberty checks and a glitch testbench (pending: ``plan:pdly4:select_timing``)
+   * - S2
+     - The claim that a ring of sg13g2_nand2_1 and a short delay cell outruns the first sg13g2_dfrbp_1 divider did not hold: the tgdly2_1 ring ran at 247 ps (ff) and 384 ps (tt), above the flop's toggle limit of 180 ps (ff) and 275 ps (tt). A ring of a NAND2 and two inverters (140 ps at ff) did break the divider, so the failure is real for faster rings.
+     - low
+     - ring_jitter must show that the first divider's output is exactly half the ring frequency, so a ring that outruns its flop fails instead of reading a wrong frequency.
+     - the spec row ring_divide (pending: ``thadl:spec:ring_divide``)
+   * - S3
+     - The two dlypair rings, each with its own NAND2 and feedback wire, cannot resolve a skew limit of 2 ps. Routing and NAND2 mismatch shift each ring by several ps, two rings running together can lock, and a period sums both edges, so equal and opposite edge skews read as zero. Not simulated, because dlypair_1 is not built.
+     - medium
+     - Each line is measured alone in one shared loop with matched wires, with a calibration setting that measures the selector's own difference, and the result is reported as mean skew.
+     - the proving block's dlypair loop (pending: ``plan:block:dlypair_rings``)
+   * - S4
+     - A Verilog specify path is inertial. In Icarus Verilog 13 a 1.6 ns path dropped a 1 ns pulse, and neither PATHPULSE$ nor the pulse plusargs changed that, while a 24-unit ngspice chain passed the pulse 1.21 ns wide (tt).
+     - medium
+     - The Verilog models pass every pulse that the cell passes (a transport delay passed every pulse in the same run), and a Verilog test drives a pulse shorter than the code 15 delay.
+     - the Verilog pulse test (pending: ``plan:views:verilog_pulses``)
+   * - S5
+     - The pdly4 characterisation count is 2 cells x 2 corners x (2 codes x 49 points + 14 codes x 3 points) = 560 runs, not 340. At 5.5 s a run that is 51 CPU-minutes, and CI on two cores then reaches the hard limit of 120 minutes.
+     - medium
+     - The budget is about 105 CPU-minutes in all. pdly4_1 and pdly4_2 share their code offsets, checked at one point, and each fault rebuilds and checks only the cell that it touches.
+     - stage times printed by every CI run (pending: ``plan:char:pdly_offsets_shared``, ``plan:fault:rebuild_one_cell``, ``plan:budget:two_cores``)
+
+Findings of the first cells
+---------------------------
+
+The schematic sizing study (``study/sizing``) gave two results that the plan did not expect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - thadl_tgdly4_1 with four minimum TGs keeps its rise and fall delays within 15% at tt with 10 fF (1.045), but not at tt with 50 fF (1.168) or at ss with 1 fF (1.189). Widening the TG PMOS to 0.40 um held 1.09 over all six points.
+     - medium
+     - None yet. The specification asks for minimum TGs, so the skewed inverters stay until the plan settles which rule wins.
+     - sizing study, deck thadl_tgdly4_1 (pending: ``plan:tgdly4_1:rise_fall``)
+   * - F2
+     - thadl_tgdly4_1 gives 0.58 times the delay per area of sg13g2_dlygate4sd3_1 at tt (277 ps in 19.96 um2), because the two rail ties and the inverters cost more area than four short TGs save.
+     - low
+     - None. The cell is the short, fine step of the library. thadl_hold_1 gives 2.02 times the delay per area of sg13g2_dlygate4sd3_1 at tt.
+     - sizing study, decks of both cells and of sg13g2_dlygate4sd3_1

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 # Review case runs
 
-import os
 import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from thadl import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = HERE.parents[1] / "build" / "study" / "review"
@@ -36,36 +38,14 @@ def say(text):
     print(text, flush=True)
 
 
-def kit_root():
-    # Stop early when PDK_ROOT is missing, because ngspice then fails on the first include
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("PDK_ROOT is not set. Point it at the folder that holds ihp-sg13g2.")
-    kit = Path(root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        sys.exit(f"PDK_ROOT is {root}, but {kit} does not exist.")
-    return kit
-
-
 def run_deck(deck, corner):
-    kit = kit_root()
     folder = BUILD / f"{deck}_{corner}"
-    # Start each run in a clean folder of its own
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     section, vdd, temp = CORNERS[corner]
-    (folder / "corner.spice").write_text(
-        f".lib cornerMOSlv.lib {section}\n.param vdd={vdd}\n.temp {temp}\n")
-
-    # Run ngspice on one thread
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(HERE / f"{deck}.cir")],
-                                cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        sys.exit(f"ngspice failed in {folder}")
+    corner_text = f".lib cornerMOSlv.lib {section}\n.param vdd={vdd}\n.temp {temp}\n"
+    try:
+        spice.run(HERE / f"{deck}.cir", folder, {"corner.spice": corner_text})
+    except spice.SpiceError as error:
+        sys.exit(str(error))
     say(f"  done {deck} {corner}")
     return folder
 
@@ -196,7 +176,10 @@ def case4(folders):
 
 
 def main():
-    kit_root()
+    try:
+        spice.kit_root()
+    except spice.SpiceError as error:
+        sys.exit(str(error))
     BUILD.mkdir(parents=True, exist_ok=True)
     say(f"Running {len(RUNS)} ngspice decks, 3 at a time, in {BUILD}")
     # Keep to three cores

@@ -4,11 +4,12 @@
 import itertools
 import math
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from thadl import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -41,17 +42,6 @@ SIZES = "wn0 wp0 wnt wpt lt wn1 wp1".split()
 
 def say(text):
     print(text, flush=True)
-
-
-def kit_root():
-    # Stop early when PDK_ROOT is missing, because ngspice then fails on the first include
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("PDK_ROOT is not set. Point it at the folder that holds ihp-sg13g2.")
-    kit = Path(root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        sys.exit(f"PDK_ROOT is {root}, but {kit} does not exist.")
-    return kit
 
 
 def area(cell):
@@ -120,22 +110,15 @@ def committed():
 
 
 def run_decks(jobs):
-    kit = kit_root()
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-
     def one(job):
         path, folder = job
-
-        # Run each deck in a clean folder with the kit's .spiceinit
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-        with open(folder / "ngspice.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode or not (folder / "result.txt").exists():
-            say(f"  failed {path.name}, see {folder / 'ngspice.log'}")
+        try:
+            spice.run(path, folder)
+        except spice.SpiceError as error:
+            say(f"  failed {path.name}: {error}")
+            return False
+        if not (folder / "result.txt").exists():
+            say(f"  failed {path.name}: no result.txt in {folder}")
             return False
         say(f"  done {path.name}")
         return True
@@ -307,4 +290,7 @@ if __name__ == "__main__":
     command = sys.argv[1] if len(sys.argv) > 1 else "run"
     if command not in COMMANDS:
         sys.exit(f"usage: {sys.argv[0]} {'|'.join(COMMANDS)}")
-    COMMANDS[command]()
+    try:
+        COMMANDS[command]()
+    except spice.SpiceError as error:
+        sys.exit(str(error))

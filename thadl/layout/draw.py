@@ -101,36 +101,39 @@ def draw(cell, columns, placement, row, ports, ties):
 
     # devices and their diffusion
     n_top, p_bottom = row.n_top, row.p_bottom
+
+    def band(device):
+        if device.type == "nmos":
+            return (n_top - device.w, n_top)
+        return (p_bottom, p_bottom + device.w)
+
+    def contact_band(device):
+        """Where a diffusion contact can sit: the device, or the head of a narrow one."""
+        if device.w >= row.head:
+            return band(device)
+        return (n_top - row.head, n_top) if device.type == "nmos" else (p_bottom, p_bottom + row.head)
+
     places = []
     for plan in plans:
         column = plan["column"]
         gate_x0, gate_x1 = plan["gate"]
         active_x0 = plan["left_contact"] - enclosure
         active_x1 = plan["right_contact"] + cont + enclosure
-        bands = {"nmos": (n_top - column.nmos.w, n_top), "pmos": (p_bottom, p_bottom + column.pmos.w)}
         for device in (column.nmos, column.pmos):
-            y0, y1 = bands[device.type]
+            y0, y1 = band(device)
             drawing.add("Activ", active_x0, y0, active_x1, y1)
             drawing.gates.append((device, drawing.add("gate", gate_x0, y0, gate_x1, y1)))
             if device.w < row.head:
-                head = (n_top - row.head, n_top) if device.type == "nmos" else (p_bottom, p_bottom + row.head)
+                head = contact_band(device)
                 for contact_x in (plan["left_contact"], plan["right_contact"]):
                     drawing.add("Activ", contact_x - enclosure, head[0], contact_x + cont + enclosure, head[1])
         for side_position, contact_x in ((0, plan["left_contact"]), (1, plan["right_contact"])):
-            side_index = plan["sides"][side_position]
-            n_net, p_net = column.sides[side_index]
-            pins = {}
+            n_net, p_net = column.sides[plan["sides"][side_position]]
             for device, net in ((column.nmos, n_net), (column.pmos, p_net)):
-                pin = "s" if device.s == net else "d"
-                pins[device.type] = (device, pin)
-                if device.w < row.head:
-                    band = (n_top - row.head, n_top) if device.type == "nmos" else (p_bottom, p_bottom + row.head)
-                else:
-                    band = bands[device.type]
-                drawing.terminals.append((device, pin, net, drawing.add(
-                    "diffusion", contact_x - enclosure, band[0], contact_x + cont + enclosure, band[1], net)))
-            own = {kind: ((n_top - row.head, n_top) if kind == "nmos" else (p_bottom, p_bottom + row.head))
-                   if getattr(column, kind).w < row.head else bands[kind] for kind in ("nmos", "pmos")}
+                low, high = contact_band(device)
+                drawing.terminals.append((device, "s" if device.s == net else "d", net, drawing.add(
+                    "diffusion", contact_x - enclosure, low, contact_x + cont + enclosure, high, net)))
+            own = {"nmos": contact_band(column.nmos), "pmos": contact_band(column.pmos)}
             if side_position == 0 and plan["shared_left"]:
                 # contacts of a shared diffusion sit where both actives are
                 shared = places[-1]["bands"]
@@ -141,8 +144,8 @@ def draw(cell, columns, placement, row, ports, ties):
 
         # gate poly
         if column.kind == "gate":
-            drawing.add("GatPoly", gate_x0, bands["nmos"][0] - rules["Gat.c"],
-                        gate_x1, bands["pmos"][1] + rules["Gat.c"], column.gate)
+            drawing.add("GatPoly", gate_x0, band(column.nmos)[0] - rules["Gat.c"],
+                        gate_x1, band(column.pmos)[1] + rules["Gat.c"], column.gate)
         else:
             drawing.add("GatPoly", gate_x0, row.low_bar[0], gate_x1, n_top + rules["Gat.c"], "VDD")
             drawing.add("GatPoly", gate_x0, p_bottom - rules["Gat.c"], gate_x1, row.high_bar[1], "VSS")

@@ -1,8 +1,8 @@
 """LEF abstract from the drawn shapes"""
 
-from pathlib import Path
-
 import klayout.db as db
+
+from thadl.views import write_view
 
 RAILS = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -61,7 +61,4 @@ def render(drawing, circuit, site="CoreSite", generator="thadl/layout/lef.py"):
 
 
 def write(drawing, circuit, folder):
-    path = Path(folder) / f"{drawing.cell}.lef"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(drawing, circuit))
-    return path
+    return write_view(folder, f"{drawing.cell}.lef", render(drawing, circuit))

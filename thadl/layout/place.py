@@ -64,7 +64,7 @@ def share_saving(left, right, rules):
             - left_gap - right_gap - rules["Cnt.a"])
 
 
-def place(columns, row, ties, max_time, rlimit_note=None):
+def place(columns, row, ties, max_time):
     """Solve one cell; anything but OPTIMAL raises SolveError."""
     rules, grid = row.rules, row.rules["grid"]
     model = cp_model.CpModel()

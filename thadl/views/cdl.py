@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from thadl.views import write_view
+
 
 def size(count_nm):
     """A length in nm in the kit's CDL notation."""
@@ -31,7 +33,4 @@ def render(circuit, generator="thadl/views/cdl.py"):
 
 
 def write(circuit, folder):
-    path = Path(folder) / f"{circuit.cell}.cdl"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(circuit))
-    return path
+    return write_view(folder, f"{circuit.cell}.cdl", render(circuit))

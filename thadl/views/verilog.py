@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from thadl.views import write_view
+
 
 def render(circuit, generator="thadl/views/verilog.py"):
     source = Path(circuit.source).name if circuit.source else circuit.cell
@@ -17,7 +19,4 @@ def render(circuit, generator="thadl/views/verilog.py"):
 
 
 def write(circuit, folder):
-    path = Path(folder) / f"{circuit.cell}.v"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(circuit))
-    return path
+    return write_view(folder, f"{circuit.cell}.v", render(circuit))

@@ -1,0 +1,40 @@
+"""ngspice run folders"""
+
+import pytest
+
+from thadl import spice
+
+GOOD = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.op\n.end\n"
+
+
+def test_unset_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+        spice.kit_root()
+
+
+def test_kit_missing_from_pdk_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="does not exist"):
+        spice.kit_root()
+
+
+def test_good_deck_runs_in_its_folder(tmp_path):
+    deck = tmp_path / "good.sp"
+    deck.write_text(GOOD)
+    folder = spice.run(deck, tmp_path / "run", {"note.txt": "kept\n"})
+    assert (folder / "note.txt").read_text() == "kept\n"
+    assert (folder / ".spiceinit").exists()
+    assert "5.000000e-01" in (folder / "ngspice.log").read_text()
+
+
+def test_ignored_line_fails_though_ngspice_exits_zero(tmp_path):
+    deck = tmp_path / "garbled.sp"
+    deck.write_text(GOOD.replace("R2 b 0 1k", "R2 b 0"))
+    with pytest.raises(spice.SpiceError, match="ignored!"):
+        spice.run(deck, tmp_path / "run")
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no deck"):
+        spice.run(tmp_path / "absent.sp", tmp_path / "run")

@@ -2,7 +2,7 @@
 
 THADL (transmission-gate hold and delay lines) is a library of delay, hold-fix and programmable delay cells for IHP SG13G2 at 1.2 V. Every cell is non-inverting (X = A) and is generated from Python source: a circuit description gives the schematic, a CP-SAT placer gives the layout, and z3 re-checks the drawn shapes against the layout rules before the GDS is written. The kit's DRC deck, Magic and netgen judge the result through the `signoff` command.
 
-Two single-height cells are drawn so far. They sit on the kit's CoreSite and abut sg13g2_stdcell cells.
+Two single-height cells are drawn so far. They sit on the kit's CoreSite and abut sg13g2_stdcell cells. The sizes below are the ones that `make library` prints. For comparison, sg13g2_dlygate4sd3_1 is 4.32 x 3.78 um (16.33 um2).
 
 | cell | structure | size |
 |---|---|---|
@@ -51,5 +51,5 @@ The row template (`thadl/tech/template.toml`) is read from the kit's cells by `m
 | cells/ | committed views: cdl/, lef/ |
 | signoff/ | thadl.toml, the locked thadl.limits.toml, pending |
 | tests/ | unit tests |
-| study/ | schematic studies and the second review's cases |
+| study/ | the schematic sizing study and the second review's cases, each with a README |
 | doc/ | design review |

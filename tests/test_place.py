@@ -6,6 +6,7 @@ from dataclasses import replace
 import pytest
 
 from thadl.circuits import load
+from thadl.layout.draw import draw
 from thadl.layout.place import SolveError, place
 from thadl.layout.row import columns_of
 
@@ -61,3 +62,14 @@ def test_column_at_the_room_fits(row):
     output = circuit.columns[-1]
     circuit.columns[-1] = replace(output, nmos=replace(output.nmos, w=row.n_room()))
     assert place(columns_of(circuit, row), row, True, 1.0).width > 0
+
+
+def test_drawing_keeps_the_width_that_was_solved(row):
+
+    for cell in ("thadl_tgdly4_1", "thadl_hold_1"):
+        circuit = load(cell)
+        columns = columns_of(circuit, row)
+        placement = place(columns, row, True, 1.0)
+        drawing = draw(cell, columns, placement, row, circuit.ports, True)
+        print(cell, "solved", placement.width, "drawn", drawing.content)
+        assert drawing.content == placement.width

@@ -33,6 +33,7 @@ class Drawing:
     cell: str
     width: int
     height: int
+    content: int = 0                                # drawn width before rounding to the site
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)      # (net, x, y, pin shape)
     gates: list = field(default_factory=list)       # (device, Shape of poly over active)
@@ -68,7 +69,7 @@ def draw(cell, columns, placement, row, ports, ties):
     cont, enclosure = rules["Cnt.a"], rules["Cnt.c"]
 
     # x plan of every column
-    cursor = row.margin["GatPoly"] + row.tie_pad + row.tie_gap if ties else row.margin["Activ"]
+    cursor, right_end = row.ends(ties)
     plans = []
     for position, column in enumerate(ordered):
         shared_left = position > 0 and placement.shared[position - 1]
@@ -89,15 +90,12 @@ def draw(cell, columns, placement, row, ports, ties):
                       "sides": (left_side, right_side), "shared_left": shared_left,
                       "shared_right": shared_right})
         cursor = gate_x1 + right_gap + cont + enclosure + rules["Act.b"]
-    content_right = cursor - rules["Act.b"]
-    if ties:
-        vdd_pad_x0 = content_right + row.tie_gap
-        content_right = vdd_pad_x0 + row.tie_pad + row.margin["GatPoly"]
-    else:
-        content_right += row.margin["Activ"]
+    content_right = cursor - rules["Act.b"] + right_end
+    vdd_pad_x0 = cursor - rules["Act.b"] + row.tie_gap
     site = row.site
     width = -(-content_right // site) * site
     drawing.width = width
+    drawing.content = content_right
 
     # devices and their diffusion
     n_top, p_bottom = row.n_top, row.p_bottom

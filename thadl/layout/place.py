@@ -49,11 +49,7 @@ def can_share(left, left_side, right, right_side):
 
 def fixed_width(columns, row, ties):
     rules = row.rules
-    if ties:
-        left = row.margin["GatPoly"] + row.tie_pad + row.tie_gap
-        right = row.tie_gap + row.tie_pad + row.margin["GatPoly"]
-    else:
-        left = right = row.margin["Activ"]
+    left, right = row.ends(ties)
     body = sum(column.length + 2 * column.end(rules) for column in columns)
     return left + right + body + (len(columns) - 1) * rules["Act.b"]
 

@@ -78,11 +78,17 @@ class Row:
         self.margin = {
             "Activ": self.snap_up(max(rules["Act.b"] / 2, rules["Act.b"] - kit["Activ"])),
             "GatPoly": self.snap_up(max(rules["Gat.b"] / 2, rules["Gat.b"] - kit["GatPoly"])),
-            "Metal1": self.snap_up(max(rules["M1.b"] / 2, rules["M1.b"] - kit["Metal1"])),
         }
 
         # diffusion contacts of narrow devices sit on a widened head
         self.head = contact + 2 * rules["Cnt.c"]
+
+    def ends(self, ties):
+        """Room from a cell side to the nearest active, on the left and on the right."""
+        if ties:
+            room = self.margin["GatPoly"] + self.tie_pad + self.tie_gap
+            return room, room
+        return self.margin["Activ"], self.margin["Activ"]
 
     def snap(self, value):
         grid = self.rules["grid"]

@@ -17,11 +17,11 @@ def abstract(cell, row):
 
 
 def test_gate_area_of_a_matches_the_hand_figure(row):
-    # input inverter of tgdly4_1: (0.15 + 0.97) um wide, 0.13 um long
+    # input inverter of tgdly4_1: (0.15 + 0.8) um wide, 0.13 um long
     _, text = abstract("thadl_tgdly4_1", row)
     area = float(re.search(r"ANTENNAGATEAREA ([\d.]+)", text).group(1))
     print("ANTENNAGATEAREA of A:", area)
-    assert abs(area - (0.15 + 0.97) * 0.13) < 1e-4
+    assert abs(area - (0.15 + 0.8) * 0.13) < 1e-4
 
 
 def test_size_site_and_pins(row):

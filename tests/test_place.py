@@ -47,21 +47,69 @@ def test_limit_one_step_short_fails(row):
     assert "not OPTIMAL" in message
 
 
+def widened(cell, name, row, nmos=None, pmos=None):
+    circuit = load(cell)
+    for number, column in enumerate(circuit.columns):
+        if column.name == name:
+            circuit.columns[number] = replace(
+                column, nmos=replace(column.nmos, w=nmos or column.nmos.w),
+                pmos=replace(column.pmos, w=pmos or column.pmos.w))
+    return circuit
+
+
 def test_column_too_tall_names_its_cause(row):
-    circuit = load("thadl_tgdly4_1")
-    output = circuit.columns[-1]
-    wide = replace(output.nmos, w=row.n_room() + row.rules["grid"])
-    circuit.columns[-1] = replace(output, nmos=wide)
-    print("output NMOS widened to", wide.w, "nm against a room of", row.n_room())
+    height = row.n_room(clear=True) + row.rules["grid"]
+    print("output NMOS widened to", height, "nm against a clear room of", row.n_room(clear=True))
+    circuit = widened("thadl_tgdly4_1", "output", row, nmos=height)
     with pytest.raises(SolveError, match="INFEASIBLE.*column output fits the row"):
         place(columns_of(circuit, row), row, True, 1.0)
 
 
-def test_column_at_the_room_fits(row):
-    circuit = load("thadl_tgdly4_1")
-    output = circuit.columns[-1]
-    circuit.columns[-1] = replace(output, nmos=replace(output.nmos, w=row.n_room()))
+def test_pmos_too_tall_names_its_cause(row):
+    height = row.p_room(clear=True) + row.rules["grid"]
+    circuit = widened("thadl_tgdly4_1", "output", row, pmos=height)
+    with pytest.raises(SolveError, match="INFEASIBLE.*column output fits the row"):
+        place(columns_of(circuit, row), row, True, 1.0)
+
+
+def test_column_at_the_clear_room_fits(row):
+    circuit = widened("thadl_tgdly4_1", "output", row,
+                      nmos=row.n_room(clear=True), pmos=row.p_room(clear=True))
     assert place(columns_of(circuit, row), row, True, 1.0).width > 0
+
+
+def test_wide_column_right_of_the_bars_fits(row):
+    height = row.n_room() + row.rules["grid"]
+    circuit = widened("thadl_hold_1", "middle", row, nmos=height)
+    placement = place(columns_of(circuit, row), row, True, 1.0)
+    print("order with a wide middle column:", placement.order)
+    assert placement.order.index("middle") > placement.order.index("tg4")
+
+
+def test_wide_column_never_stands_over_the_bars(row):
+    # the driver must sit left of the TGs to reach tg1 on the one track, so one step past
+    # the barred room leaves no placement
+    height = row.n_room() + row.rules["grid"]
+    circuit = widened("thadl_hold_1", "driver", row, nmos=height)
+    with pytest.raises(SolveError, match="INFEASIBLE"):
+        place(columns_of(circuit, row), row, True, 1.0)
+
+
+def test_column_at_the_barred_room_may_stay_left(row):
+    circuit = widened("thadl_tgdly4_1", "input", row, nmos=row.n_room(), pmos=row.p_room())
+    placement = place(columns_of(circuit, row), row, True, 1.0)
+    print("order with the input at the barred room:", placement.order)
+    assert placement.order.index("input") < placement.order.index("tg1")
+
+
+def test_cell_without_ties_has_clear_room_everywhere(row):
+    circuit = load("thadl_hold_1")
+    circuit.columns = [column for column in circuit.columns if not column.name.startswith("tg")]
+    columns = columns_of(circuit, row)
+    assert all(column.kind == "gate" for column in columns)
+    placement = place(columns, row, False, 1.0)
+    print("order without ties:", placement.order)
+    assert placement.width > 0
 
 
 def test_drawing_keeps_the_width_that_was_solved(row):

@@ -91,7 +91,6 @@ def draw(cell, columns, placement, row, ports, ties):
                       "shared_right": shared_right})
         cursor = gate_x1 + right_gap + cont + enclosure + rules["Act.b"]
     content_right = cursor - rules["Act.b"] + right_end
-    vdd_pad_x0 = cursor - rules["Act.b"] + row.tie_gap
     site = row.site
     width = -(-content_right // site) * site
     drawing.width = width
@@ -216,18 +215,18 @@ def draw(cell, columns, placement, row, ports, ties):
 
     # poly bars and their rail ties
     if ties:
-        tied = [plan["gate"] for plan in plans if plan["column"].kind == "tied"]
-        left_pad = row.margin["GatPoly"]
-        drawing.add("GatPoly", left_pad, row.high_bar[0], max(x1 for _, x1 in tied), row.high_bar[1], "VSS")
-        drawing.add("GatPoly", left_pad, row.vss_tie["pad"][0], left_pad + row.tie_pad, row.vss_tie["pad"][1], "VSS")
-        contact_x = left_pad + rules["Cnt.d"]
+        tied_end = max(plan["gate"][1] for plan in plans if plan["column"].kind == "tied")
+        vss_x, vdd_x = row.tie_x("VSS"), row.tie_x("VDD")
+        drawing.add("GatPoly", vss_x, row.high_bar[0], tied_end, row.high_bar[1], "VSS")
+        drawing.add("GatPoly", vss_x, row.vss_tie["pad"][0], vss_x + row.tie_pad, row.vss_tie["pad"][1], "VSS")
+        contact_x = vss_x + rules["Cnt.d"]
         low, high = row.vss_tie["contact"]
         drawing.add("Cont", contact_x, low, contact_x + cont, high, "VSS")
         drawing.add("Metal1", contact_x, rail_mid["VSS"], contact_x + cont, high + end, "VSS")
 
-        drawing.add("GatPoly", min(x0 for x0, _ in tied), row.low_bar[0], vdd_pad_x0 + row.tie_pad, row.low_bar[1], "VDD")
-        drawing.add("GatPoly", vdd_pad_x0, row.vdd_tie["pad"][0], vdd_pad_x0 + row.tie_pad, row.vdd_tie["pad"][1], "VDD")
-        contact_x = vdd_pad_x0 + rules["Cnt.d"]
+        drawing.add("GatPoly", vdd_x, row.low_bar[0], tied_end, row.low_bar[1], "VDD")
+        drawing.add("GatPoly", vdd_x, row.vdd_tie["pad"][0], vdd_x + row.tie_pad, row.vdd_tie["pad"][1], "VDD")
+        contact_x = vdd_x + rules["Cnt.d"]
         low, high = row.vdd_tie["contact"]
         drawing.add("Cont", contact_x, low, contact_x + cont, high, "VDD")
         drawing.add("Metal1", contact_x, low - end, contact_x + cont, rail_mid["VDD"], "VDD")

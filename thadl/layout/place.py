@@ -70,15 +70,21 @@ def place(columns, row, ties, max_time):
     track_count = len(row.tracks)
 
     # fit of each column in the row, as assumptions that name the cause
-    fits = []
-    for column in columns:
+    fits, needs_clear = [], {}
+    for number, column in enumerate(columns):
         fit = model.NewBoolVar(f"column {column.name} fits the row")
-        room_n = row.n_room() if column.kind == "gate" else row.n_top - row.low_bar[1] - rules["Gat.d"]
-        room_p = row.p_room() if column.kind == "gate" else row.high_bar[0] - rules["Gat.d"] - row.p_bottom
-        height_n = model.NewIntVar(column.nmos.w, column.nmos.w, f"{column.name} nmos height")
-        height_p = model.NewIntVar(column.pmos.w, column.pmos.w, f"{column.name} pmos height")
-        model.Add(height_n <= room_n).OnlyEnforceIf(fit)
-        model.Add(height_p <= room_p).OnlyEnforceIf(fit)
+        if column.kind == "gate":
+            barred = column.nmos.w <= row.n_room() and column.pmos.w <= row.p_room()
+            clear = column.nmos.w <= row.n_room(clear=True) and column.pmos.w <= row.p_room(clear=True)
+            if not clear:
+                model.AddBoolOr([]).OnlyEnforceIf(fit)
+            elif ties and not barred:
+                needs_clear[number] = fit
+        else:
+            room_n = row.n_top - row.low_bar[1] - rules["Gat.d"]
+            room_p = row.high_bar[0] - rules["Gat.d"] - row.p_bottom
+            if column.nmos.w > room_n or column.pmos.w > room_p:
+                model.AddBoolOr([]).OnlyEnforceIf(fit)
         fits.append(fit)
     model.AddAssumptions(fits)
 
@@ -102,8 +108,14 @@ def place(columns, row, ties, max_time):
         arcs.append((0, 0, model.NewBoolVar("alone")))
     model.AddCircuit(arcs)
 
-    # a mirrored row is as good, so keep the first column of the description left of the last
-    if count > 1:
+    # a wide gate column stands right of every tied column, past the ends of the poly bars
+    tied = [number for number, column in enumerate(columns) if column.kind == "tied"]
+    for number, fit in needs_clear.items():
+        for other in tied:
+            model.Add(position[number] > position[other]).OnlyEnforceIf(fit)
+
+    # without ties a mirrored row is as good, so keep the first column left of the last
+    if count > 1 and not ties:
         model.Add(position[0] < position[count - 1])
 
     # shared diffusion between neighbours

@@ -50,6 +50,17 @@ class Row:
         self.p_ceiling = min(self.high_bar[0] - rules["Gat.b"] - rules["Gat.c"],
                              self.psd_pmos[1] - rules["pSD.i"])
 
+        # columns right of every tied column are clear of both bars
+        vss_top, ptap_top = self.vss[1], self.taps["ptap"]["y"][1]
+        self.n_floor_clear = max(self.psd_tap[1] + rules["pSD.j"],
+                                ptap_top + rules["Gat.d"] + rules["Gat.c"],
+                                ptap_top + rules["Act.b"],
+                                vss_top + rules["M1.b"] + rules["M1.c1"] - rules["Cnt.c"])
+        self.p_ceiling_clear = min(self.psd_pmos[1] - rules["pSD.i"],
+                                  ntap_bottom - rules["Gat.d"] - rules["Gat.c"],
+                                  ntap_bottom - rules["Act.b"],
+                                  self.vdd[0] - rules["M1.b"] - rules["M1.c1"] + rules["Cnt.c"])
+
         # channel tracks between the device bands
         self.track_height = rules["Cnt.a"] + 2 * rules["M1.c1"]
         low = self.n_top - rules["Cnt.c"] + rules["M1.c1"] + rules["M1.b"]
@@ -70,6 +81,9 @@ class Row:
         self.vss_tie = {"contact": (top - contact, top),
                         "pad": (top - contact - rules["Cnt.d"], self.high_bar[1])}
         self.tie_pad = contact + 2 * rules["Cnt.d"]
+
+        # both ties sit at the left end, VSS outside, their Metal1 straps side by side
+        self.tie_step = contact + 2 * rules["M1.c"] + rules["M1.b"]
         self.tie_gap = max(rules["M1.b"] - rules["Cnt.d"] - (rules["Cnt.c"] - rules["M1.c1"]),
                            rules["Cnt.e"] - rules["Cnt.d"], rules["Gat.d"])
 
@@ -86,9 +100,13 @@ class Row:
     def ends(self, ties):
         """Room from a cell side to the nearest active, on the left and on the right."""
         if ties:
-            room = self.margin["GatPoly"] + self.tie_pad + self.tie_gap
-            return room, room
+            left = self.margin["GatPoly"] + self.tie_step + self.tie_pad + self.tie_gap
+            return left, self.margin["Activ"]
         return self.margin["Activ"], self.margin["Activ"]
+
+    def tie_x(self, rail):
+        """Left edge of a tie's poly pad."""
+        return self.margin["GatPoly"] + (self.tie_step if rail == "VDD" else 0)
 
     def snap(self, value):
         grid = self.rules["grid"]
@@ -98,11 +116,11 @@ class Row:
         grid = self.rules["grid"]
         return int(-(-value // grid)) * grid
 
-    def n_room(self):
-        return self.n_top - self.n_floor
+    def n_room(self, clear=False):
+        return self.n_top - (self.n_floor_clear if clear else self.n_floor)
 
-    def p_room(self):
-        return self.p_ceiling - self.p_bottom
+    def p_room(self, clear=False):
+        return (self.p_ceiling_clear if clear else self.p_ceiling) - self.p_bottom
 
 
 @dataclass

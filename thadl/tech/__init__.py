@@ -22,6 +22,10 @@ LAYERS = {
 }
 
 
+# rules given in um2 in the table
+AREA_RULES = ("Act.d", "Act.e", "Gat.e", "M1.d", "Mn.d", "pSD.k")
+
+
 class TechError(Exception):
     pass
 
@@ -44,8 +48,7 @@ def load_rules(path=HERE / "rules.toml"):
         for name, value in table.items():
             if not name.startswith(group + "."):
                 raise TechError(f"rule {name} is filed under [{group}] in {path}")
-            area = name in ("Act.d", "Act.e", "Gat.e", "M1.d", "Mn.d", "pSD.k")
-            rules[name] = int(round(value * 1e6)) if area else nm(value)
+            rules[name] = int(round(value * 1e6)) if name in AREA_RULES else nm(value)
     return rules
 
 

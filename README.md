@@ -43,6 +43,8 @@ The build prints each cell's column count, width, area and solve effort. After a
 
 The row template (`thadl/tech/template.toml`) is read from the kit's cells by `make template`. Do not edit it.
 
+The rule table is a copy, so the unit tests compare each of its values and the grid with the kit's KLayout DRC rule values, within 0.001 nm (0.001 nm2 for an area). A rule the kit no longer gives fails, as does a kit file that is missing or cannot be read. When a kit update changes a value, `make test` names the rule, and you edit the table by hand and keep its Layout Rules citation.
+
 ## Repository
 
 | folder | contents |

@@ -118,10 +118,50 @@ The schematic sizing study (``study/sizing``) gave two results that the plan did
    * - F1
      - thadl_tgdly4_1 with four minimum TGs keeps its rise and fall delays within 15% at tt with 10 fF (1.045), but not at tt with 50 fF (1.168) or at ss with 1 fF (1.189). Widening the TG PMOS to 0.40 um held 1.09 over all six points.
      - medium
-     - None yet. The specification asks for minimum TGs, so the skewed inverters stay until the plan settles which rule wins.
-     - sizing study, deck thadl_tgdly4_1 (pending: ``plan:tgdly4_1:rise_fall``)
+     - The TGs keep the minimum length, and the TG PMOS is 0.40 um wide. With the drive-1 output inverter (0.74/1.12 um) and an input PMOS of 0.8 um, rise over fall at 23.4 fF is within the 15% of the specification at both corners on the extracted netlist.
+     - spec rows tgdly4_rise_fall and tgdly4_slew_ratio of the delay_cells testbench, at typ_1p20V_25C and slow_1p08V_125C
    * - F2
      - thadl_tgdly4_1 gives 0.58 times the delay per area of sg13g2_dlygate4sd3_1 at tt (277 ps in 19.96 um2), because the two rail ties and the inverters cost more area than four short TGs save.
      - low
      - None. The cell is the short, fine step of the library. thadl_hold_1 gives 2.02 times the delay per area of sg13g2_dlygate4sd3_1 at tt.
      - sizing study, decks of both cells and of sg13g2_dlygate4sd3_1
+
+Review of the output stages
+---------------------------
+
+The drive-1 outputs, the two-stage output of the hold cells, the delay_cells testbench, the footprint rule, the pin rule, the order of dont_touch in the block and the budgets were read in a further review. It used the kit's Liberty tables, the hold repair and resizer of OpenROAD and two short OpenROAD runs, and no ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A hold cell with a DLY footprint becomes the only hold buffer of OpenROAD's repair, which picks the cell with the best delay per area and inserts it only where the setup slack exceeds its delay. A path with 0.1 ns of hold violation and 1.3 ns of setup slack keeps its violation with a 1.4 ns hold_1, where sg13g2_dlygate4sd3_1 (0.39 ns) fixes it. On gcd with a hold margin of 0.5 ns the repair took hold_1 for all 41 pads and spent 1190 um2 against 621 um2 for the kit alone.
+     - high
+     - No thadl footprint contains DLY, DEL or dlygate. The hold cells are used by choice for violations larger than one kit delay cell, and their datasheet gives the flow settings.
+     - a unit test on the Liberty footprints, and an OpenROAD run of the two-flop path with the thadl Liberty loaded (pending: ``thadl:liberty``, ``plan:liberty:footprints``, ``plan:block:hold_repair``)
+   * - V2
+     - The hold area figure used the shorter edge at 23.4 fF, while the margins of the plan were means of both edges at 64.8 fF. On the shorter edge the first layout gave 1.46 at tt, so the choice of edge alone flipped the verdict.
+     - high
+     - The figure is the one OpenROAD ranks by: the shorter edge, a copy of the cell as the load, over the area, against the same figure of sg13g2_dlygate4sd3_1, at both corners of the configuration.
+     - spec row hold_area_ratio of the delay_cells testbench at typ_1p20V_25C and slow_1p08V_125C, and a unit test that works one ratio by hand from given delays and areas
+   * - V3
+     - A rule that put every pin on a Metal2 track at a pitch of 0.48 um could be met while the ihp-sg13g2 platform lays Metal2 tracks every 0.42 um, so the pins would still be reached off the grid.
+     - medium
+     - The rule is dropped. Pin access is judged by the routed block.
+     - the detailed route of the proving block and signoff routed (pending: ``thadl:routed``)
+   * - V4
+     - The budget table totalled 200 CPU-minutes and 111 wall minutes on two cores, while the text said 105, and CI must end in 60 minutes.
+     - medium
+     - One table of 88 CPU-minutes, about 55 wall minutes on two cores. pdly4 codes 1 to 14 drop to one point if the first extracted run needs it, and each fault checks only its own cell.
+     - CI timed under ``taskset -c 0,1`` whenever a cell, bench or fault is added (pending: ``plan:budget:two_cores``)
+   * - V5
+     - With one footprint a family, a setup repair may swap thadl_tgdly4_1 for thadl_tgdly2_1, which has the same output devices and is faster, so a delay placed on purpose would be halved.
+     - medium
+     - Each delay value has a footprint of its own. Only drive variants share one (hold_1 and hold_2, pdly4_1 and pdly4_2).
+     - a unit test that no two thadl cells of different delay share a footprint (pending: ``plan:liberty:footprints``)

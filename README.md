@@ -2,14 +2,14 @@
 
 THADL (transmission-gate hold and delay lines) is a library of delay, hold-fix and programmable delay cells for IHP SG13G2 at 1.2 V. Every cell is non-inverting (X = A) and is generated from Python source: a circuit description gives the schematic, a CP-SAT placer gives the layout, and z3 re-checks the drawn shapes against the layout rules before the GDS is written. The kit's DRC deck, Magic and netgen judge the result through the `signoff` command.
 
-Two single-height cells are drawn so far. They sit on the kit's CoreSite and abut sg13g2_stdcell cells. The sizes below are the ones that `make library` prints. For comparison, sg13g2_dlygate4sd3_1 is 4.32 x 3.78 um (16.33 um2).
+Two single-height cells are drawn so far. They sit on the kit's CoreSite and abut sg13g2_stdcell cells. Both end in a drive-1 inverter, with the output devices of sg13g2_buf_1 (PMOS 1.12 um, NMOS 0.74 um), so their output transitions and load range match the kit's drive-1 cells. The sizes below are the ones that `make library` prints. For comparison, sg13g2_dlygate4sd3_1 is 4.32 x 3.78 um (16.33 um2).
 
 | cell | structure | size |
 |---|---|---|
-| thadl_tgdly4_1 | input inverter, four minimum TGs, output inverter | 5.28 x 3.78 um (19.96 um2) |
-| thadl_hold_1 | input inverter, four TGs with 0.7 um channels, output inverter | 7.68 x 3.78 um (29.03 um2) |
+| thadl_tgdly4_1 | input inverter, four TGs of 0.13 um length, drive-1 output inverter | 5.28 x 3.78 um (19.96 um2) |
+| thadl_hold_1 | two input inverters, four TGs of 0.9 um length, a middle inverter, drive-1 output inverter | 10.56 x 3.78 um (39.92 um2) |
 
-The TG gates are tied to the rails through poly bars (NMOS gates to VDD, PMOS gates to VSS), so each TG is a fixed resistor. The other cells of the first release are listed in `signoff/pending` until they are drawn.
+The TG gates are tied to the rails through poly bars (NMOS gates to VDD, PMOS gates to VSS), so each TG is a fixed resistor. Both bars enter from the left end of the cell, where their two rail ties stand side by side. The inverters right of the last TG are therefore clear of the bars and can be as tall as the kit's drive-1 devices. The device sizes and the TG length of thadl_hold_1 come from the sizing study (`study/sizing`). The other cells of the first release are listed in `signoff/pending` until they are drawn.
 
 ## Setting up
 

@@ -1,0 +1,1 @@
+"""Figures of the sign-off benches, computed from what their decks print"""

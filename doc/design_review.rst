@@ -121,10 +121,10 @@ The schematic sizing study (``study/sizing``) gave two results that the plan did
      - The TGs keep the minimum length, and the TG PMOS is 0.40 um wide. With the drive-1 output inverter (0.74/1.12 um) and an input PMOS of 0.8 um, rise over fall at 23.4 fF is within the 15% of the specification at both corners on the extracted netlist.
      - spec rows tgdly4_rise_fall and tgdly4_slew_ratio of the delay_cells testbench, at typ_1p20V_25C and slow_1p08V_125C
    * - F2
-     - thadl_tgdly4_1 gives 0.58 times the delay per area of sg13g2_dlygate4sd3_1 at tt (277 ps in 19.96 um2), because the two rail ties and the inverters cost more area than four short TGs save.
+     - thadl_tgdly4_1 gives about half the delay per area of sg13g2_dlygate4sd3_1. In the delay_cells testbench at typ_1p20V_25C, with a copy of itself as the load, its shorter edge is 236.6 ps in 19.96 um2 against 382.1 ps in 16.33 um2, a factor of 0.51. The rail ties and the drive-1 output cost more area than four short TGs save.
      - low
-     - None. The cell is the short, fine step of the library. thadl_hold_1 gives 2.02 times the delay per area of sg13g2_dlygate4sd3_1 at tt.
-     - sizing study, decks of both cells and of sg13g2_dlygate4sd3_1
+     - None. The cell is the short, fine step of the library. thadl_hold_1 gives 1.88 times the delay per area of sg13g2_dlygate4sd3_1 on the same measure.
+     - the raw delays printed by the delay_cells testbench
 
 Review of the output stages
 ---------------------------

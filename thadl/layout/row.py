@@ -51,11 +51,10 @@ class Row:
                              self.psd_pmos[1] - rules["pSD.i"])
 
         # columns right of every tied column are clear of both bars
-        vss_top, ptap_top = self.vss[1], self.taps["ptap"]["y"][1]
         self.n_floor_clear = max(self.psd_tap[1] + rules["pSD.j"],
                                 ptap_top + rules["Gat.d"] + rules["Gat.c"],
                                 ptap_top + rules["Act.b"],
-                                vss_top + rules["M1.b"] + rules["M1.c1"] - rules["Cnt.c"])
+                                self.vss[1] + rules["M1.b"] + rules["M1.c1"] - rules["Cnt.c"])
         self.p_ceiling_clear = min(self.psd_pmos[1] - rules["pSD.i"],
                                   ntap_bottom - rules["Gat.d"] - rules["Gat.c"],
                                   ntap_bottom - rules["Act.b"],

@@ -45,13 +45,28 @@ The row template (`thadl/tech/template.toml`) is read from the kit's cells by `m
 
 The rule table is a copy, so the unit tests compare each of its values and the grid with the kit's KLayout DRC rule values, within 0.001 nm (0.001 nm2 for an area). A rule the kit no longer gives fails, as does a kit file that is missing or cannot be read. When a kit update changes a value, `make test` names the rule, and you edit the table by hand and keep its Layout Rules citation.
 
+## Testbenches
+
+`benches/delay_cells.sp` holds both cells to sg13g2_dlygate4sd3_1 on the extracted netlists at both corners of the configuration. One ramp of 96.6 ps (20 to 80 %) drives every cell, and X is loaded by a copy of the same cell, by 23.4 fF and by 300 fF. The post script `benches/delay_cells.py` takes the areas from the LEF views and prints the five figures that the specification judges. From the last `signoff run`:
+
+| figure | limit | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| hold_1_area_ratio | at least 1.5 | 1.876 | 1.969 |
+| hold_1_slew_ratio | at most 1.5 | 1.443 | 1.395 |
+| hold_1_rise_fall | at most 1.15 | 1.013 | 1.080 |
+| tgdly4_1_slew_ratio | at most 1.5 | 1.213 | 1.224 |
+| tgdly4_1_rise_fall | at most 1.15 | 1.015 | 1.039 |
+
+To run the testbench alone while you work on a cell, use `signoff sim signoff/thadl.toml delay_cells --corner typ_1p20V_25C`.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, views |
-| cells/ | committed views: cdl/, lef/ |
+| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, views, bench (figures of the testbenches) |
+| cells/ | committed views: cdl/, lef/, verilog/ |
+| benches/ | testbench decks of the specification and their post scripts |
 | signoff/ | thadl.toml, the locked thadl.limits.toml, pending |
 | tests/ | unit tests |
-| study/ | the schematic sizing study and the second review's cases, each with a README |
+| study/ | the sizing study and the second review's cases, each with a README |
 | doc/ | design review |

@@ -47,7 +47,7 @@ The rule table is a copy, so the unit tests compare each of its values and the g
 
 ## Testbenches
 
-`benches/delay_cells.sp` holds both cells to sg13g2_dlygate4sd3_1 on the extracted netlists at both corners of the configuration. One ramp of 96.6 ps (20 to 80 %) drives every cell, and X is loaded by a copy of the same cell, by 23.4 fF and by 300 fF. The post script `benches/delay_cells.py` takes the areas from the LEF views and prints the five figures that the specification judges. From the last `signoff run`:
+`benches/delay_cells.sp` holds both cells to sg13g2_dlygate4sd3_1 on the extracted netlists at both corners of the configuration. One ramp of 96.6 ps (20 to 80 %) drives every cell, and X is loaded by a copy of the same cell, by 23.4 fF and by 300 fF. The post script `benches/delay_cells.py` takes the areas from the LEF views and prints the five figures that the specification judges. The figures below come from `signoff run signoff/thadl.toml --only spec` on the cells as drawn in this version.
 
 | figure | limit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|

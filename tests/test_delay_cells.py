@@ -178,9 +178,9 @@ def test_kit_lef_needs_pdk_root():
         dc.lef_path("sg13g2_dlygate4sd3_1", ".", None)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 def test_kit_cell_area_from_the_kit_lef():
-    assert dc.area("sg13g2_dlygate4sd3_1", ROOT, os.environ["PDK_ROOT"]) == pytest.approx(4.32 * 3.78)
+    # the kit must be there: without PDK_ROOT this fails, as the testbench would
+    assert dc.area("sg13g2_dlygate4sd3_1", ROOT, os.environ.get("PDK_ROOT")) == pytest.approx(4.32 * 3.78)
 
 
 # the post script as signoff runs it

@@ -1,296 +1,556 @@
 #!/usr/bin/env python3
 # THADL sizing study
 
-import itertools
-import math
-import os
+import argparse
+import csv
+import re
+import shutil
+import subprocess
 import sys
+import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from itertools import product
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
 from thadl import spice  # noqa: E402
+from thadl.build import solve_limit  # noqa: E402
+from thadl.circuits import GRID_NM, MIN_L_NM, MIN_W_NM, CircuitError, load  # noqa: E402
+from thadl.layout.draw import draw, write_gds  # noqa: E402
+from thadl.layout.place import place  # noqa: E402
+from thadl.layout.recheck import recheck  # noqa: E402
+from thadl.layout.row import LayoutError, Row, columns_of  # noqa: E402
+from thadl.stage import stage  # noqa: E402
+from thadl.views import cdl, write_view  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[1]
+GENERATOR = "study/sizing/sizing.py"
 BUILD = ROOT / "build" / "study" / "sizing"
-DECKS = HERE / "decks"
-CELLS = HERE / "thadl_sizing_cells.sp"
-JOBS = 3
+LIMITS = ROOT / "signoff" / "thadl.limits.toml"
+KIT_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+KIT_SPICE = Path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+JOBS = 2
 
-CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125)}
-LOADS = (1e-15, 10e-15, 50e-15)
-RAMP = 93e-12
-T_RISE = 0.1e-9
-PULSE_WIDTH = 6e-9
-T_STOP = 13e-9
-
-HEIGHT = 3.78
-DRAWN = {
-    "thadl_tgdly4_1": (5.28, 0.13),
-    "thadl_hold_1": (7.68, 0.70),
-}
-KIT = {
-    "sg13g2_dlygate4sd1_1": 3.84,
-    "sg13g2_dlygate4sd2_1": 3.84,
-    "sg13g2_dlygate4sd3_1": 4.32,
-}
 REFERENCE = "sg13g2_dlygate4sd3_1"
-COLUMNS = "load tr tf slr slf qr qf".split()
-SIZES = "wn0 wp0 wnt wpt lt wn1 wp1".split()
+KIT_CELLS = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
+
+# bench of the delay_cells rows
+RAMP = 96.6e-12 / 0.6
+T_RISE = 100e-12
+T_FALL = 16e-9
+T_STOP = 28e-9
+STEP = 2e-12
+LOADS = {"copy": None, "c23p4f": 23.4e-15, "c300f": 300e-15}
+SLEW_LOADS = ("c23p4f", "c300f")
+RISE_FALL_LOAD = "c23p4f"
+EDGES = ("rise", "fall")
+SETTLED = 0.01
+
+# study grids
+TGDLY4_GRID = {"wp0": (0.3, 0.5, 0.8), "wpt": (0.15, 0.3, 0.4, 0.6)}
+HOLD_GRID = {"lt": (0.7, 0.8, 0.9, 1.0), "middle": ((0.3, 0.6), (0.4, 0.75), (0.6, 1.0))}
+HOLD_LENGTHS = (0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0)
 
 
-def say(text):
+class StudyError(Exception):
+    pass
+
+
+def say(text=""):
     print(text, flush=True)
 
 
-def area(cell):
-    if cell in KIT:
-        return KIT[cell] * HEIGHT
-    return DRAWN[cell][0] * HEIGHT
+# specification
+
+def corners(path=LIMITS):
+    """Corners of the sign-off, by name: (process, vdd, temp)."""
+    found = {}
+    for entry in tomllib.loads(path.read_text()).get("corner", []):
+        extra = set(entry) - {"name", "process", "vdd", "temp"}
+        if extra:
+            raise StudyError(f"{path}: corner {entry.get('name')} sets {sorted(extra)}, "
+                             f"which this study does not apply")
+        found[entry["name"]] = (entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    if not found:
+        raise StudyError(f"{path}: no [[corner]] entries")
+    return found
 
 
-def estimated_area(cell, length):
-    # Scale the drawn width by the four TG lengths, on the 0.48 um site grid
-    drawn, drawn_length = DRAWN[cell]
-    width = drawn + 4 * (length - drawn_length)
-    return math.ceil(round(width / 0.48, 6)) * 0.48 * HEIGHT
+def delay_rows(path=LIMITS):
+    """Rows of the delay_cells bench: {(cell, figure): (row name, min, max)}."""
+    rows = {}
+    for entry in tomllib.loads(path.read_text()).get("spec", []):
+        bench, _, name = entry["figure"].partition(".")
+        if bench != "delay_cells":
+            continue
+        for figure in ("area_ratio", "slew_ratio", "rise_fall"):
+            if name.endswith("_" + figure):
+                cell = "thadl_" + name[: -len(figure) - 1]
+                rows[cell, figure] = (entry["name"], entry.get("min"), entry.get("max"))
+                break
+        else:
+            raise StudyError(f"{path}: row {entry['name']} has a figure this study does not know")
+    if not rows:
+        raise StudyError(f"{path}: no delay_cells rows")
+    return rows
 
 
-def deck(cell, corner, loads, sizes=None, cells_path=None):
-    library, vdd, temp = CORNERS[corner]
+# figures of the delay_cells rows
+
+def rise_fall(rise, fall):
+    return max(rise, fall) / min(rise, fall)
+
+
+def area_ratio(delays, area, reference_delays, reference_area):
+    return (min(delays) / area) / (min(reference_delays) / reference_area)
+
+
+def slew_ratio(slews, reference_slews):
+    """Worst over the loads of the slower X transition over the reference's slower one."""
+    return max(max(slews[load]) / max(reference_slews[load]) for load in SLEW_LOADS)
+
+
+def figures(result, area, reference, reference_area):
+    def pair(values, load, kind):
+        return tuple(values[load, edge, kind] for edge in EDGES)
+
+    return {
+        "area_ratio": area_ratio(pair(result, "copy", "delay"), area,
+                                 pair(reference, "copy", "delay"), reference_area),
+        "slew_ratio": slew_ratio({load: pair(result, load, "slew") for load in SLEW_LOADS},
+                                 {load: pair(reference, load, "slew") for load in SLEW_LOADS}),
+        "rise_fall": rise_fall(*pair(result, RISE_FALL_LOAD, "delay")),
+    }
+
+
+def misses(cell, found, rows):
+    failed = []
+    for (row_cell, figure), (name, low, high) in rows.items():
+        if row_cell != cell:
+            continue
+        value = found[figure]
+        if (low is not None and value < low) or (high is not None and value > high):
+            failed.append(name)
+    return failed
+
+
+# variants of the cells
+
+@dataclass
+class Variant:
+    name: str
+    base: str
+    sizes: dict          # study parameters, for the tables
+    circuit: object      # None for a kit cell
+
+
+def resized(circuit, name, overrides):
+    """A copy of circuit under a new cell name, with {device: {"w" or "l": um}} applied."""
+    known = {device.name for device in circuit.devices}
+    unknown = set(overrides) - known
+    if unknown:
+        raise CircuitError(f"{circuit.cell} has no device {sorted(unknown)}")
+
+    def size(device, key, value):
+        count = round(value * 1000)
+        least = MIN_W_NM if key == "w" else MIN_L_NM
+        if abs(count - value * 1000) > 1e-6 or count % GRID_NM or count < least:
+            raise CircuitError(f"{name}: {device.name} {key} = {value} um is off the grid "
+                               f"or under the least size")
+        return count
+
+    def apply(device):
+        changes = {key: size(device, key, value) for key, value in overrides.get(device.name, {}).items()}
+        return replace(device, **changes)
+
+    columns = [replace(column, nmos=apply(column.nmos), pmos=apply(column.pmos))
+               for column in circuit.columns]
+    return replace(circuit, cell=name, columns=columns)
+
+
+def label(value):
+    return f"{value:.2f}".replace(".", "p")
+
+
+def columns_by_name(circuit):
+    return {column.name: column for column in circuit.columns}
+
+
+def tgdly4_sizes(circuit):
+    columns = columns_by_name(circuit)
+    return {"wp0": columns["input"].pmos.w / 1000, "wpt": columns["tg1"].pmos.w / 1000}
+
+
+def hold_sizes(circuit):
+    columns = columns_by_name(circuit)
+    middle = columns["middle"]
+    return {"lt": columns["tg1"].nmos.l / 1000,
+            "middle": f"{middle.nmos.w / 1000:g}/{middle.pmos.w / 1000:g}"}
+
+
+SIZES = {"thadl_tgdly4_1": tgdly4_sizes, "thadl_hold_1": hold_sizes}
+
+
+def variant(cell, name, overrides):
+    circuit = resized(load(cell), name, overrides)
+    return Variant(name, cell, SIZES[cell](circuit), circuit)
+
+
+def tgdly4_variant(wp0=None, wpt=None, name=None):
+    overrides = {}
+    for column in load("thadl_tgdly4_1").columns:
+        if column.name == "input" and wp0 is not None:
+            overrides[column.pmos.name] = {"w": wp0}
+        elif column.name.startswith("tg") and wpt is not None:
+            overrides[column.pmos.name] = {"w": wpt}
+    return variant("thadl_tgdly4_1", name or f"thadl_tgdly4_1_wp0_{label(wp0)}_wpt_{label(wpt)}",
+                   overrides)
+
+
+def hold_variant(lt, middle=None, name=None):
+    overrides = {}
+    for column in load("thadl_hold_1").columns:
+        if column.name.startswith("tg"):
+            overrides[column.nmos.name] = {"l": lt}
+            overrides[column.pmos.name] = {"l": lt}
+        elif column.name == "middle" and middle:
+            overrides[column.nmos.name] = {"w": middle[0]}
+            overrides[column.pmos.name] = {"w": middle[1]}
+    if name is None:
+        name = f"thadl_hold_1_lt_{label(lt)}_mid_{label(middle[0])}"
+    return variant("thadl_hold_1", name, overrides)
+
+
+def kit_variant(cell):
+    return Variant(cell, cell, {}, None)
+
+
+# areas and drawings
+
+def drawn(variant, row):
+    columns = columns_of(variant.circuit, row)
+    ties = any(column.kind == "tied" for column in columns)
+    placement = place(columns, row, ties, solve_limit(variant.base))
+    return draw(variant.name, columns, placement, row, variant.circuit.ports, ties)
+
+
+def drawn_area(drawing):
+    return drawing.width * drawing.height / 1e6
+
+
+def kit_areas(kit):
+    text = (kit / KIT_LEF).read_text()
+    areas = {}
+    for cell in KIT_CELLS:
+        found = re.search(rf"^MACRO {cell}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M | re.S)
+        if not found:
+            raise StudyError(f"{kit / KIT_LEF} has no SIZE for {cell}")
+        areas[cell] = float(found[1]) * float(found[2])
+    return areas
+
+
+# netlists and decks
+
+def schematic_netlist(circuit):
+    """The CDL view as ngspice reads it: the kit's devices are subcircuits, so M becomes XM."""
+    text = cdl.render(circuit, GENERATOR)
+    return re.sub(r"^M", "XM", text, flags=re.M)
+
+
+def port_order(netlist_text, cell):
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist_text, re.I | re.M)
+    if not found:
+        raise StudyError(f"no .subckt {cell} in its netlist")
+    return found[1].split()
+
+
+def deck(cell, ports, corner, setting, include):
+    process, vdd, temp = setting
+    nets = {"VDD": "vdd", "VSS": "0"}
     half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
-    t_fall = T_RISE + RAMP + PULSE_WIDTH
 
-    # Place the cell with its own port order
-    if cell in KIT:
-        instance = f"XDUT x a vdd 0 {cell}"
-    else:
-        values = " ".join(f"{key}={value}u" for key, value in (sizes or {}).items())
-        instance = f"XDUT a x vdd 0 {cell} {values}".rstrip()
+    def instance(name, a, x):
+        pins = dict(nets, A=a, X=x)
+        return f"X{name} {' '.join(pins[port] for port in ports)} {cell}"
 
-    lines = [
-        f"THADL sizing study {cell} {corner} ({library}, {vdd} V, {temp} C)",
-        f".lib cornerMOSlv.lib {library}",
-        ".include sg13g2_stdcell.spice",
-        f".include {cells_path or '../' + CELLS.name}",
-        f".temp {temp}",
-        ".options method=gear",
-        "",
-        f"VDD vdd 0 {vdd}",
-        f"VA a 0 pulse(0 {vdd} {T_RISE:g} {RAMP:g} {RAMP:g} {PULSE_WIDTH:g} 30n)",
-        instance,
-        f"CL x 0 {loads[0]:g}",
-        "",
-        ".control",
-        "set num_threads=1",
-        f"echo \"# {cell} {corner} vdd={vdd} temp={temp} columns: {' '.join(COLUMNS)}\" > result.txt",
-        f"foreach cl {' '.join(f'{load:g}' for load in loads)}",
-        "  alter CL $cl",
-        f"  tran 2p {T_STOP:g}",
-        f"  meas tran tr trig v(a) val={half:g} rise=1 targ v(x) val={half:g} rise=1",
-        f"  meas tran tf trig v(a) val={half:g} fall=1 targ v(x) val={half:g} fall=1",
-        f"  meas tran slr trig v(x) val={low:g} rise=1 targ v(x) val={high:g} rise=1",
-        f"  meas tran slf trig v(x) val={high:g} fall=1 targ v(x) val={low:g} fall=1",
-        f"  meas tran qr integ i(va) from={T_RISE:g} to={t_fall:g}",
-        f"  meas tran qf integ i(va) from={t_fall:g} to={T_STOP:g}",
-        "  echo \"$cl $&tr $&tf $&slr $&slf $&qr $&qf\" >> result.txt",
-        "  destroy all",
-        "end",
-        ".endc",
-        "",
-        ".end",
-    ]
+    lines = [f"THADL sizing study: {cell} at {corner}",
+             f"* generated by {GENERATOR}",
+             f".lib cornerMOSlv.lib mos_{process}",
+             f".include {include}",
+             f".temp {temp:g}",
+             "",
+             f"Vdd vdd 0 {vdd:g}",
+             f"Va a 0 pwl(0 0 {T_RISE:g} 0 {T_RISE + RAMP:g} {vdd:g} {T_FALL:g} {vdd:g} "
+             f"{T_FALL + RAMP:g} 0)"]
+    for load, capacitance in LOADS.items():
+        lines.append(instance(load, "a", f"x_{load}"))
+        if capacitance is None:
+            lines.append(instance(f"{load}_load", f"x_{load}", f"open_{load}"))
+        else:
+            lines.append(f"C{load} x_{load} 0 {capacitance:g}")
+
+    # Stop half a step past T_STOP. A stop time on the step grid ends in "Timestep too small",
+    # because ngspice lands a hair short of it and cannot take the remainder.
+    lines += ["", ".control", "set num_threads=1", f"tran {STEP:g} {T_STOP + STEP / 2:g}"]
+    for load in LOADS:
+        node = f"v(x_{load})"
+        for edge in EDGES:
+            lines.append(f"meas tran {load}_{edge}_delay trig v(a) val={half:g} {edge}=1 "
+                         f"targ {node} val={half:g} {edge}=1")
+        lines.append(f"meas tran {load}_rise_slew trig {node} val={low:g} rise=1 "
+                     f"targ {node} val={high:g} rise=1")
+        lines.append(f"meas tran {load}_fall_slew trig {node} val={high:g} fall=1 "
+                     f"targ {node} val={low:g} fall=1")
+        lines.append(f"meas tran {load}_at_fall find {node} at={T_FALL:g}")
+        lines.append(f"meas tran {load}_at_end find {node} at={T_STOP:g}")
+    lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def committed():
-    return {f"{cell}_{corner}": (cell, corner)
-            for cell in (*DRAWN, *KIT) for corner in CORNERS}
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\b", re.I | re.M)
 
 
-def run_decks(jobs):
+def read_log(folder, vdd):
+    """{(load, edge, "delay" or "slew"): ps}; a missing value or an unsettled X fails."""
+    values = {name.lower(): float(number)
+              for name, number in MEASURE.findall((folder / "ngspice.log").read_text())}
+    result = {}
+    for load in LOADS:
+        for kind in ("delay", "slew"):
+            for edge in EDGES:
+                name = f"{load}_{edge}_{kind}"
+                if name not in values:
+                    raise StudyError(f"{folder}: measure {name} found nothing")
+                if values[name] <= 0:
+                    raise StudyError(f"{folder}: {name} is {values[name]:g}")
+                result[load, edge, kind] = values[name] * 1e12
+        for name, target in ((f"{load}_at_fall", vdd), (f"{load}_at_end", 0.0)):
+            if name not in values:
+                raise StudyError(f"{folder}: measure {name} found nothing")
+            if abs(values[name] - target) > SETTLED * vdd:
+                raise StudyError(f"{folder}: X with load {load} is at {values[name]:.3f} V "
+                                 f"for {name}, not settled to {target:g} V")
+    return result
+
+
+@dataclass
+class Job:
+    variant: Variant
+    corner: str
+    deck: Path
+    folder: Path
+    files: dict
+
+
+def run_jobs(jobs):
+    say(f"running {len(jobs)} ngspice decks, {JOBS} at a time")
+    count = len(jobs)
+    done = []
+
     def one(job):
-        path, folder = job
-        try:
-            spice.run(path, folder)
-        except spice.SpiceError as error:
-            say(f"  failed {path.name}: {error}")
-            return False
-        if not (folder / "result.txt").exists():
-            say(f"  failed {path.name}: no result.txt in {folder}")
-            return False
-        say(f"  done {path.name}")
-        return True
+        start = time.monotonic()
+        spice.run(job.deck, job.folder, job.files)
+        done.append(job)
+        say(f"  [{len(done):3d}/{count}] {job.variant.name} {job.corner}: "
+            f"{time.monotonic() - start:.1f} s")
+        return job
 
-    say(f"Running {len(jobs)} ngspice decks, {JOBS} at a time, in {BUILD}")
     with ThreadPoolExecutor(JOBS) as pool:
         return list(pool.map(one, jobs))
 
 
-def read(folder, vdd):
-    rows = []
-    for line in (folder / "result.txt").read_text().splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        value = dict(zip(COLUMNS, (float(field) for field in line.split())))
-
-        # Turn the source charge over each input edge into an input capacitance
-        rows.append({
-            "load": round(value["load"] * 1e15, 3),
-            "tr": value["tr"] * 1e12,
-            "tf": value["tf"] * 1e12,
-            "slr": value["slr"] * 1e12,
-            "slf": value["slf"] * 1e12,
-            "cin_r": -value["qr"] / vdd * 1e15,
-            "cin_f": value["qf"] / vdd * 1e15,
-        })
-    return rows
-
-
-def ratio(row):
-    return max(row["tr"], row["tf"]) / min(row["tr"], row["tf"])
-
-
-def cmd_write():
-    for name, (cell, corner) in committed().items():
-        (DECKS / f"{name}.sp").write_text(deck(cell, corner, LOADS))
-    say(f"Wrote {len(committed())} decks in {DECKS}")
-
-
-def cmd_run():
-    names = committed()
-    run_decks([(DECKS / f"{name}.sp", BUILD / name) for name in names])
-
-    # Print every point
-    say("\n| deck | corner | load fF | rise ps | fall ps | ratio | mean ps | "
-        "X slew r/f ps | Cin(A) r/f fF | area um2 | ps/um2 |")
-    say("|---|---|---|---|---|---|---|---|---|---|---|")
-    results = {}
-    for name, (cell, corner) in names.items():
-        cell_area = area(cell)
-        for row in read(BUILD / name, CORNERS[corner][1]):
-            mean = 0.5 * (row["tr"] + row["tf"])
-            results[cell, corner, row["load"]] = (row, mean / cell_area)
-            say(f"| decks/{name}.sp | {corner} | {row['load']:g} | {row['tr']:.1f} | {row['tf']:.1f} | "
-                f"{ratio(row):.3f} | {mean:.1f} | {row['slr']:.0f}/{row['slf']:.0f} | "
-                f"{row['cin_r']:.2f}/{row['cin_f']:.2f} | {cell_area:.2f} | {mean / cell_area:.2f} |")
-
-    # Summarize the ratio and the delay per area
-    say("")
-    for cell in (*DRAWN, *KIT):
-        points = [(key, row) for key, (row, _) in results.items() if key[0] == cell]
-        key, row = max(points, key=lambda point: ratio(point[1]))
-        above = [f"{corner}/{load:g} fF" for (_, corner, load), row in points if ratio(row) > 1.15]
-        say(f"{cell}: worst ratio {ratio(row):.3f} at {key[1]}/{key[2]:g} fF, "
-            f"above 1.15 at {', '.join(above) or 'no point'}")
-    for cell in DRAWN:
-        for corner in CORNERS:
-            own = results[cell, corner, 10.0][1]
-            reference = results[REFERENCE, corner, 10.0][1]
-            say(f"{cell} against {REFERENCE}, {corner}/10 fF: "
-                f"{own:.2f} / {reference:.2f} ps/um2 = {own / reference:.2f}")
-
-
-def grid():
-    points = []
-
-    # Sweep both tgdly4_1 inverters with minimum TGs and one wider TG PMOS
-    for wn0, wp0, wn1, wp1, wpt in itertools.product(
-            (0.15, 0.3, 0.5, 0.73), (0.15, 0.3, 0.5, 0.74, 0.97),
-            (0.3, 0.5, 0.73), (0.5, 0.74, 0.97), (0.15, 0.3)):
-        points.append(("thadl_tgdly4_1", dict(wn0=wn0, wp0=wp0, wnt=0.15, wpt=wpt, lt=0.13,
-                                               wn1=wn1, wp1=wp1)))
-
-    # Sweep hold_1 over the TG length
-    for lt, wpt, wn0, wp0, wn1, wp1 in itertools.product(
-            (0.3, 0.5, 0.7, 1.0), (0.15, 0.3, 0.5),
-            (0.15, 0.3, 0.5), (0.3, 0.5, 0.97), (0.3, 0.73), (0.5, 0.97)):
-        points.append(("thadl_hold_1", dict(wn0=wn0, wp0=wp0, wnt=0.15, wpt=wpt, lt=lt,
-                                             wn1=wn1, wp1=wp1)))
-    return points
-
-
-def grid_near_best():
-    points = []
-    for wp0, wn1, wp1 in itertools.product((0.5, 0.74, 0.97), (0.5, 0.73), (0.5, 0.74)):
-        points.append(("thadl_tgdly4_1", dict(wn0=0.15, wp0=wp0, wnt=0.15, wpt=0.15, lt=0.13,
-                                               wn1=wn1, wp1=wp1)))
-    for lt, wpt, wp0, wn1, wp1 in itertools.product(
-            (0.7, 1.0), (0.5, 0.7, 0.97), (0.3, 0.5), (0.5, 0.73), (0.74, 0.97)):
-        points.append(("thadl_hold_1", dict(wn0=0.15, wp0=wp0, wnt=0.15, wpt=wpt, lt=lt,
-                                             wn1=wn1, wp1=wp1)))
-    return points
-
-
-def grid_tg_pmos():
-    points = []
-    for wpt, wn0, wp0, (wn1, wp1) in itertools.product(
-            (0.2, 0.25, 0.3), (0.15, 0.3), (0.5, 0.74), ((0.5, 0.5), (0.5, 0.74), (0.73, 0.97))):
-        points.append(("thadl_tgdly4_1", dict(wn0=wn0, wp0=wp0, wnt=0.15, wpt=wpt, lt=0.13,
-                                               wn1=wn1, wp1=wp1)))
-    for wpt, wp0 in itertools.product((0.35, 0.4, 0.5), (0.5, 0.74)):
-        points.append(("thadl_tgdly4_1", dict(wn0=0.15, wp0=wp0, wnt=0.15, wpt=wpt, lt=0.13,
-                                               wn1=0.73, wp1=0.97)))
-    return points
-
-
-def cmd_sweep(tag="sweep", points=None, corners=("tt",), loads=(10e-15,)):
-    folder = BUILD / tag
-    folder.mkdir(parents=True, exist_ok=True)
-    points = grid() if points is None else points
-    say(f"Sweep {tag}: {len(points)} points, corners {' '.join(corners)}")
-
-    # Write one deck per point and corner
+def jobs_for(variants, netlists, settings, folder):
+    """One deck per variant and corner, each run in a folder of its own."""
     jobs = []
-    for number, (cell, sizes) in enumerate(points):
-        for corner in corners:
-            name = f"s{number:04d}_{corner}"
-            path = folder / f"{name}.sp"
-            path.write_text(deck(cell, corner, loads, sizes, os.path.relpath(CELLS, folder)))
-            jobs.append((path, folder / name))
-    run_decks(jobs)
-
-    # Collect the results, with areas scaled from the drawn cells
-    table = BUILD / f"{tag}.csv"
-    with open(table, "w") as out:
-        out.write("deck,cell,corner,load_fF," + ",".join(SIZES) +
-                  ",tr,tf,ratio,mean,slr,slf,cin,area_est,ps_per_um2\n")
-        for number, (cell, sizes) in enumerate(points):
-            cell_area = estimated_area(cell, sizes["lt"])
-            for corner in corners:
-                name = f"s{number:04d}_{corner}"
-                if not (folder / name / "result.txt").exists():
-                    continue
-                for row in read(folder / name, CORNERS[corner][1]):
-                    mean = 0.5 * (row["tr"] + row["tf"])
-                    out.write(f"{name},{cell},{corner},{row['load']:g},"
-                              + ",".join(f"{sizes[key]:g}" for key in SIZES)
-                              + f",{row['tr']:.2f},{row['tf']:.2f},{ratio(row):.4f},{mean:.2f},"
-                              f"{row['slr']:.1f},{row['slf']:.1f},{0.5 * (row['cin_r'] + row['cin_f']):.3f},"
-                              f"{cell_area:.2f},{mean / cell_area:.3f}\n")
-    say(f"Wrote {table}")
+    for variant in variants:
+        text, include = netlists[variant.name]
+        ports = port_order(text if text else include.read_text(), variant.name)
+        files = {"cell.sp": text} if text else {}
+        for corner, setting in settings.items():
+            name = f"{variant.name}_{corner}"
+            path = folder / "decks" / f"{name}.sp"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(deck(variant.name, ports, corner, setting,
+                                 "cell.sp" if text else include.name))
+            jobs.append(Job(variant, corner, path, folder / "runs" / name, files))
+    return jobs
 
 
-def cmd_refine():
-    cmd_sweep("refine", grid_near_best(), ("tt", "ss"), LOADS)
-    cmd_sweep("tgpmos", grid_tg_pmos(), ("tt", "ss"), LOADS)
+# tables
+
+SIZE_KEYS = ("wp0", "wpt", "lt", "middle")
+RAW = [(load, edge, kind) for kind in ("delay", "slew") for load in LOADS for edge in EDGES]
 
 
-def cmd_length():
-    # Run the hold_1 widths at L = 1.0 um, the length given up for 0.7 um
-    sizes = dict(wn0=0.15, wp0=0.3, wnt=0.15, wpt=0.5, lt=1.0, wn1=0.5, wp1=0.97)
-    cmd_sweep("length", [("thadl_hold_1", sizes)], ("tt", "ss"), LOADS)
+def collect(jobs, areas, settings, rows):
+    results = {(job.variant.name, job.corner): read_log(job.folder, settings[job.corner][1])
+               for job in jobs}
+    records = []
+    for job in jobs:
+        variant, corner = job.variant, job.corner
+        result = results[variant.name, corner]
+        reference = results[REFERENCE, corner]
+        found = figures(result, areas[variant.name], reference, areas[REFERENCE])
+        record = {"cell": variant.base, "variant": variant.name, "corner": corner}
+        record.update({key: str(variant.sizes.get(key, "")) for key in SIZE_KEYS})
+        record["area_um2"] = areas[variant.name]
+        record.update({f"{load}_{edge}_{kind}_ps": result[load, edge, kind]
+                       for load, edge, kind in RAW})
+        record.update(found)
+        failed = misses(variant.base, found, rows) if variant.circuit else []
+        record["misses"] = " ".join(failed) if failed else ("none" if variant.circuit else "")
+        records.append(record)
+    return records
 
 
-COMMANDS = {"write": cmd_write, "run": cmd_run, "sweep": cmd_sweep, "refine": cmd_refine,
-            "length": cmd_length}
+def write_csv(records, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=list(records[0]))
+        writer.writeheader()
+        for record in records:
+            writer.writerow({key: f"{value:.4f}" if isinstance(value, float) else value
+                             for key, value in record.items()})
+    say(f"wrote {path.relative_to(ROOT)}")
+
+
+def print_table(records):
+    header = ["variant", "corner", "area um2", "copy r/f ps", "23.4f r/f ps", "300f r/f ps",
+              "slew 23.4f r/f ps", "slew 300f r/f ps", "area ratio", "slew ratio", "rise/fall",
+              "misses"]
+    say("| " + " | ".join(header) + " |")
+    say("|" + "---|" * len(header))
+    for record in records:
+        def pair(load, kind):
+            return f"{record[f'{load}_rise_{kind}_ps']:.0f} / {record[f'{load}_fall_{kind}_ps']:.0f}"
+
+        cells = [record["variant"], record["corner"], f"{record['area_um2']:.2f}",
+                 pair("copy", "delay"), pair("c23p4f", "delay"), pair("c300f", "delay"),
+                 pair("c23p4f", "slew"), pair("c300f", "slew"),
+                 f"{record['area_ratio']:.3f}", f"{record['slew_ratio']:.3f}",
+                 f"{record['rise_fall']:.3f}", record["misses"]]
+        say("| " + " | ".join(cells) + " |")
+
+
+# commands
+
+def schematic(settings, rows):
+    kit = spice.kit_root()
+    variants = [tgdly4_variant(wp0, wpt) for wp0, wpt in product(*TGDLY4_GRID.values())]
+    variants += [hold_variant(lt, middle) for lt, middle in product(*HOLD_GRID.values())]
+    areas = kit_areas(kit)
+
+    # Draw each variant for its area
+    row = Row()
+    for variant in variants:
+        areas[variant.name] = drawn_area(drawn(variant, row))
+        say(f"drew {variant.name}: {areas[variant.name]:.2f} um2")
+
+    # Write the netlists from the circuit descriptions
+    netlists = {variant.name: (schematic_netlist(variant.circuit), None) for variant in variants}
+    kit_netlist = kit / KIT_SPICE
+    references = [kit_variant(cell) for cell in KIT_CELLS]
+    for reference in references:
+        netlists[reference.name] = (None, kit_netlist)
+
+    folder = BUILD / "schematic"
+    jobs = run_jobs(jobs_for(references + variants, netlists, settings, folder))
+    return collect(jobs, areas, settings, rows)
+
+
+def extract(config, cells):
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells]
+    for netlist in netlists:
+        netlist.unlink(missing_ok=True)
+
+    command = ["signoff", "extract", str(config.relative_to(ROOT)), *cells]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise StudyError(f"{' '.join(command)} failed with exit code {result.returncode}:\n"
+                         f"{result.stdout}{result.stderr}")
+    for netlist in netlists:
+        if not netlist.is_file():
+            raise StudyError(f"{' '.join(command)} wrote no {netlist.relative_to(ROOT)}")
+
+
+def sign_off_config(folder, cell):
+    """A configuration of one drawn variant for signoff extract, beside its files."""
+    where = folder.relative_to(ROOT)
+    text = (f"# {cell}: generated by {GENERATOR} for signoff extract\n"
+            f'include = "signoff/thadl.limits.toml"\n'
+            f'name = "{cell}"\n\n'
+            f"[library]\n"
+            f'cells = ["{cell}"]\n'
+            f'layout = "{where}/{{cell}}.gds"\n'
+            f'schematic = "{where}/{{cell}}.cdl"\n')
+    path = folder / f"{cell}.toml"
+    path.write_text(text)
+    return path
+
+
+def extracted(settings, rows):
+    kit = spice.kit_root()
+    variants = [tgdly4_variant(name="thadl_tgdly4_1_drawn")]
+    variants += [hold_variant(lt, name=f"thadl_hold_1_lt_{label(lt)}") for lt in HOLD_LENGTHS]
+    areas = kit_areas(kit)
+    netlists = {}
+
+    # Draw, re-check and extract each variant in a folder of its own
+    row = Row()
+    for variant in variants:
+        folder = BUILD / variant.name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        drawing = drawn(variant, row)
+        recheck(drawing, row.rules)
+        write_gds(drawing, folder / f"{variant.name}.gds")
+        write_view(folder, f"{variant.name}.cdl", cdl.render(variant.circuit, GENERATOR))
+        extract(sign_off_config(folder, variant.name), [variant.name])
+        netlist = folder / f"{variant.name}.spice"
+        shutil.move(ROOT / "build" / "extracted" / f"{variant.name}.spice", netlist)
+        areas[variant.name] = drawn_area(drawing)
+        netlists[variant.name] = (netlist.read_text(), None)
+        say(f"drew and extracted {variant.name}: {drawing.width / 1000:.2f} um wide, "
+            f"{areas[variant.name]:.2f} um2")
+
+    # Extract the kit cells with the first variant's configuration
+    references = [kit_variant(cell) for cell in KIT_CELLS]
+    extract(BUILD / variants[0].name / f"{variants[0].name}.toml", list(KIT_CELLS))
+    for reference in references:
+        folder = BUILD / reference.name
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / f"{reference.name}.spice"
+        shutil.copy(ROOT / "build" / "extracted" / f"{reference.name}.spice", netlist)
+        netlists[reference.name] = (netlist.read_text(), None)
+    say(f"extracted {' '.join(KIT_CELLS)}")
+
+    jobs = run_jobs(jobs_for(references + variants, netlists, settings, BUILD / "extracted"))
+    return collect(jobs, areas, settings, rows)
+
+
+COMMANDS = {"schematic": schematic, "extracted": extracted}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="THADL sizing study")
+    parser.add_argument("command", choices=COMMANDS)
+    args = parser.parse_args(argv)
+    try:
+        settings = corners()
+        rows = delay_rows()
+        with stage(f"sizing study {args.command}"):
+            records = COMMANDS[args.command](settings, rows)
+            write_csv(records, BUILD / f"{args.command}.csv")
+            print_table(records)
+    except (StudyError, spice.SpiceError, CircuitError, LayoutError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
 
 if __name__ == "__main__":
-    command = sys.argv[1] if len(sys.argv) > 1 else "run"
-    if command not in COMMANDS:
-        sys.exit(f"usage: {sys.argv[0]} {'|'.join(COMMANDS)}")
-    try:
-        COMMANDS[command]()
-    except spice.SpiceError as error:
-        sys.exit(str(error))
+    sys.exit(main())

@@ -1,0 +1,96 @@
+"""Sizing study driver"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from thadl.circuits import CircuitError, load
+
+PATH = Path(__file__).resolve().parent.parent / "study" / "sizing" / "sizing.py"
+SPEC = importlib.util.spec_from_file_location("sizing", PATH)
+sizing = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(sizing)
+
+
+def test_override_changes_only_the_copy():
+    variant = sizing.hold_variant(0.75, (0.3, 0.6), name="thadl_hold_1_probe")
+    original = load("thadl_hold_1")
+    lengths = {device.name: device.l for device in variant.circuit.devices}
+    assert variant.circuit.cell == "thadl_hold_1_probe"
+    assert all(lengths[f"M{kind}{number}"] == 750 for kind in "NP" for number in range(2, 6))
+    assert lengths["MN0"] == 130
+    assert variant.sizes == {"lt": 0.75, "middle": "0.3/0.6"}
+    assert original.cell == "thadl_hold_1"
+    assert {device.l for device in original.devices if device.g in ("VDD", "VSS")} == {900}
+
+
+def test_drawn_variant_keeps_the_description():
+    variant = sizing.tgdly4_variant(name="thadl_tgdly4_1_probe")
+    circuit = load("thadl_tgdly4_1")
+    assert variant.circuit.columns == circuit.columns
+    assert variant.sizes == {"wp0": 0.8, "wpt": 0.4}
+
+
+def test_unknown_device_and_off_grid_size_fail():
+    circuit = load("thadl_tgdly4_1")
+    with pytest.raises(CircuitError, match="no device"):
+        sizing.resized(circuit, "probe", {"MX9": {"w": 0.3}})
+    with pytest.raises(CircuitError, match="off the grid"):
+        sizing.resized(circuit, "probe", {"MP0": {"w": 0.302}})
+    with pytest.raises(CircuitError, match="least size"):
+        sizing.resized(circuit, "probe", {"MP0": {"l": 0.1}})
+
+
+def test_schematic_netlist_is_the_cdl_view_as_subcircuit_calls():
+    variant = sizing.tgdly4_variant(0.5, 0.3)
+    lines = sizing.schematic_netlist(variant.circuit).splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    assert len(devices) == len(variant.circuit.devices)
+    assert "XMP0 n0 A VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1" in devices
+    assert "XMP1 n0 VSS n1 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1" in devices
+    assert sizing.port_order("\n".join(lines), variant.name) == ["A", "X", "VDD", "VSS"]
+
+
+def test_figures_follow_the_rows():
+    reference = {("copy", "rise", "delay"): 400.0, ("copy", "fall", "delay"): 380.0,
+                 ("c23p4f", "rise", "delay"): 450.0, ("c23p4f", "fall", "delay"): 460.0,
+                 ("c23p4f", "rise", "slew"): 110.0, ("c23p4f", "fall", "slew"): 100.0,
+                 ("c300f", "rise", "slew"): 1200.0, ("c300f", "fall", "slew"): 900.0}
+    cell = dict(reference)
+    cell.update({("copy", "rise", "delay"): 1900.0, ("copy", "fall", "delay"): 1800.0,
+                 ("c23p4f", "rise", "delay"): 2000.0, ("c23p4f", "fall", "delay"): 2100.0,
+                 ("c23p4f", "fall", "slew"): 165.0})
+    found = sizing.figures(cell, 40.0, reference, 16.0)
+    assert found["area_ratio"] == pytest.approx((1800 / 40) / (380 / 16))
+    assert found["slew_ratio"] == pytest.approx(1.5)
+    assert found["rise_fall"] == pytest.approx(1.05)
+    rows = {("thadl_hold_1", "slew_ratio"): ("hold_slew_ratio", None, 1.4),
+            ("thadl_hold_1", "area_ratio"): ("hold_area_ratio", 1.5, None)}
+    assert sizing.misses("thadl_hold_1", found, rows) == ["hold_slew_ratio"]
+
+
+def test_corners_and_rows_come_from_the_limits():
+    corners = sizing.corners()
+    assert corners["typ_1p20V_25C"] == ("tt", 1.2, 25.0)
+    rows = sizing.delay_rows()
+    assert rows["thadl_hold_1", "area_ratio"][0] == "hold_area_ratio"
+    assert len(rows) == 5
+
+
+def test_unsettled_output_fails(tmp_path):
+    lines = []
+    for load in sizing.LOADS:
+        for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):
+            lines.append(f"{load}_{name} = 1.0e-10")
+        lines.append(f"{load}_at_fall = 1.2")
+        lines.append(f"{load}_at_end = 0.0")
+    (tmp_path / "ngspice.log").write_text("\n".join(lines) + "\n")
+    assert sizing.read_log(tmp_path, 1.2)["copy", "rise", "delay"] == pytest.approx(100.0)
+    (tmp_path / "ngspice.log").write_text("\n".join(lines).replace("c300f_at_fall = 1.2",
+                                                                   "c300f_at_fall = 1.0") + "\n")
+    with pytest.raises(sizing.StudyError, match="not settled"):
+        sizing.read_log(tmp_path, 1.2)
+    (tmp_path / "ngspice.log").write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(sizing.StudyError, match="found nothing"):
+        sizing.read_log(tmp_path, 1.2)

@@ -18,6 +18,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from thadl import spice  # noqa: E402
+from thadl.bench.delay_cells import (COPY, EDGES, RISE_FALL_LOAD, SLEW_LOADS,  # noqa: E402
+                                      BenchError, area_ratio, lef_area, rise_fall,
+                                      slew_ratio)
 from thadl.build import solve_limit  # noqa: E402
 from thadl.circuits import GRID_NM, MIN_L_NM, MIN_W_NM, CircuitError, load  # noqa: E402
 from thadl.layout.draw import draw, write_gds  # noqa: E402
@@ -43,10 +46,7 @@ T_RISE = 100e-12
 T_FALL = 16e-9
 T_STOP = 28e-9
 STEP = 2e-12
-LOADS = {"copy": None, "c23p4f": 23.4e-15, "c300f": 300e-15}
-SLEW_LOADS = ("c23p4f", "c300f")
-RISE_FALL_LOAD = "c23p4f"
-EDGES = ("rise", "fall")
+LOADS = {COPY: None, "c23p4f": 23.4e-15, "c300f": 300e-15}
 SETTLED = 0.01
 
 # study grids
@@ -98,28 +98,15 @@ def delay_rows(path=LIMITS):
     return rows
 
 
-# figures of the delay_cells rows
-
-def rise_fall(rise, fall):
-    return max(rise, fall) / min(rise, fall)
-
-
-def area_ratio(delays, area, reference_delays, reference_area):
-    return (min(delays) / area) / (min(reference_delays) / reference_area)
-
-
-def slew_ratio(slews, reference_slews):
-    """Worst over the loads of the slower X transition over the reference's slower one."""
-    return max(max(slews[load]) / max(reference_slews[load]) for load in SLEW_LOADS)
-
+# figures of the delay_cells rows, by the sign-off bench's own functions
 
 def figures(result, area, reference, reference_area):
     def pair(values, load, kind):
         return tuple(values[load, edge, kind] for edge in EDGES)
 
     return {
-        "area_ratio": area_ratio(pair(result, "copy", "delay"), area,
-                                 pair(reference, "copy", "delay"), reference_area),
+        "area_ratio": area_ratio(pair(result, COPY, "delay"), area,
+                                 pair(reference, COPY, "delay"), reference_area),
         "slew_ratio": slew_ratio({load: pair(result, load, "slew") for load in SLEW_LOADS},
                                  {load: pair(reference, load, "slew") for load in SLEW_LOADS}),
         "rise_fall": rise_fall(*pair(result, RISE_FALL_LOAD, "delay")),
@@ -243,13 +230,7 @@ def drawn_area(drawing):
 
 def kit_areas(kit):
     text = (kit / KIT_LEF).read_text()
-    areas = {}
-    for cell in KIT_CELLS:
-        found = re.search(rf"^MACRO {cell}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M | re.S)
-        if not found:
-            raise StudyError(f"{kit / KIT_LEF} has no SIZE for {cell}")
-        areas[cell] = float(found[1]) * float(found[2])
-    return areas
+    return {cell: lef_area(text, cell, str(kit / KIT_LEF)) for cell in KIT_CELLS}
 
 
 # netlists and decks
@@ -428,7 +409,7 @@ def print_table(records):
             return f"{record[f'{load}_rise_{kind}_ps']:.0f} / {record[f'{load}_fall_{kind}_ps']:.0f}"
 
         cells = [record["variant"], record["corner"], f"{record['area_um2']:.2f}",
-                 pair("copy", "delay"), pair("c23p4f", "delay"), pair("c300f", "delay"),
+                 pair(COPY, "delay"), pair("c23p4f", "delay"), pair("c300f", "delay"),
                  pair("c23p4f", "slew"), pair("c300f", "slew"),
                  f"{record['area_ratio']:.3f}", f"{record['slew_ratio']:.3f}",
                  f"{record['rise_fall']:.3f}", record["misses"]]
@@ -546,7 +527,7 @@ def main(argv=None):
             records = COMMANDS[args.command](settings, rows)
             write_csv(records, BUILD / f"{args.command}.csv")
             print_table(records)
-    except (StudyError, spice.SpiceError, CircuitError, LayoutError) as error:
+    except (StudyError, BenchError, spice.SpiceError, CircuitError, LayoutError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

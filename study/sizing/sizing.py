@@ -393,7 +393,7 @@ def write_csv(records, path):
         writer = csv.DictWriter(stream, fieldnames=list(records[0]))
         writer.writeheader()
         for record in records:
-            writer.writerow({key: f"{value:.4f}" if isinstance(value, float) else value
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value
                              for key, value in record.items()})
     say(f"wrote {path.relative_to(ROOT)}")
 

@@ -94,3 +94,16 @@ def test_unsettled_output_fails(tmp_path):
     (tmp_path / "ngspice.log").write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(sizing.StudyError, match="found nothing"):
         sizing.read_log(tmp_path, 1.2)
+
+
+def test_failed_deck_stops_the_run(tmp_path):
+    good = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.op\n.end\n"
+    variant = sizing.kit_variant(sizing.REFERENCE)
+    jobs = []
+    for number, text in enumerate([good.replace("R2 b 0 1k", "R2 b 0")] + [good] * 12):
+        deck = tmp_path / f"deck{number}.sp"
+        deck.write_text(text)
+        jobs.append(sizing.Job(variant, f"run{number}", deck, tmp_path / f"run{number}", {}))
+    with pytest.raises(sizing.spice.SpiceError, match="ignored!"):
+        sizing.run_jobs(jobs)
+    assert not (tmp_path / "run12").exists()

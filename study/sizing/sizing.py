@@ -339,8 +339,14 @@ def run_jobs(jobs):
             f"{time.monotonic() - start:.1f} s")
         return job
 
+    # Cancel the decks not yet started once one fails, so that the error comes out at once
     with ThreadPoolExecutor(JOBS) as pool:
-        return list(pool.map(one, jobs))
+        futures = [pool.submit(one, job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 def jobs_for(variants, netlists, settings, folder):

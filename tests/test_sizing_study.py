@@ -1,13 +1,16 @@
 """Sizing study driver"""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
 
 from thadl.circuits import CircuitError, load
 
-PATH = Path(__file__).resolve().parent.parent / "study" / "sizing" / "sizing.py"
+ROOT = Path(__file__).resolve().parent.parent
+PATH = ROOT / "study" / "sizing" / "sizing.py"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
 SPEC = importlib.util.spec_from_file_location("sizing", PATH)
 sizing = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(sizing)
@@ -107,3 +110,21 @@ def test_failed_deck_stops_the_run(tmp_path):
     with pytest.raises(sizing.spice.SpiceError, match="ignored!"):
         sizing.run_jobs(jobs)
     assert not (tmp_path / "run12").exists()
+
+
+def test_bench_is_that_of_the_sign_off_deck():
+    text = (ROOT / "benches" / "delay_cells.sp").read_text()
+    params = dict(re.findall(r"^\.param (\w+) = (.+)$", text, re.M))
+
+    def number(word):
+        return float(word[:-1]) * SCALE[word[-1]]
+
+    assert params["ramp"] == "{96.6p / 0.6}"
+    assert sizing.RAMP == pytest.approx(96.6e-12 / 0.6)
+    assert number(params["t_rise"]) == pytest.approx(sizing.T_RISE)
+    assert number(params["t_fall"]) == pytest.approx(sizing.T_FALL)
+    assert number(params["t_stop"]) == pytest.approx(sizing.T_STOP)
+    step = re.search(r"^\.tran (\S+)", text, re.M)[1]
+    assert number(step) == pytest.approx(sizing.STEP)
+    loads = sorted({number(word) for word in re.findall(r"^C\w+ \S+ 0 (\S+)$", text, re.M)})
+    assert loads == pytest.approx(sorted(value for value in sizing.LOADS.values() if value))

@@ -40,7 +40,7 @@ JOBS = 2
 REFERENCE = "sg13g2_dlygate4sd3_1"
 KIT_CELLS = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
 
-# bench of the delay_cells rows
+# bench of the delay_cells rows, as in benches/delay_cells.sp
 RAMP = 96.6e-12 / 0.6
 T_RISE = 100e-12
 T_FALL = 16e-9

@@ -32,8 +32,8 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice, and
 
 | Command | Variants | ngspice decks | Wall time (8 cores, 2 decks at a time) |
 |---|---|---|---|
-| schematic | tgdly4_1 over wp0 in {0.3, 0.5, 0.8} and wpt in {0.15, 0.3, 0.4, 0.6}, and hold_1 over lt in {0.7, 0.8, 0.9, 1.0} and middle in {0.3/0.6, 0.4/0.75, 0.6/1.0} | 54 | 5.7 min |
-| extracted | tgdly4_1 as drawn, and hold_1 at lt in {0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0} with the drawn middle inverter | 22 | 5.1 min |
+| schematic | tgdly4_1 over wp0 in {0.3, 0.5, 0.8} and wpt in {0.15, 0.3, 0.4, 0.6}, and hold_1 over lt in {0.7, 0.8, 0.9, 1.0} and middle in {0.3/0.6, 0.4/0.75, 0.6/1.0} | 54 | 5.5 min |
+| extracted | tgdly4_1 as drawn, and hold_1 at lt in {0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0} with the drawn middle inverter | 22 | 4.9 min |
 
 Every variant is a copy of the cell's circuit description (`thadl.circuits.load`) with its sizes overridden and the variant's name as the cell name. Its netlist is the CDL view (`thadl.views.cdl`), with each device called as the kit's subcircuit, so the study and the cells cannot disagree. Each area is the width that the project's placer and drawing give the variant, times the row height of 3.78 um. The kit cells' areas come from the kit's LEF. For `extracted`, each variant's GDS, CDL, extracted netlist and a small sign-off configuration for `signoff extract` are written to `build/study/sizing/VARIANT/`, and the drawing is re-checked by z3 against the rule table before the GDS is written. The committed views and the sign-off configuration are neither read nor changed.
 

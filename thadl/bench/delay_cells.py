@@ -1,9 +1,4 @@
-"""Figures of the delay_cells bench: thadl cells beside sg13g2_dlygate4sd3_1
-
-benches/delay_cells.sp prints every delay and transition as CELL_LOAD_EDGE_delay_ps and
-CELL_LOAD_EDGE_slew_ps. This module reads them from the log, takes the areas from the LEF
-SIZE lines and prints the figures that signoff/thadl.limits.toml judges.
-"""
+"""Figures of the delay_cells bench"""
 
 import math
 import os

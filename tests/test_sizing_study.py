@@ -39,9 +39,9 @@ def test_unknown_device_and_off_grid_size_fail():
     circuit = load("thadl_tgdly4_1")
     with pytest.raises(CircuitError, match="no device"):
         sizing.resized(circuit, "probe", {"MX9": {"w": 0.3}})
-    with pytest.raises(CircuitError, match="off the grid"):
+    with pytest.raises(CircuitError, match="off the 5 nm grid"):
         sizing.resized(circuit, "probe", {"MP0": {"w": 0.302}})
-    with pytest.raises(CircuitError, match="least size"):
+    with pytest.raises(CircuitError, match="under the least 0.13 um"):
         sizing.resized(circuit, "probe", {"MP0": {"l": 0.1}})
 
 

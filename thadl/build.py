@@ -28,14 +28,19 @@ def solve_limit(cell, path=LIMITS):
     return float(limits[cell])
 
 
+def lay_out(circuit, row, limit):
+    """Columns, CP-SAT placement and drawing of one circuit."""
+    columns = columns_of(circuit, row)
+    ties = any(column.kind == "tied" for column in columns)
+    placement = place(columns, row, ties, limit)
+    return columns, placement, draw(circuit.cell, columns, placement, row, circuit.ports, ties)
+
+
 def build_cell(cell, row, gds_folder, views_folder, rlimit=RLIMIT):
     circuit = load(cell)
     cdl = write_cdl(circuit, Path(views_folder) / "cdl")
     write_verilog(circuit, Path(views_folder) / "verilog")
-    columns = columns_of(circuit, row)
-    ties = any(column.kind == "tied" for column in columns)
-    placement = place(columns, row, ties, solve_limit(cell))
-    drawing = draw(cell, columns, placement, row, circuit.ports, ties)
+    columns, placement, drawing = lay_out(circuit, row, solve_limit(cell))
     checked = recheck(drawing, row.rules, rlimit)
     gds = Path(gds_folder) / f"{cell}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)

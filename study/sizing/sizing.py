@@ -21,12 +21,11 @@ from thadl import spice  # noqa: E402
 from thadl.bench.delay_cells import (COPY, EDGES, RISE_FALL_LOAD, SLEW_LOADS,  # noqa: E402
                                       BenchError, area_ratio, lef_area, rise_fall,
                                       slew_ratio)
-from thadl.build import solve_limit  # noqa: E402
-from thadl.circuits import GRID_NM, MIN_L_NM, MIN_W_NM, CircuitError, load  # noqa: E402
-from thadl.layout.draw import draw, write_gds  # noqa: E402
-from thadl.layout.place import place  # noqa: E402
+from thadl.build import lay_out, solve_limit  # noqa: E402
+from thadl.circuits import MIN_L_NM, MIN_W_NM, CircuitError, length_nm, load  # noqa: E402
+from thadl.layout.draw import write_gds  # noqa: E402
 from thadl.layout.recheck import recheck  # noqa: E402
-from thadl.layout.row import LayoutError, Row, columns_of  # noqa: E402
+from thadl.layout.row import LayoutError, Row  # noqa: E402
 from thadl.stage import stage  # noqa: E402
 from thadl.views import cdl, write_view  # noqa: E402
 
@@ -142,12 +141,7 @@ def resized(circuit, name, overrides):
         raise CircuitError(f"{circuit.cell} has no device {sorted(unknown)}")
 
     def size(device, key, value):
-        count = round(value * 1000)
-        least = MIN_W_NM if key == "w" else MIN_L_NM
-        if abs(count - value * 1000) > 1e-6 or count % GRID_NM or count < least:
-            raise CircuitError(f"{name}: {device.name} {key} = {value} um is off the grid "
-                               f"or under the least size")
-        return count
+        return length_nm(name, f"{device.name} {key}", value, MIN_W_NM if key == "w" else MIN_L_NM)
 
     def apply(device):
         changes = {key: size(device, key, value) for key, value in overrides.get(device.name, {}).items()}
@@ -218,10 +212,7 @@ def kit_variant(cell):
 # areas and drawings
 
 def drawn(variant, row):
-    columns = columns_of(variant.circuit, row)
-    ties = any(column.kind == "tied" for column in columns)
-    placement = place(columns, row, ties, solve_limit(variant.base))
-    return draw(variant.name, columns, placement, row, variant.circuit.ports, ties)
+    return lay_out(variant.circuit, row, solve_limit(variant.base))[2]
 
 
 def drawn_area(drawing):

@@ -67,7 +67,8 @@ def _fail(path, message):
     raise CircuitError(f"{path}: {message}")
 
 
-def _length(path, where, value, least):
+def length_nm(path, where, value, least):
+    """A W or L in um as nm, on the grid and at least the least size."""
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         _fail(path, f"{where} must be a number in um, not {value!r}")
     count = round(value * 1000)
@@ -98,8 +99,8 @@ def _device(path, where, data):
     if bulk != RAILS[kind]:
         _fail(path, f"{where} bulk must be {RAILS[kind]}, not {bulk!r}")
     return Device(data["name"], kind, data["d"], data["g"], data["s"], bulk,
-                  _length(path, f"{where} w", data["w"], MIN_W_NM),
-                  _length(path, f"{where} l", data["l"], MIN_L_NM))
+                  length_nm(path, f"{where} w", data["w"], MIN_W_NM),
+                  length_nm(path, f"{where} l", data["l"], MIN_L_NM))
 
 
 def read_circuit(path):

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from thadl.tech import HERE, TechError, load_rules
+from thadl.tech import AREA_RULES, HERE, TechError, load_rules
 from thadl.tech.kit_rules import kit_disagreements, kit_file
 
 TABLE = HERE / "rules.toml"
@@ -39,23 +39,17 @@ def test_unchanged_copy_agrees(tmp_path):
     ("Cnt.b", "Cnt_b", 180, 0.185),
     ("M1.b", "M1_b", 180, 0.175),
     ("M1.b", "M1_b", 180, 0.185),
-])
-def test_kit_length_5nm_off_fails(tmp_path, rule, key, table, kit):
-    found = kit_disagreements(kit_copy(tmp_path, {key: kit}))
-    print(found)
-    assert found == [(rule, table, pytest.approx(kit * 1e3))]
-
-
-@pytest.mark.parametrize("rule, key, table, kit", [
     ("Act.d", "Act_d", 122000, 0.121),
     ("Act.d", "Act_d", 122000, 0.123),
     ("M1.d", "M1_d", 90000, 0.0899),
     ("M1.d", "M1_d", 90000, 0.0901),
 ])
-def test_kit_area_changed_fails(tmp_path, rule, key, table, kit):
+def test_kit_value_changed_fails(tmp_path, rule, key, table, kit):
+    # lengths 5 nm off, areas in um2
     found = kit_disagreements(kit_copy(tmp_path, {key: kit}))
     print(found)
-    assert found == [(rule, table, pytest.approx(kit * 1e6))]
+    scale = 1e6 if rule in AREA_RULES else 1e3
+    assert found == [(rule, table, pytest.approx(kit * scale))]
 
 
 def test_kit_grid_changed_fails(tmp_path):

@@ -38,3 +38,11 @@ def test_ignored_line_fails_though_ngspice_exits_zero(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no deck"):
         spice.run(tmp_path / "absent.sp", tmp_path / "run")
+
+
+def test_run_is_single_threaded(tmp_path):
+    deck = tmp_path / "threads.sp"
+    deck.write_text("threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho threads=$num_threads\n.endc\n.end\n")
+    folder = spice.run(deck, tmp_path / "run")
+    assert spice.THREADS in (folder / ".spiceinit").read_text().splitlines()
+    assert "threads=1" in (folder / "ngspice.log").read_text()

@@ -12,6 +12,9 @@ FAULTS = re.compile(r"^\s*error\b|\berror:|ignored!|could not find|aborted|inter
                     r"timestep too small|singular matrix", re.I | re.M)
 
 
+THREADS = "set num_threads=1"
+
+
 class SpiceError(Exception):
     pass
 
@@ -35,7 +38,9 @@ def run(deck, folder, files=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # keep the kit's settings and add one thread, so that no deck has to carry the line
+    spiceinit = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\n" + THREADS + "\n")
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -12,7 +12,7 @@ ports = ["A", "X", "VDD", "VSS"]
 inputs = ["A"]
 outputs = ["X"]
 function = {X = "!A"}
-family = "thadl_case"
+footprint = "thadl_case"
 
 [[column]]
 name = "inverter"
@@ -36,7 +36,7 @@ def test_good_description_reads(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("[[column]]", "[[column]"), "not valid TOML"),
-    (lambda text: text.replace('family = "thadl_case"\n', ""), "missing key 'family'"),
+    (lambda text: text.replace('footprint = "thadl_case"\n', ""), "missing key 'footprint'"),
     (lambda text: text.replace("w = 0.42", "w = 0.422"), "off the 5 nm grid"),
     (lambda text: text.replace("w = 0.42", "w = 0.145"), "under the least 0.15 um"),
     (lambda text: text.replace("l = 0.13}", "l = 0.125}", 1), "under the least 0.13 um"),

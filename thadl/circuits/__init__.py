@@ -46,7 +46,7 @@ class Circuit:
     inputs: list
     outputs: list
     function: dict
-    family: str
+    footprint: str
     columns: list
     source: Path = field(default=None)
 
@@ -112,7 +112,7 @@ def read_circuit(path):
     except tomllib.TOMLDecodeError as error:
         raise CircuitError(f"{path}: not valid TOML ({error})") from error
 
-    known = {"cell", "ports", "inputs", "outputs", "function", "family", "column"}
+    known = {"cell", "ports", "inputs", "outputs", "function", "footprint", "column"}
     extra = set(data) - known
     if extra:
         _fail(path, f"unknown keys {sorted(extra)}")
@@ -158,7 +158,7 @@ def read_circuit(path):
         columns.append(Column(entry["name"], by_type["nmos"], by_type["pmos"]))
 
     circuit = Circuit(data["cell"], ports, data["inputs"], data["outputs"], function,
-                      data["family"], columns, path)
+                      data["footprint"], columns, path)
     nets = circuit.nets()
     for port in ports:
         if port not in nets:

@@ -1,0 +1,203 @@
+"""Characteriser: waveforms, decks, leakage and the comparison with the kit"""
+
+import pytest
+
+from thadl.char import CharError
+from thadl.char import characterise, reference, waveform
+from thadl.char.characterise import Grid, Tables
+from thadl.liberty import LibertyError, parse, table
+
+GRID = Grid(slews=(0.1, 0.2), loads=(0.001, 0.01), delay_share=0.5, lower_share=0.2, upper_share=0.8)
+VDD = 1.2
+
+
+def ramp(t, start, duration, rising):
+    share = min(max((t - start) / duration, 0.0), 1.0)
+    return VDD * (share if rising else 1 - share)
+
+
+def pulse_waves():
+    """A rises at 1 ns and falls at 11 ns over 1 ns; X follows 2 ns later over 0.5 ns."""
+    time = [n * 0.01e-9 for n in range(2001)]
+    a = [ramp(t, 1e-9, 1e-9, True) if t < 10e-9 else ramp(t, 11e-9, 1e-9, False) for t in time]
+    x = [ramp(t, 3.25e-9, 0.5e-9, True) if t < 10e-9 else ramp(t, 13.25e-9, 0.5e-9, False) for t in time]
+    return time, a, x
+
+
+# crossings of a known waveform
+
+@pytest.mark.parametrize("rising, start, end", [(True, 0.0, 10e-9), (False, 10e-9, 20e-9)])
+def test_delay_and_transition_of_a_known_edge(rising, start, end):
+    time, a, x = pulse_waves()
+    delay, transition = waveform.edge(time, a, x, VDD, rising, start, end, (0.5, 0.2, 0.8))
+    print(f"{'rise' if rising else 'fall'}: delay {delay * 1e9:.4f} ns, transition {transition * 1e9:.4f} ns")
+    assert delay == pytest.approx(2e-9, abs=1e-15)
+    assert transition == pytest.approx(0.3e-9, abs=1e-15)
+
+
+def test_output_that_never_crosses_fails():
+    time, a, _ = pulse_waves()
+    flat = [0.4 * VDD for _ in time]
+    with pytest.raises(CharError, match="no rise through"):
+        waveform.edge(time, a, flat, VDD, True, 0.0, 10e-9, (0.5, 0.2, 0.8))
+
+
+def test_crossing_outside_its_window_is_not_taken():
+    time, _, x = pulse_waves()
+    with pytest.raises(CharError, match="no fall through"):
+        waveform.crossing(time, x, 0.6, False, 0.0, 10e-9)
+
+
+def test_integral_of_a_ramp_matches_the_hand_value():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 2.0, 3.0]
+    assert waveform.integral(time, values, 0.5, 2.5) == pytest.approx(3.0)
+
+
+def test_integral_outside_the_waveform_fails():
+    with pytest.raises(CharError, match="not within"):
+        waveform.integral([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+
+# wrdata files
+
+def write_waves(path, names, rows):
+    lines = [" ".join(["time"] + names)] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_good_file_is_read(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", ["v(a_0)"], [[0, 0], [1e-9, 0.6], [2e-9, 1.2]])
+    waves = waveform.read(path, ["v(a_0)"], 2e-9)
+    assert waves["v(a_0)"] == [0, 0.6, 1.2]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(x_0)\n0 0\n1e-9 1\n2e-9 1\n", "columns are"),
+    ("time v(a_0)\n0 0\n1e-9 nope\n2e-9 1\n", "not numbers"),
+    ("time v(a_0)\n0 0\n1e-9\n2e-9 1\n", "has 1 values"),
+    ("time v(a_0)\n0 0\n1e-9 1\n1.5e-9 1\n", "before the stop time"),
+    ("time v(a_0)\n0 0\n2e-9 1\n1e-9 1\n", "does not increase"),
+    ("time v(a_0)\n0 0\n1e-9 nan\n2e-9 1\n", "not finite"),
+    ("", "is empty"),
+])
+def test_garbled_or_truncated_file_fails(tmp_path, text, message):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(CharError, match=message):
+        waveform.read(path, ["v(a_0)"], 2e-9)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(CharError, match="no waveform file"):
+        waveform.read(tmp_path / "absent.txt", ["v(a_0)"], 1e-9)
+
+
+# leakage
+
+def test_leakage_is_read_in_pw():
+    log = "i(vdd_low) = -1.000000e-10\ni(vdd_high) = -2.500000e-10\n"
+    assert characterise.read_leakage(log, VDD) == pytest.approx({"!A": 120.0, "A": 300.0})
+
+
+@pytest.mark.parametrize("log, message", [
+    ("i(vdd_low) = -1.0e-10\n", "no line 'i\\(vdd_high\\)"),
+    ("i(vdd_low) = -1.0e-10\ni(vdd_high) = -x\n", "not a number"),
+    ("i(vdd_low) = 1.0e-10\ni(vdd_high) = -1.0e-10\n", "must deliver power"),
+])
+def test_bad_leakage_log_fails(log, message):
+    with pytest.raises(CharError, match=message):
+        characterise.read_leakage(log, VDD)
+
+
+# pin capacitance
+
+@pytest.mark.parametrize("values", [[0.002, -0.001], [-0.001, 0.002]])
+def test_capacitance_below_zero_fails_in_either_order(values):
+    with pytest.raises(CharError, match="not above zero"):
+        characterise.pin_capacitance(values)
+
+
+@pytest.mark.parametrize("values", [[0.001, 0.003], [0.003, 0.001]])
+def test_capacitance_range_in_either_order(values):
+    assert characterise.pin_capacitance(values) == pytest.approx((0.002, 0.001, 0.003))
+
+
+# decks
+
+def test_timing_deck_drives_every_load_with_its_own_supply(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt thadl_case X A VDD VSS\n.ends\n")
+    from thadl.corners import Corner
+    corner = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+    ports = characterise.ports_of(netlist, "thadl_case")
+    deck = characterise.timing_deck("thadl_case", ports, netlist, corner, GRID, 0.1)
+    print(deck)
+    assert "X0 x_0 a_0 vdd_0 0 thadl_case" in deck
+    assert "Cload_1 x_1 0 0.01p" in deck
+    assert deck.count("Vdd_") == 2 and deck.count("Va_") == 2
+    ramp_end = characterise.START_NS + 0.1 / 0.6
+    assert f"{ramp_end:.6g}n 1.2" in deck
+
+
+def test_ports_other_than_a_buffer_fail(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt thadl_case Y A B VDD VSS\n.ends\n")
+    with pytest.raises(CharError, match="ports"):
+        characterise.ports_of(netlist, "thadl_case")
+
+
+# tables of the wrong shape
+
+def test_table_of_the_wrong_shape_fails():
+    text = ('library (x) { cell (c) { pin (X) { timing () { cell_rise (t) { '
+            'index_1 ("1, 2"); index_2 ("1, 2, 3"); values ("1, 2, 3", "4, 5"); } } } } }')
+    group = parse(text).one("cell", "c").one("pin", "X").one("timing").one("cell_rise")
+    with pytest.raises(LibertyError, match="not 2 x 3"):
+        table(group)
+
+
+def test_truncated_liberty_fails():
+    with pytest.raises(LibertyError, match="expected"):
+        parse('library (x) { cell (c) { area : 1;')
+
+
+# comparison with the kit
+
+def kit_cell(rows):
+    def group(kind):
+        values = ", ".join('"' + ", ".join(str(value) for value in row) + '"' for row in rows)
+        return f'{kind} (t) {{ index_1 ("0.1, 0.2"); index_2 ("0.001, 0.01"); values ({values}); }}'
+    body = " ".join(group(kind) for kind in reference.KINDS)
+    return parse(f"library (k) {{ cell (c) {{ pin (X) {{ timing () {{ {body} }} }} }} }}").one("cell", "c")
+
+
+def tables_of(rows):
+    tables = Tables("c", "typ_1p20V_25C", GRID)
+    for kind in reference.KINDS:
+        setattr(tables, kind, rows)
+    return tables
+
+
+@pytest.mark.parametrize("ours", [[[1.1, 1.0], [1.0, 1.0]], [[1.0, 1.0], [1.0, 1.1]]])
+def test_largest_error_is_found_wherever_it_stands(ours):
+    found = reference.errors(tables_of(ours), kit_cell([[1.0, 1.0], [1.0, 1.0]]))
+    median, largest = reference.summary(found)
+    print(reference.report(found))
+    assert largest == pytest.approx(10.0)
+    assert median == pytest.approx(0.0)
+
+
+def test_median_just_past_the_bound_is_reported():
+    ours = [[1.0501, 1.0501], [1.0501, 1.0]]
+    median, _ = reference.summary(reference.errors(tables_of(ours), kit_cell([[1.0, 1.0], [1.0, 1.0]])))
+    assert median > reference.MEDIAN_LIMIT_PCT
+
+
+def test_kit_table_of_another_index_fails():
+    other = Grid(slews=(0.1, 0.3), loads=(0.001, 0.01), delay_share=0.5, lower_share=0.2, upper_share=0.8)
+    tables = tables_of([[1.0, 1.0], [1.0, 1.0]])
+    tables.grid = other
+    with pytest.raises(CharError, match="another index"):
+        reference.errors(tables, kit_cell([[1.0, 1.0], [1.0, 1.0]]))

@@ -1,0 +1,5 @@
+"""Characterisation of the extracted netlists"""
+
+
+class CharError(Exception):
+    pass

@@ -1,0 +1,319 @@
+"""Timing, power and pin tables of one cell at one corner"""
+
+import re
+import statistics
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from thadl import spice
+from thadl.char import CharError
+from thadl.char import waveform
+from thadl.liberty import LibertyError, numbers
+
+GENERATOR = "thadl/char/characterise.py"
+REFERENCE_CELL = "sg13g2_dlygate4sd3_1"
+START_NS = 0.1
+SETTLE_NS = 14.0
+STEP_NS = 0.001
+MAX_STEP_NS = 0.005
+SETTLED_SHARE = 0.005       # of vdd, at the end of each edge's window
+SETTLED_CURRENT = 1e-7      # A, mean over the last TAIL_NS of each edge's window
+TAIL_NS = 0.5
+OP_VALUE = re.compile(r"^\s*(i\(vdd_[a-z0-9]+\))\s*=\s*(\S+)\s*$", re.I | re.M)
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Index and thresholds, as the kit's Liberty gives them."""
+    slews: tuple
+    loads: tuple
+    delay_share: float
+    lower_share: float
+    upper_share: float
+
+    @property
+    def thresholds(self):
+        return self.delay_share, self.lower_share, self.upper_share
+
+
+@dataclass
+class Tables:
+    """Everything characterised of one cell at one corner; times in ns, loads in pF, energy in pJ."""
+    cell: str
+    corner: str
+    grid: Grid
+    cell_rise: list = field(default_factory=list)
+    cell_fall: list = field(default_factory=list)
+    rise_transition: list = field(default_factory=list)
+    fall_transition: list = field(default_factory=list)
+    rise_power: list = field(default_factory=list)
+    fall_power: list = field(default_factory=list)
+    rise_capacitance: list = field(default_factory=list)
+    fall_capacitance: list = field(default_factory=list)
+    leakage: dict = field(default_factory=dict)     # "A" or "!A": pW
+
+    def fastest_capacitance(self, edge):
+        """Input capacitances at the fastest input transition, where the ramp ends before the
+        first stage switches; slower ramps add its Miller charge."""
+        rows = self.rise_capacitance if edge == "rise" else self.fall_capacitance
+        if not rows:
+            raise CharError(f"{self.cell} at {self.corner}: no {edge} capacitance was measured")
+        return rows[0]
+
+
+def grid_of(kit_library):
+    """The 7 x 7 index of the kit's delay cells and the kit's thresholds."""
+    try:
+        cell = kit_library.one("cell", REFERENCE_CELL)
+        rise = cell.one("pin", "X").one("timing").one("cell_rise")
+        slews = tuple(numbers(rise.attribute("index_1")))
+        loads = tuple(numbers(rise.attribute("index_2")))
+        shares = {}
+        for name in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                     "output_threshold_pct_rise", "output_threshold_pct_fall",
+                     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+            shares[name] = float(kit_library.attribute(name)) / 100
+        if float(kit_library.attribute("slew_derate_from_library")) != 1:
+            raise CharError("the kit's Liberty derates its slews, which this characteriser does not")
+    except (LibertyError, ValueError) as error:
+        raise CharError(f"the kit's Liberty has no usable index or thresholds: {error}") from None
+    for kind in ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold"):
+        if shares[f"{kind}_pct_rise"] != shares[f"{kind}_pct_fall"]:
+            raise CharError(f"the kit's {kind} differs between rise and fall")
+    if shares["input_threshold_pct_rise"] != shares["output_threshold_pct_rise"]:
+        raise CharError("the kit's input and output thresholds differ")
+    return Grid(slews, loads, shares["input_threshold_pct_rise"],
+                shares["slew_lower_threshold_pct_rise"], shares["slew_upper_threshold_pct_rise"])
+
+
+def ports_of(netlist, cell):
+    """Port order of the cell's subcircuit in its netlist."""
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", Path(netlist).read_text(), re.I | re.M)
+    if not found:
+        raise CharError(f"{netlist} has no .subckt {cell}")
+    ports = found[1].split()
+    if sorted(ports) != ["A", "VDD", "VSS", "X"]:
+        raise CharError(f"{cell} has ports {' '.join(ports)}; A, X, VDD and VSS are expected")
+    return ports
+
+
+# decks
+
+def ramp_ns(slew, grid):
+    """Full swing time of a straight ramp whose slew is measured between the kit's thresholds."""
+    return slew / (grid.upper_share - grid.lower_share)
+
+
+def windows(slew, grid):
+    """Start and end of the rising and the falling edge's windows, in ns."""
+    rise_start = START_NS
+    fall_start = rise_start + ramp_ns(slew, grid) + SETTLE_NS
+    stop = fall_start + ramp_ns(slew, grid) + SETTLE_NS
+    return (rise_start, fall_start), (fall_start, stop)
+
+
+def vector_names(count):
+    names = ["v(a_0)"]
+    for k in range(count):
+        names += [f"v(x_{k})", f"i(vdd_{k})", f"i(va_{k})"]
+    return names
+
+
+def timing_deck(cell, ports, netlist, corner, grid, slew):
+    """One transient of a rising and a falling ramp of one slew, into every load at once."""
+    ramp = ramp_ns(slew, grid)
+    (rise_start, fall_start), (_, stop) = windows(slew, grid)
+    vdd = corner.vdd
+    lines = [f"THADL characterisation: {cell} at {corner.name}, input transition {slew:g} ns",
+             f"* generated by {GENERATOR}"]
+    lines += corner.header()
+    lines += [f".include {Path(netlist).resolve()}", ""]
+    for k, load in enumerate(grid.loads):
+        nets = {"A": f"a_{k}", "X": f"x_{k}", "VDD": f"vdd_{k}", "VSS": "0"}
+        lines += [f"Vdd_{k} vdd_{k} 0 {vdd:g}",
+                  f"Va_{k} a_{k} 0 pwl(0 0 {rise_start:g}n 0 {rise_start + ramp:.6g}n {vdd:g} "
+                  f"{fall_start:.6g}n {vdd:g} {fall_start + ramp:.6g}n 0)",
+                  f"X{k} {' '.join(nets[port] for port in ports)} {cell}",
+                  f"Cload_{k} x_{k} 0 {load:g}p"]
+
+    # Stop half a step late: a stop time on the step grid ends in "Timestep too small".
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP_NS:g}n {stop + STEP_NS / 2:.6g}n 0 {MAX_STEP_NS:g}n",
+              f"wrdata waves.txt {' '.join(vector_names(len(grid.loads)))}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, ports, netlist, corner):
+    """Supply current with A held low and held high."""
+    lines = [f"THADL characterisation: {cell} at {corner.name}, leakage",
+             f"* generated by {GENERATOR}"]
+    lines += corner.header()
+    lines += [f".include {Path(netlist).resolve()}", ""]
+    for state, level in (("low", 0), ("high", corner.vdd)):
+        nets = {"A": f"a_{state}", "X": f"x_{state}", "VDD": f"vdd_{state}", "VSS": "0"}
+        lines += [f"Vdd_{state} vdd_{state} 0 {corner.vdd:g}",
+                  f"Va_{state} a_{state} 0 {level:g}",
+                  f"X{state} {' '.join(nets[port] for port in ports)} {cell}"]
+    lines += ["", ".control", "op", "print i(vdd_low)", "print i(vdd_high)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# reading
+
+def read_leakage(log_text, vdd):
+    """Leakage power in pW with A low ("!A") and high ("A")."""
+    values = {}
+    for name, word in OP_VALUE.findall(log_text):
+        try:
+            values[name.lower()] = float(word)
+        except ValueError:
+            raise CharError(f"{name} is {word!r}, not a number") from None
+    found = {}
+    for state, when in (("low", "!A"), ("high", "A")):
+        name = f"i(vdd_{state})"
+        if name not in values:
+            raise CharError(f"the log has no line '{name} = number'")
+        found[when] = -values[name] * vdd * 1e12
+        if found[when] <= 0:
+            raise CharError(f"leakage with {when} is {found[when]:g} pW; the supply must deliver power")
+    return found
+
+
+def measure_run(path, grid, slew, vdd, leakage):
+    """Delays, transitions, energies and input charge of every load in one run's waveforms."""
+    (rise_start, fall_start), (_, stop) = windows(slew, grid)
+    names = vector_names(len(grid.loads))
+    waves = waveform.read(path, names, stop * 1e-9)
+    time = waves.time
+    ramp = ramp_ns(slew, grid) * 1e-9
+    a = waves["v(a_0)"]
+    points = []
+    for k, load in enumerate(grid.loads):
+        x, supply, source = waves[f"v(x_{k})"], waves[f"i(vdd_{k})"], waves[f"i(va_{k})"]
+        point = {}
+        for rising, (start, end), when in ((True, (rise_start, fall_start), "A"),
+                                           (False, (fall_start, stop), "!A")):
+            start, end = start * 1e-9, end * 1e-9
+            edge = "rise" if rising else "fall"
+            try:
+                delay, transition = waveform.edge(time, a, x, vdd, rising, start, end, grid.thresholds)
+            except CharError as error:
+                raise CharError(f"load {load:g} pF, {edge}: {error}") from None
+
+            # check that the window holds the whole edge
+            final = vdd if rising else 0.0
+            if abs(waveform.at(time, x, end) - final) > SETTLED_SHARE * vdd:
+                raise CharError(f"load {load:g} pF, {edge}: X has not settled {SETTLE_NS:g} ns "
+                                f"after the ramp")
+            tail = waveform.integral(time, supply, end - TAIL_NS * 1e-9, end) / (TAIL_NS * 1e-9)
+            if abs(tail) > SETTLED_CURRENT:
+                raise CharError(f"load {load:g} pF, {edge}: the supply current has not settled "
+                                f"{SETTLE_NS:g} ns after the ramp")
+
+            # energy from the supply, less leakage and the load's charge
+            drawn = -waveform.integral(time, supply, start, end) * vdd
+            energy = drawn - leakage[when] * 1e-12 * (end - start)
+            if rising:
+                energy -= load * 1e-12 * vdd * vdd
+
+            # input charge during the ramp alone
+            charge = -waveform.integral(time, source, start, start + ramp)
+            capacitance = (charge if rising else -charge) / vdd
+
+            point[edge] = {"delay": delay * 1e9, "transition": transition * 1e9,
+                           "energy": energy * 1e12, "capacitance": capacitance * 1e12}
+            if point[edge]["delay"] <= 0 or point[edge]["transition"] <= 0:
+                raise CharError(f"load {load:g} pF, {edge}: delay {delay:g} s and transition "
+                                f"{transition:g} s must both be above zero")
+        points.append(point)
+    return points
+
+
+# runs
+
+@dataclass
+class Job:
+    cell: str
+    corner: str
+    kind: str           # "timing" or "leakage"
+    slew: float
+    deck: Path
+    folder: Path
+
+
+def run_jobs(jobs, workers, say):
+    """Run every deck, at most `workers` at once; the first failure stops the rest."""
+    done = []
+
+    def one(job):
+        try:
+            spice.run(job.deck, job.folder)
+        except spice.SpiceError as error:
+            raise CharError(f"run {job.folder} failed: {error}") from None
+        done.append(job)
+        what = "leakage" if job.kind == "leakage" else f"input transition {job.slew:g} ns"
+        say(f"  [{len(done):3d}/{len(jobs)}] {job.cell} {job.corner} {what}: done")
+        return job
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one, job) for job in jobs]
+        for future in futures:
+            error = future.exception()
+            if error:
+                for other in futures:
+                    other.cancel()
+                raise error
+    return jobs
+
+
+def plan(cell, netlist, corner, grid, folder):
+    """The decks of one cell at one corner, each in a run folder of its own."""
+    ports = ports_of(netlist, cell)
+    base = Path(folder) / corner.name / cell
+    base.mkdir(parents=True, exist_ok=True)
+    jobs = []
+    leakage = base / "leakage.sp"
+    leakage.write_text(leakage_deck(cell, ports, netlist, corner))
+    jobs.append(Job(cell, corner.name, "leakage", 0.0, leakage, base / "leakage"))
+    for n, slew in enumerate(grid.slews):
+        deck = base / f"slew_{n}.sp"
+        deck.write_text(timing_deck(cell, ports, netlist, corner, grid, slew))
+        jobs.append(Job(cell, corner.name, "timing", slew, deck, base / f"slew_{n}"))
+    return jobs
+
+
+def collect(cell, corner, grid, jobs):
+    """Tables of one cell and corner from its finished runs."""
+    tables = Tables(cell, corner.name, grid)
+    leakage_job = next(job for job in jobs if job.kind == "leakage")
+    log = leakage_job.folder / "ngspice.log"
+    try:
+        tables.leakage = read_leakage(log.read_text(errors="replace"), corner.vdd)
+    except (CharError, OSError) as error:
+        raise CharError(f"run {leakage_job.folder}: {error}") from None
+    for job in (job for job in jobs if job.kind == "timing"):
+        try:
+            points = measure_run(job.folder / "waves.txt", grid, job.slew, corner.vdd, tables.leakage)
+        except CharError as error:
+            raise CharError(f"run {job.folder}: {error}") from None
+        tables.cell_rise.append([point["rise"]["delay"] for point in points])
+        tables.cell_fall.append([point["fall"]["delay"] for point in points])
+        tables.rise_transition.append([point["rise"]["transition"] for point in points])
+        tables.fall_transition.append([point["fall"]["transition"] for point in points])
+        tables.rise_power.append([point["rise"]["energy"] for point in points])
+        tables.fall_power.append([point["fall"]["energy"] for point in points])
+        tables.rise_capacitance.append([point["rise"]["capacitance"] for point in points])
+        tables.fall_capacitance.append([point["fall"]["capacitance"] for point in points])
+    return tables
+
+
+def pin_capacitance(values):
+    """Mean, least and greatest of a set of pin capacitances."""
+    if not values:
+        raise CharError("no pin capacitance was measured")
+    if min(values) <= 0:
+        raise CharError(f"a pin capacitance of {min(values):g} pF is not above zero")
+    return statistics.fmean(values), min(values), max(values)

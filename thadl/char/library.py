@@ -1,0 +1,182 @@
+"""Liberty files of the library, one a corner"""
+
+import argparse
+import os
+import statistics
+import sys
+import time
+from pathlib import Path
+
+from thadl.bench.delay_cells import BenchError, lef_area
+from thadl.char import CharError
+from thadl.char.characterise import collect, grid_of, pin_capacitance, plan, run_jobs
+from thadl.circuits import CircuitError, load
+from thadl.corners import CornerError, corners
+from thadl.liberty import LibertyError, kit_library, number, write_table
+from thadl.stage import stage
+
+ROOT = Path(__file__).resolve().parents[2]
+GENERATOR = "thadl/char/library.py"
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+DROPPED = {"comment", "date", "revision", "default_operating_conditions", "default_wire_load",
+           "default_wire_load_mode", "default_wire_load_selection", "default_wire_load_area",
+           "default_wire_load_capacitance", "default_wire_load_resistance"}
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def attribute_line(name, value, indent):
+    pad = " " * indent
+    if isinstance(value, list):
+        return f"{pad}{name} ({', '.join(value)});"
+    try:
+        float(value)
+        return f"{pad}{name} : {value};"
+    except ValueError:
+        pass
+    if value in ("table_lookup", "match_footprint"):
+        return f"{pad}{name} : {value};"
+    return f'{pad}{name} : "{value}";'
+
+
+def header(kit, corner_name):
+    """The library group's opening: the kit's units, thresholds and conditions under our name."""
+    name = f"thadl_{corner_name}"
+    lines = [f"/* THADL cells at {corner_name}: written by {GENERATOR} from ngspice runs on the",
+             "   netlists that signoff extract writes. Units, thresholds and conditions are the kit's. */",
+             f"library ({name}) {{"]
+    for key, value in kit.attributes.items():
+        if key not in DROPPED:
+            lines.append(attribute_line(key, value, 2))
+    conditions = kit.one("operating_conditions")
+    lines.append(f"  operating_conditions ({name}) {{")
+    lines += [attribute_line(key, value, 4) for key, value in conditions.attributes.items()]
+    lines += ["  }", f"  default_operating_conditions : {name};"]
+    return lines
+
+
+def templates(kit, grid):
+    """The kit's delay and power templates, with the grid's index."""
+    lines = []
+    for kind, template in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", POWER_TEMPLATE)):
+        group = kit.one(kind, template)
+        lines.append(f"  {kind} ({template}) {{")
+        lines += [f"    {key} : {group.attribute(key)};" for key in ("variable_1", "variable_2")]
+        lines.append(f'    index_1 ("{", ".join(number(value) for value in grid.slews)}");')
+        lines.append(f'    index_2 ("{", ".join(number(value) for value in grid.loads)}");')
+        lines.append("  }")
+    return lines
+
+
+def cell_group(circuit, tables, area):
+    grid = tables.grid
+    (output,), (pin,) = circuit.outputs, circuit.inputs
+    if pin != "A":
+        raise CharError(f"{circuit.cell}: the characteriser drives an input named A, not {pin}")
+    leakage = tables.leakage
+    capacitance = {edge: pin_capacitance(values)
+                   for edge, values in (("rise", tables.fastest_capacitance("rise")),
+                                        ("fall", tables.fastest_capacitance("fall")))}
+    lines = [f"  cell ({circuit.cell}) {{",
+             f"    area : {number(area)};",
+             f'    cell_footprint : "{circuit.footprint}";',
+             f"    cell_leakage_power : {number(statistics.fmean(leakage.values()))};"]
+    for when in (f"!{pin}", pin):
+        lines += ["    leakage_power () {", f"      value : {number(leakage[when])};",
+                  f'      when : "{when}";', "    }"]
+    lines += [f"    pin ({output}) {{", '      direction : "output";',
+              f'      function : "{circuit.function[output]}";',
+              f"      min_capacitance : {number(grid.loads[0])};",
+              f"      max_capacitance : {number(grid.loads[-1])};",
+              "      timing () {", f'        related_pin : "{pin}";',
+              "        timing_sense : positive_unate;", "        timing_type : combinational;"]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += write_table(kind, DELAY_TEMPLATE, grid.slews, grid.loads, getattr(tables, kind), 8)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
+    for kind in ("rise_power", "fall_power"):
+        lines += write_table(kind, POWER_TEMPLATE, grid.slews, grid.loads, getattr(tables, kind), 8)
+    lines += ["      }", "    }",
+              f"    pin ({pin}) {{", '      direction : "input";',
+              f"      max_transition : {number(grid.slews[-1])};",
+              f"      capacitance : {number((capacitance['rise'][0] + capacitance['fall'][0]) / 2)};",
+              f"      rise_capacitance : {number(capacitance['rise'][0])};",
+              f"      fall_capacitance : {number(capacitance['fall'][0])};",
+              "    }", "  }"]
+    return lines
+
+
+def render(corner_name, kit, grid, cells):
+    """Liberty text of one corner; cells is a list of (circuit, tables, area)."""
+    lines = header(kit, corner_name) + templates(kit, grid)
+    for circuit, tables, area in cells:
+        lines += cell_group(circuit, tables, area)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_area(cell, lef_folder):
+    path = Path(lef_folder) / f"{cell}.lef"
+    if not path.is_file():
+        raise CharError(f"no LEF {path} for {cell}")
+    try:
+        return lef_area(path.read_text(), cell, str(path))
+    except BenchError as error:
+        raise CharError(str(error)) from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the cells and write their Liberty files.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                        help="ngspice runs at once, one thread each (default: the cores)")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--lef", default=str(ROOT / "build" / "views" / "lef"))
+    parser.add_argument("--runs", default=str(ROOT / "build" / "char"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    with stage("characterisation"):
+        try:
+            settings = corners()
+            circuits = [load(cell) for cell in args.cells]
+            kits = {name: kit_library(name) for name in settings}
+            grids = {name: grid_of(kits[name]) for name in settings}
+            areas = {circuit.cell: cell_area(circuit.cell, args.lef) for circuit in circuits}
+
+            # plan every run of every corner, then run them all in one pool
+            planned = {}
+            for name, corner in settings.items():
+                for circuit in circuits:
+                    netlist = Path(args.netlists) / f"{circuit.cell}.spice"
+                    if not netlist.is_file():
+                        raise CharError(f"no extracted netlist {netlist}; run signoff extract first")
+                    planned[name, circuit.cell] = plan(circuit.cell, netlist, corner, grids[name], args.runs)
+            jobs = [job for group in planned.values() for job in group]
+            say(f"characterisation: {len(circuits)} cells at {len(settings)} corners, "
+                f"{len(jobs)} ngspice runs, {args.jobs} at once")
+            started = time.monotonic()
+            run_jobs(jobs, args.jobs, say)
+            say(f"characterisation: runs took {time.monotonic() - started:.1f} s")
+
+            # write one Liberty file a corner
+            out = Path(args.out)
+            out.mkdir(parents=True, exist_ok=True)
+            for name, corner in settings.items():
+                cells = [(circuit, collect(circuit.cell, corner, grids[name], planned[name, circuit.cell]),
+                          areas[circuit.cell]) for circuit in circuits]
+                path = out / f"thadl_{name}.lib"
+                path.write_text(render(name, kits[name], grids[name], cells))
+                say(f"characterisation: wrote {path}")
+        except (CharError, CircuitError, CornerError, LibertyError) as error:
+            print(f"characterisation: FAILED: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,7 +1,8 @@
 # THADL cell library
 
 PYTHON ?= python3
-CELLS := thadl_tgdly4_1 thadl_hold_1
+JOBS ?= $(shell nproc)
+CELLS := $(shell $(PYTHON) -m thadl.circuits)
 INSTALLED := build/.requirements
 
 .PHONY: library views template test signoff check clean
@@ -13,23 +14,32 @@ $(INSTALLED): requirements.txt
 # every cell and view from source, into build/
 library: $(INSTALLED)
 	$(PYTHON) -m thadl.build $(CELLS)
+	$(PYTHON) -m thadl.stage "extraction" -- signoff extract signoff/thadl.toml $(CELLS) --out build/extract -j $(JOBS)
+	$(PYTHON) -m thadl.char.library $(CELLS) -j $(JOBS)
 
 # built views into cells/, for commit
 views: library
 	cp build/views/cdl/*.cdl cells/cdl/
 	cp build/views/lef/*.lef cells/lef/
 	cp build/views/verilog/*.v cells/verilog/
+	cp build/lib/*.lib cells/lib/
 
 template: $(INSTALLED)
 	$(PYTHON) -m thadl.tech.make_template
 
+UNIT_TESTS := $(PYTHON) -m thadl.stage "unit tests" -- $(PYTHON) -m pytest -v tests
+SIGNOFF_RUN := $(PYTHON) -m thadl.stage "signoff run" -- signoff run signoff/thadl.toml
+
 test: $(INSTALLED)
-	$(PYTHON) -m thadl.stage "unit tests" -- $(PYTHON) -m pytest -v tests
+	$(UNIT_TESTS)
 
 signoff: library
-	$(PYTHON) -m thadl.stage "signoff run" -- signoff run signoff/thadl.toml
+	$(SIGNOFF_RUN)
 
-check: test signoff
+# Build first: some tests read the Verilog and pulse widths that the build has just written.
+check: library
+	$(UNIT_TESTS)
+	$(SIGNOFF_RUN)
 
 clean:
 	rm -rf build

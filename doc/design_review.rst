@@ -144,7 +144,7 @@ The drive-1 outputs, the two-stage output of the hold cells, the delay_cells tes
      - A hold cell with a DLY footprint becomes the only hold buffer of OpenROAD's repair, which picks the cell with the best delay per area and inserts it only where the setup slack exceeds its delay. A path with 0.1 ns of hold violation and 1.3 ns of setup slack keeps its violation with a 1.4 ns hold_1, where sg13g2_dlygate4sd3_1 (0.39 ns) fixes it. On gcd with a hold margin of 0.5 ns the repair took hold_1 for all 41 pads and spent 1190 um2 against 621 um2 for the kit alone.
      - high
      - No thadl footprint contains DLY, DEL or dlygate. The hold cells are used by choice for violations larger than one kit delay cell, and their datasheet gives the flow settings.
-     - a unit test on the Liberty footprints, and an OpenROAD run of the two-flop path with the thadl Liberty loaded (pending: ``thadl:liberty``, ``plan:liberty:footprints``, ``plan:block:hold_repair``)
+     - ``tests/test_footprints.py`` on the committed Liberty of both corners, with a failing case for each rule, and an OpenROAD run of the two-flop path with the thadl Liberty loaded (pending: ``plan:block:hold_repair``)
    * - V2
      - The hold area figure used the shorter edge at 23.4 fF, while the margins of the plan were means of both edges at 64.8 fF. On the shorter edge the first layout gave 1.46 at tt, so the choice of edge alone flipped the verdict.
      - high
@@ -164,4 +164,4 @@ The drive-1 outputs, the two-stage output of the hold cells, the delay_cells tes
      - With one footprint a family, a setup repair may swap thadl_tgdly4_1 for thadl_tgdly2_1, which has the same output devices and is faster, so a delay placed on purpose would be halved.
      - medium
      - Each delay value has a footprint of its own. Only drive variants share one (hold_1 and hold_2, pdly4_1 and pdly4_2).
-     - a unit test that no two thadl cells of different delay share a footprint (pending: ``plan:liberty:footprints``)
+     - ``tests/test_footprints.py``, which fails when two cells of different delay share a footprint or two drives of one cell do not

@@ -2,7 +2,7 @@
 
 import pytest
 
-from thadl.circuits import CircuitError, load, read_circuit
+from thadl.circuits import CircuitError, cells, load, read_circuit
 from thadl.views.cdl import render
 from thadl.views.verilog import render as verilog
 

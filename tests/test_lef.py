@@ -4,7 +4,7 @@ import re
 
 from thadl.circuits import load
 from thadl.layout.draw import draw
-from thadl.layout.lef import render
+from thadl.views.lef import render
 from thadl.layout.place import place
 from thadl.layout.row import columns_of
 

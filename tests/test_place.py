@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import pytest
 
-from thadl.circuits import load
+from thadl.circuits import cells, load
 from thadl.layout.draw import draw
 from thadl.layout.place import SolveError, place
 from thadl.layout.row import columns_of

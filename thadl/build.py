@@ -7,7 +7,7 @@ from pathlib import Path
 
 from thadl.circuits import CircuitError, load
 from thadl.layout.draw import draw, write_gds
-from thadl.layout.lef import write as write_lef
+from thadl.views.lef import write as write_lef
 from thadl.layout.place import place
 from thadl.layout.recheck import RLIMIT, recheck
 from thadl.layout.row import LayoutError, Row, columns_of

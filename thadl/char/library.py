@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import statistics
 import sys
 import time
@@ -12,7 +13,7 @@ from thadl.char import CharError
 from thadl.char.characterise import collect, grid_of, pin_capacitance, plan, run_jobs
 from thadl.circuits import CircuitError, load
 from thadl.corners import CornerError, corners
-from thadl.liberty import LibertyError, kit_library, number, write_table
+from thadl.liberty import LibertyError, kit_library, number, parse, write_table
 from thadl.stage import stage
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,6 +23,10 @@ POWER_TEMPLATE = "POWER_7x7ds1"
 DROPPED = {"comment", "date", "revision", "default_operating_conditions", "default_wire_load",
            "default_wire_load_mode", "default_wire_load_selection", "default_wire_load_area",
            "default_wire_load_capacitance", "default_wire_load_resistance"}
+
+
+FORBIDDEN = ("dly", "del")    # OpenROAD's hold repair looks for DLY, DEL and dlygate
+DRIVE = re.compile(r"^(?P<base>\w+)_(?P<drive>\d+)$")
 
 
 def say(text):
@@ -117,6 +122,39 @@ def render(corner_name, kit, grid, cells):
     return "\n".join(lines) + "\n"
 
 
+def footprint_faults(library, kit):
+    """Footprints that a kit cell has, that the hold repair would take, or that join cells
+    of different delay; an empty list when there is none."""
+    faults = []
+    kit_footprints = {cell.attributes.get("cell_footprint") for cell in kit.find("cell")} - {None}
+    by_footprint, by_base = {}, {}
+    for cell in library.find("cell"):
+        name = cell.args[0]
+        footprint = cell.attributes.get("cell_footprint")
+        if not footprint:
+            faults.append(f"{name} has no cell_footprint")
+            continue
+        for word in FORBIDDEN:
+            if word in footprint.lower():
+                faults.append(f"{name}: footprint {footprint} contains {word} in some case, so "
+                              f"OpenROAD's hold repair may take it as a delay cell")
+        if footprint in kit_footprints:
+            faults.append(f"{name}: footprint {footprint} is a kit cell's")
+        parts = DRIVE.match(name)
+        if not parts:
+            faults.append(f"{name} does not end in _DRIVE")
+            continue
+        by_footprint.setdefault(footprint, set()).add(parts["base"])
+        by_base.setdefault(parts["base"], set()).add(footprint)
+    for footprint, bases in sorted(by_footprint.items()):
+        if len(bases) > 1:
+            faults.append(f"footprint {footprint} joins cells of different delay: {', '.join(sorted(bases))}")
+    for base, footprints in sorted(by_base.items()):
+        if len(footprints) > 1:
+            faults.append(f"the drives of {base} have different footprints: {', '.join(sorted(footprints))}")
+    return faults
+
+
 def cell_area(cell, lef_folder):
     path = Path(lef_folder) / f"{cell}.lef"
     if not path.is_file():
@@ -170,7 +208,11 @@ def main(argv=None):
                 cells = [(circuit, collect(circuit.cell, corner, grids[name], planned[name, circuit.cell]),
                           areas[circuit.cell]) for circuit in circuits]
                 path = out / f"thadl_{name}.lib"
-                path.write_text(render(name, kits[name], grids[name], cells))
+                text = render(name, kits[name], grids[name], cells)
+                faults = footprint_faults(parse(text), kits[name])
+                if faults:
+                    raise CharError("; ".join(faults))
+                path.write_text(text)
                 say(f"characterisation: wrote {path}")
         except (CharError, CircuitError, CornerError, LibertyError) as error:
             print(f"characterisation: FAILED: {error}", file=sys.stderr)

@@ -175,3 +175,8 @@ def load(cell):
     if not path.is_file():
         raise CircuitError(f"{path}: no circuit description for {cell}")
     return read_circuit(path)
+
+
+def cells():
+    """Every cell that has a circuit description, by name."""
+    return sorted(path.stem for path in HERE.glob("thadl_*.toml"))

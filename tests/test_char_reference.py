@@ -1,0 +1,27 @@
+"""The characteriser on sg13g2_dlygate4sd3_1 against the kit's typical Liberty"""
+
+import os
+import subprocess
+from pathlib import Path
+
+from thadl.char import reference
+from thadl.char.characterise import REFERENCE_CELL, collect, grid_of, plan, run_jobs
+from thadl.corners import corner
+from thadl.liberty import kit_library
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_kit_delay_cell_within_the_median_bound(tmp_path):
+    print(f"extracting {REFERENCE_CELL} with signoff extract")
+    subprocess.run(["signoff", "extract", "signoff/thadl.toml", REFERENCE_CELL, "--to", str(tmp_path),
+                    "--out", str(tmp_path / "extract")], cwd=ROOT, check=True)
+    setting = corner(reference.CORNER)
+    kit = kit_library(reference.CORNER)
+    grid = grid_of(kit)
+    jobs = plan(REFERENCE_CELL, tmp_path / f"{REFERENCE_CELL}.spice", setting, grid, tmp_path / "runs")
+    run_jobs(jobs, min(2, os.cpu_count() or 1), print)
+    found = reference.errors(collect(REFERENCE_CELL, setting, grid, jobs), kit.one("cell", REFERENCE_CELL))
+    print(reference.report(found))
+    median, _ = reference.summary(found)
+    assert median <= reference.MEDIAN_LIMIT_PCT

@@ -1,0 +1,5 @@
+"""Cell list for make"""
+
+from thadl.circuits import cells
+
+print(" ".join(cells()))

@@ -1,0 +1,294 @@
+"""Shortest pulses: drive, log, bisection and pulses file"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from thadl import spice
+from thadl.char import pulse
+from thadl.char.pulse import PulseError
+from thadl.corners import CornerError, corner
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = corner("typ_1p20V_25C")
+NETLIST = ".subckt thadl_fake A X VDD VSS\n.ends\n"
+TITLE = re.compile(r"^pulse: (\S+), (high|low) pulse of ([\d.]+) ns")
+
+
+def log(**changes):
+    values = {"a_width_s": "2.5E-10", "x_start_v": "5.37e-08", "x_extreme_v": "1.2", "x_end_v": "5.37e-08"}
+    values |= changes
+    return "\n".join(f"{name} = {word}" for name, word in values.items() if word is not None) + "\n"
+
+
+def fake_ngspice(monkeypatch, shortest, delays):
+    """Replace ngspice by a cell whose pulses pass from shortest[polarity] ns on."""
+    def run(deck, folder, files=None):
+        _, polarity, width = TITLE.match(Path(deck).read_text()).groups()
+        width = float(width)
+        passed = width >= shortest[polarity]
+        rail, other = (0.0, 1.2) if polarity == "high" else (1.2, 0.0)
+        lines = {"a_width_s": f"{width * 1e-9:.6e}", "x_start_v": rail,
+                 "x_extreme_v": other if passed else rail, "x_end_v": rail}
+        if "meas tran delay" in Path(deck).read_text():
+            lines["delay_s"] = f"{delays[polarity] * 1e-9:.6e}"
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "ngspice.log").write_text("".join(f"{name} = {word}\n" for name, word in lines.items()))
+        return folder
+    monkeypatch.setattr(pulse.spice, "run", run)
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "thadl_fake.spice"
+    path.write_text(NETLIST)
+    return path
+
+
+# drive on A
+
+@pytest.mark.parametrize("width", [0.05, 0.1, 0.16, 0.161, 0.2, 1.0])
+@pytest.mark.parametrize("polarity", ["high", "low"])
+def test_drive_is_as_wide_as_asked_at_half_supply(width, polarity):
+    points = pulse.drive(width, polarity, 1.2)
+    crossings = [t0 + (t1 - t0) * (0.6 - v0) / (v1 - v0)
+                 for (t0, v0), (t1, v1) in zip(points, points[1:]) if (v0 - 0.6) * (v1 - 0.6) < 0]
+    print(polarity, width, points)
+    assert len(crossings) == 2
+    assert crossings[1] - crossings[0] == pytest.approx(width, abs=1e-9)
+    assert all(t1 > t0 for (t0, _), (t1, _) in zip(points, points[1:]))
+
+
+def test_drive_ramps_take_the_kit_slew():
+    (_, _), (start, low), (top, high), *_ = pulse.drive(1.0, "high", 1.2)
+    assert (low, high) == (0.0, 1.2)
+    assert 0.6 * (top - start) == pytest.approx(0.0966)
+
+
+def test_unknown_polarity_fails():
+    with pytest.raises(PulseError, match="polarity"):
+        pulse.drive(1.0, "up", 1.2)
+
+
+def test_stop_is_off_the_step_grid():
+    stop = pulse.stop_ps(4.1)
+    assert stop - int(stop) == pytest.approx(pulse.STOP_OFFSET_PS)
+    assert stop > (pulse.START_NS + pulse.RAMP_NS + 4.1 + pulse.SETTLE_NS) * 1000
+
+
+def test_deck_names_the_pulse_and_measures_a_delay_only_when_asked():
+    text = pulse.deck("thadl_fake", TYPICAL, 0.25, "low", ["A", "X", "VDD", "VSS"])
+    assert TITLE.match(text).groups() == ("thadl_fake", "low", "0.250000")
+    assert "x_extreme min v(x)" in text
+    assert "meas tran delay" not in text
+    assert "meas tran delay" in pulse.deck("thadl_fake", TYPICAL, 4.1, "low", ["A", "X", "VDD", "VSS"], delay=True)
+
+
+def test_deck_with_other_ports_fails():
+    with pytest.raises(PulseError, match="not A X VDD VSS"):
+        pulse.deck("thadl_fake", TYPICAL, 0.25, "high", ["A", "Y", "VDD", "VSS"])
+
+
+# reading a log
+
+def test_log_values_are_read(tmp_path):
+    (tmp_path / "ngspice.log").write_text("a_width = 2.5e-10 targ= 1 trig= 0\n" + log())
+    assert pulse.read_log(tmp_path)["x_extreme_v"] == 1.2
+
+
+def test_missing_log_fails_naming_the_folder(tmp_path):
+    with pytest.raises(PulseError, match=f"{tmp_path}: no ngspice.log"):
+        pulse.read_log(tmp_path)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"x_end_v": None}, "no line 'x_end_v = number'"),
+    ({"x_end_v": ""}, "no line 'x_end_v = number'"),
+    ({"x_extreme_v": "abc"}, "'abc', not a number"),
+    ({"x_start_v": "nan"}, "x_start_v is nan"),
+])
+def test_garbled_log_fails(tmp_path, changes, message):
+    (tmp_path / "ngspice.log").write_text(log(**changes))
+    with pytest.raises(PulseError, match=re.escape(message)):
+        pulse.read_log(tmp_path)
+
+
+def test_value_printed_twice_fails(tmp_path):
+    (tmp_path / "ngspice.log").write_text(log() + "x_end_v = 1.2\n")
+    with pytest.raises(PulseError, match="printed twice"):
+        pulse.read_log(tmp_path)
+
+
+def test_delay_is_needed_when_asked(tmp_path):
+    (tmp_path / "ngspice.log").write_text(log())
+    with pytest.raises(PulseError, match="no line 'delay_s = number'"):
+        pulse.read_log(tmp_path, pulse.VALUES + (pulse.DELAY,))
+
+
+# judging a run
+
+def values(extreme, start=0.0, end=0.0, width=0.25):
+    return {"a_width_s": width * 1e-9, "x_start_v": start, "x_extreme_v": extreme, "x_end_v": end}
+
+
+@pytest.mark.parametrize("polarity, extreme, passed", [
+    ("high", 0.6001, True), ("high", 0.5999, False), ("low", 0.5999, True), ("low", 0.6001, False)])
+def test_pulse_passes_when_x_crosses_half_supply(polarity, extreme, passed):
+    rail = 0.0 if polarity == "high" else 1.2
+    assert pulse.judge(values(extreme, rail, rail), polarity, 1.2, 0.25, "run") is passed
+
+
+@pytest.mark.parametrize("name", ["start", "end"])
+@pytest.mark.parametrize("polarity", ["high", "low"])
+def test_x_off_its_rail_just_past_one_percent_fails(name, polarity):
+    rail = 0.0 if polarity == "high" else 1.2
+    inside = dict(start=rail, end=rail, extreme=0.6)
+    inside[name] = rail + (0.0119 if polarity == "high" else -0.0119)
+    pulse.judge(values(**inside), polarity, 1.2, 0.25, "run")
+    inside[name] = rail + (0.0121 if polarity == "high" else -0.0121)
+    with pytest.raises(PulseError, match="run: X is at"):
+        pulse.judge(values(**inside), polarity, 1.2, 0.25, "run")
+
+
+def test_a_narrower_than_asked_just_past_the_tolerance_fails():
+    assert pulse.judge(values(1.2, width=0.25 - 0.00019), "high", 1.2, 0.25, "run")
+    with pytest.raises(PulseError, match="run: A is 0.249790 ns wide"):
+        pulse.judge(values(1.2, width=0.25 - 0.00021), "high", 1.2, 0.25, "run")
+
+
+# bisection
+
+def threshold(limit):
+    tried = []
+
+    def trial(width):
+        tried.append(width)
+        return width >= limit, f"run{len(tried)}"
+    return trial, tried
+
+
+@pytest.mark.parametrize("limit, found", [(0.272, 0.272), (0.2720001, 0.273), (0.2719999, 0.272), (1.381, 1.381)])
+def test_bisection_finds_the_shortest_passing_width_to_one_ps(limit, found):
+    trial, tried = threshold(limit)
+    assert pulse.bisect(trial, 0.004, 4.1, 12) == pytest.approx(found, abs=1e-9)
+    assert len(tried) == 14
+
+
+def test_bracket_whose_longest_pulse_is_swallowed_fails():
+    trial, _ = threshold(5.0)
+    with pytest.raises(PulseError, match="run1: the longest pulse tried, 4.1 ns, does not reach X"):
+        pulse.bisect(trial, 0.004, 4.1, 12)
+
+
+def test_bracket_whose_shortest_pulse_passes_fails():
+    trial, _ = threshold(0.004)
+    with pytest.raises(PulseError, match="run2: the shortest pulse tried, 0.004 ns, reaches X"):
+        pulse.bisect(trial, 0.004, 4.1, 12)
+
+
+# whole measurement on a stand-in for ngspice
+
+@pytest.mark.parametrize("high, low", [(0.272, 0.251), (0.251, 0.272)])
+@pytest.mark.parametrize("rise, fall", [(0.34, 0.33), (0.33, 0.34)])
+def test_unequal_pulses_and_delays_keep_their_polarity(monkeypatch, tmp_path, netlist, high, low, rise, fall):
+    fake_ngspice(monkeypatch, {"high": high, "low": low}, {"high": rise, "low": fall})
+    found = pulse.shortest_pulses("thadl_fake", "typ_1p20V_25C", netlist, tmp_path / "runs")
+    print(found)
+    assert found == {"high": pytest.approx(high), "low": pytest.approx(low),
+                     "rise_delay": pytest.approx(rise), "fall_delay": pytest.approx(fall)}
+    assert len(list((tmp_path / "runs" / "high").iterdir())) == 14
+
+
+def test_failed_run_names_its_folder(monkeypatch, tmp_path, netlist):
+    def run(deck, folder, files=None):
+        raise spice.SpiceError("ngspice failed (Timestep too small)")
+    monkeypatch.setattr(pulse.spice, "run", run)
+    with pytest.raises(PulseError, match=r"runs/(high|low)/01: ngspice failed"):
+        pulse.shortest_pulses("thadl_fake", "typ_1p20V_25C", netlist, tmp_path / "runs")
+
+
+def test_bracket_failing_in_one_polarity_fails_the_cell(monkeypatch, tmp_path, netlist):
+    fake_ngspice(monkeypatch, {"high": 0.272, "low": 0.002}, {"high": 0.34, "low": 0.33})
+    with pytest.raises(PulseError, match=r"runs/low/02: the shortest pulse tried"):
+        pulse.shortest_pulses("thadl_fake", "typ_1p20V_25C", netlist, tmp_path / "runs")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(PulseError, match="no netlist"):
+        pulse.shortest_pulses("thadl_fake", "typ_1p20V_25C", tmp_path / "absent.spice", tmp_path / "runs")
+
+
+def test_netlist_without_the_cell_fails(tmp_path, netlist):
+    with pytest.raises(PulseError, match="no .subckt thadl_other"):
+        pulse.shortest_pulses("thadl_other", "typ_1p20V_25C", netlist, tmp_path / "runs")
+
+
+def test_unknown_corner_fails(tmp_path, netlist):
+    with pytest.raises(CornerError, match="no corner nokit_1p20V_25C"):
+        pulse.shortest_pulses("thadl_fake", "nokit_1p20V_25C", netlist, tmp_path / "runs")
+
+
+def test_command_without_netlist_fails(tmp_path, capsys):
+    code = pulse.main(["thadl_fake", "--netlist", str(tmp_path / "{cell}.spice"),
+                       "--runs", str(tmp_path / "runs"), "--output", str(tmp_path / "pulses.toml")])
+    assert code == 1
+    assert "FAILED: no netlist" in capsys.readouterr().err
+    assert not (tmp_path / "pulses.toml").exists()
+
+
+# pulses file
+
+FOUND = {"high": 0.272, "low": 0.251, "rise_delay": 0.3368, "fall_delay": 0.3317}
+
+
+def test_pulses_file_keeps_other_cells(tmp_path):
+    path = tmp_path / "pulses.toml"
+    pulse.write(path, {"thadl_a": FOUND}, "typ_1p20V_25C", {"thadl_a": tmp_path / "a.spice"})
+    pulse.write(path, {"thadl_b": dict(FOUND, high=1.249)}, "typ_1p20V_25C", {"thadl_b": tmp_path / "b.spice"})
+    assert pulse.read(path, "thadl_a")["high_ns"] == 0.272
+    assert pulse.read(path, "thadl_b") == {"high_ns": 1.249, "low_ns": 0.251,
+                                           "rise_delay_ns": 0.3368, "fall_delay_ns": 0.3317}
+
+
+def test_missing_pulses_file_fails(tmp_path):
+    with pytest.raises(PulseError, match="no pulses file"):
+        pulse.read(tmp_path / "pulses.toml", "thadl_a")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[thadl_a\nhigh_ns = 0.2\n", "cannot be read"),
+    ("[thadl_b]\nhigh_ns = 0.2\n", "no entry for thadl_a"),
+    ("[thadl_a]\nhigh_ns = 0.2\nlow_ns = 0.2\nrise_delay_ns = 0.3\n", "fall_delay_ns is None"),
+    ("[thadl_a]\nhigh_ns = 0.0\nlow_ns = 0.2\nrise_delay_ns = 0.3\nfall_delay_ns = 0.3\n", "high_ns is 0.0"),
+    ("[thadl_a]\nhigh_ns = '0.2'\nlow_ns = 0.2\nrise_delay_ns = 0.3\nfall_delay_ns = 0.3\n", "high_ns is '0.2'"),
+])
+def test_garbled_pulses_file_fails(tmp_path, text, message):
+    path = tmp_path / "pulses.toml"
+    path.write_text(text)
+    with pytest.raises(PulseError, match=re.escape(message)):
+        pulse.read(path, "thadl_a")
+
+
+def test_garbled_pulses_file_is_not_overwritten(tmp_path):
+    path = tmp_path / "pulses.toml"
+    path.write_text("[thadl_a\n")
+    with pytest.raises(PulseError, match="not overwritten"):
+        pulse.write(path, {"thadl_b": FOUND}, "typ_1p20V_25C", {"thadl_b": tmp_path / "b.spice"})
+    assert path.read_text() == "[thadl_a\n"
+
+
+# one pulse each way through ngspice
+
+@pytest.mark.parametrize("width, passed", [(0.5, True), (0.1, False)])
+def test_extracted_tgdly4_1_in_ngspice(tmp_path, width, passed):
+    netlist = ROOT / "build" / "extracted" / "thadl_tgdly4_1.spice"
+    assert netlist.is_file(), f"no {netlist}; run make library and signoff extract signoff/thadl.toml thadl_tgdly4_1"
+    text = netlist.read_text()
+    deck = tmp_path / "pulse.sp"
+    deck.write_text(pulse.deck("thadl_tgdly4_1", TYPICAL, width, "high", pulse.ports_of(text, "thadl_tgdly4_1")))
+    folder = spice.run(deck, tmp_path / "run", {"cell.spice": text})
+    found = pulse.read_log(folder)
+    print(width, found)
+    assert pulse.judge(found, "high", TYPICAL.vdd, width, folder) is passed

@@ -1,0 +1,333 @@
+"""Shortest pulses that reach X"""
+
+import argparse
+import json
+import math
+import re
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from thadl import spice
+from thadl.corners import Corner, CornerError, corner as corner_named
+from thadl.stage import stage
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+CORNER = "typ_1p20V_25C"
+NETLIST = "build/extracted/{cell}.spice"
+RUNS_FOLDER = ROOT / "build" / "char" / "pulses"
+OUTPUT = ROOT / "build" / "char" / "pulses.toml"
+
+# drive, load and run
+SLEW_NS = 0.0966
+RAMP_NS = SLEW_NS / 0.6
+LOAD_PF = 0.0234
+START_NS = 0.2
+SETTLE_NS = 6.0
+STEP_PS = 1
+STOP_OFFSET_PS = 0.3
+SETTLED = 0.01
+WIDTH_TOLERANCE_NS = 0.0002
+
+# bisection
+SHORTEST_NS = 0.004
+LONGEST_NS = 4.1
+STEPS = 12
+RUNS = 2
+
+POLARITIES = ("high", "low")
+VALUES = ("a_width_s", "x_start_v", "x_extreme_v", "x_end_v")
+DELAY = "delay_s"
+KEYS = ("high_ns", "low_ns", "rise_delay_ns", "fall_delay_ns")
+VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+METHOD = (f"A is driven by straight ramps of {SLEW_NS} ns from 20 to 80 % of vdd, and the width is taken "
+          f"at 50 % of vdd. X is loaded by {LOAD_PF} pF. A pulse reaches X when X crosses 50 % of vdd and "
+          f"is back within {SETTLED * 100:g} % of its rail {SETTLE_NS:g} ns after A. Bisection in {STEPS} steps "
+          f"from {SHORTEST_NS} to {LONGEST_NS} ns, so to "
+          f"{(LONGEST_NS - SHORTEST_NS) / 2 ** STEPS * 1000:.0f} ps, with {STEP_PS} ps time steps. "
+          f"The value is the shortest width that passed. The delays, from A to X at 50 % of vdd, come "
+          f"from the first edge of the longest pulses.")
+
+
+class PulseError(Exception):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+
+
+# drive and deck
+
+def drive(width, polarity, vdd):
+    """PWL points (ns, V) of one pulse on A. Under one full ramp the pulse turns back short of the rail."""
+    if polarity not in POLARITIES:
+        raise PulseError(f"polarity {polarity!r}; it is high or low")
+    reach = min(1.0, 0.5 + width / (2 * RAMP_NS))
+
+    def level(fraction):
+        return fraction * vdd if polarity == "high" else (1 - fraction) * vdd
+
+    turn = START_NS + RAMP_NS / 2 + width - (reach - 0.5) * RAMP_NS
+    points = [(0.0, level(0)), (START_NS, level(0)), (START_NS + reach * RAMP_NS, level(reach))]
+    if turn > points[-1][0]:
+        points.append((turn, level(reach)))
+    points.append((turn + reach * RAMP_NS, level(0)))
+    return points
+
+
+def stop_ps(width):
+    """End of the run in ps, off the step grid."""
+    # A stop on the 1 ps grid, or half a step past it, can end in "Timestep too small", because ngspice
+    # lands a hair short of it. The grid had moved by half a step in the run of a 4.1 ns pulse, so the
+    # stop lies 0.3 ps past the grid instead.
+    end = START_NS + RAMP_NS + width + SETTLE_NS
+    return math.ceil(end * 1000 / STEP_PS) * STEP_PS + STOP_OFFSET_PS
+
+
+def deck(cell, setting, width, polarity, ports, delay=False):
+    vdd = setting.vdd
+    middle = vdd / 2
+    nets = {"A": "a", "X": "x", "VDD": "vdd", "VSS": "0"}
+    if sorted(ports) != sorted(nets):
+        raise PulseError(f"{cell} has ports {' '.join(ports)}, not A X VDD VSS")
+    points = " ".join(f"{time:.6f}n {volts:.6g}" for time, volts in drive(width, polarity, vdd))
+    stop = stop_ps(width)
+    last = stop - STOP_OFFSET_PS
+    first, second = ("rise", "fall") if polarity == "high" else ("fall", "rise")
+    extreme = "max" if polarity == "high" else "min"
+    lines = [f"pulse: {cell}, {polarity} pulse of {width:.6f} ns at {setting.name}",
+             *setting.header(),
+             ".include cell.spice",
+             "",
+             f"Vdd vdd 0 {vdd:g}",
+             f"Va a 0 pwl({points})",
+             f"Xcell {' '.join(nets[port] for port in ports)} {cell}",
+             f"Cload x 0 {LOAD_PF:g}p",
+             "",
+             f".tran {STEP_PS}p {stop:g}p",
+             "",
+             ".control",
+             "run",
+             f"meas tran a_width trig v(a) val={middle:g} {first}=1 targ v(a) val={middle:g} {second}=1",
+             f"meas tran x_start find v(x) at={START_NS:g}n",
+             f"meas tran x_extreme {extreme} v(x) from={START_NS:g}n to={last:g}p",
+             f"meas tran x_end find v(x) at={last:g}p",
+             *([f"meas tran delay trig v(a) val={middle:g} {first}=1 targ v(x) val={middle:g} {first}=1"] if delay else []),
+             *(f'echo "{name} = $&{name[:-2]}"' for name in VALUES + ((DELAY,) if delay else ())),
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ports_of(text, cell):
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.I | re.M)
+    if not found:
+        raise PulseError(f"no .subckt {cell} in its netlist")
+    return found[1].split()
+
+
+# reading a run
+
+def read_log(folder, names=VALUES):
+    """{name: number} of the values that the deck echoes."""
+    log = Path(folder) / "ngspice.log"
+    if not log.is_file():
+        raise PulseError(f"{shown(folder)}: no ngspice.log")
+    found = {}
+    for name, word in VALUE.findall(log.read_text(errors="replace")):
+        if name not in names:
+            continue
+        try:
+            number = float(word)
+        except ValueError:
+            raise PulseError(f"{shown(folder)}: {name} is {word!r}, not a number") from None
+        if not math.isfinite(number):
+            raise PulseError(f"{shown(folder)}: {name} is {word}")
+        if name in found:
+            raise PulseError(f"{shown(folder)}: {name} is printed twice")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PulseError(f"{shown(folder)}: the log has no line '{missing[0]} = number'")
+    return found
+
+
+def judge(values, polarity, vdd, width, folder):
+    """Whether the pulse reached X. X must start and end at its rail, and A must be as wide as asked."""
+    rail = 0.0 if polarity == "high" else vdd
+    measured = values["a_width_s"] * 1e9
+    if abs(measured - width) > WIDTH_TOLERANCE_NS:
+        raise PulseError(f"{shown(folder)}: A is {measured:.6f} ns wide at 50 %, not {width:.6f} ns")
+    for name, when in (("x_start_v", "when A starts"), ("x_end_v", "at the end")):
+        if abs(values[name] - rail) > SETTLED * vdd:
+            raise PulseError(f"{shown(folder)}: X is at {values[name]:.4f} V {when}, "
+                             f"not within {SETTLED * 100:g} % of {rail:g} V")
+    if polarity == "high":
+        return values["x_extreme_v"] > vdd / 2
+    return values["x_extreme_v"] < vdd / 2
+
+
+# bisection
+
+def bisect(trial, shortest, longest, steps):
+    """The shortest width that passes, within (longest - shortest) / 2**steps.
+
+    trial(width) gives (passed, where); where names the run in an error.
+    """
+    passed, where = trial(longest)
+    if not passed:
+        raise PulseError(f"{where}: the longest pulse tried, {longest:g} ns, does not reach X")
+    passed, where = trial(shortest)
+    if passed:
+        raise PulseError(f"{where}: the shortest pulse tried, {shortest:g} ns, reaches X")
+    low, high = shortest, longest
+    for _ in range(steps):
+        middle = round((low + high) / 2, 6)
+        passed, where = trial(middle)
+        if passed:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# measurement
+
+def setting_of(corner):
+    return corner if isinstance(corner, Corner) else corner_named(corner)
+
+
+def shortest_pulses(cell, corner, netlist, folder):
+    """{"high": ns, "low": ns, "rise_delay": ns, "fall_delay": ns}: the shortest pulses on A that reach X,
+    one bisection for each polarity, run side by side, and the delays of the longest pulses' first edges."""
+    setting = setting_of(corner)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise PulseError(f"no netlist {netlist}; run signoff extract signoff/thadl.toml {cell}")
+    text = netlist.read_text()
+    ports = ports_of(text, cell)
+    folder = Path(folder)
+    count = STEPS + 2
+    stop = threading.Event()
+
+    def measure(polarity):
+        runs, delays = [], []
+
+        def trial(width):
+            if stop.is_set():
+                raise PulseError(f"{cell} {polarity}: stopped, since the other bisection failed")
+            timed = not runs
+            run = folder / polarity / f"{len(runs) + 1:02d}"
+            runs.append(run)
+            deck_path = folder / "decks" / f"{polarity}_{len(runs):02d}.sp"
+            deck_path.parent.mkdir(parents=True, exist_ok=True)
+            deck_path.write_text(deck(cell, setting, width, polarity, ports, delay=timed))
+            try:
+                spice.run(deck_path, run, {"cell.spice": text})
+            except spice.SpiceError as error:
+                raise PulseError(f"{shown(run)}: {error}") from None
+            values = read_log(run, VALUES + ((DELAY,) if timed else ()))
+            passed = judge(values, polarity, setting.vdd, width, run)
+            if timed:
+                delays.append(values[DELAY] * 1e9)
+            say(f"  {cell} {polarity:4} {len(runs):2d}/{count}: {width:.3f} ns "
+                f"{'reaches X' if passed else 'is swallowed'} (X to {values['x_extreme_v']:.3f} V), {shown(run)}")
+            return passed, shown(run)
+
+        try:
+            return bisect(trial, SHORTEST_NS, LONGEST_NS, STEPS), delays[0]
+        except BaseException:
+            stop.set()
+            raise
+
+    say(f"{cell}: {count} runs a polarity at {setting.name}, {RUNS} at a time, in {shown(folder)}")
+    with ThreadPoolExecutor(RUNS) as pool:
+        futures = {polarity: pool.submit(measure, polarity) for polarity in POLARITIES}
+        errors = [error for error in (future.exception() for future in futures.values()) if error]
+    if errors:
+        raise next((error for error in errors if "stopped, since" not in str(error)), errors[0])
+    (high, rise), (low, fall) = (futures[polarity].result() for polarity in POLARITIES)
+    found = {"high": high, "low": low, "rise_delay": round(rise, 6), "fall_delay": round(fall, 6)}
+    say(f"{cell}: shortest high pulse {high:.3f} ns, low pulse {low:.3f} ns, "
+        f"delays {found['rise_delay']:.4f} ns rising and {found['fall_delay']:.4f} ns falling")
+    return found
+
+
+# pulses file
+
+def read(path, cell):
+    """{key: ns} of one cell from a pulses file, for each of KEYS."""
+    path = Path(path)
+    if not path.is_file():
+        raise PulseError(f"no pulses file {path}; run python3 -m thadl.char.pulse {cell}")
+    try:
+        entries = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PulseError(f"{path} cannot be read: {error}") from None
+    if not isinstance(entries.get(cell), dict):
+        raise PulseError(f"{path} has no entry for {cell}")
+    found = {}
+    for key in KEYS:
+        number = entries[cell].get(key)
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not 0 < number < math.inf:
+            raise PulseError(f"{path}: {cell}.{key} is {number!r}, not a time in ns")
+        found[key] = float(number)
+    return found
+
+
+def write(path, results, corner, netlists):
+    """Add or replace the cells of results in a pulses file, keeping the other cells."""
+    path = Path(path)
+    entries = {}
+    if path.is_file():
+        try:
+            entries = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise PulseError(f"{path} cannot be read, so it is not overwritten: {error}") from None
+    for cell, found in results.items():
+        entries[cell] = {"high_ns": found["high"], "low_ns": found["low"],
+                         "rise_delay_ns": found["rise_delay"], "fall_delay_ns": found["fall_delay"],
+                         "corner": corner, "netlist": str(shown(netlists[cell])), "measured": METHOD}
+    lines = ["# Shortest pulses on A that reach X, written by python3 -m thadl.char.pulse"]
+    for cell, entry in entries.items():
+        lines += ["", f"[{cell}]"]
+        lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--netlist", default=NETLIST, help="path of each netlist, with {cell}")
+    parser.add_argument("--runs", default=str(RUNS_FOLDER), help="folder of the ngspice runs")
+    parser.add_argument("--output", default=str(OUTPUT))
+    args = parser.parse_args(argv)
+    results, netlists = {}, {}
+    with stage("pulse measurement"):
+        try:
+            setting = setting_of(args.corner)
+            for cell in args.cells:
+                netlists[cell] = Path(args.netlist.format(cell=cell))
+                results[cell] = shortest_pulses(cell, setting, netlists[cell], Path(args.runs) / cell)
+            path = write(args.output, results, setting.name, netlists)
+        except (PulseError, CornerError, spice.SpiceError) as error:
+            print(f"pulse: FAILED: {error}", file=sys.stderr)
+            return 1
+    say(f"wrote {shown(path)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

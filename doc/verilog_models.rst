@@ -1,0 +1,64 @@
+Verilog models
+==============
+
+The Verilog model of a delay or hold cell follows A with the delays of the typical Liberty, and it passes exactly the pulses that the extracted cell passes at typ_1p20V_25C. Icarus Verilog ignores ``PATHPULSE$`` and the pulse plusargs, so the pulse limits are built into the model itself. ``thadl.views.verilog.render`` writes the model from the circuit description and a ``Timing``, which holds the two delays, the table point that they come from, and the shortest high and low pulses.
+
+The model
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Function
+   * - ``filter``
+     - A ``buf`` whose rise delay is the shortest high pulse and whose fall delay is the shortest low pulse. Its inertial delay drops every shorter pulse.
+   * - ``held``
+     - Takes the filter's output, but only once X has taken the change before. It matters only where a shortest high and low pulse add up to less than the delay.
+   * - ``specify``
+     - ``(A => X) = (rise, fall)`` with the typical Liberty's delays, written with every digit that they are given with. The simulation rounds them to 1 ps.
+
+With ``-gspecify``, X changes exactly the Liberty delay after A, because the filter has decided before the path delay runs out. Without ``-gspecify``, Icarus drops the path and X follows the filter alone, so an edge arrives after the shortest pulse of its polarity instead of the Liberty delay. Which pulses pass is the same in both cases. The logic check of the sign-off compiles without ``-gspecify`` and waits at least 10 ns a vector, so it sees X = A.
+
+The writer refuses a timing in which a shortest pulse is longer than the delay of the edge that starts it, because the model would then have to move X before it knows whether the pulse passes. It also refuses rise and fall delays that differ by a shortest pulse or more, since a pulse that passes would leave X with a glitch of zero width.
+
+Path delays in Icarus Verilog 13
+--------------------------------
+
+The model is built around how Icarus Verilog 13 applies a path delay. ``test_icarus_path_delay`` in ``tests/test_verilog_pulses.py`` drives pulses of 0.6 and 1.2 ns through a path of 1 ns and keeps these results:
+
+- Without ``-gspecify`` the specify block is not elaborated, and X follows A with no delay.
+- The path counts from the last change of A, and when it runs out X takes the latest value that reached the path, not the value that started it. A pulse shorter than the path delay is therefore lost, as with an inertial delay.
+- A distributed delay and a path delay on the same output give the longer of the two (a 0.5 ns transport delay gives 1 ns, and a 1.5 ns gate delay gives 1.5 ns).
+- A transport delay as long as the path delay leaves the 0.6 ns pulse as a glitch of zero width, because the path then counts from the falling edge of A for both edges.
+
+Only one change of X can wait on the path at a time. Where a shortest high and low pulse add up to less than the delay, a train of pulses that each pass can therefore come out with an edge late. The measured cells are clear of this case.
+
+Measured pulses
+---------------
+
+``python3 -m thadl.char.pulse CELL ...`` measures each cell on ``build/extracted/CELL.spice`` and writes ``build/char/pulses.toml``. A is driven by straight ramps of 0.0966 ns from 20 to 80 % of the supply, which is the kit's second index point, and X is loaded by 0.0234 pF. The width of a pulse is taken at 50 % of the supply. A pulse passes when X crosses 50 % of the supply, and the run fails unless X is back within 1 % of its rail 6 ns after A. Each polarity is found by a bisection of 12 steps between 0.004 and 4.1 ns, so to 1 ps, and the value is the shortest width that passed. The longest pulse of each polarity also gives the delay of its first edge. The two bisections run side by side, one ngspice process each, with the runs under ``build/char/pulses/CELL``.
+
+The values below come from ``python3 -m thadl.char.pulse thadl_tgdly4_1 thadl_hold_1`` on the cells as drawn in this version.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Shortest high pulse
+     - Shortest low pulse
+     - Rise delay
+     - Fall delay
+   * - thadl_tgdly4_1
+     - 0.272 ns
+     - 0.251 ns
+     - 0.3368 ns
+     - 0.3317 ns
+   * - thadl_hold_1
+     - 1.249 ns
+     - 1.381 ns
+     - 1.8853 ns
+     - 1.9103 ns
+
+``tests/test_verilog_pulses.py`` writes each model from these pulses, with these delays standing in for the typical Liberty. In Icarus Verilog, with and without ``-gspecify``, it checks single edges, pulses 1.2 times and 0.8 times the shortest ones, and a train of 1.2 times pulses. The test fails when ``build/char/pulses.toml`` is missing, so you must run the measurement first.

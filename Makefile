@@ -16,6 +16,8 @@ library: $(INSTALLED)
 	$(PYTHON) -m thadl.build $(CELLS)
 	$(PYTHON) -m thadl.stage "extraction" -- signoff extract signoff/thadl.toml $(CELLS) --out build/extract -j $(JOBS)
 	$(PYTHON) -m thadl.char.library $(CELLS) -j $(JOBS)
+	$(PYTHON) -m thadl.char.pulse $(CELLS)
+	$(PYTHON) -m thadl.views.verilog $(CELLS)
 
 # built views into cells/, for commit
 views: library

@@ -61,4 +61,4 @@ The values below come from ``python3 -m thadl.char.pulse thadl_tgdly4_1 thadl_ho
      - 1.8853 ns
      - 1.9103 ns
 
-``tests/test_verilog_pulses.py`` writes each model from these pulses, with these delays standing in for the typical Liberty. In Icarus Verilog, with and without ``-gspecify``, it checks single edges, pulses 1.2 times and 0.8 times the shortest ones, and a train of 1.2 times pulses. The test fails when ``build/char/pulses.toml`` is missing, so you must run the measurement first.
+``make library`` runs the measurement after the characterisation and then writes each model with ``python3 -m thadl.views.verilog``, from these pulses and the delays of ``build/lib/thadl_typ_1p20V_25C.lib`` at an input transition of 0.0966 ns and a load of 0.0234 pF. ``tests/test_verilog_pulses.py`` runs the committed models in Icarus Verilog, with and without ``-gspecify``, and checks single edges, pulses 1.2 times and 0.8 times the shortest ones, and a train of 1.2 times pulses, against the committed typical Liberty and ``build/char/pulses.toml``. The test fails when that file is missing, so you must build the library first.

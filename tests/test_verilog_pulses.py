@@ -8,12 +8,13 @@ from pathlib import Path
 import pytest
 
 from thadl.char import pulse
-from thadl.circuits import load
-from thadl.views.verilog import Timing, VerilogError, check, number, render
+from thadl.circuits import cells, load
+from thadl.liberty import read
+from thadl.views.verilog import Timing, VerilogError, check, number, render, timing_of
 
 ROOT = Path(__file__).resolve().parent.parent
 PULSES = ROOT / "build" / "char" / "pulses.toml"
-CELLS = ["thadl_tgdly4_1", "thadl_hold_1"]
+LIBERTY = ROOT / "cells" / "lib" / "thadl_typ_1p20V_25C.lib"
 POINT = "input transition 0.0966 ns, load 0.0234 pF"
 GAP_NS = 10.0
 EVENT = re.compile(r"^X (\d+\.\d{3}) ([01xz])$")
@@ -113,16 +114,13 @@ def judge(cell, text, timing, folder, train=False):
 
 # measured pulses
 
-# The delays of the longest pulses' runs stand in for the typical Liberty, which is not written yet.
 # The train is exact only where the shortest high and low pulses add up to the delays or more, as here.
-@pytest.mark.parametrize("cell", CELLS)
-def test_model_passes_the_pulses_that_the_cell_passes(cell, tmp_path):
-    found = pulse.read(PULSES, cell)
-    timing = Timing(found["rise_delay_ns"], found["fall_delay_ns"], POINT, found["high_ns"], found["low_ns"],
-                    "typ_1p20V_25C, extracted netlist")
-    print(f"{cell}: delays {timing.rise_ns} and {timing.fall_ns} ns, shortest pulses {timing.high_ns} ns high "
-          f"and {timing.low_ns} ns low, from {PULSES.relative_to(ROOT)}")
-    judge(cell, render(load(cell), timing), timing, tmp_path, train=True)
+@pytest.mark.parametrize("cell", cells())
+def test_committed_model_passes_the_pulses_that_the_cell_passes(cell, tmp_path):
+    timing = timing_of(cell, read(LIBERTY), PULSES)
+    print(f"{cell}: delays {timing.rise_ns} and {timing.fall_ns} ns from {LIBERTY.relative_to(ROOT)}, "
+          f"shortest pulses {timing.high_ns} ns high and {timing.low_ns} ns low from {PULSES.relative_to(ROOT)}")
+    judge(cell, (ROOT / "cells" / "verilog" / f"{cell}.v").read_text(), timing, tmp_path, train=True)
 
 
 # made-up timing
@@ -235,3 +233,22 @@ def test_icarus_path_delay(body, specify, events, tmp_path):
     seen = simulate(PATH.format(body=body), "probe", PROBE_CHANGES, tmp_path, specify)
     print(f"{body} {'-gspecify' if specify else 'no -gspecify'}: {seen}")
     assert seen == events
+
+
+# delays from the Liberty
+
+def test_delay_is_the_table_entry_at_the_stated_point():
+    from thadl.liberty import parse
+    from thadl.views.verilog import table_value
+    text = ('library (x) { cell (c) { pin (X) { timing () { cell_rise (t) { index_1 ("0.0186, 0.0966"); '
+            'index_2 ("0.001, 0.0234"); values ("1, 2", "3, 4"); } } } } }')
+    assert table_value(parse(text).one("cell", "c"), "cell_rise", (0.0966, 0.0234)) == 4
+
+
+def test_delay_off_the_table_points_fails():
+    from thadl.liberty import parse
+    from thadl.views.verilog import table_value
+    text = ('library (x) { cell (c) { pin (X) { timing () { cell_rise (t) { index_1 ("0.0186, 0.1"); '
+            'index_2 ("0.001, 0.0234"); values ("1, 2", "3, 4"); } } } } }')
+    with pytest.raises(VerilogError, match="no index point"):
+        table_value(parse(text).one("cell", "c"), "cell_rise", (0.0966, 0.0234))

@@ -14,7 +14,6 @@ from thadl.layout.row import LayoutError, Row, columns_of
 from thadl.stage import stage
 from thadl.tech import TechError
 from thadl.views.cdl import write as write_cdl
-from thadl.views.verilog import write as write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["thadl_tgdly4_1", "thadl_hold_1"]
@@ -39,7 +38,6 @@ def lay_out(circuit, row, limit):
 def build_cell(cell, row, gds_folder, views_folder, rlimit=RLIMIT):
     circuit = load(cell)
     cdl = write_cdl(circuit, Path(views_folder) / "cdl")
-    write_verilog(circuit, Path(views_folder) / "verilog")
     columns, placement, drawing = lay_out(circuit, row, solve_limit(cell))
     checked = recheck(drawing, row.rules, rlimit)
     gds = Path(gds_folder) / f"{cell}.gds"

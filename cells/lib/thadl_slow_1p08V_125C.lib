@@ -48,118 +48,6 @@ library (thadl_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  cell (thadl_tgdly4_1) {
-    area : 19.9584;
-    cell_footprint : "thadl_tg4";
-    cell_leakage_power : 655.134;
-    leakage_power () {
-      value : 510.67;
-      when : "!A";
-    }
-    leakage_power () {
-      value : 799.597;
-      when : "A";
-    }
-    pin (X) {
-      direction : "output";
-      function : "A";
-      min_capacitance : 0.001;
-      max_capacitance : 0.3;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.364841, 0.523002, 0.600651, 0.718871, 0.908857, 1.22112, 1.7396", \
-            "0.396233, 0.554385, 0.632032, 0.750252, 0.940241, 1.2525, 1.77098", \
-            "0.427002, 0.58513, 0.662768, 0.780984, 0.970975, 1.28324, 1.80174", \
-            "0.485913, 0.643981, 0.721598, 0.839804, 1.02981, 1.34209, 1.8606", \
-            "0.593727, 0.751771, 0.829362, 0.947547, 1.13755, 1.44986, 1.9684", \
-            "0.771067, 0.935438, 1.0142, 1.13306, 1.32315, 1.63537, 2.15386", \
-            "1.04645, 1.22437, 1.30659, 1.42814, 1.61972, 1.93231, 2.45054" \
-          );
-        }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0833906, 0.217612, 0.306242, 0.456421, 0.715204, 1.15507, 1.89444", \
-            "0.083374, 0.217632, 0.306279, 0.456446, 0.715214, 1.15507, 1.89444", \
-            "0.0833671, 0.217653, 0.306294, 0.456443, 0.715214, 1.15507, 1.89444", \
-            "0.0833808, 0.217696, 0.306315, 0.456482, 0.715228, 1.15508, 1.89444", \
-            "0.0843336, 0.218029, 0.306523, 0.45658, 0.715265, 1.15508, 1.89444", \
-            "0.0924758, 0.224723, 0.311716, 0.459804, 0.716748, 1.15547, 1.89448", \
-            "0.108987, 0.241562, 0.326684, 0.471512, 0.724359, 1.15929, 1.89592" \
-          );
-        }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.351858, 0.507929, 0.580681, 0.687572, 0.853777, 1.12151, 1.56305", \
-            "0.377609, 0.533662, 0.606414, 0.713309, 0.879518, 1.14726, 1.5888", \
-            "0.39889, 0.554929, 0.627682, 0.734583, 0.900799, 1.16855, 1.61009", \
-            "0.435979, 0.591961, 0.664713, 0.771627, 0.937862, 1.20563, 1.64719", \
-            "0.495711, 0.652761, 0.725624, 0.832618, 0.998905, 1.2667, 1.70828", \
-            "0.576589, 0.738784, 0.813153, 0.92148, 1.0887, 1.35673, 1.79822", \
-            "0.67155, 0.843054, 0.920192, 1.03111, 1.20023, 1.46936, 1.91133" \
-          );
-        }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0906938, 0.207437, 0.278693, 0.396532, 0.598332, 0.943758, 1.52952", \
-            "0.0907058, 0.207454, 0.278729, 0.396549, 0.598335, 0.94376, 1.52952", \
-            "0.0906945, 0.207489, 0.278744, 0.39657, 0.59834, 0.943762, 1.52952", \
-            "0.0907564, 0.207579, 0.278801, 0.396591, 0.598357, 0.943766, 1.52952", \
-            "0.093225, 0.208823, 0.279613, 0.397086, 0.598592, 0.943853, 1.52954", \
-            "0.0994498, 0.215797, 0.286121, 0.402448, 0.602104, 0.945572, 1.53001", \
-            "0.111905, 0.229009, 0.298678, 0.413381, 0.610607, 0.951269, 1.53315" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.00470118, 0.00468343, 0.00473052, 0.00478215, 0.00482864, 0.00486451, 0.00488955", \
-            "0.0046371, 0.00461775, 0.00466412, 0.00471543, 0.00476226, 0.00479872, 0.00482425", \
-            "0.00463686, 0.00461389, 0.00465819, 0.00470877, 0.00475621, 0.00479387, 0.00482062", \
-            "0.0046698, 0.00463609, 0.00467595, 0.00472444, 0.00477266, 0.00481308, 0.00484289", \
-            "0.00479885, 0.00472919, 0.00476001, 0.00480313, 0.00485128, 0.00489553, 0.00493054", \
-            "0.00516578, 0.00500627, 0.00502165, 0.0050529, 0.00509556, 0.00514079, 0.00518067", \
-            "0.00604155, 0.00571301, 0.0057, 0.00570746, 0.00573368, 0.00577143, 0.00581134" \
-          );
-        }
-        fall_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0073435, 0.0072687, 0.00731726, 0.00736542, 0.00740509, 0.00743381, 0.00745304", \
-            "0.00730582, 0.00722778, 0.00727586, 0.00732402, 0.00736444, 0.007394, 0.00741387", \
-            "0.00730918, 0.00722489, 0.00727172, 0.0073204, 0.00736198, 0.00739296, 0.00741402", \
-            "0.00734346, 0.00724285, 0.00728651, 0.00733552, 0.00737982, 0.0074139, 0.00743763", \
-            "0.00747759, 0.00733179, 0.00736761, 0.00741431, 0.00746075, 0.00749933, 0.00752755", \
-            "0.00783273, 0.00760194, 0.00762338, 0.00766155, 0.00770694, 0.00774947, 0.00778334", \
-            "0.00868556, 0.00829949, 0.00829333, 0.00831083, 0.00834539, 0.00838617, 0.0084237" \
-          );
-        }
-      }
-    }
-    pin (A) {
-      direction : "input";
-      max_transition : 2.5074;
-      capacitance : 0.00124078;
-      rise_capacitance : 0.0012284;
-      fall_capacitance : 0.00125316;
-    }
-  }
   cell (thadl_hold_1) {
     area : 39.9168;
     cell_footprint : "thadl_hold";
@@ -270,6 +158,118 @@ library (thadl_slow_1p08V_125C) {
       capacitance : 0.000648335;
       rise_capacitance : 0.000654074;
       fall_capacitance : 0.000642597;
+    }
+  }
+  cell (thadl_tgdly4_1) {
+    area : 19.9584;
+    cell_footprint : "thadl_tg4";
+    cell_leakage_power : 655.134;
+    leakage_power () {
+      value : 510.67;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 799.597;
+      when : "A";
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.364841, 0.523002, 0.600651, 0.718871, 0.908857, 1.22112, 1.7396", \
+            "0.396233, 0.554385, 0.632032, 0.750252, 0.940241, 1.2525, 1.77098", \
+            "0.427002, 0.58513, 0.662768, 0.780984, 0.970975, 1.28324, 1.80174", \
+            "0.485913, 0.643981, 0.721598, 0.839804, 1.02981, 1.34209, 1.8606", \
+            "0.593727, 0.751771, 0.829362, 0.947547, 1.13755, 1.44986, 1.9684", \
+            "0.771067, 0.935438, 1.0142, 1.13306, 1.32315, 1.63537, 2.15386", \
+            "1.04645, 1.22437, 1.30659, 1.42814, 1.61972, 1.93231, 2.45054" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0833906, 0.217612, 0.306242, 0.456421, 0.715204, 1.15507, 1.89444", \
+            "0.083374, 0.217632, 0.306279, 0.456446, 0.715214, 1.15507, 1.89444", \
+            "0.0833671, 0.217653, 0.306294, 0.456443, 0.715214, 1.15507, 1.89444", \
+            "0.0833808, 0.217696, 0.306315, 0.456482, 0.715228, 1.15508, 1.89444", \
+            "0.0843336, 0.218029, 0.306523, 0.45658, 0.715265, 1.15508, 1.89444", \
+            "0.0924758, 0.224723, 0.311716, 0.459804, 0.716748, 1.15547, 1.89448", \
+            "0.108987, 0.241562, 0.326684, 0.471512, 0.724359, 1.15929, 1.89592" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.351858, 0.507929, 0.580681, 0.687572, 0.853777, 1.12151, 1.56305", \
+            "0.377609, 0.533662, 0.606414, 0.713309, 0.879518, 1.14726, 1.5888", \
+            "0.39889, 0.554929, 0.627682, 0.734583, 0.900799, 1.16855, 1.61009", \
+            "0.435979, 0.591961, 0.664713, 0.771627, 0.937862, 1.20563, 1.64719", \
+            "0.495711, 0.652761, 0.725624, 0.832618, 0.998905, 1.2667, 1.70828", \
+            "0.576589, 0.738784, 0.813153, 0.92148, 1.0887, 1.35673, 1.79822", \
+            "0.67155, 0.843054, 0.920192, 1.03111, 1.20023, 1.46936, 1.91133" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0906938, 0.207437, 0.278693, 0.396532, 0.598332, 0.943758, 1.52952", \
+            "0.0907058, 0.207454, 0.278729, 0.396549, 0.598335, 0.94376, 1.52952", \
+            "0.0906945, 0.207489, 0.278744, 0.39657, 0.59834, 0.943762, 1.52952", \
+            "0.0907564, 0.207579, 0.278801, 0.396591, 0.598357, 0.943766, 1.52952", \
+            "0.093225, 0.208823, 0.279613, 0.397086, 0.598592, 0.943853, 1.52954", \
+            "0.0994498, 0.215797, 0.286121, 0.402448, 0.602104, 0.945572, 1.53001", \
+            "0.111905, 0.229009, 0.298678, 0.413381, 0.610607, 0.951269, 1.53315" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00470118, 0.00468343, 0.00473052, 0.00478215, 0.00482864, 0.00486451, 0.00488955", \
+            "0.0046371, 0.00461775, 0.00466412, 0.00471543, 0.00476226, 0.00479872, 0.00482425", \
+            "0.00463686, 0.00461389, 0.00465819, 0.00470877, 0.00475621, 0.00479387, 0.00482062", \
+            "0.0046698, 0.00463609, 0.00467595, 0.00472444, 0.00477266, 0.00481308, 0.00484289", \
+            "0.00479885, 0.00472919, 0.00476001, 0.00480313, 0.00485128, 0.00489553, 0.00493054", \
+            "0.00516578, 0.00500627, 0.00502165, 0.0050529, 0.00509556, 0.00514079, 0.00518067", \
+            "0.00604155, 0.00571301, 0.0057, 0.00570746, 0.00573368, 0.00577143, 0.00581134" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0073435, 0.0072687, 0.00731726, 0.00736542, 0.00740509, 0.00743381, 0.00745304", \
+            "0.00730582, 0.00722778, 0.00727586, 0.00732402, 0.00736444, 0.007394, 0.00741387", \
+            "0.00730918, 0.00722489, 0.00727172, 0.0073204, 0.00736198, 0.00739296, 0.00741402", \
+            "0.00734346, 0.00724285, 0.00728651, 0.00733552, 0.00737982, 0.0074139, 0.00743763", \
+            "0.00747759, 0.00733179, 0.00736761, 0.00741431, 0.00746075, 0.00749933, 0.00752755", \
+            "0.00783273, 0.00760194, 0.00762338, 0.00766155, 0.00770694, 0.00774947, 0.00778334", \
+            "0.00868556, 0.00829949, 0.00829333, 0.00831083, 0.00834539, 0.00838617, 0.0084237" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00124078;
+      rise_capacitance : 0.0012284;
+      fall_capacitance : 0.00125316;
     }
   }
 }

@@ -48,118 +48,6 @@ library (thadl_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  cell (thadl_tgdly4_1) {
-    area : 19.9584;
-    cell_footprint : "thadl_tg4";
-    cell_leakage_power : 99.6454;
-    leakage_power () {
-      value : 115.936;
-      when : "!A";
-    }
-    leakage_power () {
-      value : 83.3543;
-      when : "A";
-    }
-    pin (X) {
-      direction : "output";
-      function : "A";
-      min_capacitance : 0.001;
-      max_capacitance : 0.3;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.21071, 0.308989, 0.358118, 0.433275, 0.554379, 0.753609, 1.08447", \
-            "0.238472, 0.336722, 0.385847, 0.461001, 0.582109, 0.781346, 1.11221", \
-            "0.264141, 0.362359, 0.411472, 0.486623, 0.607737, 0.806985, 1.13786", \
-            "0.310675, 0.40886, 0.457954, 0.533096, 0.654216, 0.853478, 1.18437", \
-            "0.386176, 0.487319, 0.536949, 0.612364, 0.733518, 0.932756, 1.26364", \
-            "0.501642, 0.609066, 0.66024, 0.73684, 0.858622, 1.05805, 1.38878", \
-            "0.67845, 0.798238, 0.852624, 0.931686, 1.05479, 1.25448, 1.58527" \
-          );
-        }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0491246, 0.136552, 0.194257, 0.291902, 0.459834, 0.744772, 1.22329", \
-            "0.0490597, 0.136551, 0.194301, 0.291918, 0.459842, 0.744775, 1.22329", \
-            "0.0490663, 0.13658, 0.194311, 0.291945, 0.459846, 0.744778, 1.22329", \
-            "0.0496405, 0.136772, 0.19442, 0.292013, 0.459884, 0.744779, 1.22329", \
-            "0.0534915, 0.139957, 0.196788, 0.293444, 0.460509, 0.744933, 1.22331", \
-            "0.0613266, 0.147752, 0.203593, 0.298577, 0.463788, 0.746522, 1.22389", \
-            "0.0777893, 0.16407, 0.217783, 0.309434, 0.470809, 0.750439, 1.22592" \
-          );
-        }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.213407, 0.310305, 0.355133, 0.420445, 0.521043, 0.681876, 0.946171", \
-            "0.234787, 0.331677, 0.376506, 0.441823, 0.542428, 0.703266, 0.967565", \
-            "0.251862, 0.34872, 0.393553, 0.458878, 0.559495, 0.720342, 0.984647", \
-            "0.280004, 0.377159, 0.422028, 0.487388, 0.588032, 0.748895, 1.01321", \
-            "0.319259, 0.418813, 0.464383, 0.530376, 0.631418, 0.792372, 1.05667", \
-            "0.368828, 0.472399, 0.519246, 0.586465, 0.688537, 0.850185, 1.11484", \
-            "0.422413, 0.534262, 0.583683, 0.653391, 0.757493, 0.920258, 1.18513" \
-          );
-        }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0568728, 0.128917, 0.172246, 0.243273, 0.364406, 0.571688, 0.923892", \
-            "0.0569048, 0.12897, 0.172251, 0.2433, 0.364421, 0.57169, 0.923894", \
-            "0.0569119, 0.128988, 0.172296, 0.243332, 0.364423, 0.571692, 0.923892", \
-            "0.0580224, 0.129479, 0.172628, 0.243523, 0.364526, 0.571728, 0.923904", \
-            "0.0611172, 0.13283, 0.175659, 0.245926, 0.366063, 0.572442, 0.924085", \
-            "0.0669543, 0.138935, 0.181495, 0.251138, 0.370287, 0.57541, 0.925668", \
-            "0.080473, 0.151919, 0.193664, 0.261849, 0.378646, 0.580904, 0.928921" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.00574167, 0.00566361, 0.00572207, 0.00578625, 0.00584421, 0.00588881, 0.00591995", \
-            "0.00571415, 0.00562931, 0.00568486, 0.00574804, 0.00580712, 0.00585386, 0.00588704", \
-            "0.00577355, 0.00567664, 0.00572753, 0.00578902, 0.0058494, 0.00589925, 0.00593568", \
-            "0.00597033, 0.00582983, 0.00587076, 0.00592698, 0.00598817, 0.00604276, 0.00608501", \
-            "0.00650539, 0.00625183, 0.00627395, 0.0063173, 0.00637386, 0.00643105, 0.00647966", \
-            "0.00776378, 0.00729762, 0.00728555, 0.00730165, 0.00734135, 0.00739278, 0.00744377", \
-            "0.0106124, 0.00973855, 0.00966215, 0.00962255, 0.00961975, 0.009645, 0.00968474" \
-          );
-        }
-        fall_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.00931844, 0.00906585, 0.00912097, 0.00917685, 0.00922399, 0.00925826, 0.00928126", \
-            "0.00931461, 0.00905091, 0.00910464, 0.00916193, 0.00921094, 0.00924749, 0.00927233", \
-            "0.00937949, 0.00909785, 0.00914888, 0.00920683, 0.00925854, 0.00929808, 0.00932548", \
-            "0.00959136, 0.00925392, 0.00929678, 0.00935249, 0.00940707, 0.00945122, 0.0094829", \
-            "0.0101294, 0.00967946, 0.00970514, 0.0097527, 0.0098076, 0.00985654, 0.00989417", \
-            "0.0113917, 0.0107393, 0.0107308, 0.0107557, 0.0108006, 0.0108496, 0.0108922", \
-            "0.0142757, 0.0132231, 0.0131454, 0.0131145, 0.0131219, 0.013152, 0.0131892" \
-          );
-        }
-      }
-    }
-    pin (A) {
-      direction : "input";
-      max_transition : 2.5074;
-      capacitance : 0.00134744;
-      rise_capacitance : 0.00132304;
-      fall_capacitance : 0.00137184;
-    }
-  }
   cell (thadl_hold_1) {
     area : 39.9168;
     cell_footprint : "thadl_hold";
@@ -270,6 +158,118 @@ library (thadl_typ_1p20V_25C) {
       capacitance : 0.000693405;
       rise_capacitance : 0.000704806;
       fall_capacitance : 0.000682004;
+    }
+  }
+  cell (thadl_tgdly4_1) {
+    area : 19.9584;
+    cell_footprint : "thadl_tg4";
+    cell_leakage_power : 99.6454;
+    leakage_power () {
+      value : 115.936;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 83.3543;
+      when : "A";
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.21071, 0.308989, 0.358118, 0.433275, 0.554379, 0.753609, 1.08447", \
+            "0.238472, 0.336722, 0.385847, 0.461001, 0.582109, 0.781346, 1.11221", \
+            "0.264141, 0.362359, 0.411472, 0.486623, 0.607737, 0.806985, 1.13786", \
+            "0.310675, 0.40886, 0.457954, 0.533096, 0.654216, 0.853478, 1.18437", \
+            "0.386176, 0.487319, 0.536949, 0.612364, 0.733518, 0.932756, 1.26364", \
+            "0.501642, 0.609066, 0.66024, 0.73684, 0.858622, 1.05805, 1.38878", \
+            "0.67845, 0.798238, 0.852624, 0.931686, 1.05479, 1.25448, 1.58527" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0491246, 0.136552, 0.194257, 0.291902, 0.459834, 0.744772, 1.22329", \
+            "0.0490597, 0.136551, 0.194301, 0.291918, 0.459842, 0.744775, 1.22329", \
+            "0.0490663, 0.13658, 0.194311, 0.291945, 0.459846, 0.744778, 1.22329", \
+            "0.0496405, 0.136772, 0.19442, 0.292013, 0.459884, 0.744779, 1.22329", \
+            "0.0534915, 0.139957, 0.196788, 0.293444, 0.460509, 0.744933, 1.22331", \
+            "0.0613266, 0.147752, 0.203593, 0.298577, 0.463788, 0.746522, 1.22389", \
+            "0.0777893, 0.16407, 0.217783, 0.309434, 0.470809, 0.750439, 1.22592" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.213407, 0.310305, 0.355133, 0.420445, 0.521043, 0.681876, 0.946171", \
+            "0.234787, 0.331677, 0.376506, 0.441823, 0.542428, 0.703266, 0.967565", \
+            "0.251862, 0.34872, 0.393553, 0.458878, 0.559495, 0.720342, 0.984647", \
+            "0.280004, 0.377159, 0.422028, 0.487388, 0.588032, 0.748895, 1.01321", \
+            "0.319259, 0.418813, 0.464383, 0.530376, 0.631418, 0.792372, 1.05667", \
+            "0.368828, 0.472399, 0.519246, 0.586465, 0.688537, 0.850185, 1.11484", \
+            "0.422413, 0.534262, 0.583683, 0.653391, 0.757493, 0.920258, 1.18513" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0568728, 0.128917, 0.172246, 0.243273, 0.364406, 0.571688, 0.923892", \
+            "0.0569048, 0.12897, 0.172251, 0.2433, 0.364421, 0.57169, 0.923894", \
+            "0.0569119, 0.128988, 0.172296, 0.243332, 0.364423, 0.571692, 0.923892", \
+            "0.0580224, 0.129479, 0.172628, 0.243523, 0.364526, 0.571728, 0.923904", \
+            "0.0611172, 0.13283, 0.175659, 0.245926, 0.366063, 0.572442, 0.924085", \
+            "0.0669543, 0.138935, 0.181495, 0.251138, 0.370287, 0.57541, 0.925668", \
+            "0.080473, 0.151919, 0.193664, 0.261849, 0.378646, 0.580904, 0.928921" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00574167, 0.00566361, 0.00572207, 0.00578625, 0.00584421, 0.00588881, 0.00591995", \
+            "0.00571415, 0.00562931, 0.00568486, 0.00574804, 0.00580712, 0.00585386, 0.00588704", \
+            "0.00577355, 0.00567664, 0.00572753, 0.00578902, 0.0058494, 0.00589925, 0.00593568", \
+            "0.00597033, 0.00582983, 0.00587076, 0.00592698, 0.00598817, 0.00604276, 0.00608501", \
+            "0.00650539, 0.00625183, 0.00627395, 0.0063173, 0.00637386, 0.00643105, 0.00647966", \
+            "0.00776378, 0.00729762, 0.00728555, 0.00730165, 0.00734135, 0.00739278, 0.00744377", \
+            "0.0106124, 0.00973855, 0.00966215, 0.00962255, 0.00961975, 0.009645, 0.00968474" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00931844, 0.00906585, 0.00912097, 0.00917685, 0.00922399, 0.00925826, 0.00928126", \
+            "0.00931461, 0.00905091, 0.00910464, 0.00916193, 0.00921094, 0.00924749, 0.00927233", \
+            "0.00937949, 0.00909785, 0.00914888, 0.00920683, 0.00925854, 0.00929808, 0.00932548", \
+            "0.00959136, 0.00925392, 0.00929678, 0.00935249, 0.00940707, 0.00945122, 0.0094829", \
+            "0.0101294, 0.00967946, 0.00970514, 0.0097527, 0.0098076, 0.00985654, 0.00989417", \
+            "0.0113917, 0.0107393, 0.0107308, 0.0107557, 0.0108006, 0.0108496, 0.0108922", \
+            "0.0142757, 0.0132231, 0.0131454, 0.0131145, 0.0131219, 0.013152, 0.0131892" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00134744;
+      rise_capacitance : 0.00132304;
+      fall_capacitance : 0.00137184;
     }
   }
 }

@@ -4,6 +4,23 @@
 module thadl_hold_1 (X, A);
   output X;
   input A;
-  assign X = A;
+  wire passed;
+  reg held;
+
+  // Drop high pulses under 1.249 ns and low pulses under 1.381 ns (measured at typ_1p20V_25C on the extracted netlist)
+  buf #(1.249, 1.381) filter (passed, A);
+
+  // Hold each change until X has taken the one before. With -gspecify, Icarus gives X the latest
+  // value when a path delay runs out, so without the hold a pulse shorter than the delay can be lost.
+  // Without -gspecify the path is dropped and X follows the filter alone.
+  always @(passed or X)
+    if (X === held)
+      held = passed;
+  assign X = held;
+
+  // Delays of the typical Liberty at input transition 0.0966 ns, load 0.0234 pF
+  specify
+    (A => X) = (1.88516, 1.91043);
+  endspecify
 endmodule
 `endcelldefine

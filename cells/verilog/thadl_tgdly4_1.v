@@ -4,6 +4,23 @@
 module thadl_tgdly4_1 (X, A);
   output X;
   input A;
-  assign X = A;
+  wire passed;
+  reg held;
+
+  // Drop high pulses under 0.272 ns and low pulses under 0.251 ns (measured at typ_1p20V_25C on the extracted netlist)
+  buf #(0.272, 0.251) filter (passed, A);
+
+  // Hold each change until X has taken the one before. With -gspecify, Icarus gives X the latest
+  // value when a path delay runs out, so without the hold a pulse shorter than the delay can be lost.
+  // Without -gspecify the path is dropped and X follows the filter alone.
+  always @(passed or X)
+    if (X === held)
+      held = passed;
+  assign X = held;
+
+  // Delays of the typical Liberty at input transition 0.0966 ns, load 0.0234 pF
+  specify
+    (A => X) = (0.336722, 0.331677);
+  endspecify
 endmodule
 `endcelldefine

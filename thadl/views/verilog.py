@@ -1,11 +1,20 @@
 """Verilog model from a circuit description"""
 
+import argparse
 import math
+import sys
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from thadl.char.pulse import PulseError, read as read_pulses
+from thadl.circuits import CircuitError, load
+from thadl.liberty import LibertyError, read, table
 from thadl.views import write_view
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNER = "typ_1p20V_25C"
+POINT = (0.0966, 0.0234)    # input transition in ns and load in pF, as in the pulse runs
 
 
 class VerilogError(Exception):
@@ -97,3 +106,45 @@ def render(circuit, timing=None, generator="thadl/views/verilog.py"):
 
 def write(circuit, folder, timing=None):
     return write_view(folder, f"{circuit.cell}.v", render(circuit, timing))
+
+
+def table_value(cell_group, kind, point):
+    """One entry of a delay table of the X pin, at an index point of the table."""
+    slews, loads, rows = table(cell_group.one("pin", "X").one("timing").one(kind))
+    slew, load = point
+    if slew not in slews or load not in loads:
+        raise VerilogError(f"{cell_group.args[0]}: {kind} has no index point at {slew} ns, {load} pF")
+    return rows[slews.index(slew)][loads.index(load)]
+
+
+def timing_of(cell, library, pulses_path):
+    """Delays of the typical Liberty and the measured shortest pulses of one cell."""
+    group = library.one("cell", cell)
+    pulses = read_pulses(pulses_path, cell)
+    slew, load = POINT
+    return Timing(table_value(group, "cell_rise", POINT), table_value(group, "cell_fall", POINT),
+                  f"input transition {slew} ns, load {load} pF",
+                  pulses["high_ns"], pulses["low_ns"],
+                  f"measured at {CORNER} on the extracted netlist")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the timed Verilog models.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib", default=str(ROOT / "build" / "lib" / f"thadl_{CORNER}.lib"))
+    parser.add_argument("--pulses", default=str(ROOT / "build" / "char" / "pulses.toml"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "views" / "verilog"))
+    args = parser.parse_args(argv)
+    try:
+        library = read(args.lib)
+        for cell in args.cells:
+            path = write(load(cell), args.out, timing_of(cell, library, args.pulses))
+            print(f"verilog: wrote {path}")
+    except (CircuitError, LibertyError, PulseError, VerilogError) as error:
+        print(f"verilog: FAILED: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -48,8 +48,8 @@ def value(values, cell, load, edge, kind):
     return values[name]
 
 
-def lef_area(text, macro, source="the LEF"):
-    """The area in um2 of a macro, from its SIZE line."""
+def lef_size(text, macro, source="the LEF"):
+    """Width and height in um of a macro, from its SIZE line."""
     block = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text)
     if not block:
         raise BenchError(f"{source} has no MACRO {macro}")
@@ -62,6 +62,12 @@ def lef_area(text, macro, source="the LEF"):
         raise BenchError(f"MACRO {macro} in {source} has SIZE {size[1]} BY {size[2]}, not two numbers") from None
     if not (width > 0 and height > 0):
         raise BenchError(f"MACRO {macro} in {source} has SIZE {size[1]} BY {size[2]}")
+    return width, height
+
+
+def lef_area(text, macro, source="the LEF"):
+    """The area in um2 of a macro, from its SIZE line."""
+    width, height = lef_size(text, macro, source)
     return width * height
 
 

@@ -1,0 +1,82 @@
+/* Datasheet test case: the kit's reference cell at slow_1p08V_125C, tables of round values on a grid of 2 x 3 */
+library (sg13g2_stdcell_slow_1p08V_125C) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  cell (sg13g2_dlygate4sd3_1) {
+    area : 1;
+    cell_footprint : "dlygate4sd3";
+    cell_leakage_power : 1800;
+    pin (X) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.55, 0.7, 1.8", \
+            "0.6, 0.71, 1.9" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.04, 0.17, 1.8", \
+            "0.05, 0.18, 1.88" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.58, 0.72, 1.7", \
+            "0.61, 0.74, 1.77" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.05, 0.16, 1.5", \
+            "0.05, 0.16, 1.5" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.016, 0.016, 0.016", \
+            "0.0162, 0.0164, 0.0163" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.016, 0.016, 0.016", \
+            "0.016, 0.0163, 0.0159" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0015;
+    }
+  }
+}

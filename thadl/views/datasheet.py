@@ -1,0 +1,760 @@
+"""Datasheets of the cells"""
+
+import argparse
+import csv
+import html
+import io
+import math
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from thadl.bench.delay_cells import CELLS as BENCH_CELLS, KIT_LEF, BenchError, lef_size
+from thadl.circuits import CircuitError, load
+from thadl.corners import LIMITS, CornerError, corners
+from thadl.liberty import LibertyError, kit_library, read, table
+
+ROOT = Path(__file__).resolve().parents[2]
+GENERATOR = "thadl/views/datasheet.py"
+REFERENCE = "sg13g2_dlygate4sd3_1"
+BENCH = "delay_cells"
+CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# table points, in the Liberty units (ns, pF)
+SLEW = 0.0966
+LOADS = (0.001, 0.0234, 0.3)
+ENERGY_LOAD = 0.0234
+HOLD_LOAD = 0.001
+
+# OpenROAD's hold repair offers only cells whose footprint holds one of these
+HOLD_FOOTPRINT_WORDS = ("DLY", "DEL", "dlygate")
+
+TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_KINDS = ("rise_power", "fall_power")
+RAILS = ("VDD", "VSS")
+NUMBER_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
+INDEX_TOLERANCE = 1e-9
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    kind: str
+    source: str
+    target: str
+    nmos: object
+    pmos: object
+
+
+@dataclass
+class Sheet:
+    """Everything one page shows, read and checked."""
+    cell: str
+    circuit: object
+    libraries: dict       # corner: the cell's Liberty group
+    kits: dict            # corner: the reference cell's Liberty group of the kit
+    size: tuple           # width, height in um
+    kit_size: tuple
+    figures: list         # (spec row, {corner: value})
+    pulse: dict           # high_ns, low_ns, corner, measured and the cells of the run
+    typical: str
+    slow: str
+    characterised: list   # cells of the thadl Liberty, in its order
+    thresholds: tuple     # delay, lower and upper slew threshold in % of the supply
+
+
+# Liberty
+
+def cell_of(library, cell, source):
+    found = library.find("cell", cell)
+    if len(found) != 1:
+        raise DatasheetError(f"{source} holds {len(found)} cell groups {cell}, one expected")
+    return found[0]
+
+
+def tables(cell_group, cell, source):
+    """{kind: (slews, loads, rows)} of the A to X timing and power tables."""
+    try:
+        pin = cell_group.one("pin", "X")
+        found = {kind: table(pin.one("timing").one(kind)) for kind in TIMING_KINDS}
+        found |= {kind: table(pin.one("internal_power").one(kind)) for kind in POWER_KINDS}
+    except LibertyError as error:
+        raise DatasheetError(f"{cell} in {source}: {error}") from None
+    for kind, (slews, loads, rows) in found.items():
+        if not all(math.isfinite(value) for value in [*slews, *loads, *(value for row in rows for value in row)]):
+            raise DatasheetError(f"{cell} in {source}: {kind} holds a value that is not a finite number")
+    return found
+
+
+def index_of(values, wanted, what):
+    for position, value in enumerate(values):
+        if abs(value - wanted) <= INDEX_TOLERANCE:
+            return position
+    raise DatasheetError(f"{what} {wanted:g} is not a point of the table index "
+                         f"({', '.join(f'{value:g}' for value in values)})")
+
+
+def point(found, kind, slew, load):
+    """One table value at a grid point; no interpolation."""
+    slews, loads, rows = found[kind]
+    return rows[index_of(slews, slew, "input transition")][index_of(loads, load, "load")]
+
+
+def attribute(group, name, cell):
+    try:
+        text = group.attribute(name)
+        value = float(text)
+    except LibertyError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{cell}: {name} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{cell}: {name} is {text}")
+    return value
+
+
+def input_capacitance(cell_group, cell):
+    try:
+        pin = cell_group.one("pin", "A")
+    except LibertyError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    return attribute(pin, "capacitance", cell)
+
+
+def function_of(cell_group, cell):
+    """The function of X and its sense, as the Liberty gives them."""
+    try:
+        pin = cell_group.one("pin", "X")
+        return pin.attribute("function"), pin.one("timing").attribute("timing_sense")
+    except LibertyError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+
+
+def sense_words(sense, cell):
+    words = {"positive_unate": "non-inverting", "negative_unate": "inverting"}
+    if sense not in words:
+        raise DatasheetError(f"{cell}: timing_sense {sense!r} is neither positive_unate nor negative_unate")
+    return words[sense]
+
+
+def thresholds(library, source):
+    """Delay and slew thresholds in %, each the same for rise and fall, input and output."""
+    def share(*names):
+        try:
+            found = {float(library.attribute(name)) for name in names}
+        except LibertyError as error:
+            raise DatasheetError(f"{source}: {error}") from None
+        except ValueError:
+            raise DatasheetError(f"{source}: {', '.join(names)} must be numbers") from None
+        if len(found) != 1:
+            raise DatasheetError(f"{source}: {', '.join(names)} differ")
+        return found.pop()
+
+    return (share("input_threshold_pct_rise", "input_threshold_pct_fall",
+                  "output_threshold_pct_rise", "output_threshold_pct_fall"),
+            share("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
+            share("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"))
+
+
+def footprint_of(sheet):
+    found = {corner: group.attributes.get("cell_footprint") for corner, group in sheet.libraries.items()}
+    if None in found.values() or len(set(found.values())) != 1:
+        raise DatasheetError(f"{sheet.cell}: cell_footprint by corner is {found}, one value expected")
+    return next(iter(found.values()))
+
+
+def hold_footprint_words(footprint):
+    """The words of OpenROAD's hold buffer filter that a footprint holds, in any case."""
+    return [word for word in HOLD_FOOTPRINT_WORDS if word.lower() in footprint.lower()]
+
+
+# circuit description
+
+def stages(circuit):
+    """Each column as an inverter or a transmission gate, with the nets it joins."""
+    found = []
+    for column in circuit.columns:
+        nmos, pmos = column.nmos, column.pmos
+        if (nmos.g == pmos.g and nmos.g not in RAILS and nmos.d == pmos.d
+                and nmos.s == "VSS" and pmos.s == "VDD"):
+            found.append(Stage(column.name, "inverter", nmos.g, nmos.d, nmos, pmos))
+        elif (nmos.g == "VDD" and pmos.g == "VSS" and {nmos.d, nmos.s} == {pmos.d, pmos.s}
+              and not {nmos.d, nmos.s} & set(RAILS)):
+            found.append(Stage(column.name, "transmission gate", nmos.d, nmos.s, nmos, pmos))
+        else:
+            raise DatasheetError(f"{circuit.cell}: column {column.name} is neither an inverter "
+                                 f"nor a transmission gate with its gates on the rails")
+    return found
+
+
+def counted(kind, count):
+    if count == 1:
+        return f"an {kind}" if kind[0] in "aeiou" else f"a {kind}"
+    return f"{NUMBER_WORDS.get(count, str(count))} {kind}s"
+
+
+def listed(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def structure(found):
+    """One sentence on the chain from A to X, runs of one kind counted."""
+    runs = []
+    for stage in found:
+        if runs and runs[-1][0] == stage.kind:
+            runs[-1][1] += 1
+        else:
+            runs.append([stage.kind, 1])
+    return f"A passes through {listed([counted(kind, count) for kind, count in runs])} to X."
+
+
+def um(nm):
+    return f"{nm / 1000:.2f}"
+
+
+# bench and pulses
+
+def spec_rows(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no limits file {path}")
+    try:
+        return tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not valid TOML ({error})") from None
+
+
+def bench_rows(rows, cell):
+    """The spec rows of the delay_cells bench whose figure belongs to one cell."""
+    short = {name: short for short, name in BENCH_CELLS.items()}.get(cell)
+    if short is None:
+        raise DatasheetError(f"{cell} is not a cell of the {BENCH} bench")
+    found = [row for row in rows if str(row.get("figure", "")).startswith(f"{BENCH}.{short}_")]
+    if not found:
+        raise DatasheetError(f"no spec row judges a {BENCH} figure of {cell}")
+    return found
+
+
+def read_bench(text, rows, corner_names, source="the bench values"):
+    """{row name: {corner: value}} of a values.csv; every row of the bench at every corner."""
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, None)
+    if header != CSV_HEADER:
+        raise DatasheetError(f"{source}: header is {header}, not {CSV_HEADER}")
+    known = {row["name"] for row in rows}
+    found = {}
+    for number, line in enumerate(reader, start=2):
+        if len(line) != len(CSV_HEADER):
+            raise DatasheetError(f"{source} line {number}: {len(line)} fields, {len(CSV_HEADER)} expected")
+        name, where, text_value, _, netlist = line
+        if name not in known:
+            raise DatasheetError(f"{source} line {number}: {name!r} is no spec row")
+        if where not in corner_names:
+            raise DatasheetError(f"{source} line {number}: {where!r} is no corner")
+        if netlist != "layout":
+            raise DatasheetError(f"{source} line {number}: {name} is from the {netlist!r} netlist, "
+                                 f"not the extracted layout")
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise DatasheetError(f"{source} line {number}: {text_value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{source} line {number}: {name} is {text_value}")
+        if where in found.setdefault(name, {}):
+            raise DatasheetError(f"{source} line {number}: {name} at {where} is given twice")
+        found[name][where] = value
+    return found
+
+
+def bench_figures(values, rows, cell, corner_names):
+    """(spec row, {corner: value}) of one cell, each row at each of its corners."""
+    figures = []
+    for row in bench_rows(rows, cell):
+        wanted = row.get("corners", corner_names)
+        have = values.get(row["name"], {})
+        missing = [corner for corner in wanted if corner not in have]
+        if missing:
+            raise DatasheetError(f"the bench values have no {row['name']} at {', '.join(missing)}")
+        figures.append((row, {corner: have[corner] for corner in wanted}))
+    return figures
+
+
+def read_pulses(text, cell, corner_names, source="the pulse file"):
+    """Shortest high and low pulses of one cell in ns, its corner and the cells of the run."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{source}: not valid TOML ({error})") from None
+    entry = data.get(cell)
+    if not isinstance(entry, dict):
+        raise DatasheetError(f"{source} has no table [{cell}]")
+    if entry.get("corner") not in corner_names:
+        raise DatasheetError(f"{source}: {cell}.corner is {entry.get('corner')!r}, not one of {corner_names}")
+    if not isinstance(entry.get("measured"), str) or not entry["measured"].strip():
+        raise DatasheetError(f"{source}: {cell} does not say how it was measured")
+    found = {"corner": entry["corner"], "measured": entry["measured"].strip(),
+             "cells": [name for name, value in data.items() if isinstance(value, dict)]}
+    for key in ("high_ns", "low_ns"):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DatasheetError(f"{source}: {cell}.{key} is {value!r}, not a width in ns above zero")
+        found[key] = float(value)
+    return found
+
+
+# figures of the page
+
+def slower(rise, fall):
+    return max(rise, fall)
+
+
+def shorter(rise, fall):
+    return min(rise, fall)
+
+
+def edges(libraries, cell, kind, slew, load, source="the Liberty"):
+    """{corner: (rise, fall)} of delay or transition at one point."""
+    names = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+             "energy": POWER_KINDS}[kind]
+    found = {}
+    for corner, group in libraries.items():
+        data = tables(group, cell, f"{source} of {corner}")
+        found[corner] = tuple(point(data, name, slew, load) for name in names)
+    return found
+
+
+def delay_curve(group, cell, slew):
+    """(loads, slower-edge delays) of one cell at one input transition, in pF and ns."""
+    data = tables(group, cell, "the Liberty")
+    slews, loads, _ = data["cell_rise"]
+    rise_rows, fall_rows = data["cell_rise"][2], data["cell_fall"][2]
+    if data["cell_fall"][:2] != (slews, loads):
+        raise DatasheetError(f"{cell}: cell_rise and cell_fall have different indexes")
+    row = index_of(slews, slew, "input transition")
+    return loads, [slower(rise, fall) for rise, fall in zip(rise_rows[row], fall_rows[row])]
+
+
+def hold_figures(sheet):
+    """The kit cell's shorter edge at typical, the cell's longer edge at slow and the area ratio."""
+    kit_delay = shorter(*edges({sheet.typical: sheet.kits[sheet.typical]}, REFERENCE, "delay",
+                               SLEW, HOLD_LOAD)[sheet.typical])
+    slow_delay = slower(*edges({sheet.slow: sheet.libraries[sheet.slow]}, sheet.cell, "delay",
+                               SLEW, HOLD_LOAD)[sheet.slow])
+    ratios = [(row, values) for row, values in sheet.figures if row["figure"].endswith("_area_ratio")]
+    if len(ratios) != 1 or sheet.typical not in ratios[0][1]:
+        raise DatasheetError(f"{sheet.cell}: one area ratio at {sheet.typical} expected from the {BENCH} bench")
+    (row, values), = ratios
+    return kit_delay, slow_delay, row["name"], values[sheet.typical]
+
+
+# writing
+
+def ns(value):
+    return f"{value:.3f}"
+
+
+def femto(value):
+    return f"{value * 1000:.1f}"
+
+
+def limit_words(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return "none"
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def edge_table(sheet, kind):
+    ours = {load: edges(sheet.libraries, sheet.cell, kind, SLEW, load) for load in LOADS}
+    kits = {load: edges(sheet.kits, REFERENCE, kind, SLEW, load, "the kit's Liberty") for load in LOADS}
+    header = ["corner", "load (fF)", f"{sheet.cell} rise", f"{sheet.cell} fall",
+              f"{REFERENCE} rise", f"{REFERENCE} fall"]
+    rows = [[corner, femto(load), *map(ns, ours[load][corner]), *map(ns, kits[load][corner])]
+            for corner in sheet.libraries for load in LOADS]
+    return markdown_table(header, rows)
+
+
+def power_table(sheet):
+    rows = []
+    for corner in sheet.libraries:
+        for cell, group, source in ((sheet.cell, sheet.libraries[corner], "the Liberty"),
+                                    (REFERENCE, sheet.kits[corner], "the kit's Liberty")):
+            rise, fall = edges({corner: group}, cell, "energy", SLEW, ENERGY_LOAD, source)[corner]
+            rows.append([corner, cell, f"{input_capacitance(group, cell) * 1000:.2f}",
+                         f"{rise * 1000:.1f}", f"{fall * 1000:.1f}",
+                         f"{attribute(group, 'cell_leakage_power', cell):.1f}"])
+    header = ["corner", "cell", "input capacitance (fF)", "energy, X rising (fJ)",
+              "energy, X falling (fJ)", "leakage (pW)"]
+    return markdown_table(header, rows)
+
+
+def device_table(found):
+    header = ["stage", "kind", "from", "to", "NMOS W/L (um)", "PMOS W/L (um)"]
+    rows = [[stage.name, stage.kind, stage.source, stage.target,
+             f"{um(stage.nmos.w)}/{um(stage.nmos.l)}", f"{um(stage.pmos.w)}/{um(stage.pmos.l)}"]
+            for stage in found]
+    return markdown_table(header, rows)
+
+
+def hold_section(sheet, footprint):
+    words = hold_footprint_words(footprint)
+    if words:
+        raise DatasheetError(f"{sheet.cell}: footprint {footprint!r} holds {', '.join(words)}, so "
+                             f"OpenROAD's hold repair would take the cell on its own")
+    kit_delay, slow_delay, ratio_row, ratio = hold_figures(sheet)
+    cell = sheet.cell
+    return [
+        "## When to use it", "",
+        f"{cell} pays where a path's hold violation is larger than one {REFERENCE} delay "
+        f"({ns(kit_delay)} ns, its shorter edge at {sheet.typical}) and the path's setup slack is larger "
+        f"than the slow-corner delay of {cell} ({ns(slow_delay)} ns, its longer edge at {sheet.slow}). "
+        f"Both delays are read from the Liberty tables at an input transition of {SLEW:g} ns and a load "
+        f"of {femto(HOLD_LOAD)} fF. A smaller violation is fixed by the kit's delay cells, and a path "
+        f"with less setup slack cannot take {cell} at all.", "",
+        f"OpenROAD's hold repair (`repair_timing -hold`) never inserts {cell} on its own. When the "
+        f"library has any footprint that contains DLY, DEL or dlygate, the repair offers only those "
+        f"cells as hold buffers, and the footprint of {cell} ({footprint}) contains none of them. "
+        f"The repair then picks one cell for the whole design, by the delay of its shorter edge with "
+        f"its own input as the load, per um2.", "",
+        f"Place {cell} by choice in the netlist, on the paths that need it, and leave the rest of the "
+        f"hold repair to the kit's delay cells. Set dont_touch on each instance and its nets, so that the "
+        f"resizer neither removes nor swaps it, and list the thadl cells in DONT_USE_CELLS, so that no "
+        f"repair inserts them elsewhere (Design review, rows R5 and V1).", "",
+        f"DONT_USE_CELLS matters most with `set_opt_config -disable_buffer_pruning true`, which makes "
+        f"the repair rank every buffer. If the thadl cells are not listed there, {cell}, with {ratio:.3f} "
+        f"times the delay per um2 of {REFERENCE} at {sheet.typical} ({ratio_row} of the {BENCH} "
+        f"testbench), would be chosen for the whole design. Its delay can only be inserted where the setup slack exceeds it, so a short "
+        f"violation on a path with little slack would stay.", "",
+        "The OpenROAD runs that show these settings, and the hold benchmark, are not written yet "
+        "(pending as plan:block:hold_repair). This page therefore gives no result of them.", "",
+    ]
+
+
+def pulse_section(sheet):
+    lines = ["## Shortest pulse", ""]
+    lines += [f"These are the shortest pulses on A that reach X at {sheet.pulse['corner']}. A shorter "
+              f"pulse does not reach X.", ""]
+    lines += markdown_table(["pulse on A", "shortest width (ns)"],
+                            [["high", ns(sheet.pulse["high_ns"])], ["low", ns(sheet.pulse["low_ns"])]])
+    return lines + ["", sheet.pulse["measured"], ""]
+
+
+def page(sheet):
+    cell = sheet.cell
+    found = stages(sheet.circuit)
+    footprint = footprint_of(sheet)
+    if sheet.circuit.inputs != ["A"] or sheet.circuit.outputs != ["X"]:
+        raise DatasheetError(f"{cell}: a page is written for one input A and one output X")
+    expression = sheet.circuit.function["X"]
+    senses = set()
+    for corner, group in sheet.libraries.items():
+        function, sense = function_of(group, cell)
+        if function != expression:
+            raise DatasheetError(f"{cell}: the Liberty of {corner} gives X = {function}, "
+                                 f"the circuit description X = {expression}")
+        senses.add(sense_words(sense, cell))
+    if len(senses) != 1:
+        raise DatasheetError(f"{cell}: the corners disagree on the timing sense")
+    sense, = senses
+    role = "hold-fix cell" if cell.startswith("thadl_hold") else "delay cell"
+    lengths = sorted({stage.nmos.l for stage in found if stage.kind == "transmission gate"}
+                     | {stage.pmos.l for stage in found if stage.kind == "transmission gate"})
+    width, height = sheet.size
+    kit_width, kit_height = sheet.kit_size
+    delay, lower, upper = sheet.thresholds
+    models = sorted({device.model for device in sheet.circuit.devices})
+
+    lines = [f"<!-- generated by {GENERATOR}; do not edit -->", f"# {cell}", "",
+             f"{cell} is a {sense} {role} (X = {expression}) of {2 * len(found)} transistors, "
+             f"{width:.2f} x {height:.2f} um. {structure(found)}"]
+    if lengths:
+        lines[-1] += (f" The transmission gates are {' and '.join(um(length) for length in lengths)} um "
+                      f"long and their gates are tied to the rails (NMOS to VDD, PMOS to VSS), "
+                      f"so each acts as a fixed resistor.")
+    lines += ["", "## Devices", "",
+              f"Each stage is one column of one PMOS over one NMOS. The devices are the kit's "
+              f"{listed(models)}.", ""]
+    lines += device_table(found)
+    lines += ["", "## Size", ""]
+    lines += markdown_table(["cell", "width (um)", "height (um)", "area (um2)", "footprint"],
+                            [[cell, f"{width:.2f}", f"{height:.2f}", f"{width * height:.2f}", footprint],
+                             [REFERENCE, f"{kit_width:.2f}", f"{kit_height:.2f}",
+                              f"{kit_width * kit_height:.2f}",
+                              sheet.kits[sheet.typical].attributes.get("cell_footprint", "none")]])
+    lines += ["", "## Timing", "",
+              f"Delays from A to X are taken at {delay:g} % of the supply and transitions from {lower:g} "
+              f"to {upper:g} %, with a straight ramp of {SLEW:g} ns on A. Every value is in ns. The values of "
+              f"{cell} are points of its Liberty tables, and those of {REFERENCE} points of the kit's "
+              f"Liberty of the same corner.", "",
+              "### Delay", ""]
+    lines += edge_table(sheet, "delay")
+    lines += ["", "### Transition", ""]
+    lines += edge_table(sheet, "transition")
+    lines += ["", f"![Slower edge of the delay from A to X against the load]({cell}.svg)", "",
+              f"The plot shows the slower edge of the delay at an input transition of {SLEW:g} ns, "
+              f"at every load of the Liberty tables.", "",
+              "## Input capacitance and power", "",
+              f"Energy is the rise_power and fall_power of the Liberty at an input transition of "
+              f"{SLEW:g} ns and a load of {femto(ENERGY_LOAD)} fF. For {cell} it is the energy drawn "
+              f"from the supply in one edge of X, less leakage and the charge of the load. Leakage is "
+              f"the cell_leakage_power of the Liberty.", ""]
+    lines += power_table(sheet)
+    lines += ["", "## Testbench figures", "",
+              f"The {BENCH} testbench drives {cell} and {REFERENCE} with one ramp and judges these "
+              f"figures at both corners.", ""]
+    lines += markdown_table(["figure", "limit", *sheet.libraries],
+                            [[row.get("about", row["name"]), limit_words(row),
+                              *(f"{values[corner]:.3f}" if corner in values else "not judged"
+                                for corner in sheet.libraries)]
+                             for row, values in sheet.figures])
+    lines += [""] + pulse_section(sheet)
+    if role == "hold-fix cell":
+        lines += hold_section(sheet, footprint)
+
+    lines += ["## Source of the figures", "",
+              f"Timing, capacitance, energy and leakage of {cell} come from the Liberty files of the "
+              f"characterisation `python3 -m thadl.char.library {' '.join(sheet.characterised)}`, run on the "
+              f"netlists that `signoff extract` writes (committed in cells/lib). Those of {REFERENCE} come "
+              f"from the kit's Liberty of the same corner. The testbench figures come from the run "
+              f"`signoff sim signoff/thadl.toml {BENCH}` (committed in cells/bench/values.csv). The pulse "
+              f"widths come from the run `python3 -m thadl.char.pulse {' '.join(sheet.pulse['cells'])}` "
+              f"(committed in cells/bench/pulses.toml)."]
+    lines += ["", f"This page and its plot are generated by {GENERATOR}. Do not edit them. Regenerate "
+              f"them with `python3 -m thadl.views.datasheet` after the Liberty files, the testbench values "
+              f"or the pulse widths change.", ""]
+    return "\n".join(lines)
+
+
+# plot
+
+PLOT_WIDTH, PLOT_HEIGHT = 760, 400
+LEFT, RIGHT, TOP, BOTTOM = 64, 290, 40, 56
+COLOURS = ("#1f5fa8", "#c0392b")
+DASHES = ("", "6 4")
+MANTISSAS = (1, 2, 2.5, 5)
+
+
+def axis_step(top, ticks=8):
+    """The smallest step of 1, 2, 2.5 or 5 times a power of ten that spans top in at most ticks steps."""
+    if not (math.isfinite(top) and top > 0):
+        raise DatasheetError(f"an axis cannot end at {top!r}")
+    exponent = math.floor(math.log10(top / ticks))
+    for power in (exponent, exponent + 1):
+        for mantissa in MANTISSAS:
+            step = mantissa * 10.0 ** power
+            if top / step <= ticks + 1e-9:
+                return step
+    raise DatasheetError(f"no axis step fits {top:g}")
+
+
+def plot(sheet):
+    """SVG of the slower-edge delay against load, the cell and the kit cell at each corner."""
+    series = []
+    for cell_index, (cell, groups) in enumerate(((sheet.cell, sheet.libraries), (REFERENCE, sheet.kits))):
+        for corner_index, corner in enumerate(sheet.libraries):
+            loads, delays = delay_curve(groups[corner], cell, SLEW)
+            series.append((f"{cell}, {corner}", COLOURS[cell_index], DASHES[corner_index],
+                           [(load * 1000, delay) for load, delay in zip(loads, delays)]))
+
+    x_top = max(x for *_, points in series for x, _ in points)
+    x_step = axis_step(x_top)
+    x_top = math.ceil(x_top / x_step - 1e-9) * x_step
+    y_top = max(y for *_, points in series for _, y in points)
+    y_step = axis_step(y_top)
+    y_top = math.ceil(y_top / y_step - 1e-9) * y_step
+    inner_width = PLOT_WIDTH - LEFT - RIGHT
+    inner_height = PLOT_HEIGHT - TOP - BOTTOM
+
+    def x_of(value):
+        return f"{LEFT + value / x_top * inner_width:.1f}"
+
+    def y_of(value):
+        return f"{TOP + inner_height - value / y_top * inner_height:.1f}"
+
+    text = html.escape
+    title = f"{sheet.cell}: slower edge of the delay from A to X, input transition {SLEW:g} ns"
+    lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{PLOT_WIDTH}" height="{PLOT_HEIGHT}" '
+             f'viewBox="0 0 {PLOT_WIDTH} {PLOT_HEIGHT}" font-family="sans-serif" font-size="12">',
+             f"<!-- generated by {GENERATOR} from the Liberty files; do not edit -->",
+             f"<title>{text(title)}</title>",
+             f'<rect x="0" y="0" width="{PLOT_WIDTH}" height="{PLOT_HEIGHT}" fill="white"/>',
+             f'<text x="{LEFT}" y="24" font-size="13">{text(title)}</text>']
+
+    # draw the grid and ticks
+    for tick in range(round(x_top / x_step) + 1):
+        value = tick * x_step
+        lines.append(f'<line x1="{x_of(value)}" y1="{TOP}" x2="{x_of(value)}" y2="{TOP + inner_height}" '
+                     f'stroke="#dddddd"/>')
+        lines.append(f'<text x="{x_of(value)}" y="{TOP + inner_height + 16}" '
+                     f'text-anchor="middle">{value:g}</text>')
+    for tick in range(round(y_top / y_step) + 1):
+        value = tick * y_step
+        lines.append(f'<line x1="{LEFT}" y1="{y_of(value)}" x2="{LEFT + inner_width}" y2="{y_of(value)}" '
+                     f'stroke="#dddddd"/>')
+        lines.append(f'<text x="{LEFT - 6}" y="{y_of(value)}" text-anchor="end" '
+                     f'dominant-baseline="middle">{value:g}</text>')
+    lines.append(f'<rect x="{LEFT}" y="{TOP}" width="{inner_width}" height="{inner_height}" '
+                 f'fill="none" stroke="black"/>')
+    lines.append(f'<text x="{LEFT + inner_width / 2:.1f}" y="{PLOT_HEIGHT - 16}" '
+                 f'text-anchor="middle">load (fF)</text>')
+    lines.append(f'<text x="16" y="{TOP + inner_height / 2:.1f}" text-anchor="middle" '
+                 f'transform="rotate(-90 16 {TOP + inner_height / 2:.1f})">delay (ns)</text>')
+
+    # draw each series and its legend entry
+    for number, (label, colour, dash, points) in enumerate(series):
+        dashes = f' stroke-dasharray="{dash}"' if dash else ""
+        path = " L ".join(f"{x_of(x)} {y_of(y)}" for x, y in points)
+        lines.append(f'<path d="M {path}" fill="none" stroke="{colour}" stroke-width="2"{dashes}/>')
+        lines += [f'<circle cx="{x_of(x)}" cy="{y_of(y)}" r="3" fill="{colour}"/>' for x, y in points]
+        legend_y = TOP + 12 + 22 * number
+        legend_x = LEFT + inner_width + 16
+        lines.append(f'<line x1="{legend_x}" y1="{legend_y}" x2="{legend_x + 24}" y2="{legend_y}" '
+                     f'stroke="{colour}" stroke-width="2"{dashes}/>')
+        lines.append(f'<text x="{legend_x + 30}" y="{legend_y}" dominant-baseline="middle" '
+                     f'font-size="11">{text(label)}</text>')
+    lines.append("</svg>")
+    return "\n".join(lines) + "\n"
+
+
+# reading the inputs
+
+def kit_size(pdk_root):
+    if not pdk_root:
+        raise DatasheetError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    path = Path(pdk_root) / KIT_LEF
+    if not path.is_file():
+        raise DatasheetError(f"no kit LEF {path}")
+    try:
+        return lef_size(path.read_text(errors="replace"), REFERENCE, str(path))
+    except BenchError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def cell_size(cell, folder):
+    path = Path(folder) / f"{cell}.lef"
+    if not path.is_file():
+        raise DatasheetError(f"no LEF {path} for {cell}")
+    try:
+        return lef_size(path.read_text(), cell, str(path))
+    except BenchError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def sheets(cells, libraries, kits, sizes, reference_size, bench_values, rows, pulses, settings):
+    """A Sheet for each cell; libraries and kits are {corner: library group}."""
+    names = list(settings)
+    typical = [name for name, corner in settings.items() if corner.process == "tt"]
+    slow = [name for name, corner in settings.items() if corner.process == "ss"]
+    if len(typical) != 1 or len(slow) != 1:
+        raise DatasheetError(f"one typical and one slow corner expected, not {names}")
+    if set(libraries) != set(names) or set(kits) != set(names):
+        raise DatasheetError(f"Liberty for {sorted(libraries)} and kit Liberty for {sorted(kits)}, "
+                             f"corners are {names}")
+    characterised = [group.args[0] for group in libraries[names[0]].find("cell")]
+
+    # check that the kit's tables are read at the same thresholds
+    by_library = {f"{source} {name}": thresholds(group[name], f"the {source} Liberty of {name}")
+                  for source, group in (("thadl", libraries), ("kit's", kits)) for name in names}
+    if len(set(by_library.values())) != 1:
+        raise DatasheetError(f"the Liberty files have different thresholds: {by_library}")
+    shares, = set(by_library.values())
+
+    found = []
+    for cell in cells:
+        found.append(Sheet(
+            cell=cell, circuit=circuit_of(cell),
+            libraries={name: cell_of(libraries[name], cell, f"the thadl Liberty of {name}") for name in names},
+            kits={name: cell_of(kits[name], REFERENCE, f"the kit's Liberty of {name}") for name in names},
+            size=sizes[cell], kit_size=reference_size,
+            figures=bench_figures(bench_values, rows, cell, names),
+            pulse=read_pulses(pulses, cell, names),
+            typical=typical[0], slow=slow[0], characterised=characterised, thresholds=shares))
+    return found
+
+
+def circuit_of(cell):
+    try:
+        return load(cell)
+    except CircuitError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def liberty_file(path):
+    try:
+        return read(path)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def render(found):
+    """{file name: text} of every page and plot; nothing is written until all of them render."""
+    texts = {}
+    for sheet in found:
+        texts[f"{sheet.cell}.md"] = page(sheet)
+        texts[f"{sheet.cell}.svg"] = plot(sheet)
+    return texts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a datasheet page and plot for each cell.")
+    parser.add_argument("cells", nargs="*", help="default: every cell of the Liberty files")
+    parser.add_argument("--lib", default=str(ROOT / "cells" / "lib"), help="folder of thadl_CORNER.lib")
+    parser.add_argument("--lef", default=str(ROOT / "cells" / "lef"), help="folder of CELL.lef")
+    parser.add_argument("--bench", default=str(ROOT / "cells" / "bench" / "values.csv"),
+                        help="values.csv of the delay_cells testbench")
+    parser.add_argument("--pulses", default=str(ROOT / "cells" / "bench" / "pulses.toml"),
+                        help="pulses.toml of python3 -m thadl.char.pulse")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--out", default=str(ROOT / "build" / "doc" / "cells"))
+    args = parser.parse_args(argv)
+
+    try:
+        settings = corners()
+        libraries = {name: liberty_file(Path(args.lib) / f"thadl_{name}.lib") for name in settings}
+        try:
+            kits = {name: kit_library(name) for name in settings}
+        except LibertyError as error:
+            raise DatasheetError(str(error)) from None
+        first = next(iter(settings))
+        cells = args.cells or [group.args[0] for group in libraries[first].find("cell")]
+        bench = Path(args.bench)
+        if not bench.is_file():
+            raise DatasheetError(f"no bench values {bench}")
+        rows = spec_rows(args.limits)
+        values = read_bench(bench.read_text(), rows, list(settings), str(bench))
+        path = Path(args.pulses)
+        if not path.is_file():
+            raise DatasheetError(f"no pulse file {path}")
+        pulses = path.read_text()
+        sizes = {cell: cell_size(cell, args.lef) for cell in cells}
+        reference_size = kit_size(os.environ.get("PDK_ROOT"))
+        texts = render(sheets(cells, libraries, kits, sizes, reference_size, values, rows, pulses, settings))
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for name, text in texts.items():
+            (out / name).write_text(text)
+            print(f"datasheet: wrote {out / name}", flush=True)
+    except (DatasheetError, CornerError) as error:
+        print(f"datasheet: FAILED: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,6 +18,9 @@ library: $(INSTALLED)
 	$(PYTHON) -m thadl.char.library $(CELLS) -j $(JOBS)
 	$(PYTHON) -m thadl.char.pulse $(CELLS)
 	$(PYTHON) -m thadl.views.verilog $(CELLS)
+	$(PYTHON) -m thadl.stage "delay_cells bench" -- signoff sim signoff/thadl.toml delay_cells --out build/bench -j $(JOBS)
+	$(PYTHON) -m thadl.views.datasheet $(CELLS) --lib build/lib --lef build/views/lef \
+		--bench build/bench/spec/values.csv --pulses build/char/pulses.toml --out build/doc/cells
 
 # built views into cells/, for commit
 views: library
@@ -25,6 +28,8 @@ views: library
 	cp build/views/lef/*.lef cells/lef/
 	cp build/views/verilog/*.v cells/verilog/
 	cp build/lib/*.lib cells/lib/
+	cp build/bench/spec/values.csv build/char/pulses.toml cells/bench/
+	cp build/doc/cells/* doc/cells/
 
 template: $(INSTALLED)
 	$(PYTHON) -m thadl.tech.make_template

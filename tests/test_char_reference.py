@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from thadl.char import reference
-from thadl.char.characterise import REFERENCE_CELL, collect, grid_of, plan, run_jobs
+from thadl.char.characterise import REFERENCE_CELL, collect, grid_of, pin_capacitance, plan, run_jobs
 from thadl.corners import corner
 from thadl.liberty import kit_library
 
@@ -21,7 +21,12 @@ def test_kit_delay_cell_within_the_median_bound(tmp_path):
     grid = grid_of(kit)
     jobs = plan(REFERENCE_CELL, tmp_path / f"{REFERENCE_CELL}.spice", setting, grid, tmp_path / "runs")
     run_jobs(jobs, min(2, os.cpu_count() or 1), print)
-    found = reference.errors(collect(REFERENCE_CELL, setting, grid, jobs), kit.one("cell", REFERENCE_CELL))
+    tables = collect(REFERENCE_CELL, setting, grid, jobs)
+    found = reference.errors(tables, kit.one("cell", REFERENCE_CELL))
     print(reference.report(found))
+    pin = kit.one("cell", REFERENCE_CELL).one("pin", "A")
+    for edge in ("rise", "fall"):
+        ours = pin_capacitance(tables.fastest_capacitance(edge))[0]
+        print(f"{edge} capacitance {ours * 1000:.3f} fF, kit {float(pin.attribute(edge + '_capacitance')) * 1000:.3f} fF")
     median, _ = reference.summary(found)
     assert median <= reference.MEDIAN_LIMIT_PCT

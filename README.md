@@ -23,9 +23,20 @@ You need:
 Two commands set up a fresh checkout:
 
 ```
-make library    # installs the Python packages, then builds every cell and view into build/
-make check      # runs the unit tests and the whole sign-off on what was just built
+make library    # installs the Python packages, then builds, extracts and characterises every cell into build/
+make check      # builds the library, then runs the unit tests and the whole sign-off on it
 ```
+
+`make library` runs these steps, and each prints its CPU and wall minutes:
+
+1. `python3 -m thadl.build` draws every cell and writes its GDS, CDL and LEF.
+2. `signoff extract` writes the extracted netlist of each cell to `build/extracted/`.
+3. `python3 -m thadl.char.library` characterises those netlists and writes the Liberty files to `build/lib/`.
+4. `python3 -m thadl.char.pulse` measures the shortest pulse that each cell passes.
+5. `python3 -m thadl.views.verilog` writes the timed Verilog models.
+6. `signoff sim` runs the delay_cells testbench, and `python3 -m thadl.views.datasheet` writes the datasheets.
+
+`JOBS=N` sets how many ngspice runs go at once (default: every core). Each run is single-threaded and has a folder of its own.
 
 `.ci/run` installs the same packages, checks that the tools exist, calls `make check` and prints `signoff/pending`. Every stage prints its CPU and wall minutes.
 
@@ -39,11 +50,36 @@ make check      # runs the unit tests and the whole sign-off on what was just bu
 4. The shapes are drawn in nm and z3 is asked for a violation of the rule table (`thadl/tech/rules.toml`). It must answer unsat within its resource limit.
 5. The GDS goes to `build/gds/` and the CDL and LEF to `build/views/`.
 
-The build prints each cell's column count, width, area and solve effort. After a change that moves a view, run `make views` and commit `cells/cdl` and `cells/lef`. The sign-off compares the committed views with the ones it has just built.
+The build prints each cell's column count, width, area and solve effort. After a change that moves a view, run `make views` and commit `cells/` and `doc/cells/`. The sign-off compares the committed views, datasheets and their input figures with the ones it has just built (Liberty figures within 1 %, every other file exactly).
 
 The row template (`thadl/tech/template.toml`) is read from the kit's cells by `make template`. Do not edit it.
 
 The rule table is a copy, so the unit tests compare each of its values and the grid with the kit's KLayout DRC rule values, within 0.001 nm (0.001 nm2 for an area). A rule the kit no longer gives fails, as does a kit file that is missing or cannot be read. When a kit update changes a value, `make test` names the rule, and you edit the table by hand and keep its Layout Rules citation.
+
+## Characterisation
+
+The characteriser (`thadl/char`) reads only the netlists that `signoff extract` writes, because the sign-off simulates those again and other extractions differ by more than its 5 % tolerance. It uses the kit's index of the delay cells (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 x 7), the kit's thresholds (delay at 50 %, transition from 20 to 80 %) and a straight ramp on A. One ngspice run covers one input transition. It drives seven copies of the cell, one for each load, each with its own supply and input source, through a rising and a falling ramp that are 14 ns apart. Time steps are at most 5 ps, which moves no delay or transition by more than 0.2 ps against 1 ps steps.
+
+| Liberty entry | measured as |
+|---|---|
+| cell_rise, cell_fall | A at 50 % to X at 50 % |
+| rise_transition, fall_transition | X from 20 to 80 % |
+| rise_power, fall_power | energy from the supply over the edge's window, less leakage, and less the load's C V2 on a rising X |
+| capacitance | charge from A during the ramp alone, over the swing, at the fastest input transition |
+| leakage_power | supply power in a DC operating point with A low and with A high |
+
+The input charge is taken at the fastest ramp, because a slower ramp also holds the Miller charge of the first stage switching. On sg13g2_dlygate4sd3_1 at the typical corner this gives 1.50 / 1.48 fF (rise / fall) against the kit's 1.48 / 1.52 fF, as `tests/test_char_reference.py` prints. A run whose X or supply current has not settled at the end of its window, a measure that finds no crossing, or an ngspice fault stops the characterisation and names the run's folder.
+
+The same characteriser runs on sg13g2_dlygate4sd3_1 in `tests/test_char_reference.py`, at the typical corner, and every delay and transition is compared with the kit's Liberty. The test fails when the median error is above 5 %. Its last run gave a median error of 1.08 % and a largest error of 3.64 %.
+
+Each cell carries a cell_footprint that no kit cell has, and only drive variants of one cell share a footprint. No footprint contains DLY, DEL or dlygate in any case, because OpenROAD's hold repair offers only such cells as hold buffers. `tests/test_footprints.py` checks these rules on the committed Liberty files.
+
+| cell | footprint |
+|---|---|
+| thadl_tgdly4_1 | thadl_tg4 |
+| thadl_hold_1 | thadl_hold |
+
+The Verilog models pass exactly the pulses that the cells pass, with the delays of the typical Liberty in their specify blocks. `doc/verilog_models.rst` describes the model and the pulse measurement. The datasheets are in `doc/cells/`.
 
 ## Testbenches
 
@@ -63,10 +99,10 @@ To run the testbench alone while you work on a cell, use `signoff sim signoff/th
 
 | folder | contents |
 |---|---|
-| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, views, bench (figures of the testbenches) |
-| cells/ | committed views: cdl/, lef/, verilog/ |
+| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, char (characterisation), views, bench (figures of the testbenches) |
+| cells/ | committed views: cdl/, lef/, lib/, verilog/, and bench/ (the testbench figures and pulse widths that the datasheets are written from) |
 | benches/ | testbench decks of the specification and their post scripts |
 | signoff/ | thadl.toml, the locked thadl.limits.toml, pending |
 | tests/ | unit tests |
 | study/ | the sizing study and the second review's cases, each with a README |
-| doc/ | design review |
+| doc/ | design review, the Verilog models, and cells/ (one datasheet a cell) |

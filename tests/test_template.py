@@ -37,3 +37,44 @@ def test_common_value_in_either_order():
 def test_kit_cells_that_disagree_fail():
     with pytest.raises(TemplateError, match="disagree"):
         common([1.0, 2.0, 3.0], "edge")
+
+
+def tap_layout(rows):
+    """A layout of one cell a row, each row a list of (left, size) contacts with their bottom at -0.08 um."""
+    import klayout.db as db
+    from thadl.tech.make_template import LAYERS
+    layout = db.Layout()
+    layout.dbu = 0.001
+    index = layout.layer(*LAYERS["Cont"])
+    cells = []
+    for number, row in enumerate(rows):
+        cell = layout.create_cell(f"tap_{number}")
+        for left, size in row:
+            cell.shapes(index).insert(db.DBox(left, -0.08, left + size, -0.08 + size))
+        cells.append((cell, 4.8))
+    return cells, layout
+
+
+def test_tap_contacts_are_read_from_the_cells():
+    from thadl.tech.make_template import tap_contacts
+    row = [(0.16 + 0.48 * n, 0.16) for n in range(4)]
+    cells, layout = tap_layout([row, row[1:]])
+    found = tap_contacts(cells, layout, -0.3, 0.3, "ptap")
+    print(found)
+    assert found == {"bottom": -0.08, "size": 0.16, "pitch": 0.48, "offset": 0.16}
+
+
+def test_tap_contacts_whose_pitch_the_cells_disagree_on_fail():
+    from thadl.tech.make_template import tap_contacts
+    cells, layout = tap_layout([[(0.16, 0.16), (0.64, 0.16)], [(0.16, 0.16), (0.74, 0.16)],
+                                [(0.16, 0.16), (0.84, 0.16)]])
+    with pytest.raises(TemplateError, match="contact pitch"):
+        tap_contacts(cells, layout, -0.3, 0.3, "ptap")
+
+
+def test_tap_contacts_whose_size_the_cells_disagree_on_fail():
+    from thadl.tech.make_template import tap_contacts
+    cells, layout = tap_layout([[(0.16, 0.16), (0.64, 0.16)], [(0.16, 0.2), (0.64, 0.2)],
+                                [(0.16, 0.18), (0.64, 0.18)]])
+    with pytest.raises(TemplateError, match="contact size"):
+        tap_contacts(cells, layout, -0.3, 0.3, "ptap")

@@ -118,17 +118,22 @@ def strip(cells, layout, layer, low, high, what):
 
 
 def tap_contacts(cells, layout, low, high, what):
+    """Size, pitch and offset of the contacts in a tap strip, as the kit's cells draw them."""
     index = layout.find_layer(*LAYERS["Cont"])
-    bottoms, xs = [], []
+    bottoms, sizes, steps, lefts = [], [], [], []
     for cell, _ in cells:
-        for shape in cell.shapes(index).each():
-            box = shape.dbox
-            if low <= box.center().y <= high:
-                bottoms.append(box.bottom)
-                xs.append(round(box.left % 0.48, 3))
+        row = sorted((shape.dbox for shape in cell.shapes(index).each()
+                      if low <= shape.dbox.center().y <= high), key=lambda box: box.left)
+        for box in row:
+            bottoms.append(box.bottom)
+            sizes += [round(box.width(), 3), round(box.height(), 3)]
+            lefts.append(box.left)
+        steps += [round(later.left - earlier.left, 3) for earlier, later in zip(row, row[1:])]
+    pitch = common(steps, what + " contact pitch")
     return {"bottom": common(bottoms, what + " contact bottom"),
-            "size": 0.16, "pitch": 0.48,
-            "offset": common(xs, what + " contact offset")}
+            "size": common(sizes, what + " contact size"),
+            "pitch": pitch,
+            "offset": common([round(left % pitch, 3) for left in lefts], what + " contact offset")}
 
 
 def edge_keepout(cells, layout, layer):

@@ -14,21 +14,22 @@ from thadl import spice  # noqa: E402
 HERE = Path(__file__).resolve().parent
 BUILD = HERE.parents[1] / "build" / "study" / "review"
 
+# corners by the sign-off's names (the fast one by the kit's Liberty name): model section, vdd, temp
 CORNERS = {
-    "tt": ("mos_tt", 1.2, 25),
-    "ss": ("mos_ss", 1.08, 125),
-    "ff": ("mos_ff", 1.32, -40),
+    "typ_1p20V_25C": ("mos_tt", 1.2, 25),
+    "slow_1p08V_125C": ("mos_ss", 1.08, 125),
+    "fast_1p32V_m40C": ("mos_ff", 1.32, -40),
 }
 
 RUNS = [
-    ("case1_select", "tt"),
-    ("case1_select", "ss"),
-    ("case2_rings", "ff"),
-    ("case2_rings", "tt"),
-    ("case2_toggle", "ff"),
-    ("case2_toggle", "tt"),
-    ("case4_chain", "tt"),
-    ("case4_chain", "ss"),
+    ("case1_select", "typ_1p20V_25C"),
+    ("case1_select", "slow_1p08V_125C"),
+    ("case2_rings", "fast_1p32V_m40C"),
+    ("case2_rings", "typ_1p20V_25C"),
+    ("case2_toggle", "fast_1p32V_m40C"),
+    ("case2_toggle", "typ_1p20V_25C"),
+    ("case4_chain", "typ_1p20V_25C"),
+    ("case4_chain", "slow_1p08V_125C"),
 ]
 
 TOGGLE_PERIODS = [int(period) for period in re.findall(r"^Vc(\d+) ", (HERE / "case2_toggle.cir").read_text(), re.M)]
@@ -101,7 +102,7 @@ def divider(time, clock, output, level, start):
 
 def case1(folders):
     say("\nCase 1: pdly4 stage 3, select change while A is steady (case1_select)")
-    for corner in ("tt", "ss"):
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
         value = measures(folders[("case1_select", corner)])
         say(f"  {corner}: unit {value['unit'] * 1e12:.1f} ps (rise {value['unit_rise'] * 1e12:.1f}, "
             f"fall {value['unit_fall'] * 1e12:.1f}), branch end {value['branch'] * 1e12:.0f} ps after the stage input, "
@@ -112,7 +113,7 @@ def case1(folders):
 def case2(folders):
     say("\nCase 2: rings clocking a dfrbp_1 divider (case2_rings)")
     names = [("tgdly4_1", 0), ("tgdly2_1", 2), ("nand2_1 + 2 inv_1", 4)]
-    for corner in ("ff", "tt"):
+    for corner in ("fast_1p32V_m40C", "typ_1p20V_25C"):
         vdd = CORNERS[corner][1]
         time, columns = waves(folders[("case2_rings", corner)] / "rings.dat", 6)
         for name, index in names:
@@ -123,7 +124,7 @@ def case2(folders):
                 f"divider {divided_text} over {divided_edges} rising edges, exactly /2: {exact}")
 
     say("\nCase 2: dfrbp_1 toggle limit with a buf_1-shaped source clock (case2_toggle)")
-    for corner in ("ff", "tt"):
+    for corner in ("fast_1p32V_m40C", "typ_1p20V_25C"):
         vdd = CORNERS[corner][1]
         time, columns = waves(folders[("case2_toggle", corner)] / "toggle.dat", 2 * len(TOGGLE_PERIODS))
         results = []
@@ -142,7 +143,7 @@ def case2(folders):
 
 def case4(folders):
     say("\nCase 4: 24-unit chain with 1 ns pulses (case4_chain)")
-    for corner in ("tt", "ss"):
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
         folder = folders[("case4_chain", corner)]
         value = measures(folder)
         vdd = CORNERS[corner][1]

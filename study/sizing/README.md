@@ -45,7 +45,7 @@ The bench is that of the delay_cells rows of the specification. Its timing and l
 
 | Setting | Value |
 |---|---|
-| Corners | typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C) |
+| Corners | typ_1p20V_25C (process tt, 1.2 V, 25 C) and slow_1p08V_125C (process ss, 1.08 V, 125 C) |
 | Input | one straight ramp on A, 96.6 ps from 20 to 80 % (161 ps from 0 to 100 %), rising at 0.1 ns and falling at 16 ns |
 | Loads on X | a copy of the same cell with its X open, 23.4 fF, and 300 fF, each on its own instance driven by A |
 | Delay | A to X at 50 % of the supply. Rise is A and X rising, fall is both falling. |
@@ -73,13 +73,13 @@ These figures come from `sizing.py extracted` (variants thadl_tgdly4_1_drawn and
 | thadl_hold_1 | typ_1p20V_25C | 1752 / 1816 | 1885 / 1910 | 162 / 110 | 1212 / 901 | 1.876 | 1.443 | 1.013 |
 | thadl_hold_1 | slow_1p08V_125C | 2824 / 3117 | 3034 / 3278 | 248 / 187 | 1874 / 1495 | 1.969 | 1.395 | 1.080 |
 
-Every row holds at both corners. The same figures, to the third decimal, are printed by the sign-off's delay_cells bench on the cells of the build (`signoff sim signoff/thadl.toml delay_cells`). The worst transition of thadl_hold_1 is at 23.4 fF, where its rising X is 1.44 times that of sg13g2_dlygate4sd3_1 at tt. At 300 fF the X transitions of both thadl cells are within about 1 % of the reference's, because all three end in the same output devices.
+Every row holds at both corners. The same figures, to the third decimal, are printed by the sign-off's delay_cells bench on the cells of the build (`signoff sim signoff/thadl.toml delay_cells`). The worst transition of thadl_hold_1 is at 23.4 fF, where its rising X is 1.44 times that of sg13g2_dlygate4sd3_1 at typ_1p20V_25C. At 300 fF the X transitions of both thadl cells are within about 1 % of the reference's, because all three end in the same output devices.
 
 ## Comparison with the kit's delay cells
 
-The table compares the cells at 23.4 fF, from `sizing.py extracted`. Delays and transitions are in ps, given as rise / fall, and the area ratio is the one at tt.
+The table compares the cells at 23.4 fF, from `sizing.py extracted`. Delays and transitions are in ps, given as rise / fall, and the area ratio is the one at typ_1p20V_25C.
 
-| Cell | Area (um2) | Delay, tt | Transition, tt | Delay, ss | Transition, ss | Area ratio, tt |
+| Cell | Area (um2) | Delay, typ_1p20V_25C | Transition, typ_1p20V_25C | Delay, slow_1p08V_125C | Transition, slow_1p08V_125C | Area ratio, typ_1p20V_25C |
 |---|---|---|---|---|---|---|
 | sg13g2_dlygate4sd1_1 | 14.52 | 211 / 222 | 104 / 79 | 320 / 339 | 162 / 130 | 0.43 |
 | sg13g2_dlygate4sd2_1 | 14.52 | 265 / 283 | 105 / 84 | 400 / 431 | 163 / 137 | 0.59 |
@@ -87,13 +87,13 @@ The table compares the cells at 23.4 fF, from `sizing.py extracted`. Delays and 
 | thadl_tgdly4_1 | 19.96 | 337 / 332 | 136 / 129 | 554 / 534 | 218 / 207 | 0.51 |
 | thadl_hold_1 | 39.92 | 1885 / 1910 | 162 / 110 | 3034 / 3278 | 248 / 187 | 1.88 |
 
-thadl_tgdly4_1 is a fine step between sg13g2_dlygate4sd2_1 and sd3_1 and gives about half the delay per area of sd3_1. thadl_hold_1 gives 4.1 times the delay of sg13g2_dlygate4sd3_1 at tt in 2.4 times its area.
+thadl_tgdly4_1 is a fine step between sg13g2_dlygate4sd2_1 and sd3_1 and gives about half the delay per area of sd3_1. thadl_hold_1 gives 4.1 times the delay of sg13g2_dlygate4sd3_1 at typ_1p20V_25C in 2.4 times its area.
 
 ## Schematic grid of thadl_tgdly4_1
 
-These figures come from `sizing.py schematic`. Every variant is 5.28 um wide, because the width is set by the output column. The delay is at 23.4 fF and tt.
+These figures come from `sizing.py schematic`. Every variant is 5.28 um wide, because the width is set by the output column. The delay is at 23.4 fF and typ_1p20V_25C.
 
-| wp0 | wpt | Delay rise / fall, tt (ps) | Rise/fall, tt | Rise/fall, ss | Slew ratio, tt | Slew ratio, ss | Rows missed |
+| wp0 | wpt | Delay rise / fall, typ_1p20V_25C (ps) | Rise/fall, typ_1p20V_25C | Rise/fall, slow_1p08V_125C | Slew ratio, typ_1p20V_25C | Slew ratio, slow_1p08V_125C | Rows missed |
 |---|---|---|---|---|---|---|---|
 | 0.3 | 0.15 | 330 / 471 | 1.428 | 1.504 | 1.585 | 1.716 | tgdly4_rise_fall, tgdly4_slew_ratio |
 | 0.3 | 0.3 | 359 / 474 | 1.320 | 1.297 | 1.483 | 1.506 | tgdly4_rise_fall, tgdly4_slew_ratio |
@@ -112,9 +112,9 @@ The input inverter turns the falling X into a rising edge in the chain, which th
 
 ## Schematic grid of thadl_hold_1
 
-These figures come from `sizing.py schematic`. The delay is the shorter edge with the copy load at tt, and the rise/fall column gives the worse corner.
+These figures come from `sizing.py schematic`. The delay is the shorter edge with the copy load at typ_1p20V_25C, and the rise/fall column gives the worse corner.
 
-| lt (um) | middle (um) | Area (um2) | Delay, tt (ps) | Area ratio, tt | Area ratio, ss | Slew ratio, tt | Slew ratio, ss | Rise/fall | Rows missed |
+| lt (um) | middle (um) | Area (um2) | Delay, typ_1p20V_25C (ps) | Area ratio, typ_1p20V_25C | Area ratio, slow_1p08V_125C | Slew ratio, typ_1p20V_25C | Slew ratio, slow_1p08V_125C | Rise/fall | Rows missed |
 |---|---|---|---|---|---|---|---|---|---|
 | 0.7 | 0.3/0.6 | 36.29 | 1333 | 1.637 | 1.753 | 1.329 | 1.285 | 1.029 | none |
 | 0.7 | 0.4/0.75 | 36.29 | 1352 | 1.660 | 1.770 | 1.318 | 1.273 | 1.034 | none |
@@ -129,13 +129,13 @@ These figures come from `sizing.py schematic`. The delay is the shorter edge wit
 | 1 | 0.4/0.75 | 41.73 | 2133 | 2.278 | 2.414 | 1.649 | 1.600 | 1.090 | hold_slew_ratio |
 | 1 | 0.6/1 | 41.73 | 2184 | 2.332 | 2.462 | 1.670 | 1.623 | 1.106 | hold_slew_ratio |
 
-The middle inverter moves the area ratio by 3 to 5 % over the grid and the slew ratio by less than 0.03, and it does not change the width. The drawn 0.4/0.75 um was kept. The TG length sets both the delay and the transition of X, because the middle inverter's output edge follows the slope of the chain's end. In schematic, L = 0.9 um misses hold_slew_ratio at tt (1.533). The schematic chain is slower than the extracted one (1855 against 1752 ps at tt with the drawn middle inverter). The schematic netlist takes the model's default diffusion areas, which for the 0.5 um TG PMOS are 0.17 um2 a side against about 0.11 um2 for each inner diffusion as drawn, and this is the likely cause. The length is therefore chosen on the extracted netlists below.
+The middle inverter moves the area ratio by 3 to 5 % over the grid and the slew ratio by less than 0.03, and it does not change the width. The drawn 0.4/0.75 um was kept. The TG length sets both the delay and the transition of X, because the middle inverter's output edge follows the slope of the chain's end. In schematic, L = 0.9 um misses hold_slew_ratio at typ_1p20V_25C (1.533). The schematic chain is slower than the extracted one (1855 against 1752 ps at typ_1p20V_25C with the drawn middle inverter). The schematic netlist takes the model's default diffusion areas, which for the 0.5 um TG PMOS are 0.17 um2 a side against about 0.11 um2 for each inner diffusion as drawn, and this is the likely cause. The length is therefore chosen on the extracted netlists below.
 
 ## TG length of thadl_hold_1 on extracted netlists
 
-These figures come from `sizing.py extracted`, with the drawn middle inverter (0.4/0.75 um). The delay is the shorter edge with the copy load at tt.
+These figures come from `sizing.py extracted`, with the drawn middle inverter (0.4/0.75 um). The delay is the shorter edge with the copy load at typ_1p20V_25C.
 
-| lt (um) | Width (um) | Area (um2) | Delay, tt (ps) | Area ratio, tt | Area ratio, ss | Slew ratio, tt | Slew ratio, ss | Rise/fall, tt | Rise/fall, ss | Rows missed |
+| lt (um) | Width (um) | Area (um2) | Delay, typ_1p20V_25C (ps) | Area ratio, typ_1p20V_25C | Area ratio, slow_1p08V_125C | Slew ratio, typ_1p20V_25C | Slew ratio, slow_1p08V_125C | Rise/fall, typ_1p20V_25C | Rise/fall, slow_1p08V_125C | Rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.7 | 9.60 | 36.29 | 1273 | 1.499 | 1.575 | 1.244 | 1.202 | 1.022 | 1.041 | hold_area_ratio |
 | 0.75 | 10.08 | 38.10 | 1385 | 1.554 | 1.632 | 1.291 | 1.247 | 1.012 | 1.051 | none |
@@ -145,7 +145,7 @@ These figures come from `sizing.py extracted`, with the drawn middle inverter (0
 | 0.95 | 10.56 | 39.92 | 1885 | 2.018 | 2.117 | 1.496 | 1.448 | 1.021 | 1.089 | none |
 | 1 | 11.04 | 41.73 | 2022 | 2.071 | 2.171 | 1.551 | 1.503 | 1.028 | 1.097 | hold_slew_ratio |
 
-The length is the one that gives the most shorter-edge delay per area at tt while every row holds at both corners. Every row holds from 0.75 to 0.95 um. At 0.7 um the area ratio at tt is 1.499, under its limit of 1.5, and at 1.0 um the slew ratio is over its limit at both corners. 0.95 um gives the most, but its slew ratio at tt is within 0.004 of the limit, so it would be lost to a small change in the wiring or the models. The TGs are drawn at 0.9 um, which keeps 1.876 times the delay per area of sg13g2_dlygate4sd3_1 and a margin of 0.057 on the slew row. The width grows in sites of 0.48 um, so 0.75 to 0.85 um share one width and 0.9 and 0.95 um share the next.
+The length is the one that gives the most shorter-edge delay per area at typ_1p20V_25C while every row holds at both corners. Every row holds from 0.75 to 0.95 um. At 0.7 um the area ratio at typ_1p20V_25C is 1.499, under its limit of 1.5, and at 1.0 um the slew ratio is over its limit at both corners. 0.95 um gives the most, but its slew ratio at typ_1p20V_25C is within 0.004 of the limit, so it would be lost to a small change in the wiring or the models. The TGs are drawn at 0.9 um, which keeps 1.876 times the delay per area of sg13g2_dlygate4sd3_1 and a margin of 0.057 on the slew row. The width grows in sites of 0.48 um, so 0.75 to 0.85 um share one width and 0.9 and 0.95 um share the next.
 
 ## What was not run
 

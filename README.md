@@ -58,7 +58,7 @@ The rule table is a copy, so the unit tests compare each of its values and the g
 
 ## Characterisation
 
-The characteriser (`thadl/char`) reads only the netlists that `signoff extract` writes, because the sign-off simulates those again and other extractions differ by more than its 5 % tolerance. It uses the kit's index of the delay cells (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 x 7), the kit's thresholds (delay at 50 %, transition from 20 to 80 %) and a straight ramp on A. One ngspice run covers one input transition. It drives seven copies of the cell, one for each load, each with its own supply and input source, through a rising and then a falling ramp, each followed by 14 ns for the cell to settle. Time steps are at most 5 ps, which moves no delay or transition by more than 0.2 ps against 1 ps steps.
+The characteriser (`thadl/char`) reads only the netlists that `signoff extract` writes, because the sign-off simulates those again and other extractions differ by more than its 5 % tolerance. It uses the kit's index of the delay cells (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 x 7), the kit's thresholds (delay at 50 %, transition from 20 to 80 %) and a straight ramp on A. One ngspice run covers one input transition. It drives seven copies of the cell, one for each load, each with its own supply and input source, through a rising and then a falling ramp, each followed by 14 ns for the cell to settle. Time steps are at most 5 ps. In a trial run of thadl_tgdly4_1 at typ_1p20V_25C with an input transition of 18.6 ps, 5 ps steps moved no delay or transition by more than 0.2 ps against 1 ps steps.
 
 | Liberty entry | measured as |
 |---|---|

@@ -80,11 +80,17 @@ def lef_path(cell, root=".", pdk_root=None):
     return Path(root) / "cells" / "lef" / f"{cell}.lef"
 
 
-def area(cell, root=".", pdk_root=None):
-    path = lef_path(cell, root, pdk_root)
+def file_size(path, macro):
+    """Width and height in um of a macro, from the LEF file that holds it."""
+    path = Path(path)
     if not path.is_file():
-        raise BenchError(f"there is no LEF {path} for {cell}")
-    return lef_area(path.read_text(errors="replace"), cell, str(path))
+        raise BenchError(f"there is no LEF {path} for {macro}")
+    return lef_size(path.read_text(errors="replace"), macro, str(path))
+
+
+def area(cell, root=".", pdk_root=None):
+    width, height = file_size(lef_path(cell, root, pdk_root), cell)
+    return width * height
 
 
 # figures

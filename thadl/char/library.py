@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from thadl.bench.delay_cells import BenchError, lef_area
+from thadl.bench.delay_cells import BenchError, file_size
 from thadl.char import CharError
 from thadl.char.characterise import collect, grid_of, pin_capacitance, plan, run_jobs
 from thadl.circuits import CircuitError, load
@@ -156,13 +156,11 @@ def footprint_faults(library, kit):
 
 
 def cell_area(cell, lef_folder):
-    path = Path(lef_folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise CharError(f"no LEF {path} for {cell}")
     try:
-        return lef_area(path.read_text(), cell, str(path))
+        width, height = file_size(Path(lef_folder) / f"{cell}.lef", cell)
     except BenchError as error:
         raise CharError(str(error)) from None
+    return width * height
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from thadl.bench.delay_cells import CELLS as BENCH_CELLS, KIT_LEF, BenchError, lef_size
+from thadl.bench.delay_cells import CELLS as BENCH_CELLS, KIT_LEF, BenchError, file_size
 from thadl.circuits import CircuitError, load
 from thadl.corners import LIMITS, CornerError, corners
 from thadl.liberty import LibertyError, kit_library, read, table
@@ -637,21 +637,15 @@ def plot(sheet):
 def kit_size(pdk_root):
     if not pdk_root:
         raise DatasheetError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
-    path = Path(pdk_root) / KIT_LEF
-    if not path.is_file():
-        raise DatasheetError(f"no kit LEF {path}")
     try:
-        return lef_size(path.read_text(errors="replace"), REFERENCE, str(path))
+        return file_size(Path(pdk_root) / KIT_LEF, REFERENCE)
     except BenchError as error:
         raise DatasheetError(str(error)) from None
 
 
 def cell_size(cell, folder):
-    path = Path(folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise DatasheetError(f"no LEF {path} for {cell}")
     try:
-        return lef_size(path.read_text(), cell, str(path))
+        return file_size(Path(folder) / f"{cell}.lef", cell)
     except BenchError as error:
         raise DatasheetError(str(error)) from None
 

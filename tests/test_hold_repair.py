@@ -1,0 +1,311 @@
+"""Hold repair runs: run list, report, judgement and comparison"""
+
+import os
+import stat
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from thadl.block import hold_repair
+from thadl.block.hold_repair import HoldRepairError
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN_LIST = (ROOT / "block" / "hold_repair" / "runs.toml").read_text()
+CONFIG = hold_repair.load_runs(RUN_LIST)
+RUNS = {run.name: run for run in CONFIG.runs}
+
+# what each committed run printed, by name
+PASSING = {
+    "short_as_shipped": dict(buffer="sg13g2_dlygate4sd3_1", count=1, before=(-0.1015, 1.3013), after=(0.2685, 0.9418)),
+    "long_hold_cells": dict(buffer="thadl_hold_1", count=1, before=(-1.2015, 2.4013), after=(0.6026, 0.6012)),
+    "long_kit_only": dict(buffer="sg13g2_dlygate4sd3_1", count=4, before=(-1.2015, 2.4013), after=(0.2635, 0.9224)),
+    "short_hold_cells": dict(buffer="thadl_hold_1", count=0, before=(-0.1015, 1.3013), after=(-0.1015, 1.3013)),
+}
+AREAS = {"sg13g2_dlygate4sd1_1": 14.5152, "sg13g2_dlygate4sd2_1": 14.5152, "sg13g2_dlygate4sd3_1": 16.3296,
+         "thadl_hold_1": 39.9168, "thadl_tgdly4_1": 19.9584}
+
+
+def report_text(name="long_hold_cells", drop=None, changes=None, extra=(), cells=None):
+    """A report as run.tcl writes it; drop removes a key, changes replaces a line by key."""
+    found = PASSING[name]
+    buffer = found["buffer"]
+    cells = [buffer] * found["count"] if cells is None else cells
+    lines = [("hold_slack_before_ns", f"{found['before'][0]}"), ("setup_slack_before_ns", f"{found['before'][1]}"),
+             ("repair", "repair_timing -match_cell_footprint -verbose"), ("hold_buffer", buffer)]
+    lines += [("inserted", f"hold{number} {cell} {AREAS[cell]}") for number, cell in enumerate(cells, start=1)]
+    lines += [*extra, ("hold_slack_after_ns", f"{found['after'][0]}"),
+              ("setup_slack_after_ns", f"{found['after'][1]}"), ("end", None)]
+    text = []
+    for key, rest in lines:
+        if key == drop:
+            continue
+        line = (changes or {}).get(key, key if rest is None else f"{key} {rest}")
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def report(name="long_hold_cells", **changes):
+    return hold_repair.read_report(report_text(name, **changes))
+
+
+def faults(name, **changes):
+    found = hold_repair.judge(RUNS[name], CONFIG, report(name, **changes))
+    print(f"{name}: {found}")
+    return found
+
+
+# run list
+
+def test_committed_run_list():
+    assert CONFIG.period_ns == 1.3
+    assert list(RUNS) == ["short_as_shipped", "long_hold_cells", "long_kit_only", "short_hold_cells"]
+    assert RUNS["long_hold_cells"].smaller_than == "long_kit_only"
+    assert CONFIG.paths["long"].hold_slack_ns == (-1.3, -1.1)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("period_ns = 1.3", "period_ns = 0", "not above zero"),
+    ("period_ns = 1.3", "", "period_ns is None"),
+    ("hold_slack_ns = [-1.3, -1.1]", "hold_slack_ns = [-1.1, -1.3]", "low end is not below"),
+    ("hold_slack_ns = [-1.3, -1.1]", "hold_slack_ns = [-1.3]", "not a .low, high. window"),
+    ("skew_ns = 1.41", 'skew_ns = "1.41"', "not a number"),
+    ("skew_ns = 1.41", "skew_ns = -0.01", "below zero"),
+    ('libraries = ["kit"]', 'libraries = ["thadl"]', "the kit and at most"),
+    ('libraries = ["kit"]', 'libraries = ["kit", "nokit"]', "the kit and at most"),
+    ('settings = "hold_cells.tcl"', 'settings = "nothing.tcl"', "is no file"),
+    ('smaller_than = "long_kit_only"', 'smaller_than = "short_as_shipped"', "no other run of path long"),
+    ('smaller_than = "long_kit_only"', 'smaller_than = "long_hold_cells"', "no other run of path long"),
+    ("closes = false", 'closes = "no"', "not true or false"),
+    ('path = "long"', 'path = "longer"', "not one of"),
+    ("[path.long]", "[path.long", "not valid TOML"),
+])
+def test_garbled_run_list_fails(old, new, message):
+    assert old in RUN_LIST
+    with pytest.raises(HoldRepairError, match=message):
+        hold_repair.load_runs(RUN_LIST.replace(old, new, 1))
+
+
+def test_two_runs_of_one_name_fail():
+    with pytest.raises(HoldRepairError, match="share a name"):
+        hold_repair.load_runs(RUN_LIST.replace('name = "long_kit_only"', 'name = "long_hold_cells"'))
+
+
+def test_settings_commands_leave_out_comments_and_repair_options():
+    text = (ROOT / "block" / "hold_repair" / "hold_cells.tcl").read_text()
+    assert hold_repair.settings_commands(text) == ["set_opt_config -disable_buffer_pruning true"]
+    assert hold_repair.settings_commands((ROOT / "block" / "hold_repair" / "as_shipped.tcl").read_text()) == []
+
+
+def test_inputs_of_a_run():
+    assert "set_clock_latency 1.41 [get_pins capture/CLK]" in hold_repair.constraints(1.3, 1.41)
+    assert hold_repair.netlist().count("sg13g2_dfrbp_1 ") == 2
+
+
+# report
+
+def test_report_by_hand():
+    found = report("long_kit_only")
+    assert found.hold_buffer == "sg13g2_dlygate4sd3_1"
+    assert found.repair == "repair_timing -match_cell_footprint -verbose"
+    assert len(found.inserted) == 4
+    assert found.area_um2 == pytest.approx(4 * 16.3296)
+    assert found.slacks == {"hold_slack_before_ns": -1.2015, "setup_slack_before_ns": 2.4013,
+                            "hold_slack_after_ns": 0.2635, "setup_slack_after_ns": 0.9224}
+
+
+@pytest.mark.parametrize("key", [*hold_repair.SLACKS, "repair", "hold_buffer"])
+def test_missing_line_fails(key):
+    with pytest.raises(HoldRepairError, match=f"has no {key}"):
+        report(drop=key)
+
+
+@pytest.mark.parametrize("text", ["", "hold_slack_before_ns -1.2\n", report_text(drop="end")])
+def test_report_that_stops_early_fails(text):
+    with pytest.raises(HoldRepairError, match="does not end with 'end'"):
+        hold_repair.read_report(text)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("hold_slack_after_ns 0.6O26", "not a number"),
+    ("hold_slack_after_ns nan", "not a number"),
+    ("hold_slack_after_ns inf", "not a number"),
+    ("hold_slack_after_ns 0.6.2", "not a number"),
+    ("hold_slack_after_ns", "holds 0 words"),
+    ("hold_slack_after_ns 0.6 ns", "holds 2 words"),
+    ("hold_buffer", "holds 0 words"),
+    ("repair repair_design", "not a repair_timing command"),
+])
+def test_garbled_line_fails(line, message):
+    key = line.split()[0]
+    with pytest.raises(HoldRepairError, match=message):
+        report(changes={key: line})
+
+
+@pytest.mark.parametrize("extra, message", [
+    (("inserted", "hold2 thadl_hold_1"), "cannot be read"),
+    (("inserted", "hold2 thadl_hold_1 0"), "area of 0"),
+    (("inserted", "hold2 thadl_hold_1 39.9x"), "not a number"),
+    (("removed", "hold2"), "cannot be read"),
+    (("moved", "hold2 1 2"), "cannot be read"),
+    (("hold_buffer", "thadl_hold_1"), "given twice"),
+    (("", None), "is empty"),
+])
+def test_garbled_cell_line_fails(extra, message):
+    with pytest.raises(HoldRepairError, match=message):
+        report(extra=[extra])
+
+
+# judgement of each run
+
+@pytest.mark.parametrize("name", list(PASSING))
+def test_committed_figures_pass(name):
+    assert faults(name) == []
+
+
+@pytest.mark.parametrize("name, key, value, passes", [
+    # hold slack before, window -0.15 to -0.05 on the short path
+    ("short_as_shipped", "hold_slack_before_ns", -0.151, False),
+    ("short_as_shipped", "hold_slack_before_ns", -0.15, True),
+    ("short_as_shipped", "hold_slack_before_ns", -0.05, True),
+    ("short_as_shipped", "hold_slack_before_ns", -0.049, False),
+    ("short_hold_cells", "setup_slack_before_ns", 1.199, False),
+    ("short_hold_cells", "setup_slack_before_ns", 1.401, False),
+    # setup slack before, window 2.2 to 2.6 on the long path
+    ("long_hold_cells", "setup_slack_before_ns", 2.199, False),
+    ("long_hold_cells", "setup_slack_before_ns", 2.601, False),
+    ("long_hold_cells", "hold_slack_before_ns", -1.301, False),
+    ("long_hold_cells", "hold_slack_before_ns", -1.099, False),
+    # a run that must close
+    ("long_hold_cells", "hold_slack_after_ns", -0.001, False),
+    ("long_hold_cells", "hold_slack_after_ns", 0.0, True),
+    ("long_hold_cells", "setup_slack_after_ns", -0.001, False),
+    ("long_hold_cells", "setup_slack_after_ns", 0.0, True),
+    # a run whose violation must stay
+    ("short_hold_cells", "hold_slack_after_ns", 0.0, False),
+    ("short_hold_cells", "hold_slack_after_ns", -0.001, True),
+    # a path that no longer exists
+    ("long_kit_only", "hold_slack_after_ns", 1e30, False),
+    ("long_kit_only", "hold_slack_after_ns", 1e6, False),
+    ("long_kit_only", "hold_slack_after_ns", 9.99e5, True),
+    ("long_kit_only", "setup_slack_before_ns", 1e30, False),
+])
+def test_slack_just_past_and_at_each_limit(name, key, value, passes):
+    found = faults(name, changes={key: f"{key} {value}"})
+    assert (found == []) == passes
+
+
+@pytest.mark.parametrize("name, cells, message", [
+    ("long_hold_cells", [], "inserted no cell"),
+    ("short_hold_cells", ["thadl_hold_1"], "inserted 1 cells where the violation must stay"),
+    ("long_hold_cells", ["thadl_hold_1", "thadl_tgdly4_1"], "not the hold buffer"),
+])
+def test_wrong_insertions_fail(name, cells, message):
+    found = faults(name, cells=cells)
+    assert any(message in fault for fault in found)
+
+
+@pytest.mark.parametrize("name, buffer", [
+    ("short_as_shipped", "thadl_hold_1"),          # the library as shipped must leave hold to the kit
+    ("long_kit_only", "thadl_hold_1"),
+    ("long_hold_cells", "sg13g2_dlygate4sd3_1"),   # the settings must make the repair take thadl_hold_1
+    ("short_hold_cells", "thadl_tgdly4_1"),
+])
+def test_wrong_hold_buffer_fails(name, buffer):
+    count = PASSING[name]["count"]
+    found = faults(name, changes={"hold_buffer": f"hold_buffer {buffer}"}, cells=[buffer] * count)
+    assert any(f"the hold buffer is {buffer}" in fault for fault in found)
+
+
+@pytest.mark.parametrize("buffer", ["sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1"])
+def test_any_kit_delay_cell_passes_as_the_kit_hold_buffer(buffer):
+    assert faults("short_as_shipped", changes={"hold_buffer": f"hold_buffer {buffer}"}, cells=[buffer]) == []
+
+
+@pytest.mark.parametrize("extra, message", [
+    (("changed", "capture sg13g2_dfrbp_1 sg13g2_dfrbp_2"), "swapped capture"),
+    (("removed", "tie sg13g2_tiehi"), "removed tie"),
+])
+def test_other_changes_fail(extra, message):
+    found = faults("long_kit_only", extra=[extra])
+    assert any(message in fault for fault in found)
+
+
+# comparison of areas
+
+@pytest.mark.parametrize("hold_cells, kit_only, passes", [
+    (["thadl_hold_1"], ["sg13g2_dlygate4sd3_1"] * 4, True),
+    (["thadl_hold_1"] * 2, ["sg13g2_dlygate4sd3_1"] * 4, False),
+    (["thadl_hold_1"] * 2, ["sg13g2_dlygate4sd3_1"] * 5, True),
+    (["sg13g2_dlygate4sd3_1"] * 4, ["thadl_hold_1"], False),
+])
+def test_area_comparison_in_both_orders(hold_cells, kit_only, passes):
+    reports = {"long_hold_cells": report("long_hold_cells", cells=hold_cells),
+               "long_kit_only": report("long_kit_only", cells=kit_only)}
+    found = hold_repair.compare(RUNS["long_hold_cells"], reports)
+    print(found)
+    assert (found == []) == passes
+
+
+def test_equal_areas_fail():
+    reports = {"long_hold_cells": report("long_hold_cells", cells=["thadl_tgdly4_1"] * 2),
+               "long_kit_only": report("long_kit_only", cells=["thadl_hold_1"])}
+    assert hold_repair.compare(RUNS["long_hold_cells"], reports) != []
+
+
+def test_comparison_without_the_other_report_fails():
+    found = hold_repair.compare(RUNS["long_hold_cells"], {"long_hold_cells": report("long_hold_cells")})
+    assert found and "no report" in found[0]
+
+
+# running OpenROAD
+
+def fake_openroad(folder, body):
+    path = Path(folder) / "openroad"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return {**os.environ, "PATH": str(folder)}
+
+
+@pytest.mark.parametrize("body, message", [
+    ("exit 139", "exited with 139"),
+    ("exit 0", "no report"),
+    ("printf 'hold_slack_before_ns -1.2\\n' > report.txt", "does not end with 'end'"),
+])
+def test_openroad_that_fails_or_stops_fails(tmp_path, body, message):
+    environ = fake_openroad(tmp_path, body)
+    with pytest.raises(HoldRepairError, match=message):
+        hold_repair.run_openroad(RUNS["long_hold_cells"], CONFIG, tmp_path / "run", environ)
+
+
+@pytest.mark.parametrize("unset, message", [("PDK_ROOT", "PDK_ROOT is not set"),
+                                            ("FLOW_HOME", "FLOW_HOME is not set")])
+def test_missing_setting_fails(tmp_path, unset, message):
+    environ = fake_openroad(tmp_path, "exit 0")
+    environ.pop(unset, None)
+    with pytest.raises(HoldRepairError, match=message):
+        hold_repair.run_openroad(RUNS["long_hold_cells"], CONFIG, tmp_path / "run", environ)
+
+
+def test_missing_kit_file_fails(tmp_path):
+    environ = fake_openroad(tmp_path, "exit 0") | {"PDK_ROOT": str(tmp_path / "nokit")}
+    with pytest.raises(HoldRepairError, match="no file"):
+        hold_repair.run_openroad(RUNS["long_hold_cells"], CONFIG, tmp_path / "run", environ)
+
+
+def test_missing_openroad_fails(tmp_path):
+    with pytest.raises(HoldRepairError, match="not on the PATH"):
+        hold_repair.run_openroad(RUNS["long_hold_cells"], CONFIG, tmp_path / "run",
+                                 {**os.environ, "PATH": str(tmp_path)})
+
+
+def test_command_fails_without_a_run_list(tmp_path, capsys):
+    assert hold_repair.main(["--runs", str(tmp_path / "nothing.toml"), "--out", str(tmp_path)]) == 1
+    assert "no run list" in capsys.readouterr().err
+
+
+def test_runs_meet_their_expectations_and_equal_the_committed_results(tmp_path):
+    # OpenROAD and the kit are inputs, so a missing tool or PDK_ROOT fails here
+    assert hold_repair.main(["--out", str(tmp_path)]) == 0
+    committed = ROOT / "cells" / "bench" / "hold_repair.toml"
+    assert (tmp_path / "results.toml").read_text() == committed.read_text()

@@ -1,0 +1,1 @@
+"""OpenROAD runs on small blocks of kit cells and thadl cells"""

@@ -72,7 +72,7 @@ The input charge is taken at the fastest ramp, because a slower ramp also holds 
 
 The same characteriser runs on sg13g2_dlygate4sd3_1 in `tests/test_char_reference.py`, at the typical corner, and every delay and transition is compared with the kit's Liberty. The test fails when the median error is above 5 %. Its last run gave a median error of 1.08 % and a largest error of 3.64 %.
 
-Each cell carries a cell_footprint that no kit cell has, and only drive variants of one cell share a footprint. No footprint contains DLY, DEL or dlygate in any case, because OpenROAD's hold repair offers only such cells as hold buffers. `tests/test_footprints.py` checks these rules on the committed Liberty files.
+Each cell carries a cell_footprint that no kit cell has, and only drive variants of one cell share a footprint. No footprint contains DLY, DEL or dlygate in any case, because OpenROAD's hold repair offers only such cells as hold buffers (see Hold repair runs below). `tests/test_footprints.py` checks these rules on the committed Liberty files.
 
 | cell | footprint |
 |---|---|
@@ -95,12 +95,33 @@ The Verilog models pass exactly the pulses that the cells pass, with the delays 
 
 To run the testbench alone while you work on a cell, use `signoff sim signoff/thadl.toml delay_cells --corner typ_1p20V_25C`.
 
+## Hold repair runs
+
+`python3 -m thadl.block.hold_repair` shows how OpenROAD's hold repair treats the hold cells in your flow. Each run places two sg13g2_dfrbp_1 flops at typ_1p20V_25C, one launching into the other, and calls `repair_timing` after placement, as ORFS does with MATCH_CELL_FOOTPRINT and the platform's DONT_USE_CELLS. The capture flop's clock pin is made late by a clock latency, which gives one of two paths:
+
+| path | hold violation | setup slack |
+|---|---|---|
+| short | about one sg13g2_dlygate4sd3_1 delay | less than the delay of thadl_hold_1 |
+| long | about three sg13g2_dlygate4sd3_1 delays | more than the delay of thadl_hold_1 |
+
+| run | path | LEF and Liberty | settings | must show |
+|---|---|---|---|---|
+| short_as_shipped | short | kit and thadl | none | the repair picks a kit delay cell and closes the path |
+| long_hold_cells | long | kit and thadl | hold_cells.tcl | the repair picks thadl_hold_1 and closes the path in less area than long_kit_only |
+| long_kit_only | long | kit | none | the repair picks a kit delay cell and closes the path |
+| short_hold_cells | short | kit and thadl | hold_cells.tcl | the repair picks thadl_hold_1, inserts nothing and the violation stays |
+
+The runs, the slack windows of each path and the settings files are in `block/hold_repair/`, beside the OpenROAD script `run.tcl`. A run must also start inside its path's windows, insert only the hold buffer that the repair reports, and neither swap nor remove a cell. A run that misses what it must show, an OpenROAD run that stops with an error or a crash, and a report that is missing or holds a line that cannot be parsed each fail the command.
+
+Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Its last run printed 0.02 wall minutes for all four. After a change, copy that file to `cells/bench/hold_repair.toml` and regenerate the datasheets, because the datasheet of thadl_hold_1 gives the settings and the results from it. `tests/test_hold_repair.py` runs the command and compares its results with the committed file.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, char (characterisation), views, bench (figures of the testbenches) |
-| cells/ | committed views: cdl/, lef/, lib/, verilog/, and bench/ (the testbench figures and pulse widths that the datasheets are written from) |
+| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, char (characterisation), views, bench (figures of the testbenches), block (the hold repair runs) |
+| cells/ | committed views: cdl/, lef/, lib/, verilog/, and bench/ (the testbench figures, pulse widths and hold repair results that the datasheets are written from) |
+| block/ | the proving block's description, and hold_repair/ (the OpenROAD runs of hold repair) |
 | benches/ | testbench decks of the specification and their post scripts |
 | signoff/ | thadl.toml, the locked thadl.limits.toml, pending |
 | tests/ | unit tests |

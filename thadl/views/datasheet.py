@@ -31,6 +31,24 @@ HOLD_LOAD = 0.001
 # OpenROAD's hold repair offers only cells whose footprint holds one of these
 HOLD_FOOTPRINT_WORDS = ("DLY", "DEL", "dlygate")
 
+HOLD_REPAIR = "python3 -m thadl.block.hold_repair"
+HOLD_RUN_TEXTS = {"path": str, "libraries": list, "settings_file": str, "settings": list, "repair": str,
+                  "hold_buffer": str, "closes": bool, "passed": bool}
+HOLD_RUN_NUMBERS = ("period_ns", "skew_ns", "area_um2", "hold_slack_before_ns", "setup_slack_before_ns",
+                    "hold_slack_after_ns", "setup_slack_after_ns")
+
+# what each setting of the hold cell runs does, and why where it is not plain
+SETTING_USES = {
+    "set_opt_config -disable_buffer_pruning true": "before the repair, so that every buffer is ranked as a "
+                                                   "hold buffer",
+    "-skip_vt_swap": "on repair_timing (SKIP_VT_SWAP=1 in ORFS)",
+}
+SETTING_REASONS = {
+    "-skip_vt_swap": "Without -skip_vt_swap, setup repair in OpenROAD 26Q2 stopped with a segmentation fault "
+                     "in its VT swap move once buffer pruning was disabled. The kit has one VT, so the move "
+                     "has nothing to swap.",
+}
+
 TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_KINDS = ("rise_power", "fall_power")
 RAILS = ("VDD", "VSS")
@@ -63,6 +81,7 @@ class Sheet:
     kit_size: tuple
     figures: list         # (spec row, {corner: value})
     pulse: dict           # high_ns, low_ns, corner, measured and the cells of the run
+    hold_runs: dict       # the hold repair runs that a hold cell's page quotes, None for other cells
     typical: str
     slow: str
     characterised: list   # cells of the thadl Liberty, in its order
@@ -308,6 +327,65 @@ def read_pulses(text, cell, corner_names, source="the pulse file"):
     return found
 
 
+def hold_run(data, name, source):
+    """One run of the hold repair results, checked; a run that missed its expectation fails."""
+    entry = data[name]
+    for key, kind in HOLD_RUN_TEXTS.items():
+        if not isinstance(entry.get(key), kind):
+            raise DatasheetError(f"{source}: {name}.{key} is {entry.get(key)!r}, not a {kind.__name__}")
+    for key in HOLD_RUN_NUMBERS:
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DatasheetError(f"{source}: {name}.{key} is {value!r}, not a number")
+    count = entry.get("inserted")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise DatasheetError(f"{source}: {name}.inserted is {count!r}, not a count")
+    if not entry["passed"]:
+        raise DatasheetError(f"{source}: run {name} did not meet its expectation ({entry.get('faults')})")
+    return {"name": name, **entry}
+
+
+def read_hold_runs(text, cell, corner_names, source="the hold repair results"):
+    """The hold repair runs and the four that the page of a hold cell quotes."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{source}: not valid TOML ({error})") from None
+    if not isinstance(data.get("openroad"), str) or not data["openroad"].strip():
+        raise DatasheetError(f"{source} does not give the OpenROAD version")
+    if data.get("corner") not in corner_names:
+        raise DatasheetError(f"{source}: corner is {data.get('corner')!r}, not one of {corner_names}")
+    runs = [hold_run(data, name, source) for name, value in data.items() if isinstance(value, dict)]
+
+    # find the runs that the page quotes
+    def one(what, test):
+        found = [run for run in runs if test(run)]
+        if len(found) != 1:
+            raise DatasheetError(f"{source}: {len(found)} runs in which {what}, one expected")
+        return found[0]
+
+    shipped = one("the library is read as it ships and the kit closes hold",
+                  lambda run: "thadl" in run["libraries"] and not run["settings"] and run["closes"]
+                  and run["hold_buffer"] != cell)
+    closing = one(f"{cell} closes hold against another run",
+                  lambda run: run["hold_buffer"] == cell and run["closes"] and run.get("smaller_than"))
+    staying = one(f"{cell} is chosen and the violation stays",
+                  lambda run: run["hold_buffer"] == cell and not run["closes"])
+    compared = one(f"the kit alone closes the path of {closing['name']}",
+                   lambda run: run["name"] == closing["smaller_than"] and run["libraries"] == ["kit"]
+                   and run["closes"])
+    if not closing["area_um2"] < compared["area_um2"]:
+        raise DatasheetError(f"{source}: {closing['name']} inserted {closing['area_um2']:g} um2, not less than "
+                             f"the {compared['area_um2']:g} um2 of {compared['name']}")
+    if compared["path"] != closing["path"] or staying["path"] != shipped["path"]:
+        raise DatasheetError(f"{source}: {closing['name']} and {compared['name']}, and {staying['name']} and "
+                             f"{shipped['name']}, must each repair one path")
+    if closing["settings"] != staying["settings"] or closing["repair"] != staying["repair"]:
+        raise DatasheetError(f"{source}: {closing['name']} and {staying['name']} must use the same settings")
+    return {"openroad": data["openroad"].strip(), "corner": data["corner"], "runs": runs, "shipped": shipped,
+            "closing": closing, "staying": staying, "compared": compared}
+
+
 # figures of the page
 
 def slower(rise, fall):
@@ -412,6 +490,39 @@ def device_table(found):
     return markdown_table(header, rows)
 
 
+def cells_of(count, cell):
+    return f"{NUMBER_WORDS.get(count, str(count))} {cell} {'cell' if count == 1 else 'cells'}"
+
+
+def violation(run):
+    return (f"a path with a hold violation of {ns(-run['hold_slack_before_ns'])} ns and "
+            f"{ns(run['setup_slack_before_ns'])} ns of setup slack")
+
+
+def hold_settings(runs):
+    """The commands and repair_timing options of the hold cell runs that the as-shipped run does not have."""
+    shipped = runs["shipped"]["repair"].split()
+    options = [word for word in runs["closing"]["repair"].split() if word not in shipped]
+    found = [*runs["closing"]["settings"], *options]
+    unknown = [setting for setting in found if setting not in SETTING_USES]
+    if unknown:
+        raise DatasheetError(f"the page does not know what {', '.join(unknown)} does")
+    if not found:
+        raise DatasheetError(f"run {runs['closing']['name']} has no settings beyond those of "
+                             f"{runs['shipped']['name']}")
+    return found
+
+
+def hold_runs_table(runs):
+    header = ["run", "libraries", "settings", "hold slack before (ns)", "setup slack before (ns)", "hold buffer",
+              "cells inserted", "area (um2)", "hold slack after (ns)", "setup slack after (ns)"]
+    rows = [[run["name"], " and ".join(run["libraries"]), run["settings_file"].removesuffix(".tcl"),
+             ns(run["hold_slack_before_ns"]), ns(run["setup_slack_before_ns"]), run["hold_buffer"],
+             str(run["inserted"]), f"{run['area_um2']:.2f}", ns(run["hold_slack_after_ns"]),
+             ns(run["setup_slack_after_ns"])] for run in runs["runs"]]
+    return markdown_table(header, rows)
+
+
 def hold_section(sheet, footprint):
     words = hold_footprint_words(footprint)
     if words:
@@ -419,7 +530,14 @@ def hold_section(sheet, footprint):
                              f"OpenROAD's hold repair would take the cell on its own")
     kit_delay, slow_delay, ratio_row, ratio = hold_figures(sheet)
     cell = sheet.cell
-    return [
+    runs = sheet.hold_runs
+    shipped, closing, staying, compared = (runs[key] for key in ("shipped", "closing", "staying", "compared"))
+    settings = hold_settings(runs)
+    periods = sorted({run["period_ns"] for run in runs["runs"]})
+    if len(periods) != 1:
+        raise DatasheetError(f"the hold repair runs use clock periods of {periods} ns, one expected")
+
+    lines = [
         "## When to use it", "",
         f"{cell} pays where a path's hold violation is larger than one {REFERENCE} delay "
         f"({ns(kit_delay)} ns, its shorter edge at {sheet.typical}) and the path's setup slack is larger "
@@ -431,19 +549,38 @@ def hold_section(sheet, footprint):
         f"library has any footprint that contains DLY, DEL or dlygate, the repair offers only those "
         f"cells as hold buffers, and the footprint of {cell} ({footprint}) contains none of them. "
         f"The repair then picks one cell for the whole design, by the delay of its shorter edge with "
-        f"its own input as the load, per um2.", "",
+        f"its own input as the load, per um2. In run {shipped['name']}, with the library loaded as it "
+        f"ships, the repair closed a hold violation of {ns(-shipped['hold_slack_before_ns'])} ns with "
+        f"{cells_of(shipped['inserted'], shipped['hold_buffer'])}.", "",
         f"Place {cell} by choice in the netlist, on the paths that need it, and leave the rest of the "
         f"hold repair to the kit's delay cells. Set dont_touch on each instance and its nets, so that the "
         f"resizer neither removes nor swaps it, and list the thadl cells in DONT_USE_CELLS, so that no "
         f"repair inserts them elsewhere (Design review, rows R5 and V1).", "",
-        f"DONT_USE_CELLS matters most with `set_opt_config -disable_buffer_pruning true`, which makes "
-        f"the repair rank every buffer. If the thadl cells are not listed there, {cell}, with {ratio:.3f} "
-        f"times the delay per um2 of {REFERENCE} at {sheet.typical} ({ratio_row} of the {BENCH} "
-        f"testbench), would be chosen for the whole design. Its delay can only be inserted where the setup slack exceeds it, so a short "
-        f"violation on a path with little slack would stay.", "",
-        "The OpenROAD runs that show these settings, and the hold benchmark, are not written yet "
-        "(pending as plan:block:hold_repair). This page therefore gives no result of them.", "",
-    ]
+        f"The repair can also insert {cell} itself. Load the library as it ships, leave {cell} out of "
+        f"DONT_USE_CELLS, and add the settings of run {closing['name']}:", ""]
+    lines += [f"- `{setting}` {SETTING_USES[setting]}" for setting in settings]
+    lines += ["", " ".join([f"The run called the repair as `{closing['repair']}`.",
+                            *(SETTING_REASONS[setting] for setting in settings if setting in SETTING_REASONS)]), ""]
+    lines += [
+        f"In run {closing['name']}, on {violation(closing)}, the repair chose {cell} and closed it with "
+        f"{cells_of(closing['inserted'], cell)} of {closing['area_um2']:.2f} um2. On the same path with the "
+        f"kit's Liberty alone, in run {compared['name']}, it inserted "
+        f"{cells_of(compared['inserted'], compared['hold_buffer'])} of {compared['area_um2']:.2f} um2 in all.", "",
+        f"These settings make {cell} the hold buffer of the whole design, because it gives {ratio:.3f} times "
+        f"the delay per um2 of {REFERENCE} at {sheet.typical} ({ratio_row} of the {BENCH} testbench), and the "
+        f"repair inserts it only where the setup slack exceeds its delay. In run {staying['name']}, on "
+        f"{violation(staying)}, the repair inserted nothing and the violation stayed, while run "
+        f"{shipped['name']} closed the same path. Use the settings only on a design whose every hold "
+        f"violation is larger than one {REFERENCE} delay and whose every such path has more setup slack "
+        f"than the delay of {cell}. Otherwise place {cell} by choice.", "",
+        f"The runs are those of `{HOLD_REPAIR}`, with OpenROAD {runs['openroad']} at {runs['corner']}. Each "
+        f"places two sg13g2_dfrbp_1 flops, one launching into the other on a clock of {periods[0]:g} ns, with "
+        f"the capture flop's clock made late to give the hold violation, and calls `repair_timing` after "
+        f"placement, which repairs setup and then hold. Every run reads the kit's LEF and Liberty, and a "
+        f"run with thadl among its libraries reads those of the library too. The runs read the typical "
+        f"Liberty files alone, so they do not show the setup slack that {sheet.slow} needs.", ""]
+    lines += hold_runs_table(runs)
+    return lines + [""]
 
 
 def pulse_section(sheet):
@@ -535,9 +672,15 @@ def page(sheet):
               f"`signoff sim signoff/thadl.toml {BENCH}` (committed in cells/bench/values.csv). The pulse "
               f"widths come from the run `python3 -m thadl.char.pulse {' '.join(sheet.pulse['cells'])}` "
               f"(committed in cells/bench/pulses.toml)."]
+    if role == "hold-fix cell":
+        lines[-1] += (f" The hold repair runs come from `{HOLD_REPAIR}` (committed in "
+                      f"cells/bench/hold_repair.toml).")
+    inputs = ["the Liberty files", "the testbench values", "the pulse widths"]
+    if role == "hold-fix cell":
+        inputs.append("the hold repair runs")
     lines += ["", f"This page and its plot are generated by {GENERATOR}. Do not edit them. Regenerate "
-              f"them with `python3 -m thadl.views.datasheet` after the Liberty files, the testbench values "
-              f"or the pulse widths change.", ""]
+              f"them with `python3 -m thadl.views.datasheet` after {', '.join(inputs[:-1])} or {inputs[-1]} "
+              f"change.", ""]
     return "\n".join(lines)
 
 
@@ -656,7 +799,7 @@ def cell_size(cell, folder):
         raise DatasheetError(str(error)) from None
 
 
-def sheets(cells, libraries, kits, sizes, reference_size, bench_values, rows, pulses, settings):
+def sheets(cells, libraries, kits, sizes, reference_size, bench_values, rows, pulses, hold_repair, settings):
     """A Sheet for each cell; libraries and kits are {corner: library group}."""
     names = list(settings)
     typical = [name for name, corner in settings.items() if corner.process == "tt"]
@@ -684,6 +827,7 @@ def sheets(cells, libraries, kits, sizes, reference_size, bench_values, rows, pu
             size=sizes[cell], kit_size=reference_size,
             figures=bench_figures(bench_values, rows, cell, names),
             pulse=read_pulses(pulses, cell, names),
+            hold_runs=read_hold_runs(hold_repair, cell, names) if cell.startswith("thadl_hold") else None,
             typical=typical[0], slow=slow[0], characterised=characterised, thresholds=shares))
     return found
 
@@ -720,6 +864,8 @@ def main(argv=None):
                         help="values.csv of the delay_cells testbench")
     parser.add_argument("--pulses", default=str(ROOT / "cells" / "bench" / "pulses.toml"),
                         help="pulses.toml of python3 -m thadl.char.pulse")
+    parser.add_argument("--hold-repair", default=str(ROOT / "cells" / "bench" / "hold_repair.toml"),
+                        help=f"results.toml of {HOLD_REPAIR}")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--out", default=str(ROOT / "build" / "doc" / "cells"))
     args = parser.parse_args(argv)
@@ -742,9 +888,14 @@ def main(argv=None):
         if not path.is_file():
             raise DatasheetError(f"no pulse file {path}")
         pulses = path.read_text()
+        path = Path(args.hold_repair)
+        if not path.is_file():
+            raise DatasheetError(f"no hold repair results {path}")
+        hold_repair = path.read_text()
         sizes = {cell: cell_size(cell, args.lef) for cell in cells}
         reference_size = kit_size(os.environ.get("PDK_ROOT"))
-        texts = render(sheets(cells, libraries, kits, sizes, reference_size, values, rows, pulses, settings))
+        texts = render(sheets(cells, libraries, kits, sizes, reference_size, values, rows, pulses, hold_repair,
+                                     settings))
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for name, text in texts.items():

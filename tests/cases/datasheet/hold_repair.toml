@@ -1,0 +1,81 @@
+# Hold repair runs, a case for the datasheet tests
+
+openroad = "26Q2"
+corner = "typ_1p20V_25C"
+
+[short_as_shipped]
+path = "short"
+period_ns = 1.5
+skew_ns = 0.3
+libraries = ["kit", "thadl"]
+settings_file = "as_shipped.tcl"
+settings = []
+repair = "repair_timing -match_cell_footprint -verbose"
+hold_buffer = "sg13g2_dlygate4sd3_1"
+inserted = 1
+area_um2 = 16.3296
+hold_slack_before_ns = -0.12
+setup_slack_before_ns = 1.5
+hold_slack_after_ns = 0.25
+setup_slack_after_ns = 1.1
+closes = true
+passed = true
+faults = []
+
+[long_hold_cells]
+path = "long"
+period_ns = 1.5
+skew_ns = 1.4
+libraries = ["kit", "thadl"]
+settings_file = "hold_cells.tcl"
+settings = ["set_opt_config -disable_buffer_pruning true"]
+repair = "repair_timing -match_cell_footprint -verbose -skip_vt_swap"
+hold_buffer = "thadl_hold_1"
+inserted = 2
+area_um2 = 79.8336
+hold_slack_before_ns = -1.3
+setup_slack_before_ns = 2.6
+hold_slack_after_ns = 0.5
+setup_slack_after_ns = 0.4
+closes = true
+smaller_than = "long_kit_only"
+passed = true
+faults = []
+
+[long_kit_only]
+path = "long"
+period_ns = 1.5
+skew_ns = 1.4
+libraries = ["kit"]
+settings_file = "as_shipped.tcl"
+settings = []
+repair = "repair_timing -match_cell_footprint -verbose"
+hold_buffer = "sg13g2_dlygate4sd3_1"
+inserted = 5
+area_um2 = 81.648
+hold_slack_before_ns = -1.3
+setup_slack_before_ns = 2.6
+hold_slack_after_ns = 0.2
+setup_slack_after_ns = 0.9
+closes = true
+passed = true
+faults = []
+
+[short_hold_cells]
+path = "short"
+period_ns = 1.5
+skew_ns = 0.3
+libraries = ["kit", "thadl"]
+settings_file = "hold_cells.tcl"
+settings = ["set_opt_config -disable_buffer_pruning true"]
+repair = "repair_timing -match_cell_footprint -verbose -skip_vt_swap"
+hold_buffer = "thadl_hold_1"
+inserted = 0
+area_um2 = 0.0
+hold_slack_before_ns = -0.12
+setup_slack_before_ns = 1.5
+hold_slack_after_ns = -0.12
+setup_slack_after_ns = 1.5
+closes = false
+passed = true
+faults = []

@@ -91,16 +91,32 @@ A is driven by straight ramps of 0.0966 ns from 20 to 80 % of vdd, and the width
 
 thadl_hold_1 pays where a path's hold violation is larger than one sg13g2_dlygate4sd3_1 delay (0.386 ns, its shorter edge at typ_1p20V_25C) and the path's setup slack is larger than the slow-corner delay of thadl_hold_1 (3.122 ns, its longer edge at slow_1p08V_125C). Both delays are read from the Liberty tables at an input transition of 0.0966 ns and a load of 1.0 fF. A smaller violation is fixed by the kit's delay cells, and a path with less setup slack cannot take thadl_hold_1 at all.
 
-OpenROAD's hold repair (`repair_timing -hold`) never inserts thadl_hold_1 on its own. When the library has any footprint that contains DLY, DEL or dlygate, the repair offers only those cells as hold buffers, and the footprint of thadl_hold_1 (thadl_hold) contains none of them. The repair then picks one cell for the whole design, by the delay of its shorter edge with its own input as the load, per um2.
+OpenROAD's hold repair (`repair_timing -hold`) never inserts thadl_hold_1 on its own. When the library has any footprint that contains DLY, DEL or dlygate, the repair offers only those cells as hold buffers, and the footprint of thadl_hold_1 (thadl_hold) contains none of them. The repair then picks one cell for the whole design, by the delay of its shorter edge with its own input as the load, per um2. In run short_as_shipped, with the library loaded as it ships, the repair closed a hold violation of 0.102 ns with one sg13g2_dlygate4sd3_1 cell.
 
 Place thadl_hold_1 by choice in the netlist, on the paths that need it, and leave the rest of the hold repair to the kit's delay cells. Set dont_touch on each instance and its nets, so that the resizer neither removes nor swaps it, and list the thadl cells in DONT_USE_CELLS, so that no repair inserts them elsewhere (Design review, rows R5 and V1).
 
-DONT_USE_CELLS matters most with `set_opt_config -disable_buffer_pruning true`, which makes the repair rank every buffer. If the thadl cells are not listed there, thadl_hold_1, with 1.876 times the delay per um2 of sg13g2_dlygate4sd3_1 at typ_1p20V_25C (hold_area_ratio of the delay_cells testbench), would be chosen for the whole design. Its delay can only be inserted where the setup slack exceeds it, so a short violation on a path with little slack would stay.
+The repair can also insert thadl_hold_1 itself. Load the library as it ships, leave thadl_hold_1 out of DONT_USE_CELLS, and add the settings of run long_hold_cells:
 
-The OpenROAD runs that show these settings, and the hold benchmark, are not written yet (pending as plan:block:hold_repair). This page therefore gives no result of them.
+- `set_opt_config -disable_buffer_pruning true` before the repair, so that every buffer is ranked as a hold buffer
+- `-skip_vt_swap` on repair_timing (SKIP_VT_SWAP=1 in ORFS)
+
+The run called the repair as `repair_timing -match_cell_footprint -verbose -skip_vt_swap`. Without -skip_vt_swap, setup repair in OpenROAD 26Q2 stopped with a segmentation fault in its VT swap move once buffer pruning was disabled. The kit has one VT, so the move has nothing to swap.
+
+In run long_hold_cells, on a path with a hold violation of 1.202 ns and 2.401 ns of setup slack, the repair chose thadl_hold_1 and closed it with one thadl_hold_1 cell of 39.92 um2. On the same path with the kit's Liberty alone, in run long_kit_only, it inserted four sg13g2_dlygate4sd3_1 cells of 65.32 um2 in all.
+
+These settings make thadl_hold_1 the hold buffer of the whole design, because it gives 1.876 times the delay per um2 of sg13g2_dlygate4sd3_1 at typ_1p20V_25C (hold_area_ratio of the delay_cells testbench), and the repair inserts it only where the setup slack exceeds its delay. In run short_hold_cells, on a path with a hold violation of 0.102 ns and 1.301 ns of setup slack, the repair inserted nothing and the violation stayed, while run short_as_shipped closed the same path. Use the settings only on a design whose every hold violation is larger than one sg13g2_dlygate4sd3_1 delay and whose every such path has more setup slack than the delay of thadl_hold_1. Otherwise place thadl_hold_1 by choice.
+
+The runs are those of `python3 -m thadl.block.hold_repair`, with OpenROAD 26Q2 at typ_1p20V_25C. Each places two sg13g2_dfrbp_1 flops, one launching into the other on a clock of 1.3 ns, with the capture flop's clock made late to give the hold violation, and calls `repair_timing` after placement, which repairs setup and then hold. Every run reads the kit's LEF and Liberty, and a run with thadl among its libraries reads those of the library too. The runs read the typical Liberty files alone, so they do not show the setup slack that slow_1p08V_125C needs.
+
+| run | libraries | settings | hold slack before (ns) | setup slack before (ns) | hold buffer | cells inserted | area (um2) | hold slack after (ns) | setup slack after (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| short_as_shipped | kit and thadl | as_shipped | -0.102 | 1.301 | sg13g2_dlygate4sd3_1 | 1 | 16.33 | 0.269 | 0.942 |
+| long_hold_cells | kit and thadl | hold_cells | -1.202 | 2.401 | thadl_hold_1 | 1 | 39.92 | 0.603 | 0.601 |
+| long_kit_only | kit | as_shipped | -1.202 | 2.401 | sg13g2_dlygate4sd3_1 | 4 | 65.32 | 0.264 | 0.922 |
+| short_hold_cells | kit and thadl | hold_cells | -0.102 | 1.301 | thadl_hold_1 | 0 | 0.00 | -0.102 | 1.301 |
 
 ## Source of the figures
 
-Timing, capacitance, energy and leakage of thadl_hold_1 come from the Liberty files of the characterisation `python3 -m thadl.char.library thadl_hold_1 thadl_tgdly4_1`, run on the netlists that `signoff extract` writes (committed in cells/lib). Those of sg13g2_dlygate4sd3_1 come from the kit's Liberty of the same corner. The testbench figures come from the run `signoff sim signoff/thadl.toml delay_cells` (committed in cells/bench/values.csv). The pulse widths come from the run `python3 -m thadl.char.pulse thadl_hold_1 thadl_tgdly4_1` (committed in cells/bench/pulses.toml).
+Timing, capacitance, energy and leakage of thadl_hold_1 come from the Liberty files of the characterisation `python3 -m thadl.char.library thadl_hold_1 thadl_tgdly4_1`, run on the netlists that `signoff extract` writes (committed in cells/lib). Those of sg13g2_dlygate4sd3_1 come from the kit's Liberty of the same corner. The testbench figures come from the run `signoff sim signoff/thadl.toml delay_cells` (committed in cells/bench/values.csv). The pulse widths come from the run `python3 -m thadl.char.pulse thadl_hold_1 thadl_tgdly4_1` (committed in cells/bench/pulses.toml). The hold repair runs come from `python3 -m thadl.block.hold_repair` (committed in cells/bench/hold_repair.toml).
 
-This page and its plot are generated by thadl/views/datasheet.py. Do not edit them. Regenerate them with `python3 -m thadl.views.datasheet` after the Liberty files, the testbench values or the pulse widths change.
+This page and its plot are generated by thadl/views/datasheet.py. Do not edit them. Regenerate them with `python3 -m thadl.views.datasheet` after the Liberty files, the testbench values, the pulse widths or the hold repair runs change.

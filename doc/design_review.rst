@@ -144,7 +144,7 @@ The drive-1 outputs, the two-stage output of the hold cells, the delay_cells tes
      - A hold cell with a DLY footprint becomes the only hold buffer of OpenROAD's repair, which picks the cell with the best delay per area and inserts it only where the setup slack exceeds its delay. A path with 0.1 ns of hold violation and 1.3 ns of setup slack keeps its violation with a 1.4 ns hold_1, where sg13g2_dlygate4sd3_1 (0.39 ns) fixes it. On gcd with a hold margin of 0.5 ns the repair took hold_1 for all 41 pads and spent 1190 um2 against 621 um2 for the kit alone.
      - high
      - No thadl footprint contains DLY, DEL or dlygate. The hold cells are used by choice for violations larger than one kit delay cell, and their datasheet gives the flow settings.
-     - ``tests/test_footprints.py`` on the committed Liberty of both corners, with a failing case for each rule, and an OpenROAD run of the two-flop path with the thadl Liberty loaded (pending: ``plan:block:hold_repair``)
+     - ``tests/test_footprints.py`` on the committed Liberty of both corners, with a failing case for each rule, and the hold repair runs of ``python3 -m thadl.block.hold_repair``. With the thadl Liberty loaded as it ships, the repair picks sg13g2_dlygate4sd3_1 and closes the two-flop path (run short_as_shipped). With buffer pruning disabled it picks thadl_hold_1, which closes a violation of three kit delay cells in less area (long_hold_cells against long_kit_only) and leaves the short violation open (short_hold_cells).
    * - V2
      - The hold area figure used the shorter edge at 23.4 fF, while the margins of the plan were means of both edges at 64.8 fF. On the shorter edge the first layout gave 1.46 at tt, so the choice of edge alone flipped the verdict.
      - high

@@ -18,10 +18,11 @@ library: $(INSTALLED)
 	$(PYTHON) -m thadl.char.library $(CELLS) -j $(JOBS)
 	$(PYTHON) -m thadl.char.pulse $(CELLS)
 	$(PYTHON) -m thadl.stage "Verilog models" -- $(PYTHON) -m thadl.views.verilog $(CELLS)
+	$(PYTHON) -m thadl.stage "hold repair runs" -- $(PYTHON) -m thadl.block.hold_repair
 	$(PYTHON) -m thadl.stage "delay_cells bench" -- signoff sim signoff/thadl.toml delay_cells --out build/bench -j $(JOBS)
 	$(PYTHON) -m thadl.stage "datasheets" -- $(PYTHON) -m thadl.views.datasheet $(CELLS) --lib build/lib \
 		--lef build/views/lef --bench build/bench/spec/values.csv --pulses build/char/pulses.toml \
-		--out build/doc/cells
+		--hold-repair build/hold_repair/results.toml --out build/doc/cells
 
 # built views into cells/, for commit
 views: library
@@ -30,6 +31,7 @@ views: library
 	cp build/views/verilog/*.v cells/verilog/
 	cp build/lib/*.lib cells/lib/
 	cp build/bench/spec/values.csv build/char/pulses.toml cells/bench/
+	cp build/hold_repair/results.toml cells/bench/hold_repair.toml
 	cp build/doc/cells/* doc/cells/
 
 template: $(INSTALLED)

@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(shell $(PYTHON) -m thadl.circuits)
 INSTALLED := build/.requirements
 
-.PHONY: library views template test signoff check clean
+.PHONY: library views template test signoff check block clean
 
 $(INSTALLED): requirements.txt
 	$(PYTHON) -m thadl.stage "pip install" -- $(PYTHON) -m pip install --quiet -r requirements.txt
@@ -47,6 +47,27 @@ signoff: library
 check: library
 	$(UNIT_TESTS)
 	$(SIGNOFF_RUN)
+
+# proving block, placed and routed by ORFS in build/block/
+BLOCK_CORES ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/thadl_proving_block/base
+BLOCK_VIEWS := $(foreach cell,$(CELLS),build/views/lef/$(cell).lef build/gds/$(cell).gds)
+
+$(BLOCK_VIEWS):
+	@echo "block: $@ is missing, run make library first" >&2
+	@false
+
+# The flow runs from a clean folder and without this make's flags, so every run is the same.
+block: $(INSTALLED) $(BLOCK_VIEWS)
+	rm -rf $(BLOCK_WORK)
+	$(PYTHON) -m thadl.stage "block netlist" -- \
+		$(PYTHON) -m thadl.block block/block.toml --out $(BLOCK_WORK)/thadl_proving_block.v
+	$(PYTHON) -m thadl.stage "block flow" -- env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+		make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+		NUM_CORES=$(BLOCK_CORES) finish
+	$(PYTHON) -m thadl.stage "block cell count" -- \
+		$(PYTHON) -m thadl.block.final block/block.toml $(BLOCK_RESULTS)/6_final.odb
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ You need:
 - the ihp-sg13g2 kit, with `PDK_ROOT` pointing at the folder that holds it
 - Python 3.11 with pip, and the KLayout Python module
 - GNU make, KLayout, Magic, Netgen and ngspice
+- OpenROAD and Yosys, and OpenROAD-flow-scripts with `FLOW_HOME` pointing at its flow folder, for the proving block
 - `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Two commands set up a fresh checkout:
@@ -99,9 +100,10 @@ To run the testbench alone while you work on a cell, use `signoff sim signoff/th
 
 | folder | contents |
 |---|---|
-| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, char (characterisation), views, bench (figures of the testbenches) |
+| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, char (characterisation), views, bench (figures of the testbenches), block (the proving block's netlist and its final cell count) |
 | cells/ | committed views: cdl/, lef/, lib/, verilog/, and bench/ (the testbench figures and pulse widths that the datasheets are written from) |
 | benches/ | testbench decks of the specification and their post scripts |
+| block/ | the proving block: its description, flow configuration, SDC and guide |
 | signoff/ | thadl.toml, the locked thadl.limits.toml, pending |
 | tests/ | unit tests |
 | study/ | the sizing study and the second review's cases, each with a README |

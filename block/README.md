@@ -1,0 +1,82 @@
+# Proving block
+
+The proving block puts every row cell of the library on silicon in two kinds of test structure. Each delay cell named in `block.toml` gets a ring oscillator: an sg13g2_nand2_1 whose inputs are the ring's enable pin and its feedback, then the delay cells in series, with the last cell's X fed back to the NAND. The last X also clocks a divider of sg13g2_dfrbp_1 toggle flops (Q_N back to D, Q clocking the next flop), and the divider's last Q drives an output pin. A shift register of sg13g2_dfrbp_1 flops, with one thadl_hold_1 between each pair, is clocked from an input pin.
+
+`block.toml` sets the ring lengths, the divider length and the shift register length. The ring testbench reads the same file.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| reset_n | input | resets every flop, active low |
+| shift_clock | input | clock of the shift register |
+| shift_in | input | serial data into the first flop |
+| shift_out | output | Q of the last flop |
+| enable_CELL | input | starts the ring of CELL when high (for example enable_tgdly4_1) |
+| divided_CELL | output | the ring's frequency divided by 2 to the power of the divider length |
+
+## Instances
+
+The netlist column is what `python3 -m thadl.block` writes from the committed `block.toml`. The final column is the flow's final database of the run named below, without its 201 filler and decap cells.
+
+| cell | netlist | final | placed by |
+|---|---|---|---|
+| thadl_tgdly4_1 | 1 | 1 | the tgdly4_1 ring |
+| thadl_hold_1 | 8 | 8 | the hold_1 ring, and 7 in the shift register |
+| sg13g2_nand2_1 | 2 | 2 | one for each ring |
+| sg13g2_dfrbp_1 | 24 | 24 | 8 for each divider, 8 in the shift register |
+| sg13g2_buf_1 | 0 | 10 | port buffers (7) and the placement's repair of reset_n (3) |
+| sg13g2_buf_2 | 0 | 3 | clock tree of shift_clock |
+
+## Running the flow
+
+Build the library first, because the flow reads the LEF and GDS that it writes into `build/`. Then run the block from the project root:
+
+```
+make library
+make block
+```
+
+`make block` empties `build/block/`, writes the netlist, runs OpenROAD-flow-scripts to the end of its finish stage, and counts the thadl cells in the final database. Each of the three steps prints its CPU and wall minutes. The flow uses as many cores as `nproc` reports, at most 4 (set `BLOCK_CORES` to change it). The detailed router's seed is fixed at 1, and two runs of the same commit wrote the same final database.
+
+The results are in `build/block/results/ihp-sg13g2/thadl_proving_block/base/`. Sign-off reads them through these entries of `signoff/thadl.toml`:
+
+```
+[routed]
+odb = "build/block/results/ihp-sg13g2/thadl_proving_block/base/6_final.odb"
+gds = "build/block/results/ihp-sg13g2/thadl_proving_block/base/6_final.gds"
+```
+
+To judge the routed block alone, run `signoff run signoff/thadl.toml --only routed --out build/signoff-block`.
+
+## Flow settings
+
+| file | contents |
+|---|---|
+| config.mk | design, platform, the library's LEF, GDS and typical Liberty, DONT_USE_CELLS, core utilization and seed |
+| constraint.sdc | the shift register's clock and I/O delays, and the ring exception |
+| keep_cells.tcl | the PRE_FLOORPLAN_TCL hook that connects the supplies and sets dont_touch |
+
+The netlist is fed to the flow as SYNTH_NETLIST_FILES, so Yosys does not map it again. Every thadl cell is in DONT_USE_CELLS, which keeps it from being chosen as a port buffer, a resizer swap or a hold buffer.
+
+The hook runs at the start of the floorplan stage, before the floorplan's timing repair and the placement's remove_buffers. It connects VDD and VSS with global_connect first, because global_connect skips dont_touch instances and would otherwise leave every thadl supply pin open. It then sets dont_touch on every thadl instance and on each of their signal nets, so that remove_buffers cannot delete a cell whose function is X = A. The hook fails when a thadl supply pin is still unconnected or when the netlist holds no thadl cell.
+
+Only shift_clock is timed (10 ns). The rings and their dividers have no clock. Each ring's timing loop is broken at its NAND's B to Y arc, so STA's check_setup still reports two combinational loops and 16 unclocked flop pins, and both are expected.
+
+After the flow, `python3 -m thadl.block.final` reads the final database through OpenROAD. It fails unless the count of each thadl cell equals the netlist's, and unless every thadl instance has VDD on the VDD net and VSS on the VSS net.
+
+## Last run
+
+These figures come from two runs of `make block` on commit a57ad98 and one of `signoff run signoff/thadl.toml --only routed --out build/signoff-block` on the first run's GDS with the [routed] entry above, and with 4 cores for the flow on a shared 8-core machine.
+
+| figure | value |
+|---|---|
+| die | 98.6 x 98.6 um |
+| cell area (fillers excluded) | 1716 um2, 45 % of the core |
+| instances in the final database | 249 (48 logic cells, 201 fillers and decaps) |
+| worst setup slack of shift_clock | 7.59 ns |
+| flow | 2.16 and 1.88 CPU minutes, 1.26 and 1.14 wall minutes |
+| cell count | 0.01 wall minutes, 8 of 8 thadl_hold_1 and 1 of 1 thadl_tgdly4_1, all supplies connected |
+| signoff routed (DRC and LVS of the GDS) | 0.45 CPU minutes, 0.19 wall minutes, no DRC violation, 1342 devices match |
+
+The routed check does not judge density, so the flow adds no metal fill (USE_FILL is left at 0).

@@ -39,7 +39,7 @@ First review
      - The block flow's remove_buffers deletes the shift register's hold cells, because their function is X = A, and the resizer may swap a thadl cell for a buffer.
      - high
      - dont_touch on every thadl instance and its nets, every thadl cell in DONT_USE_CELLS, and a count of each cell in the final database against the netlist generator.
-     - routed, and the cell count after the flow (pending: ``thadl:routed``, ``plan:block:cell_count``)
+     - signoff routed on the block that ``make block`` places and routes, the count of each thadl cell and its connected supplies in the final database (``python3 -m thadl.block.final``), and ``tests/test_block_keep.py``, in which OpenROAD's remove_buffers keeps the thadl cells only with the hook
    * - R6
      - nrdly_level had no meaningful DC limit. Without the restorer the node creeps up about 75 mV a decade of time, and with the restorer's gate cut the DC level at ss is within 3 mV of VDD, so that fault would pass.
      - medium
@@ -154,7 +154,7 @@ The drive-1 outputs, the two-stage output of the hold cells, the delay_cells tes
      - A rule that put every pin on a Metal2 track at a pitch of 0.48 um could be met while the ihp-sg13g2 platform lays Metal2 tracks every 0.42 um, so the pins would still be reached off the grid.
      - medium
      - The rule is dropped. Pin access is judged by the routed block.
-     - the detailed route of the proving block and signoff routed (pending: ``thadl:routed``)
+     - the detailed route of the proving block in ``make block`` and signoff routed
    * - V4
      - The budget table totalled 200 CPU-minutes and 111 wall minutes on two cores, while the text said 105, and CI must end in 60 minutes.
      - medium

@@ -25,7 +25,7 @@ Two commands set up a fresh checkout:
 
 ```
 make library    # installs the Python packages, then builds, extracts and characterises every cell into build/
-make check      # builds the library, then runs the unit tests and the whole sign-off on it
+make check      # builds the library and the proving block, then runs the unit tests and the whole sign-off
 ```
 
 `make library` runs these steps, and each prints its CPU and wall minutes:
@@ -35,7 +35,10 @@ make check      # builds the library, then runs the unit tests and the whole sig
 3. `python3 -m thadl.char.library` characterises those netlists and writes the Liberty files to `build/lib/`.
 4. `python3 -m thadl.char.pulse` measures the shortest pulse that each cell passes.
 5. `python3 -m thadl.views.verilog` writes the timed Verilog models.
-6. `signoff sim` runs the delay_cells testbench, and `python3 -m thadl.views.datasheet` writes the datasheets.
+6. `python3 -m thadl.block.hold_repair` runs OpenROAD's hold repair with the library loaded.
+7. `signoff sim` runs the delay_cells testbench, and `python3 -m thadl.views.datasheet` writes the datasheets.
+
+`make block` places and routes the proving block (`block/README.md`) from the views that `make library` wrote, and counts its thadl cells in the final database. `make check` runs it before the sign-off, whose routed check judges the block.
 
 `JOBS=N` sets how many ngspice runs go at once (default: every core). Each run is single-threaded and has a folder of its own.
 
@@ -114,7 +117,7 @@ To run the testbench alone while you work on a cell, use `signoff sim signoff/th
 
 The runs, the slack windows of each path and the settings files are in `block/hold_repair/`, beside the OpenROAD script `run.tcl`. A run must also start inside its path's windows, insert only the hold buffer that the repair reports, and neither swap nor remove a cell. A run that misses what it must show, an OpenROAD run that stops with an error or a crash, and a report that is missing or holds a line that cannot be parsed each fail the command.
 
-Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Its last run printed 0.02 wall minutes for all four. After a change, copy that file to `cells/bench/hold_repair.toml` and regenerate the datasheets, because the datasheet of thadl_hold_1 gives the settings and the results from it. `tests/test_hold_repair.py` runs the command and compares its results with the committed file.
+Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Its last run printed 0.02 wall minutes for all four. `make library` runs it and writes the datasheets from its results, and `make views` copies them to `cells/bench/hold_repair.toml`, because the datasheet of thadl_hold_1 gives the settings and the results from it. The sign-off's rebuilt check and `tests/test_hold_repair.py` compare the results of a fresh run with the committed file.
 
 ## Repository
 

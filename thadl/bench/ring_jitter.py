@@ -1,0 +1,344 @@
+"""Figures of the ring_jitter bench"""
+
+import math
+import os
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+REFERENCE = "sg13g2_dlygate4sd3_1"
+NAND = "sg13g2_nand2_1"
+FLOP = "sg13g2_dfrbp_1"
+
+# ports of the kit cells, in the kit's order; the thadl cells' are A X VDD VSS
+PORTS = {
+    NAND: ("Y", "A", "B", "VDD", "VSS"),
+    FLOP: ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
+    "sg13g2_dlygate4sd3_1": ("X", "A", "VDD", "VSS"),
+}
+DELAY_PORTS = ("A", "X", "VDD", "VSS")
+
+# measured periods
+SKIPPED = 3            # left out after the enable
+PERIODS = 50
+PERIOD_SPREAD = 0.5    # share of the median beyond which an edge was missed or added
+
+# supply ripple
+RIPPLE_MV = 60.0       # peak
+RIPPLE_TOLERANCE = 0.05
+RIPPLE_CYCLES = 5
+
+# Five ripple cycles over 50 periods allow a ring of up to ten times the ripple frequency. A ring
+# locked to its ripple puts its edges on at most ten phases, so they can't meet 16 parts of the cycle.
+PHASE_BINS = 16
+
+DIVIDE = 2
+
+DATA = "ring_jitter.data"
+DECK = "run.sp"
+
+
+class BenchError(Exception):
+    pass
+
+
+# waveforms
+
+def read_waveforms(text, source=DATA):
+    """{vector: [values]} of a wrdata file with one time column and a header of names."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise BenchError(f"{source} is empty")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise BenchError(f"{source} starts with {' '.join(names[:4])!r}, not a header of vector names after 'time'")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise BenchError(f"{source} line {number} has {len(words)} values for {len(names)} vectors")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{source} line {number} holds a word that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{source} line {number} holds a value that is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2:
+        raise BenchError(f"{source} holds {len(time)} time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BenchError(f"{source}: time does not rise at every point")
+    return columns
+
+
+def vector(columns, name, source=DATA):
+    key = f"v({name})"
+    if key not in columns:
+        raise BenchError(f"{source} has no vector {key}")
+    return columns[key]
+
+
+def rising_crossings(time, values, threshold):
+    """Times at which values rise through the threshold, interpolated between the two points."""
+    found = []
+    for index in range(len(time) - 1):
+        low, high = values[index], values[index + 1]
+        if low < threshold <= high:
+            share = (threshold - low) / (high - low)
+            found.append(time[index] + share * (time[index + 1] - time[index]))
+    return found
+
+
+# periods and jitter
+
+def measured_edges(edges, name, skipped=SKIPPED, periods=PERIODS):
+    """The edges that bound the measured periods: the first few are left out, and exactly PERIODS are kept."""
+    wanted = skipped + periods + 1
+    if len(edges) < wanted:
+        raise BenchError(f"the {name} ring crossed its threshold rising {len(edges)} times, and {wanted} are needed "
+                         f"({skipped} left out and {periods} periods); move t_stop later")
+    return edges[skipped:wanted]
+
+
+def periods_of(edges, name):
+    """Periods between successive rising edges; one far from the median means a missed or an extra edge."""
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    if not periods:
+        raise BenchError(f"the {name} ring has no whole period")
+    median = statistics.median(periods)
+    for start, period in zip(edges, periods):
+        if abs(period - median) > PERIOD_SPREAD * median:
+            raise BenchError(f"the {name} ring's period from {start * 1e9:.4f} ns is {period * 1e12:.1f} ps against "
+                             f"a median of {median * 1e12:.1f} ps: an edge was missed or an extra one crossed")
+    return periods
+
+
+def rms_jitter(periods):
+    """RMS of the periods about their mean."""
+    mean = statistics.fmean(periods)
+    return math.sqrt(statistics.fmean([(period - mean) ** 2 for period in periods]))
+
+
+def peak_to_peak_jitter(periods):
+    return max(periods) - min(periods)
+
+
+# supply ripple
+
+def ripple_cycles(edges, supply_time, supply, nominal, name):
+    """Ripple cycles over the measured periods, after checking the amplitude and that the ring's
+    edges meet every part of the ripple's cycle (so its frequency is no harmonic of the ring)."""
+    inside = [value for time, value in zip(supply_time, supply) if edges[0] <= time <= edges[-1]]
+    if not inside:
+        raise BenchError(f"the {name} ring's supply has no point inside its measured periods")
+    amplitude_mv = (max(inside) - min(inside)) / 2 * 1e3
+    if abs(amplitude_mv - RIPPLE_MV) > RIPPLE_TOLERANCE * RIPPLE_MV:
+        raise BenchError(f"the {name} ring's supply ripple is {amplitude_mv:.1f} mV peak, not {RIPPLE_MV:g} mV")
+
+    starts = rising_crossings(supply_time, supply, nominal)
+    cycles = sum(1 for start in starts if edges[0] <= start <= edges[-1])
+    if cycles < RIPPLE_CYCLES:
+        raise BenchError(f"the {name} ring's measured periods span {cycles} ripple cycles, "
+                         f"fewer than {RIPPLE_CYCLES}; raise the ripple frequency")
+
+    bins = set()
+    for edge in edges:
+        for earlier, later in zip(starts, starts[1:]):
+            if earlier <= edge < later:
+                bins.add(min(int((edge - earlier) / (later - earlier) * PHASE_BINS), PHASE_BINS - 1))
+                break
+    if len(bins) < PHASE_BINS:
+        raise BenchError(f"the {name} ring's edges meet {len(bins)} of {PHASE_BINS} parts of the ripple cycle; "
+                         f"its frequency is near a harmonic or subharmonic of the ring, so choose another")
+    return cycles
+
+
+# divider
+
+def divide_ratios(ring_edges, flop_edges):
+    """Ring periods in each period of the flop's output, over the ring's measured periods.
+
+    The ratio is counted, not taken from times, because the flop's clock-to-Q delay moves with the
+    ripple (at typ_1p20V_25C one Q period of the tgdly4_1 ring was 932.96 ps against 947.07 ps for
+    the two ring periods it spans). The open ends before the flop's first and after its last rising
+    edge may hold at most DIVIDE ring edges. More is a flop period at least that long, and is
+    returned with the others."""
+    first, last = ring_edges[0], ring_edges[-1]
+    inside = [edge for edge in flop_edges if first <= edge <= last]
+    if not inside:
+        return [len(ring_edges)]
+    ratios = [sum(1 for edge in ring_edges if earlier < edge <= later) for earlier, later in zip(inside, inside[1:])]
+    for count in (sum(1 for edge in ring_edges if edge <= inside[0]),
+                  sum(1 for edge in ring_edges if edge > inside[-1])):
+        if count > DIVIDE:
+            ratios.append(count)
+    return ratios
+
+
+def worst_ratio(ratios):
+    """The ratio furthest from DIVIDE, the larger one where two are as far."""
+    if not ratios:
+        raise BenchError("no divider periods to judge")
+    return max(ratios, key=lambda ratio: (abs(ratio - DIVIDE), ratio))
+
+
+# rings in the deck against the block
+
+def short_name(cell):
+    """The name that the deck's nets and the figures use for a ring's cell."""
+    return cell.removeprefix("thadl_").removeprefix("sg13g2_")
+
+
+def block_rings(text, source="block/block.toml"):
+    """{cell: count} of the block's [rings]."""
+    try:
+        rings = tomllib.loads(text).get("rings")
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{source} can't be read: {error}") from None
+    if not rings:
+        raise BenchError(f"{source} has no [rings]")
+    for cell, count in rings.items():
+        if not cell.startswith("thadl_") or not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise BenchError(f"{source} [rings] gives {cell} = {count!r}; "
+                             f"a thadl cell and a count of at least 1 are wanted")
+    return rings
+
+
+def ports(cell):
+    if cell in PORTS:
+        return PORTS[cell]
+    if cell.startswith("thadl_"):
+        return DELAY_PORTS
+    return None
+
+
+def instances(text):
+    """{name: (cell, {port: net})} of the deck's instances of the cells whose ports are known."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = {}
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0][0] not in "xX":
+            continue
+        cell = words[-1].lower()
+        names = ports(cell)
+        if names is None:
+            continue
+        nets = [net.lower() for net in words[1:-1]]
+        if len(nets) != len(names):
+            raise BenchError(f"instance {words[0]} of {cell} has {len(nets)} nets for the ports {' '.join(names)}")
+        found[words[0].lower()] = (cell, dict(zip(names, nets)))
+    return found
+
+
+def ring_count(found, cell):
+    """Delay cells in the ring of CELL, after checking its NAND2 and first divider flop."""
+    ring = short_name(cell)
+    name = f"x{ring}_nand"
+    if name not in found or found[name][0] != NAND:
+        raise BenchError(f"the deck has no {NAND} {name} for the ring of {cell}")
+    nand = found[name][1]
+    feedback, net = nand["A"], nand["Y"]
+    if nand["B"] in (feedback, net):
+        raise BenchError(f"the {NAND} of the {ring} ring has its enable on the ring")
+
+    count = 0
+    while net != feedback:
+        stages = [pins for each, pins in found.values() if each == cell and pins["A"] == net]
+        if len(stages) != 1 or count >= len(found):
+            raise BenchError(f"the {ring} ring's net {net} drives {len(stages)} {cell} instead of one, "
+                             f"so it does not close on the {NAND}'s input A")
+        net = stages[0]["X"]
+        count += 1
+
+    flops = [pins for each, pins in found.values() if each == FLOP and pins["CLK"] == feedback]
+    if len(flops) != 1:
+        raise BenchError(f"the {ring} ring's feedback {feedback} clocks {len(flops)} {FLOP} instead of one")
+    if flops[0]["D"] != flops[0]["Q_N"]:
+        raise BenchError(f"the {ring} ring's {FLOP} has D on {flops[0]['D']}, not on its Q_N")
+    return count
+
+
+def check_rings(deck_text, block):
+    """The deck's ring of every block cell must hold the block's count; the reference ring must be there."""
+    found = instances(deck_text)
+    for cell, count in block.items():
+        built = ring_count(found, cell)
+        if built != count:
+            raise BenchError(f"the deck's ring of {cell} holds {built} cells, "
+                             f"and block/block.toml [rings] builds {count}")
+    ring_count(found, REFERENCE)
+
+
+# figures
+
+def ring_figures(columns, cell, nominal):
+    """Edges and periods of one ring, with its figures."""
+    ring = short_name(cell)
+    time = columns["time"]
+    threshold = nominal / 2
+    edges = measured_edges(rising_crossings(time, vector(columns, f"ring_{ring}"), threshold), ring)
+    periods = periods_of(edges, ring)
+    cycles = ripple_cycles(edges, time, vector(columns, f"vdd_{ring}"), nominal, ring)
+    flop_edges = rising_crossings(time, vector(columns, f"q_{ring}"), threshold)
+    figures = {
+        "period_ps": statistics.fmean(periods) * 1e12,
+        "rms_jitter_ps": rms_jitter(periods) * 1e12,
+        "pp_jitter_ps": peak_to_peak_jitter(periods) * 1e12,
+        "divide_ratio": worst_ratio(divide_ratios(edges, flop_edges)),
+        "ripple_cycles": cycles,
+    }
+    return edges, periods, figures
+
+
+def report(data_text, deck_text, block_text, nominal):
+    """The lines that the post script prints, and the rows of the periods file."""
+    block = block_rings(block_text)
+    check_rings(deck_text, block)
+    columns = read_waveforms(data_text)
+    lines, rows = [], ["ring,period,start_ns,period_ps"]
+    judged = []
+    for cell in (*block, REFERENCE):
+        ring = short_name(cell)
+        edges, periods, figures = ring_figures(columns, cell, nominal)
+        lines += [f"{ring}_{name} = {number:.10g}" for name, number in figures.items()]
+        rows += [f"{ring},{index},{start * 1e9:.6f},{period * 1e12:.4f}"
+                 for index, (start, period) in enumerate(zip(edges, periods), start=1)]
+        if cell != REFERENCE:
+            judged += [f"{name} = {figures[name]:.10g}" for name in ("rms_jitter_ps", "divide_ratio")]
+    return lines + judged, rows
+
+
+def main(environ=None, root="."):
+    """Post script of the bench: reads the run's waveforms and deck, prints the figures, or fails loudly."""
+    environ = os.environ if environ is None else environ
+    try:
+        folder = environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set; signoff runs this after the deck")
+        vdd = environ.get("SIGNOFF_VDD")
+        try:
+            nominal = float(vdd)
+        except (TypeError, ValueError):
+            raise BenchError(f"SIGNOFF_VDD is {vdd!r}, not the corner's supply in V") from None
+        if not nominal > 0:
+            raise BenchError(f"SIGNOFF_VDD is {vdd!r}")
+        texts = {}
+        for path in (Path(folder) / DATA, Path(folder) / DECK, Path(root) / "block" / "block.toml"):
+            if not path.is_file():
+                raise BenchError(f"there is no {path}")
+            texts[path.name] = path.read_text(errors="replace")
+        lines, rows = report(texts[DATA], texts[DECK], texts["block.toml"], nominal)
+        (Path(folder) / "ring_periods.csv").write_text("\n".join(rows) + "\n")
+    except BenchError as error:
+        print(f"ring_jitter error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

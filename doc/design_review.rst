@@ -24,7 +24,7 @@ First review
      - nrdly_1 with an input inverter, the restoring inverter and an output inverter inverts three times, so X = !A and a ring of a NAND2 and the cell latches.
      - high
      - The restoring inverter drives X. Every cell has an even count of inversions.
-     - logic on every cell (pending: ``thadl:logic``); ring_jitter prints a period for every ring (pending: ``plan:bench:ring_jitter``)
+     - logic on every cell (pending: ``thadl:logic``); ring_jitter prints a period for every ring
    * - R3
      - pdly4 with an inverting stage after each select sends opposite edges through alternate stages. The step from code 7 to 8 was 2.05 LSB (A falling) and 0.57 LSB (A rising) at tt in a 124-transistor schematic.
      - high
@@ -84,7 +84,7 @@ A second reading of the plan raised five cases. Each was put on the shortest sim
      - The claim that a ring of sg13g2_nand2_1 and a short delay cell outruns the first sg13g2_dfrbp_1 divider did not hold: the tgdly2_1 ring ran at 247 ps (ff) and 384 ps (tt), above the flop's toggle limit of 180 ps (ff) and 275 ps (tt). A ring of a NAND2 and two inverters (140 ps at ff) did break the divider, so the failure is real for faster rings.
      - low
      - ring_jitter must show that the first divider's output is exactly half the ring frequency, so a ring that outruns its flop fails instead of reading a wrong frequency.
-     - the spec row ring_divide (pending: ``thadl:spec:ring_divide``)
+     - the spec row ring_divide, which judges the ring periods in every period of each thadl ring's first divider flop at both corners
    * - S3
      - The two dlypair rings, each with its own NAND2 and feedback wire, cannot resolve a skew limit of 2 ps. Routing and NAND2 mismatch shift each ring by several ps, two rings running together can lock, and a period sums both edges, so equal and opposite edge skews read as zero. Not simulated, because dlypair_1 is not built.
      - medium

@@ -95,6 +95,33 @@ The Verilog models pass exactly the pulses that the cells pass, with the delays 
 
 To run the testbench alone while you work on a cell, use `signoff sim signoff/thadl.toml delay_cells --corner typ_1p20V_25C`.
 
+### Rings under supply ripple
+
+`benches/ring_jitter.sp` runs the rings of the proving block on the extracted netlists. Each ring is an sg13g2_nand2_1 (feedback on A, enable on B) and the count of delay cells that `block/block.toml` gives under [rings], and its last X clocks the ring's first sg13g2_dfrbp_1 divider flop, which toggles through Q_N to D. The flop's reset is released before the ring is enabled. The same ring built with one sg13g2_dlygate4sd3_1 runs beside them. Each ring has a supply of its own with a sine ripple of 60 mV peak, whose frequency gives 6.8 to 11.8 ripple cycles over the measured periods. The first 3 periods after the enable are left out, and the next 50 are measured between rising crossings of 50 % of the nominal supply.
+
+The post script `benches/ring_jitter.py` checks the deck's rings against `block/block.toml` and checks the ripple's amplitude, its cycle count, and that the ring's edges meet every sixteenth of its cycle. It then prints these figures for each ring, with the ring's short name (such as tgdly4_1) in front:
+
+| figure | meaning |
+|---|---|
+| period_ps | mean period |
+| rms_jitter_ps | RMS of the periods about their mean |
+| pp_jitter_ps | longest less shortest period |
+| divide_ratio | ring periods within one period of the flop's Q, taken from the flop period furthest from 2 |
+| ripple_cycles | ripple cycles over the measured periods |
+
+For each ring of the block, rms_jitter_ps and divide_ratio are printed once more under the bare names, which the rows ring_rms_jitter and ring_divide judge. The reference ring's figures are not judged. The figures below come from `signoff sim signoff/thadl.toml ring_jitter --out build/ring-sim` on the cells as drawn in this version.
+
+| ring | corner | period (ps) | RMS jitter (ps) | p-p jitter (ps) | divide_ratio |
+|---|---|---|---|---|---|
+| thadl_tgdly4_1 | typ_1p20V_25C | 511.06 | 42.64 | 123.04 | 2 |
+| thadl_hold_1 | typ_1p20V_25C | 2916.8 | 191.30 | 536.42 | 2 |
+| sg13g2_dlygate4sd3_1 | typ_1p20V_25C | 824.05 | 47.69 | 135.24 | 2 |
+| thadl_tgdly4_1 | slow_1p08V_125C | 875.63 | 86.02 | 245.37 | 2 |
+| thadl_hold_1 | slow_1p08V_125C | 4947.5 | 371.34 | 1053.3 | 2 |
+| sg13g2_dlygate4sd3_1 | slow_1p08V_125C | 1327.7 | 90.40 | 254.54 | 2 |
+
+Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at tt (design review, row S2). The stop time is set from a short run without ripple, so the typical corner runs 173 ns and the slow corner 294 ns. In the same run the transient took 109 s and 161 s of ngspice time, and both corners together took 3.0 wall minutes with the two runs side by side. Each run's folder keeps the waveforms (`ring_jitter.data`) and every measured period (`ring_periods.csv`).
+
 ## Repository
 
 | folder | contents |

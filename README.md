@@ -120,7 +120,7 @@ For each ring of the block, rms_jitter_ps and divide_ratio are printed once more
 | thadl_hold_1 | slow_1p08V_125C | 4947.5 | 371.34 | 1053.3 | 2 |
 | sg13g2_dlygate4sd3_1 | slow_1p08V_125C | 1327.7 | 90.40 | 254.54 | 2 |
 
-Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at tt (design review, row S2). The stop time is set from a short run without ripple, so the typical corner runs 173 ns and the slow corner 294 ns. In the same run the transient took 109 s and 161 s of ngspice time, and both corners together took 3.0 wall minutes with the two runs side by side. Each run's folder keeps the waveforms (`ring_jitter.data`) and every measured period (`ring_periods.csv`).
+Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at tt (design review, row S2). The stop time is set from a short run without ripple, so the typical corner runs 173 ns and the slow corner 294 ns. In the same run the transient took 107 s and 175 s of ngspice time, and both corners together took 3.3 wall minutes with the two runs side by side. Each run's folder keeps the waveforms (`ring_jitter.data`) and every measured period (`ring_periods.csv`).
 
 ## Repository
 

@@ -9,4 +9,4 @@ set_output_delay 2 -clock shift_clock [get_ports shift_out]
 # Each ring is a combinational loop on purpose. It is broken at the NAND's feedback input,
 # so that STA sees a defined open path instead of a loop it cuts where it likes. The rings
 # and their dividers have no clock and are measured by the ring testbench, not timed here.
-set_disable_timing -from B -to Y [get_cells ring_*_nand]
+set_disable_timing -from A -to Y [get_cells ring_*_nand]

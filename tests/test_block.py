@@ -50,10 +50,10 @@ def test_rings_close_through_their_nand():
     nand = pins(instances["ring_tgdly4_1_nand"])
     delays = [pins(instances[f"ring_tgdly4_1_delay_{index}"]) for index in range(3)]
     assert instances["ring_tgdly4_1_nand"].cell == NAND
-    assert nand["A"] == "enable_tgdly4_1"
+    assert nand["B"] == "enable_tgdly4_1"
     assert delays[0]["A"] == nand["Y"]
     assert [delay["A"] for delay in delays[1:]] == [delay["X"] for delay in delays[:-1]]
-    assert nand["B"] == delays[-1]["X"]
+    assert nand["A"] == delays[-1]["X"]
     assert pins(instances["ring_tgdly4_1_divider_0"])["CLK"] == delays[-1]["X"]
     assert "ring_tgdly4_1_delay_3" not in instances
 
@@ -119,3 +119,43 @@ def test_description_past_a_limit_or_garbled_fails(old, new, says):
 def test_missing_description_fails(tmp_path):
     with pytest.raises(BlockError, match="no block description"):
         read(tmp_path / "block.toml")
+
+
+# ring testbench against the generator
+
+KIT_PORTS = {NAND: ["Y", "A", "B", "VDD", "VSS"], FLOP: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]}
+
+
+def deck_instances():
+    """{instance name: (cell, {pin: net})} of the ring testbench, with the thadl cells' A X VDD VSS."""
+    found = {}
+    for line in (ROOT / "benches" / "ring_jitter.sp").read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        cell, nets = words[-1], words[1:-1]
+        ports = KIT_PORTS.get(cell, ["A", "X", "VDD", "VSS"] if cell.startswith("thadl_") else None)
+        if ports:
+            found[words[0][1:]] = (cell, dict(zip(ports, nets)))
+    return found
+
+
+@pytest.mark.parametrize("cell", sorted(read(ROOT / "block" / "block.toml").rings))
+def test_ring_testbench_wires_each_ring_as_the_block_does(cell):
+    block = by_name(read(ROOT / "block" / "block.toml"))
+    short = cell.removeprefix("thadl_")
+    deck = deck_instances()
+    _, nand = deck[f"{short}_nand"]
+    _, flop = deck[f"{short}_flop"]
+    chain = [pins(block[name]) for name in sorted(block) if name.startswith(f"ring_{short}_delay_")]
+    built_nand = pins(block[f"ring_{short}_nand"])
+    built_flop = pins(block[f"ring_{short}_divider_0"])
+    print(f"{cell}: testbench NAND {nand}, flop {flop}")
+
+    # feedback and enable on the same NAND inputs
+    assert (built_nand["A"] == chain[-1]["X"]) == (nand["A"] == f"ring_{short}")
+    assert (built_nand["B"].startswith("enable_")) == (nand["B"] == "enable")
+
+    # the first divider flop toggles on the ring's last X
+    assert built_flop["CLK"] == chain[-1]["X"] and flop["CLK"] == f"ring_{short}"
+    assert built_flop["D"] == built_flop["Q_N"] and flop["D"] == flop["Q_N"]

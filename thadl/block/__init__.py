@@ -74,7 +74,8 @@ def ring(cell, length, divider_flops):
     name = f"ring_{ring_name(cell)}"
     nodes = [f"{name}_node_{index}" for index in range(length + 1)]
     feedback = nodes[-1]
-    found = [Instance(f"{name}_nand", NAND, (("A", f"enable_{ring_name(cell)}"), ("B", feedback), ("Y", nodes[0])))]
+    # feedback on A, the input nearer Y, as the ring testbench wires it
+    found = [Instance(f"{name}_nand", NAND, (("A", feedback), ("B", f"enable_{ring_name(cell)}"), ("Y", nodes[0])))]
 
     # chain the delay cells
     for index in range(length):

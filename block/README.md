@@ -61,7 +61,7 @@ The netlist is fed to the flow as SYNTH_NETLIST_FILES, so Yosys does not map it 
 
 The hook runs at the start of the floorplan stage, before the floorplan's timing repair and the placement's remove_buffers. It connects VDD and VSS with global_connect first, because global_connect skips dont_touch instances and would otherwise leave every thadl supply pin open. It then sets dont_touch on every thadl instance and on each of their signal nets, so that remove_buffers cannot delete a cell whose function is X = A. The hook fails when a thadl supply pin is still unconnected or when the netlist holds no thadl cell.
 
-Only shift_clock is timed (10 ns). The rings and their dividers have no clock. Each ring's timing loop is broken at its NAND's B to Y arc, so STA's check_setup still reports two combinational loops and 16 unclocked flop pins, and both are expected.
+Only shift_clock is timed (10 ns). The rings and their dividers have no clock. Each ring's timing loop is broken at its NAND's A to Y arc (the feedback input), so STA's check_setup still reports two combinational loops and 16 unclocked flop pins, and both are expected.
 
 After the flow, `python3 -m thadl.block.final` reads the final database through OpenROAD. It fails unless the count of each thadl cell equals the netlist's, and unless every thadl instance has VDD on the VDD net and VSS on the VSS net.
 

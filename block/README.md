@@ -17,7 +17,7 @@ The proving block puts every row cell of the library on silicon in two kinds of 
 
 ## Instances
 
-The netlist column is what `python3 -m thadl.block` writes from the committed `block.toml`. The final column is the flow's final database of the run named below, without its 201 filler and decap cells.
+The netlist column is what `python3 -m thadl.block` writes from the committed `block.toml`. The final column is the flow's final database of the run named below, without its 199 filler and decap cells.
 
 | cell | netlist | final | placed by |
 |---|---|---|---|
@@ -37,7 +37,7 @@ make library
 make block
 ```
 
-`make block` empties `build/block/`, writes the netlist, runs OpenROAD-flow-scripts to the end of its finish stage, and counts the thadl cells in the final database. Each of the three steps prints its CPU and wall minutes. The flow uses as many cores as `nproc` reports, at most 4 (set `BLOCK_CORES` to change it). The detailed router's seed is fixed at 1, and two runs of the same commit wrote the same final database.
+`make block` empties `build/block/`, writes the netlist, runs OpenROAD-flow-scripts to the end of its finish stage, and counts the thadl cells in the final database. Each of the three steps prints its CPU and wall minutes. The flow uses as many cores as `nproc` reports, at most 4 (set `BLOCK_CORES` to change it). The detailed router's seed is fixed at 1, and two runs of commit a57ad98 wrote the same final database.
 
 The results are in `build/block/results/ihp-sg13g2/thadl_proving_block/base/`. Sign-off reads them through these entries of `signoff/thadl.toml`:
 
@@ -67,16 +67,14 @@ After the flow, `python3 -m thadl.block.final` reads the final database through 
 
 ## Last run
 
-These figures come from two runs of `make block` on commit a57ad98 and one of `signoff run signoff/thadl.toml --only routed --out build/signoff-block` on the first run's GDS with the [routed] entry above, and with 4 cores for the flow on a shared 8-core machine.
+These figures come from the `.ci/run` of commit cf58e3c on a clean clone, pinned to two cores (`taskset -c 0,1`), in which `make block` ran with 2 cores for the flow and `signoff run` judged the block with its routed check.
 
 | figure | value |
 |---|---|
 | die | 98.6 x 98.6 um |
 | cell area (fillers excluded) | 1716 um2, 45 % of the core |
-| instances in the final database | 249 (48 logic cells, 201 fillers and decaps) |
+| instances in the final database | 247 (48 logic cells, 199 fillers and decaps) |
 | worst setup slack of shift_clock | 7.59 ns |
-| flow | 2.16 and 1.88 CPU minutes, 1.26 and 1.14 wall minutes |
+| flow | 1.93 CPU minutes, 1.37 wall minutes |
 | cell count | 0.01 wall minutes, 8 of 8 thadl_hold_1 and 1 of 1 thadl_tgdly4_1, all supplies connected |
-| signoff routed (DRC and LVS of the GDS) | 0.45 CPU minutes, 0.19 wall minutes, no DRC violation, 1342 devices match |
-
-The routed check does not judge density, so the flow adds no metal fill (USE_FILL is left at 0).
+| signoff routed (DRC and LVS of the GDS) | passed, no DRC violation, 1344 devices match, within the 4.02 wall minutes of the whole sign-off |

@@ -49,7 +49,7 @@ First review
      - CI did not fit its time: the full pdly4 grid at every code was 3,136 runs, the pdly4 ring took up to 37 minutes, and 30 mismatch samples cost 40 CPU-minutes a cell.
      - high
      - Full grid at codes 0 and 15 only, three points for the other codes, rings with one divider flop for 50 periods, 10 mismatch samples, and budgets kept in CPU-minutes.
-     - every stage prints its CPU and wall minutes (install, unit tests, build, sign-off). With two cells, .ci/run under ``taskset -c 0,1`` took 55 s of wall time. CI with every cell, bench and fault is not timed yet (pending: ``plan:budget:two_cores``)
+     - every stage prints its CPU and wall minutes (install, build, extraction, characterisation, pulses, testbench, block flow, unit tests, sign-off). With two cells, their characterisation, the proving block and the ring testbench, the .ci/run of commit cf58e3c under ``taskset -c 0,1`` took about 10 wall minutes, 4.0 of them in the sign-off. CI with every cell, bench and fault is not timed yet (pending: ``plan:budget:two_cores``)
    * - R8
      - pdly4 was sized at 35 to 45 columns, but it needs about 70, so the top-level solve and the block floorplan would be 1.5 to 1.8 times too small.
      - medium

@@ -75,10 +75,10 @@ def test_good_file_is_read(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("time v(x_0)\n0 0\n1e-9 1\n2e-9 1\n", "columns are"),
-    ("time v(a_0)\n0 0\n1e-9 nope\n2e-9 1\n", "not numbers"),
+    ("time v(a_0)\n0 0\n1e-9 nope\n2e-9 1\n", "not a number"),
     ("time v(a_0)\n0 0\n1e-9\n2e-9 1\n", "has 1 values"),
     ("time v(a_0)\n0 0\n1e-9 1\n1.5e-9 1\n", "before the stop time"),
-    ("time v(a_0)\n0 0\n2e-9 1\n1e-9 1\n", "does not increase"),
+    ("time v(a_0)\n0 0\n2e-9 1\n1e-9 1\n", "does not rise"),
     ("time v(a_0)\n0 0\n1e-9 nan\n2e-9 1\n", "not finite"),
     ("", "is empty"),
 ])

@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from thadl.char import CharError, waveform
+
 REFERENCE = "sg13g2_dlygate4sd3_1"
 NAND = "sg13g2_nand2_1"
 FLOP = "sg13g2_dfrbp_1"
@@ -47,30 +49,10 @@ class BenchError(Exception):
 
 def read_waveforms(text, source=DATA):
     """{vector: [values]} of a wrdata file with one time column and a header of names."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise BenchError(f"{source} is empty")
-    names = lines[0]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise BenchError(f"{source} starts with {' '.join(names[:4])!r}, not a header of vector names after 'time'")
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise BenchError(f"{source} line {number} has {len(words)} values for {len(names)} vectors")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{source} line {number} holds a word that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{source} line {number} holds a value that is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2:
-        raise BenchError(f"{source} holds {len(time)} time points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise BenchError(f"{source}: time does not rise at every point")
-    return columns
+    try:
+        return waveform.columns(text, source)
+    except CharError as error:
+        raise BenchError(str(error)) from None
 
 
 def vector(columns, name, source=DATA):

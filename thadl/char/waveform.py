@@ -19,39 +19,48 @@ class Waveforms:
         return self.vectors[name]
 
 
+def columns(text, source):
+    """{vector: [values]} of wrdata text with one time column and a header of vector names."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise CharError(f"{source} is empty")
+    names = lines[0]
+    if names[0].lower() != "time" or len(set(names)) != len(names):
+        raise CharError(f"{source} starts with {' '.join(names[:4])!r}, not a header of vector names after 'time'")
+    found = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise CharError(f"{source} line {number} has {len(words)} values for {len(names)} vectors")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise CharError(f"{source} line {number} holds a word that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CharError(f"{source} line {number} holds a value that is not finite")
+        for name, value in zip(names, values):
+            found[name].append(value)
+    time = found[names[0]]
+    if len(time) < 2:
+        raise CharError(f"{source} holds {len(time)} time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise CharError(f"{source}: time does not rise at every point")
+    return found
+
+
 def read(path, names, stop):
     """The named vectors of a wrdata file; a missing, garbled or short file fails."""
     path = Path(path)
     if not path.is_file():
         raise CharError(f"no waveform file {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise CharError(f"{path} is empty")
-    header = [word.lower() for word in lines[0].split()]
+    found = columns(path.read_text(errors="replace"), path)
+    header = [name.lower() for name in found]
     expected = ["time"] + [name.lower() for name in names]
     if header != expected:
         raise CharError(f"{path}: columns are {' '.join(header)}, not {' '.join(expected)}")
-    columns = [[] for _ in header]
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise CharError(f"{path}: line {number} has {len(words)} values, not {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise CharError(f"{path}: line {number} is not numbers: {line[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise CharError(f"{path}: line {number} holds a value that is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-    time = columns[0]
-    if len(time) < 3:
-        raise CharError(f"{path}: {len(time)} time points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise CharError(f"{path}: time does not increase")
+    time, *vectors = found.values()
     if time[-1] < stop * (1 - 1e-6):
         raise CharError(f"{path} ends at {time[-1]:.4g} s, before the stop time {stop:.4g} s")
-    return Waveforms(time, dict(zip(names, columns[1:])))
+    return Waveforms(time, dict(zip(names, vectors)))
 
 
 def crossing(time, values, level, rising, start, end):

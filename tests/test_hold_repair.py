@@ -309,3 +309,22 @@ def test_runs_meet_their_expectations_and_equal_the_committed_results(tmp_path):
     assert hold_repair.main(["--out", str(tmp_path)]) == 0
     committed = ROOT / "cells" / "bench" / "hold_repair.toml"
     assert (tmp_path / "results.toml").read_text() == committed.read_text()
+
+
+def test_views_given_by_relative_path_reach_openroad_whole(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lefs, liberties, _ = hold_repair.inputs(RUNS["long_hold_cells"], os.environ, "cells/lef",
+                                            "cells/lib/thadl_typ_1p20V_25C.lib")
+    print(lefs[-1], liberties[-1])
+    assert all(Path(path).is_absolute() for path in [*lefs, *liberties])
+    assert liberties[-1] == ROOT / "cells" / "lib" / "thadl_typ_1p20V_25C.lib"
+
+
+def test_missing_library_liberty_fails(tmp_path):
+    with pytest.raises(HoldRepairError, match="no file"):
+        hold_repair.inputs(RUNS["long_hold_cells"], os.environ, ROOT / "cells" / "lef", tmp_path / "absent.lib")
+
+
+def test_library_lef_folder_without_lef_fails(tmp_path):
+    with pytest.raises(HoldRepairError, match="no thadl LEF"):
+        hold_repair.inputs(RUNS["long_hold_cells"], os.environ, tmp_path, ROOT / "cells" / "lib" / "thadl_typ_1p20V_25C.lib")

@@ -210,7 +210,7 @@ def tcl_list(items):
     return "{" + " ".join("{" + str(item) + "}" for item in items) + "}"
 
 
-def inputs(run, environ):
+def inputs(run, environ, lef_folder=THADL_LEFS, liberty=THADL_LIBERTY):
     """The LEF and Liberty files of a run and the platform folder; every one must exist."""
     pdk_root, flow_home = environ.get("PDK_ROOT"), environ.get("FLOW_HOME")
     if not pdk_root:
@@ -222,11 +222,11 @@ def inputs(run, environ):
     lefs = [kit / name for name in KIT_LEFS]
     liberties = [kit / KIT_LIBERTY]
     if "thadl" in run.libraries:
-        thadl_lefs = sorted(THADL_LEFS.glob("*.lef"))
+        thadl_lefs = sorted(Path(lef_folder).resolve().glob("*.lef"))
         if not thadl_lefs:
-            raise HoldRepairError(f"run {run.name}: no thadl LEF in {THADL_LEFS}")
+            raise HoldRepairError(f"run {run.name}: no thadl LEF in {lef_folder}")
         lefs += thadl_lefs
-        liberties.append(THADL_LIBERTY)
+        liberties.append(Path(liberty).resolve())
     for path in [*lefs, *liberties, *(platform / name for name in PLATFORM_FILES)]:
         if not path.is_file():
             raise HoldRepairError(f"run {run.name}: no file {path}")
@@ -376,13 +376,13 @@ def openroad_version(environ=None):
     return version
 
 
-def run_openroad(run, config, folder, environ=None):
+def run_openroad(run, config, folder, environ=None, lef_folder=THADL_LEFS, liberty=THADL_LIBERTY):
     """Write the run's inputs into its folder, run OpenROAD there and read its report."""
     environ = os.environ if environ is None else environ
     executable = shutil.which("openroad", path=environ.get("PATH"))
     if executable is None:
         raise HoldRepairError("openroad is not on the PATH")
-    lefs, liberties, platform = inputs(run, environ)
+    lefs, liberties, platform = inputs(run, environ, lef_folder, liberty)
 
     # write the inputs
     folder = Path(folder)
@@ -459,6 +459,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Place two flops, repair hold with OpenROAD and judge each run.")
     parser.add_argument("--runs", default=str(RUNS), help="the run list")
     parser.add_argument("--out", default=str(RUNS_FOLDER), help="folder of the run folders and results.toml")
+    parser.add_argument("--lef", default=str(THADL_LEFS), help="folder of the library's LEF files")
+    parser.add_argument("--lib", default=str(THADL_LIBERTY), help="the library's typical Liberty")
     args = parser.parse_args(argv)
     out = Path(args.out)
     reports, faults = {}, {}
@@ -478,7 +480,7 @@ def main(argv=None):
             say(f"hold repair: {run.name}: {run.path} path, {' and '.join(run.libraries)} Liberty, "
                 f"{run.settings}")
             try:
-                reports[run.name] = run_openroad(run, config, out / run.name)
+                reports[run.name] = run_openroad(run, config, out / run.name, None, args.lef, args.lib)
                 faults[run.name] = judge(run, config, reports[run.name])
             except HoldRepairError as error:
                 faults[run.name] = [str(error)]

@@ -144,7 +144,7 @@ Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 51
 
 The runs, the slack windows of each path and the settings files are in `block/hold_repair/`, beside the OpenROAD script `run.tcl`. A run must also start inside its path's windows, insert only the hold buffer that the repair reports, and neither swap nor remove a cell. A run that misses what it must show, an OpenROAD run that stops with an error or a crash, and a report that is missing or holds a line that cannot be parsed each fail the command.
 
-Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Its last run printed 0.02 wall minutes for all four. `make library` runs it and writes the datasheets from its results, and `make views` copies them to `cells/bench/hold_repair.toml`, because the datasheet of thadl_hold_1 gives the settings and the results from it. The sign-off's rebuilt check and `tests/test_hold_repair.py` compare the results of a fresh run with the committed file.
+Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Its last run printed 0.02 wall minutes for all four. `make library` runs it on the views that it has just built (`--lef build/views/lef --lib build/lib/thadl_typ_1p20V_25C.lib`; the defaults are the committed views) and writes the datasheets from its results, and `make views` copies them to `cells/bench/hold_repair.toml`, because the datasheet of thadl_hold_1 gives the settings and the results from it. The sign-off's rebuilt check and `tests/test_hold_repair.py` compare the results of a fresh run with the committed file.
 
 ## Repository
 

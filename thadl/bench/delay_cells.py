@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from thadl.bench import BenchError, run_folder
+
 # short name in the deck's values: the cell
 CELLS = {"tgdly4_1": "thadl_tgdly4_1", "hold_1": "thadl_hold_1", "dlygate4sd3_1": "sg13g2_dlygate4sd3_1"}
 REFERENCE = "dlygate4sd3_1"
@@ -17,10 +19,6 @@ KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 VALUE = re.compile(r"^\s*(\w+_ps)\s*=(.*)$", re.M)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-
-
-class BenchError(Exception):
-    pass
 
 
 # reading
@@ -148,10 +146,8 @@ def main(environ=None, root="."):
     """Post script of the bench: reads $SIGNOFF_DIR/run.log and prints the figures, or fails loudly."""
     environ = os.environ if environ is None else environ
     try:
-        folder = environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set; signoff runs this after the deck")
-        log = Path(folder) / "run.log"
+        folder = run_folder(environ)
+        log = folder / "run.log"
         if not log.is_file():
             raise BenchError(f"there is no {log}")
         lines = report(log.read_text(errors="replace"), root, environ.get("PDK_ROOT"))

@@ -7,6 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from thadl.bench import BenchError, run_folder
 from thadl.char import CharError, waveform
 
 REFERENCE = "sg13g2_dlygate4sd3_1"
@@ -39,10 +40,6 @@ DIVIDE = 2
 
 DATA = "ring_jitter.data"
 DECK = "run.sp"
-
-
-class BenchError(Exception):
-    pass
 
 
 # waveforms
@@ -302,9 +299,7 @@ def main(environ=None, root="."):
     """Post script of the bench: reads the run's waveforms and deck, prints the figures, or fails loudly."""
     environ = os.environ if environ is None else environ
     try:
-        folder = environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set; signoff runs this after the deck")
+        folder = run_folder(environ)
         vdd = environ.get("SIGNOFF_VDD")
         try:
             nominal = float(vdd)
@@ -313,12 +308,12 @@ def main(environ=None, root="."):
         if not nominal > 0:
             raise BenchError(f"SIGNOFF_VDD is {vdd!r}")
         texts = {}
-        for path in (Path(folder) / DATA, Path(folder) / DECK, Path(root) / "block" / "block.toml"):
+        for path in (folder / DATA, folder / DECK, Path(root) / "block" / "block.toml"):
             if not path.is_file():
                 raise BenchError(f"there is no {path}")
             texts[path.name] = path.read_text(errors="replace")
         lines, rows = report(texts[DATA], texts[DECK], texts["block.toml"], nominal)
-        (Path(folder) / "ring_periods.csv").write_text("\n".join(rows) + "\n")
+        (folder / "ring_periods.csv").write_text("\n".join(rows) + "\n")
     except BenchError as error:
         print(f"ring_jitter error: {error}", file=sys.stderr)
         return 1

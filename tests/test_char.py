@@ -201,3 +201,20 @@ def test_kit_table_of_another_index_fails():
     tables.grid = other
     with pytest.raises(CharError, match="another index"):
         reference.errors(tables, kit_cell([[1.0, 1.0], [1.0, 1.0]]))
+
+
+# cell area from the LEF
+
+def test_cell_area_from_the_lef(tmp_path):
+    from thadl.char.library import cell_area
+    (tmp_path / "thadl_hold_1.lef").write_text("MACRO thadl_hold_1\n  SIZE 10.56 BY 3.78 ;\nEND thadl_hold_1\n")
+    assert cell_area("thadl_hold_1", tmp_path) == pytest.approx(10.56 * 3.78)
+
+
+@pytest.mark.parametrize("text, words", [(None, "no LEF"), ("MACRO thadl_hold_1\nEND thadl_hold_1\n", "no SIZE line")])
+def test_cell_area_without_a_good_lef_is_a_characterisation_error(tmp_path, text, words):
+    from thadl.char.library import cell_area
+    if text is not None:
+        (tmp_path / "thadl_hold_1.lef").write_text(text)
+    with pytest.raises(CharError, match=words):
+        cell_area("thadl_hold_1", tmp_path)

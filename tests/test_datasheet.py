@@ -480,3 +480,11 @@ def test_committed_pages_equal_the_generated_ones(tmp_path):
     assert committed == generated
     for name in generated:
         assert (ROOT / "doc" / "cells" / name).read_bytes() == (out / name).read_bytes(), name
+
+
+def test_lef_fault_is_a_datasheet_error(tmp_path):
+    (tmp_path / "thadl_hold_1.lef").write_text("MACRO thadl_hold_1\n  SIZE 10.56 BY wide ;\nEND thadl_hold_1\n")
+    with pytest.raises(DatasheetError, match="not two numbers"):
+        datasheet.cell_size("thadl_hold_1", tmp_path)
+    with pytest.raises(DatasheetError, match="no LEF"):
+        datasheet.kit_size(str(tmp_path))

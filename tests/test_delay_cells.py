@@ -147,27 +147,6 @@ def test_negative_delay_fails():
         dc.figures(dc.read_values(log_text({"dlygate4sd3_1_copy_fall_delay_ps": -3.0})), AREAS)
 
 
-def test_lef_area_from_size():
-    assert dc.lef_area(lef("sg13g2_dlygate4sd3_1"), "sg13g2_dlygate4sd3_1") == pytest.approx(4.32 * 3.78)
-
-
-def test_lef_area_takes_the_named_macro():
-    text = lef("sg13g2_buf_1", "SIZE 1.92 BY 3.78 ;") + lef("sg13g2_dlygate4sd3_1")
-    assert dc.lef_area(text, "sg13g2_dlygate4sd3_1") == pytest.approx(4.32 * 3.78)
-
-
-def test_lef_without_the_macro_fails():
-    with pytest.raises(BenchError, match="no MACRO sg13g2_dlygate4sd3_1"):
-        dc.lef_area(lef("sg13g2_buf_1"), "sg13g2_dlygate4sd3_1")
-
-
-@pytest.mark.parametrize("size, words", [("", "no SIZE line"), ("SIZE 4.32 BY wide ;", "not two numbers"),
-                                         ("SIZE 0 BY 3.78 ;", "SIZE 0 BY 3.78")])
-def test_lef_without_a_good_size_fails(size, words):
-    with pytest.raises(BenchError, match=words):
-        dc.lef_area(lef("thadl_hold_1", size), "thadl_hold_1")
-
-
 def test_missing_lef_file_is_named(tmp_path):
     with pytest.raises(BenchError, match="no LEF .*thadl_hold_1.lef"):
         dc.area("thadl_hold_1", tmp_path)

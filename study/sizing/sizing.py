@@ -19,8 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from thadl import spice  # noqa: E402
 from thadl.bench.delay_cells import (COPY, EDGES, RISE_FALL_LOAD, SLEW_LOADS,  # noqa: E402
-                                      BenchError, area_ratio, lef_area, rise_fall,
-                                      slew_ratio)
+                                      BenchError, area_ratio, rise_fall, slew_ratio)
 from thadl.build import lay_out, solve_limit  # noqa: E402
 from thadl.circuits import MIN_L_NM, MIN_W_NM, CircuitError, length_nm, load  # noqa: E402
 from thadl.layout.draw import write_gds  # noqa: E402
@@ -28,6 +27,7 @@ from thadl.layout.recheck import recheck  # noqa: E402
 from thadl.layout.row import LayoutError, Row  # noqa: E402
 from thadl.stage import stage  # noqa: E402
 from thadl.views import cdl, write_view  # noqa: E402
+from thadl.views.lef import LefError, size  # noqa: E402
 
 GENERATOR = "study/sizing/sizing.py"
 BUILD = ROOT / "build" / "study" / "sizing"
@@ -221,7 +221,11 @@ def drawn_area(drawing):
 
 def kit_areas(kit):
     text = (kit / KIT_LEF).read_text()
-    return {cell: lef_area(text, cell, str(kit / KIT_LEF)) for cell in KIT_CELLS}
+    areas = {}
+    for cell in KIT_CELLS:
+        width, height = size(text, cell, str(kit / KIT_LEF))
+        areas[cell] = width * height
+    return areas
 
 
 # netlists and decks
@@ -524,7 +528,7 @@ def main(argv=None):
             records = COMMANDS[args.command](settings, rows)
             write_csv(records, BUILD / f"{args.command}.csv")
             print_table(records)
-    except (StudyError, BenchError, spice.SpiceError, CircuitError, LayoutError) as error:
+    except (StudyError, BenchError, LefError, spice.SpiceError, CircuitError, LayoutError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

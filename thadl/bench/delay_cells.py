@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from thadl.bench import BenchError, run_folder
+from thadl.views.lef import LefError, file_size
 
 # short name in the deck's values: the cell
 CELLS = {"tgdly4_1": "thadl_tgdly4_1", "hold_1": "thadl_hold_1", "dlygate4sd3_1": "sg13g2_dlygate4sd3_1"}
@@ -46,29 +47,6 @@ def value(values, cell, load, edge, kind):
     return values[name]
 
 
-def lef_size(text, macro, source="the LEF"):
-    """Width and height in um of a macro, from its SIZE line."""
-    block = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text)
-    if not block:
-        raise BenchError(f"{source} has no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block[1], re.M)
-    if not size:
-        raise BenchError(f"MACRO {macro} in {source} has no SIZE line")
-    try:
-        width, height = float(size[1]), float(size[2])
-    except ValueError:
-        raise BenchError(f"MACRO {macro} in {source} has SIZE {size[1]} BY {size[2]}, not two numbers") from None
-    if not (width > 0 and height > 0):
-        raise BenchError(f"MACRO {macro} in {source} has SIZE {size[1]} BY {size[2]}")
-    return width, height
-
-
-def lef_area(text, macro, source="the LEF"):
-    """The area in um2 of a macro, from its SIZE line."""
-    width, height = lef_size(text, macro, source)
-    return width * height
-
-
 def lef_path(cell, root=".", pdk_root=None):
     """cells/lef/CELL.lef for a thadl cell, the kit's LEF for a kit cell."""
     if cell.startswith("sg13g2_"):
@@ -78,16 +56,11 @@ def lef_path(cell, root=".", pdk_root=None):
     return Path(root) / "cells" / "lef" / f"{cell}.lef"
 
 
-def file_size(path, macro):
-    """Width and height in um of a macro, from the LEF file that holds it."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"there is no LEF {path} for {macro}")
-    return lef_size(path.read_text(errors="replace"), macro, str(path))
-
-
 def area(cell, root=".", pdk_root=None):
-    width, height = file_size(lef_path(cell, root, pdk_root), cell)
+    try:
+        width, height = file_size(lef_path(cell, root, pdk_root), cell)
+    except LefError as error:
+        raise BenchError(str(error)) from None
     return width * height
 
 

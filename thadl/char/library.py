@@ -8,13 +8,13 @@ import sys
 import time
 from pathlib import Path
 
-from thadl.bench.delay_cells import BenchError, file_size
 from thadl.char import CharError
 from thadl.char.characterise import collect, grid_of, pin_capacitance, plan, run_jobs
 from thadl.circuits import CircuitError, load
 from thadl.corners import CornerError, corners
 from thadl.liberty import LibertyError, kit_library, number, parse, write_table
 from thadl.stage import stage
+from thadl.views.lef import LefError, file_size
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = "thadl/char/library.py"
@@ -158,7 +158,7 @@ def footprint_faults(library, kit):
 def cell_area(cell, lef_folder):
     try:
         width, height = file_size(Path(lef_folder) / f"{cell}.lef", cell)
-    except BenchError as error:
+    except LefError as error:
         raise CharError(str(error)) from None
     return width * height
 

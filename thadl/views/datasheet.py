@@ -11,10 +11,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from thadl.bench.delay_cells import CELLS as BENCH_CELLS, KIT_LEF, BenchError, file_size
+from thadl.bench.delay_cells import CELLS as BENCH_CELLS, KIT_LEF
 from thadl.circuits import CircuitError, load
 from thadl.corners import LIMITS, CornerError, corners
 from thadl.liberty import LibertyError, kit_library, read, table
+from thadl.views.lef import LefError, file_size
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = "thadl/views/datasheet.py"
@@ -782,14 +783,14 @@ def kit_size(pdk_root):
         raise DatasheetError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
     try:
         return file_size(Path(pdk_root) / KIT_LEF, REFERENCE)
-    except BenchError as error:
+    except LefError as error:
         raise DatasheetError(str(error)) from None
 
 
 def cell_size(cell, folder):
     try:
         return file_size(Path(folder) / f"{cell}.lef", cell)
-    except BenchError as error:
+    except LefError as error:
         raise DatasheetError(str(error)) from None
 
 

@@ -1,10 +1,17 @@
 """LEF abstract from the drawn shapes"""
 
+import re
+from pathlib import Path
+
 import klayout.db as db
 
 from thadl.views import write_view
 
 RAILS = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
 
 
 def um(value):
@@ -62,3 +69,30 @@ def render(drawing, circuit, site="CoreSite", generator="thadl/views/lef.py"):
 
 def write(drawing, circuit, folder):
     return write_view(folder, f"{drawing.cell}.lef", render(drawing, circuit))
+
+
+# reading
+
+def size(text, macro, source="the LEF"):
+    """Width and height in um of a macro, from its SIZE line."""
+    block = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text)
+    if not block:
+        raise LefError(f"{source} has no MACRO {macro}")
+    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block[1], re.M)
+    if not found:
+        raise LefError(f"MACRO {macro} in {source} has no SIZE line")
+    try:
+        width, height = float(found[1]), float(found[2])
+    except ValueError:
+        raise LefError(f"MACRO {macro} in {source} has SIZE {found[1]} BY {found[2]}, not two numbers") from None
+    if not (width > 0 and height > 0):
+        raise LefError(f"MACRO {macro} in {source} has SIZE {found[1]} BY {found[2]}")
+    return width, height
+
+
+def file_size(path, macro):
+    """Width and height in um of a macro, from the LEF file that holds it."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"there is no LEF {path} for {macro}")
+    return size(path.read_text(errors="replace"), macro, str(path))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from thadl.block import FLOP, HOLD_CELL, NAND, BlockError, parse, read
+from thadl.block import FLOP, NAND, BlockError, parse, read
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
@@ -25,7 +25,7 @@ def test_committed_block_counts():
     counts = block.thadl_counts()
     print(f"block: {len(block.instances())} instances, thadl cells {counts}")
     expected = {cell: length for cell, length in block.rings.items()}
-    expected[HOLD_CELL] = expected.get(HOLD_CELL, 0) + block.shift_flops - 1
+    expected[block.hold_cell] = expected.get(block.hold_cell, 0) + block.shift_flops - 1
     assert counts == dict(sorted(expected.items()))
 
 
@@ -104,7 +104,10 @@ def test_verilog_declares_every_net_once():
     ("thadl_tgdly4_1 = 1", "thadl_tgdly4_1 = true", "[rings] thadl_tgdly4_1 must be a whole number"),
     ("thadl_tgdly4_1 = 1", "sg13g2_dlygate4sd3_1 = 1", "[rings] sg13g2_dlygate4sd3_1 is not a cell of the library"),
     ("[divider]", "[dividers]", "must hold exactly [rings], [divider], [shift_register]"),
-    ("flops = 2", "flops = 2\nhold = 1", "[shift_register] must hold flops, not flops, hold"),
+    ("flops = 2", "flops = 2\nhold = 1", "[shift_register] must hold flops, hold_cell, not flops, hold, hold_cell"),
+    ('hold_cell = "thadl_hold_1"\n', "", "[shift_register] must hold flops, hold_cell, not flops"),
+    ('hold_cell = "thadl_hold_1"', 'hold_cell = "sg13g2_dlygate4sd3_1"',
+     "[shift_register] hold_cell 'sg13g2_dlygate4sd3_1' is not a cell of the library"),
     ("thadl_tgdly4_1 = 1\nthadl_hold_1 = 1", "", "[rings] names no delay cell"),
     ("[rings]", "[rings", "cannot read the block description"),
 ])

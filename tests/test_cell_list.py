@@ -1,5 +1,6 @@
 """One list of cells: the circuit descriptions"""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -28,3 +29,46 @@ def test_liberty_holds_exactly_the_described_cells():
         names = sorted(cell.args[0] for cell in read(path).find("cell"))
         print(path.name, names)
         assert names == cells()
+
+
+# cell names typed in the package
+
+def typed_cell_names(folder, names):
+    """(module, line number, name) of every cell name of `names` written out in a module under folder."""
+    pattern = re.compile(r"\b(" + "|".join(re.escape(name) for name in names) + r")\b")
+    found = []
+    for path in sorted(Path(folder).rglob("*.py")):
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            found += [(path, number, match[1]) for match in pattern.finditer(line)]
+    return found
+
+
+def test_no_module_types_a_cell_name():
+    from thadl.bench import delay_cells
+    package = ROOT / "thadl"
+    bench_table = {(package / "bench" / "delay_cells.py", name) for name in delay_cells.CELLS.values()}
+    found = typed_cell_names(package, cells())
+    for path, number, name in found:
+        print(f"{path.relative_to(ROOT)}:{number}: {name}")
+    assert [(path, number, name) for path, number, name in found if (path, name) not in bench_table] == []
+
+
+def test_bench_table_names_described_cells():
+    from thadl.bench import delay_cells
+    for short, cell in delay_cells.CELLS.items():
+        print(short, cell)
+        assert cell in cells() or cell.startswith("sg13g2_")
+        assert cell.removeprefix("thadl_").removeprefix("sg13g2_") == short
+
+
+def test_typed_name_is_found(tmp_path):
+    (tmp_path / "deep").mkdir()
+    (tmp_path / "deep" / "module.py").write_text('"""Module"""\n\nHOLD = "thadl_hold_1"\n')
+    (tmp_path / "clean.py").write_text('"""Clean"""\n\nfrom thadl.circuits import cells\n')
+    found = typed_cell_names(tmp_path, ["thadl_hold_1", "thadl_tgdly4_1"])
+    assert [(path.name, number, name) for path, number, name in found] == [("module.py", 3, "thadl_hold_1")]
+
+
+def test_longer_name_is_not_a_typed_cell_name(tmp_path):
+    (tmp_path / "module.py").write_text('PREFIX = "thadl_hold"\nOTHER = "thadl_hold_10"\n')
+    assert typed_cell_names(tmp_path, ["thadl_hold_1"]) == []

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from thadl.circuits import CircuitError, load
+from thadl.circuits import CircuitError, cells, load
 from thadl.layout.draw import draw, write_gds
 from thadl.views.lef import write as write_lef
 from thadl.layout.place import place
@@ -16,7 +16,6 @@ from thadl.tech import TechError
 from thadl.views.cdl import write as write_cdl
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["thadl_tgdly4_1", "thadl_hold_1"]
 LIMITS = Path(__file__).resolve().parent / "layout" / "solve_limits.toml"
 
 
@@ -59,10 +58,11 @@ def build_cell(cell, row, gds_folder, views_folder, rlimit=RLIMIT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("cells", nargs="*", help="cells to build (default: every described cell)")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--views", default=str(ROOT / "build" / "views"))
     args = parser.parse_args(argv)
+    wanted = args.cells or cells()
     failed = []
     with stage("build of the cells"):
         try:
@@ -70,7 +70,7 @@ def main(argv=None):
         except (TechError, KeyError) as error:
             print(f"build: template or rule table unusable: {error}", file=sys.stderr)
             return 1
-        for cell in args.cells:
+        for cell in wanted:
             try:
                 build_cell(cell, row, args.gds, args.views)
             except (CircuitError, LayoutError, TechError) as error:

@@ -7,10 +7,9 @@ from pathlib import Path
 from thadl.circuits import cells as library_cells
 
 MODULE = "thadl_proving_block"
-HOLD_CELL = "thadl_hold_1"
 NAND = "sg13g2_nand2_1"
 FLOP = "sg13g2_dfrbp_1"
-SECTIONS = {"rings": None, "divider": {"flops"}, "shift_register": {"flops"}}
+SECTIONS = {"rings": None, "divider": {"flops"}, "shift_register": {"flops", "hold_cell"}}
 
 
 class BlockError(Exception):
@@ -29,6 +28,7 @@ class Block:
     rings: dict
     divider_flops: int
     shift_flops: int
+    hold_cell: str
 
     def ports(self):
         ports = [("input", "reset_n"), ("input", "shift_clock"), ("input", "shift_in"), ("output", "shift_out")]
@@ -40,7 +40,7 @@ class Block:
         found = []
         for cell, length in self.rings.items():
             found += ring(cell, length, self.divider_flops)
-        found += shift_register(self.shift_flops)
+        found += shift_register(self.shift_flops, self.hold_cell)
         return found
 
     def thadl_counts(self):
@@ -92,7 +92,7 @@ def ring(cell, length, divider_flops):
     return found
 
 
-def shift_register(flops):
+def shift_register(flops, hold_cell):
     found = []
     data = "shift_in"
     for index in range(flops):
@@ -101,7 +101,7 @@ def shift_register(flops):
             ("CLK", "shift_clock"), ("D", data), ("RESET_B", "reset_n"), ("Q", out), ("Q_N", ""))))
         if index < flops - 1:
             data = f"shift_d_{index + 1}"
-            found.append(Instance(f"shift_hold_{index}", HOLD_CELL, (("A", out), ("X", data))))
+            found.append(Instance(f"shift_hold_{index}", hold_cell, (("A", out), ("X", data))))
     return found
 
 
@@ -135,8 +135,13 @@ def parse(text):
     if not rings:
         raise BlockError("[rings] names no delay cell")
 
+    # check the shift register's hold cell
+    hold_cell = config["shift_register"]["hold_cell"]
+    if hold_cell not in known:
+        raise BlockError(f"[shift_register] hold_cell {hold_cell!r} is not a cell of the library ({', '.join(known)})")
+
     return Block(rings, count("divider", "flops", config["divider"]["flops"], 1),
-                 count("shift_register", "flops", config["shift_register"]["flops"], 2))
+                 count("shift_register", "flops", config["shift_register"]["flops"], 2), hold_cell)
 
 
 def read(path):

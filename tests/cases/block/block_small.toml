@@ -8,3 +8,4 @@ flops = 1
 
 [shift_register]
 flops = 2
+hold_cell = "thadl_hold_1"

@@ -1,8 +1,8 @@
 # Proving block
 
-The proving block puts every row cell of the library on silicon in two kinds of test structure. Each delay cell named in `block.toml` gets a ring oscillator: an sg13g2_nand2_1 whose inputs are the ring's enable pin and its feedback, then the delay cells in series, with the last cell's X fed back to the NAND. The last X also clocks a divider of sg13g2_dfrbp_1 toggle flops (Q_N back to D, Q clocking the next flop), and the divider's last Q drives an output pin. A shift register of sg13g2_dfrbp_1 flops, with one thadl_hold_1 between each pair, is clocked from an input pin.
+The proving block puts every row cell of the library on silicon in two kinds of test structure. Each delay cell named in `block.toml` gets a ring oscillator: an sg13g2_nand2_1 whose inputs are the ring's enable pin and its feedback, then the delay cells in series, with the last cell's X fed back to the NAND. The last X also clocks a divider of sg13g2_dfrbp_1 toggle flops (Q_N back to D, Q clocking the next flop), and the divider's last Q drives an output pin. A shift register of sg13g2_dfrbp_1 flops, with one hold cell (thadl_hold_1) between each pair, is clocked from an input pin.
 
-`block.toml` sets the ring lengths, the divider length and the shift register length. The ring testbench reads the same file.
+`block.toml` sets the ring lengths, the divider length, the shift register length and the shift register's hold cell. The ring testbench reads the same file.
 
 ## Ports
 

@@ -218,3 +218,72 @@ def test_cell_area_without_a_good_lef_is_a_characterisation_error(tmp_path, text
         (tmp_path / "thadl_hold_1.lef").write_text(text)
     with pytest.raises(CharError, match=words):
         cell_area("thadl_hold_1", tmp_path)
+
+
+# rise and fall input capacitance, each under its own name
+
+def filled_tables(rise_capacitance, fall_capacitance):
+    tables = Tables("thadl_hold_1", "typ_1p20V_25C", GRID)
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        setattr(tables, kind, [[0.5, 0.6], [0.7, 0.8]])
+    tables.rise_capacitance = [[rise_capacitance] * 2, [rise_capacitance * 1.2] * 2]
+    tables.fall_capacitance = [[fall_capacitance] * 2, [fall_capacitance * 1.2] * 2]
+    tables.leakage = {"A": 300.0, "!A": 200.0}
+    return tables
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0007, 0.0009), (0.0009, 0.0007)])
+def test_liberty_writes_each_edge_under_its_own_capacitance(rise, fall):
+    from thadl.char.library import cell_group
+    from thadl.circuits import load
+    text = "\n".join(cell_group(load("thadl_hold_1"), filled_tables(rise, fall), 39.92))
+    pin = parse(f"library (l) {{ {text} }}").one("cell", "thadl_hold_1").one("pin", "A")
+    print(f"rise {pin.attribute('rise_capacitance')}, fall {pin.attribute('fall_capacitance')}, "
+          f"mean {pin.attribute('capacitance')}")
+    assert float(pin.attribute("rise_capacitance")) == pytest.approx(rise)
+    assert float(pin.attribute("fall_capacitance")) == pytest.approx(fall)
+    assert float(pin.attribute("capacitance")) == pytest.approx((rise + fall) / 2)
+
+
+def edge_waves(path, rise_charge, fall_charge, late_charge=0.0):
+    """Waveforms of one run as the timing deck writes them: A ramps up and down over the slew of
+    GRID's first point, X follows 2 ns later, the source of A delivers rise_charge while A rises
+    and takes fall_charge back while A falls, and late_charge more arrives just after the rising ramp."""
+    slew = GRID.slews[0]
+    ramp = characterise.ramp_ns(slew, GRID) * 1e-9
+    (rise_start, fall_start), (_, stop) = characterise.windows(slew, GRID)
+    rise_start, fall_start, stop = rise_start * 1e-9, fall_start * 1e-9, stop * 1e-9
+    marks = {0.0, stop, stop + 1e-12}
+    for start in (rise_start, fall_start):
+        marks |= {start, start + ramp / 2, start + ramp, start + ramp + 0.1e-9, start + 2 * ramp + 0.1e-9}
+        marks |= {start + 2e-9 + share * 0.5e-9 for share in (0.0, 0.2, 0.5, 0.8, 1.0)}
+    time = sorted({float(f"{t:.8e}") for t in marks | {n * 0.05e-9 for n in range(int(stop / 0.05e-9) + 1)}})
+
+    def triangle(t, start, width, charge):
+        # a current pulse of the given charge, peaking halfway
+        share = (t - start) / width
+        return 0.0 if not 0 < share < 1 else 2 * charge / width * (1 - abs(2 * share - 1))
+
+    rows = []
+    for t in time:
+        rising = t < fall_start
+        start = rise_start if rising else fall_start
+        a_share = min(max((t - start) / ramp, 0.0), 1.0)
+        a = VDD * (a_share if rising else 1 - a_share)
+        x_share = min(max((t - start - 2e-9) / 0.5e-9, 0.0), 1.0)
+        x = VDD * (x_share if rising else 1 - x_share)
+        # ngspice gives the current into the source's positive node: delivered charge is negative
+        source = -triangle(t, rise_start, ramp, rise_charge) + triangle(t, fall_start, ramp, fall_charge)
+        source -= triangle(t, rise_start + ramp, 0.1e-9, late_charge)
+        rows.append([t, a] + [x, 0.0, source] * len(GRID.loads))
+    return write_waves(path, characterise.vector_names(len(GRID.loads)), rows)
+
+
+@pytest.mark.parametrize("rise_ff, fall_ff", [(1.0, 1.5), (1.5, 1.0)])
+def test_rising_ramp_charge_is_the_rise_capacitance(tmp_path, rise_ff, fall_ff):
+    path = edge_waves(tmp_path / "waves.txt", rise_ff * 1e-15 * VDD, fall_ff * 1e-15 * VDD, late_charge=1e-15)
+    points = characterise.measure_run(path, GRID, GRID.slews[0], VDD, {"A": 0.0, "!A": 0.0})
+    for point in points:
+        print(f"rise {point['rise']['capacitance'] * 1e3:.4f} fF, fall {point['fall']['capacitance'] * 1e3:.4f} fF")
+        assert point["rise"]["capacitance"] == pytest.approx(rise_ff * 1e-3, rel=1e-6)
+        assert point["fall"]["capacitance"] == pytest.approx(fall_ff * 1e-3, rel=1e-6)

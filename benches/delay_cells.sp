@@ -15,10 +15,16 @@ delay_cells: thadl_tgdly4_1 and thadl_hold_1 beside sg13g2_dlygate4sd3_1
 * supply by 14.8 ns, and thadl_hold_1 falling into 300 fF 10.2 ns after A falls. If any
 * X is still 1 % of the supply away when A falls or at the end, the control section prints an Error
 * line, which voids the run.
+* The run ends 5920 steps of 2 ps after the last point of A's drive (at 28.001 ns, the first such
+* point after 28 ns). After a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step
+* and then whole steps, so on a quiet tail its time points lie half a step off the breakpoint's
+* grid, and their sum falls short by rounding. A stop on those points leaves a remainder on which
+* the kit's devices do not converge ("Timestep too small"). A stop on the breakpoint's grid stays
+* half a step clear.
 .param ramp = {96.6p / 0.6}
 .param t_rise = 100p
 .param t_fall = 16n
-.param t_stop = 28n
+.param t_stop = {t_fall + ramp + 5920 * 2p}
 .csparam t_fall = {t_fall}
 
 Vdd vdd 0 {vdd}
@@ -45,10 +51,8 @@ Cdlygate4sd3_1_c23p4f x_dlygate4sd3_1_c23p4f 0 23.4f
 Xdlygate4sd3_1_c300f x_dlygate4sd3_1_c300f a vdd 0 sg13g2_dlygate4sd3_1
 Cdlygate4sd3_1_c300f x_dlygate4sd3_1_c300f 0 300f
 
-* Steps of 2 ps keep each value within 1 ps of a run with 0.5 ps steps. The run ends half a step
-* past t_stop: where the stop time lies on the 2 ps grid, ngspice lands a hair short of it and fails
-* on the remainder ("Timestep too small").
-.tran 2p {t_stop + 1p}
+* Steps of 2 ps keep each value within 1 ps of a run with 0.5 ps steps.
+.tran 2p {t_stop}
 
 .control
 run

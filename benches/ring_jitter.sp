@@ -32,6 +32,7 @@ ring_jitter: rings of the proving block under supply ripple
 .csparam skipped = {skipped}
 .csparam periods = {periods}
 .csparam t_estimate = {t_estimate}
+.csparam t_last_point = {t_enable + edge}
 .csparam threshold = {vdd / 2}
 
 Vreset reset_b 0 PWL(0 0 {t_reset} 0 {t_reset + edge} {vdd})
@@ -56,9 +57,13 @@ Xdlygate4sd3_1_flop q_dlygate4sd3_1 qn_dlygate4sd3_1 ring_dlygate4sd3_1 qn_dlyga
 * jitter within 0.05 ps, of a run with 1 ps steps (the same rings at typ_1p20V_25C over 60 ns).
 * Every device is evaluated at every step whether its ring runs or not, so the run time follows
 * the stop time alone. The stop time is therefore set from a short run without ripple, to the
-* slowest ring's 3 + 50 periods and two more, with 5 % added for the ripple. It is rounded up to a
-* whole ns and then 1 ps is added, because a stop time on the step grid ends ngspice with
-* "Timestep too small".
+* slowest ring's 3 + 50 periods and two more, with 5 % added for the ripple.
+* Each run ends a whole number of 5 ps steps after the last point of the enable's drive. After a
+* breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step and then whole steps, so on a
+* quiet tail its time points lie half a step off the breakpoint's grid, and their sum falls short
+* by rounding. A stop on those points leaves a remainder on which the kit's devices do not
+* converge ("Timestep too small"). A stop on the breakpoint's grid stays half a step clear. The
+* tran line gets six significant digits from $&, which hold that grid up to 999.995 ns.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -66,7 +71,8 @@ set wr_vecnames
 * estimate each ring's period without ripple
 alterparam ripple_on = 0
 reset
-tran 2p $&t_estimate 0 5p
+let t_first = t_last_point + ceil((t_estimate - t_last_point) / 5e-12 - 1e-6) * 5e-12
+tran 2p $&t_first 0 5p
 let t_stop = 0
 foreach ring tgdly4_1 hold_1 dlygate4sd3_1
   unlet first
@@ -80,7 +86,10 @@ foreach ring tgdly4_1 hold_1 dlygate4sd3_1
     let t_stop = needed
   end
 end
-let t_stop = ceil(t_stop * 1e9) * 1e-9 + 1e-12
+let t_stop = t_last_point + ceil((t_stop - t_last_point) / 5e-12 - 1e-6) * 5e-12
+if t_stop > 999e-9
+  echo "Error: the stop time $&t_stop s needs more than the six digits that the tran line gets"
+end
 
 * run every ring with its ripple and write the waveforms
 alterparam ripple_on = 1

@@ -141,6 +141,23 @@ def test_timing_deck_drives_every_load_with_its_own_supply(tmp_path):
     assert f"{ramp_end:.6g}n 1.2" in deck
 
 
+@pytest.mark.parametrize("slew", [0.0186, 0.0966, 2.51])
+def test_timing_deck_ends_on_the_grid_of_its_last_point(tmp_path, slew):
+    import re
+    from thadl.corners import Corner
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt thadl_case A X VDD VSS\n.ends\n")
+    grid = Grid(slews=(slew,), loads=(0.001,), delay_share=0.5, lower_share=0.2, upper_share=0.8)
+    deck = characterise.timing_deck("thadl_case", ["A", "X", "VDD", "VSS"], netlist,
+                                    Corner("typ_1p20V_25C", "tt", 1.2, 25.0), grid, slew)
+    last_point = float(re.search(r"pwl\(.* (\S+)n 0\)", deck)[1])
+    step, stop, maximum = re.search(r"^tran (\S+)n (\S+)n 0 (\S+)n$", deck, re.M).groups()
+    steps = (float(stop) - last_point) / float(maximum)
+    print(f"slew {slew} ns: last point {last_point} ns, stop {stop} ns, {steps:.6f} steps of {maximum} ns")
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert float(stop) >= characterise.windows(slew, grid)[1][1] + characterise.MAX_STEP_NS
+
+
 def test_ports_other_than_a_buffer_fail(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt thadl_case Y A B VDD VSS\n.ends\n")

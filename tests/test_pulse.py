@@ -72,10 +72,21 @@ def test_unknown_polarity_fails():
         pulse.drive(1.0, "up", 1.2)
 
 
-def test_stop_is_off_the_step_grid():
-    stop = pulse.stop_ps(4.1)
-    assert stop - int(stop) == pytest.approx(pulse.STOP_OFFSET_PS)
-    assert stop > (pulse.START_NS + pulse.RAMP_NS + 4.1 + pulse.SETTLE_NS) * 1000
+@pytest.mark.parametrize("width", [4.1, 1.249, 0.05])
+def test_stop_is_on_the_grid_of_the_drive_and_after_the_settling_time(width):
+    points = pulse.drive(width, "high", 1.2)
+    stop = pulse.stop_ns(points, width)
+    steps = (stop - round(points[-1][0], 6)) * 1000 / pulse.STEP_PS
+    print(f"{width} ns: last point {points[-1][0]:.6f} ns, stop {stop:.6f} ns, {steps:.6f} steps")
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert stop >= pulse.START_NS + pulse.RAMP_NS + width + pulse.SETTLE_NS - 1e-9
+    assert stop < pulse.START_NS + pulse.RAMP_NS + width + pulse.SETTLE_NS + pulse.STEP_PS / 1000
+
+
+def test_deck_ends_on_the_stop_and_measures_one_step_before():
+    text = pulse.deck("thadl_fake", TYPICAL, 4.1, "high", ["A", "X", "VDD", "VSS"])
+    assert ".tran 1p 10.461000n" in text
+    assert "x_end find v(x) at=10.460000n" in text
 
 
 def test_deck_names_the_pulse_and_measures_a_delay_only_when_asked():

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from thadl import spice
 from thadl.circuits import CircuitError, load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,8 +124,10 @@ def test_bench_is_that_of_the_sign_off_deck():
     assert sizing.RAMP == pytest.approx(96.6e-12 / 0.6)
     assert number(params["t_rise"]) == pytest.approx(sizing.T_RISE)
     assert number(params["t_fall"]) == pytest.approx(sizing.T_FALL)
-    assert number(params["t_stop"]) == pytest.approx(sizing.T_STOP)
     step = re.search(r"^\.tran (\S+)", text, re.M)[1]
     assert number(step) == pytest.approx(sizing.STEP)
+    count = int(re.fullmatch(r"\{t_fall \+ ramp \+ (\d+) \* 2p\}", params["t_stop"])[1])
+    deck_stop = sizing.T_FALL + sizing.RAMP + count * number(step)
+    assert deck_stop == pytest.approx(spice.stop_time(sizing.T_FALL + sizing.RAMP, sizing.T_STOP, sizing.STEP))
     loads = sorted({number(word) for word in re.findall(r"^C\w+ \S+ 0 (\S+)$", text, re.M)})
     assert loads == pytest.approx(sorted(value for value in sizing.LOADS.values() if value))

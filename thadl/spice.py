@@ -1,5 +1,6 @@
 """ngspice runs with the kit's models"""
 
+import math
 import os
 import re
 import shutil
@@ -53,3 +54,19 @@ def run(deck, folder, files=None):
         reason = fault.group(0).strip() if fault else f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed in {folder} ({reason}); see {log}")
     return folder
+
+
+def stop_time(breakpoint, needed, step):
+    """End of a transient run: the first whole number of maximum steps after the sources' last
+    breakpoint that reaches `needed`. All three are in one unit."""
+    # After a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step and then whole
+    # steps, so on a quiet tail its time points lie half a step off the breakpoint's own grid.
+    # Thousands of steps summed fall short of their exact value by rounding, and a time point that
+    # lands that little before the stop leaves a remainder on which the kit's devices do not
+    # converge ("Timestep too small"). A stop on the breakpoint's grid stays half a step clear.
+    if not step > 0:
+        raise SpiceError(f"a time step of {step!r} is not above zero")
+    if not needed >= breakpoint:
+        raise SpiceError(f"the run must reach {needed!r}, which is before the last breakpoint {breakpoint!r}")
+    count = math.ceil((needed - breakpoint) / step - 1e-9)
+    return breakpoint + count * step

@@ -268,9 +268,9 @@ def deck(cell, ports, corner, setting, include):
         else:
             lines.append(f"C{load} x_{load} 0 {capacitance:g}")
 
-    # Stop half a step past T_STOP. A stop time on the step grid ends in "Timestep too small",
-    # because ngspice lands a hair short of it and cannot take the remainder.
-    lines += ["", ".control", "set num_threads=1", f"tran {STEP:g} {T_STOP + STEP / 2:g}"]
+    # end on the step grid of the last point of A's drive
+    stop = spice.stop_time(float(f"{T_FALL + RAMP:g}"), T_STOP, STEP)
+    lines += ["", ".control", "set num_threads=1", f"tran {STEP:g} {stop:.6e}"]
     for load in LOADS:
         node = f"v(x_{load})"
         for edge in EDGES:

@@ -27,7 +27,6 @@ LOAD_PF = 0.0234
 START_NS = 0.2
 SETTLE_NS = 6.0
 STEP_PS = 1
-STOP_OFFSET_PS = 0.3
 SETTLED = 0.01
 WIDTH_TOLERANCE_NS = 0.0002
 
@@ -84,13 +83,10 @@ def drive(width, polarity, vdd):
     return points
 
 
-def stop_ps(width):
-    """End of the run in ps, off the step grid."""
-    # A stop on the 1 ps grid, or half a step past it, can end in "Timestep too small", because ngspice
-    # lands a hair short of it. The grid had moved by half a step in the run of a 4.1 ns pulse, so the
-    # stop lies 0.3 ps past the grid instead.
-    end = START_NS + RAMP_NS + width + SETTLE_NS
-    return math.ceil(end * 1000 / STEP_PS) * STEP_PS + STOP_OFFSET_PS
+def stop_ns(points, width):
+    """End of the run in ns, on the step grid of the last point of A's drive."""
+    last_point = round(points[-1][0], 6)
+    return round(spice.stop_time(last_point, START_NS + RAMP_NS + width + SETTLE_NS, STEP_PS / 1000), 6)
 
 
 def deck(cell, setting, width, polarity, ports, delay=False):
@@ -99,9 +95,10 @@ def deck(cell, setting, width, polarity, ports, delay=False):
     nets = {"A": "a", "X": "x", "VDD": "vdd", "VSS": "0"}
     if sorted(ports) != sorted(nets):
         raise PulseError(f"{cell} has ports {' '.join(ports)}, not A X VDD VSS")
-    points = " ".join(f"{time:.6f}n {volts:.6g}" for time, volts in drive(width, polarity, vdd))
-    stop = stop_ps(width)
-    last = stop - STOP_OFFSET_PS
+    points = drive(width, polarity, vdd)
+    stop = stop_ns(points, width)
+    last = stop - STEP_PS / 1000
+    points = " ".join(f"{time:.6f}n {volts:.6g}" for time, volts in points)
     first, second = ("rise", "fall") if polarity == "high" else ("fall", "rise")
     extreme = "max" if polarity == "high" else "min"
     lines = [f"pulse: {cell}, {polarity} pulse of {width:.6f} ns at {setting.name}",
@@ -113,14 +110,14 @@ def deck(cell, setting, width, polarity, ports, delay=False):
              f"Xcell {' '.join(nets[port] for port in ports)} {cell}",
              f"Cload x 0 {LOAD_PF:g}p",
              "",
-             f".tran {STEP_PS}p {stop:g}p",
+             f".tran {STEP_PS}p {stop:.6f}n",
              "",
              ".control",
              "run",
              f"meas tran a_width trig v(a) val={middle:g} {first}=1 targ v(a) val={middle:g} {second}=1",
              f"meas tran x_start find v(x) at={START_NS:g}n",
-             f"meas tran x_extreme {extreme} v(x) from={START_NS:g}n to={last:g}p",
-             f"meas tran x_end find v(x) at={last:g}p",
+             f"meas tran x_extreme {extreme} v(x) from={START_NS:g}n to={last:.6f}n",
+             f"meas tran x_end find v(x) at={last:.6f}n",
              *([f"meas tran delay trig v(a) val={middle:g} {first}=1 targ v(x) val={middle:g} {first}=1"] if delay else []),
              *(f'echo "{name} = $&{name[:-2]}"' for name in VALUES + ((DELAY,) if delay else ())),
              ".endc",

@@ -1,6 +1,7 @@
 """Hold repair runs: run list, report, judgement and comparison"""
 
 import os
+import re
 import stat
 from dataclasses import replace
 from pathlib import Path
@@ -328,3 +329,289 @@ def test_missing_library_liberty_fails(tmp_path):
 def test_library_lef_folder_without_lef_fails(tmp_path):
     with pytest.raises(HoldRepairError, match="no thadl LEF"):
         hold_repair.inputs(RUNS["long_hold_cells"], os.environ, tmp_path, ROOT / "cells" / "lib" / "thadl_typ_1p20V_25C.lib")
+
+
+# ORFS runs
+
+CASES = ROOT / "tests" / "cases" / "hold_repair"
+FLOW_RUNS = {run.name: run for run in CONFIG.flow.runs}
+PROBE_TEXT = (CASES / "grt_probe.txt").read_text()
+CASE_RUN = Path("/run/pre_cts_only")
+CASE_HOOKS = [("PRE_CTS_TCL", CASE_RUN / "disable_pruning.tcl"),
+              ("PRE_GLOBAL_ROUTE_TCL", CASE_RUN / "grt_probe.tcl")]
+GRT_REPAIR = "repair_timing -setup_margin 0 -hold_margin 0 -repair_tns 100 -skip_vt_swap -verbose"
+CTS_REPAIR = GRT_REPAIR.replace("-verbose", "-match_cell_footprint -verbose")
+
+
+def test_committed_orfs_runs():
+    assert CONFIG.flow.path == "long" and CONFIG.flow.variables == ("SKIP_VT_SWAP=1",)
+    assert list(FLOW_RUNS) == ["pre_cts_only", "pre_and_post_cts"]
+    assert FLOW_RUNS["pre_and_post_cts"].hooks == (("PRE_CTS_TCL", "disable_pruning.tcl"),
+                                                   ("POST_CTS_TCL", "enable_pruning.tcl"))
+    assert (FLOW_RUNS["pre_cts_only"].cts_inserts, FLOW_RUNS["pre_cts_only"].grt_chooses) == ("thadl_hold_1", None)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('path = "long"\ndie', 'path = "longer"\ndie', "orfs.path is 'longer', not one of"),
+    ("die_area_um = [0, 0, 100, 100]", "die_area_um = [0, 0, 100]", r"not \[x1, y1, x2, y2\]"),
+    ("die_area_um = [0, 0, 100, 100]", "die_area_um = [100, 0, 0, 100]", "not a rectangle"),
+    ("die_area_um = [0, 0, 100, 100]", 'die_area_um = [0, 0, "100", 100]', "not a number"),
+    ("core_area_um = [20, 20, 80, 80]", "core_area_um = [20, 20, 120, 80]", "not inside the die area"),
+    ("place_density = 0.3", "place_density = 1.3", "not above 0 and at most 1"),
+    ("place_density = 0.3", 'place_density = "0.3"', "not a number"),
+    ('variables = ["SKIP_VT_SWAP=1"]', 'variables = "SKIP_VT_SWAP=1"', "not a list"),
+    ('variables = ["SKIP_VT_SWAP=1"]', 'variables = ["SKIP_VT_SWAP 1"]', "not VARIABLE=value"),
+    ('variables = ["SKIP_VT_SWAP=1"]', 'variables = ["skip_vt_swap=1"]', "not VARIABLE=value"),
+    ('variables = ["SKIP_VT_SWAP=1"]', 'variables = ["NUM_CORES=4"]', "which the runs set themselves"),
+    ('variables = ["SKIP_VT_SWAP=1"]', 'variables = ["PRE_GLOBAL_ROUTE_TCL=x.tcl"]', "the runs set themselves"),
+    ('name = "pre_cts_only"', 'name = "long_hold_cells"', "taken by another run"),
+    ('name = "pre_cts_only"', 'name = "orfs_place"', "taken by another run"),
+    ('name = "pre_cts_only"', 'name = "pre_and_post_cts"', "taken by another run"),
+    ('name = "pre_cts_only"', 'name = "pre cts"', "not a word"),
+    ('hooks = ["PRE_CTS_TCL=disable_pruning.tcl"]', 'hooks = []', "not a list of hooks"),
+    ('hooks = ["PRE_CTS_TCL=disable_pruning.tcl"]', 'hooks = ["PRE_GLOBAL_ROUTE_TCL=disable_pruning.tcl"]',
+     "not one of the hooks"),
+    ('hooks = ["PRE_CTS_TCL=disable_pruning.tcl"]', 'hooks = ["PRE_CTS_TCL=nothing.tcl"]', "is no file"),
+    ('"POST_CTS_TCL=enable_pruning.tcl"', '"PRE_CTS_TCL=enable_pruning.tcl"', "a hook is given twice"),
+    ('grt_chooses = "kit"', 'grt_chooses = ""', "grt_chooses is '', not a cell name"),
+    ('cts_inserts = "thadl_hold_1"\n\n', "cts_inserts = 1\n\n", "cts_inserts is 1, not a cell name"),
+])
+def test_garbled_orfs_run_list_fails(old, new, message):
+    assert old in RUN_LIST
+    with pytest.raises(HoldRepairError, match=message):
+        hold_repair.load_runs(RUN_LIST.replace(old, new, 1))
+
+
+def test_run_list_without_orfs_runs_fails():
+    before, _ = RUN_LIST.split("\n[orfs]\n")
+    with pytest.raises(HoldRepairError, match=r"has no \[orfs\] table"):
+        hold_repair.load_runs(before)
+    before, _ = RUN_LIST.split("\n[[orfs.run]]\n", 1)
+    with pytest.raises(HoldRepairError, match=r"has no \[\[orfs.run\]\] entry"):
+        hold_repair.load_runs(before)
+
+
+def test_orfs_inputs():
+    text = hold_repair.netlist(output=True)
+    assert "module hold_path (clk, q);" in text and "  output q;" in text and ".Q(q)" in text
+    assert "captured," not in text and "module hold_path (clk);" in hold_repair.netlist()
+    config = hold_repair.flow_config(CONFIG, Path("/run/orfs_place"), [Path("/views/thadl_hold_1.lef")],
+                                     Path("/views/thadl_typ_1p20V_25C.lib"))
+    assert "export DIE_AREA = 0 0 100 100\n" in config and "export CORE_AREA = 20 20 80 80\n" in config
+    assert "export SYNTH_NETLIST_FILES = /run/orfs_place/netlist.v\n" in config
+    assert "export ADDITIONAL_TYP_LIBS = /views/thadl_typ_1p20V_25C.lib\n" in config
+
+
+def test_flow_environment_leaves_out_orfs_variables_and_make_flags():
+    flow_home = Path(os.environ["FLOW_HOME"])
+    environ = {"PATH": "/bin", "PLATFORM": "nokit", "SKIP_CTS_REPAIR_TIMING": "1", "MAKEFLAGS": "-j2",
+               "MAKELEVEL": "1", "PDK_ROOT": "/pdk"}
+    assert hold_repair.flow_environment(environ, flow_home) == {"PATH": "/bin", "PDK_ROOT": "/pdk"}
+    with pytest.raises(HoldRepairError, match="no file"):
+        hold_repair.flow_environment(environ, flow_home / "nothing")
+
+
+# stage logs
+
+def test_repair_lines_of_the_case():
+    assert hold_repair.repair_line((CASES / "cts.log").read_text(), "cts.log") == CTS_REPAIR
+    assert hold_repair.repair_line((CASES / "grt.log").read_text(), "grt.log") == GRT_REPAIR
+
+
+@pytest.mark.parametrize("extra, count", [
+    ("", 1),
+    ("Took 6 seconds: repair_timing -verbose\nrepair_timing_helper\n  repair_timing -verbose\n", 1),
+    (f"{GRT_REPAIR}\n", 2),
+    ("repair_timing\n", 2),
+])
+def test_repair_line_counts_only_logged_commands(extra, count):
+    text = (CASES / "grt.log").read_text() + extra
+    if count == 1:
+        assert hold_repair.repair_line(text, "grt.log") == GRT_REPAIR
+    else:
+        with pytest.raises(HoldRepairError, match=f"holds {count} repair_timing commands"):
+            hold_repair.repair_line(text, "grt.log")
+
+
+def test_log_without_a_repair_fails():
+    text = "\n".join(line for line in (CASES / "cts.log").read_text().splitlines() if "repair_timing " not in line)
+    with pytest.raises(HoldRepairError, match="holds 0 repair_timing commands"):
+        hold_repair.repair_line(text, "cts.log")
+
+
+@pytest.mark.parametrize("path, passes", [
+    (CASE_RUN / "disable_pruning.tcl", True),
+    (CASE_RUN / "enable_pruning.tcl", False),
+    (Path("/run/pre_cts_only/disable_pruning"), False),
+])
+def test_hook_must_show_in_its_stage_log(path, passes):
+    text = (CASES / "cts.log").read_text()
+    if passes:
+        hold_repair.check_sourced(text, path, "cts.log")
+    else:
+        with pytest.raises(HoldRepairError, match="did not run that hook"):
+            hold_repair.check_sourced(text, path, "cts.log")
+
+
+# probe report
+
+def probe(text=PROBE_TEXT):
+    return hold_repair.read_probe(text, "grt_probe.txt")
+
+
+def test_probe_of_the_case():
+    pruning, buffer, instances = probe()
+    assert pruning is True and buffer == "thadl_hold_1"
+    assert len(instances) == 10 and ("hold5", "thadl_hold_1") in instances
+    assert probe(PROBE_TEXT.replace("pruning true", "pruning false"))[0] is False
+
+
+@pytest.mark.parametrize("prefix, message", [
+    ("disable_buffer_pruning ", "has no disable_buffer_pruning"),
+    ("hold_buffer ", "has no hold_buffer"),
+    ("instance ", "has no instance"),
+    ("end", "does not end with 'end'"),
+])
+def test_probe_without_a_line_fails(prefix, message):
+    text = "\n".join(line for line in PROBE_TEXT.splitlines() if not line.startswith(prefix)) + "\n"
+    with pytest.raises(HoldRepairError, match=message):
+        probe(text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("disable_buffer_pruning true", "disable_buffer_pruning yes", "'yes', not true or false"),
+    ("disable_buffer_pruning true", "disable_buffer_pruning", "'', not true or false"),
+    ("disable_buffer_pruning true", "-disable_buffer_pruning:            true", "cannot be read"),
+    ("disable_buffer_pruning true", "disable_buffer_pruning true\ndisable_buffer_pruning false", "given twice"),
+    ("hold_buffer thadl_hold_1", "hold_buffer thadl_hold_1 sg13g2_dlygate4sd3_1", "holds 2 words"),
+    ("hold_buffer thadl_hold_1", "hold_buffer thadl_hold_1\nhold_buffer thadl_hold_1", "given twice"),
+    ("instance hold5 thadl_hold_1", "instance hold5", "cannot be read"),
+    ("instance hold5 thadl_hold_1", "instance hold5 thadl_hold_1\n", "is empty"),
+])
+def test_garbled_probe_fails(old, new, message):
+    assert old in PROBE_TEXT
+    with pytest.raises(HoldRepairError, match=message):
+        probe(PROBE_TEXT.replace(old, new, 1))
+
+
+def test_empty_probe_fails():
+    with pytest.raises(HoldRepairError, match="does not end with 'end'"):
+        probe("")
+
+
+# one ORFS run from its folder
+
+def flow_folder(folder, drop=None):
+    """A run folder holding the case logs and probe report where ORFS writes them, less one."""
+    logs, reports = hold_repair.flow_folders(folder)
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    for target, case in ((logs / "4_1_cts.log", "cts.log"), (logs / "5_1_grt.log", "grt.log"),
+                         (reports / "grt_probe.txt", "grt_probe.txt")):
+        if case != drop:
+            target.write_text((CASES / case).read_text())
+    return folder
+
+
+def test_orfs_run_from_the_case(tmp_path):
+    found = hold_repair.read_flow(FLOW_RUNS["pre_cts_only"], flow_folder(tmp_path), CASE_HOOKS)
+    assert (found.cts_repair, found.grt_repair) == (CTS_REPAIR, GRT_REPAIR)
+    assert (found.pruning_disabled, found.hold_buffer) == (True, "thadl_hold_1")
+    assert hold_repair.hold_cells(found, CONFIG) == ["thadl_hold_1"]
+    assert hold_repair.judge_flow(FLOW_RUNS["pre_cts_only"], CONFIG, found) == []
+
+
+@pytest.mark.parametrize("drop", ["cts.log", "grt.log", "grt_probe.txt"])
+def test_orfs_run_without_a_file_fails(tmp_path, drop):
+    with pytest.raises(HoldRepairError, match="run pre_cts_only: no file"):
+        hold_repair.read_flow(FLOW_RUNS["pre_cts_only"], flow_folder(tmp_path, drop), CASE_HOOKS)
+
+
+def test_orfs_run_whose_hook_did_not_run_fails(tmp_path):
+    hooks = [*CASE_HOOKS, ("POST_CTS_TCL", CASE_RUN / "enable_pruning.tcl")]
+    with pytest.raises(HoldRepairError, match="4_1_cts.log does not show 'source /run/pre_cts_only/enable"):
+        hold_repair.read_flow(FLOW_RUNS["pre_cts_only"], flow_folder(tmp_path), hooks)
+
+
+def flow_report(cells=("thadl_hold_1",), buffer="thadl_hold_1", pruning=True):
+    instances = [("launch", "sg13g2_dfrbp_1"), ("capture", "sg13g2_dfrbp_1"), ("clkbuf_0_clk", "sg13g2_buf_2")]
+    instances += [(f"hold{number}", cell) for number, cell in enumerate(cells, start=1)]
+    return hold_repair.FlowReport(CTS_REPAIR, GRT_REPAIR, pruning, buffer, instances)
+
+
+@pytest.mark.parametrize("name, cells, buffer, message", [
+    ("pre_cts_only", ["thadl_hold_1"], "thadl_hold_1", None),
+    ("pre_cts_only", ["thadl_hold_1"], "sg13g2_dlygate4sd3_1", None),        # not judged, only recorded
+    ("pre_cts_only", [], "thadl_hold_1", "the CTS repair inserted no hold cell"),
+    ("pre_cts_only", ["thadl_hold_1", "sg13g2_dlygate4sd3_1"], "thadl_hold_1",
+     "the CTS repair inserted sg13g2_dlygate4sd3_1, not thadl_hold_1"),
+    ("pre_cts_only", ["thadl_tgdly4_1"], "thadl_hold_1", "inserted thadl_tgdly4_1"),
+    ("pre_and_post_cts", ["thadl_hold_1"], "sg13g2_dlygate4sd3_1", None),
+    ("pre_and_post_cts", ["thadl_hold_1"], "sg13g2_dlygate4sd1_1", None),
+    ("pre_and_post_cts", ["thadl_hold_1"], "thadl_hold_1", "global route stage is thadl_hold_1, not sg13g2_dly"),
+    ("pre_and_post_cts", ["thadl_hold_1"], "sg13g2_buf_1", "global route stage is sg13g2_buf_1, not sg13g2_dly"),
+])
+def test_judgement_of_an_orfs_run(name, cells, buffer, message):
+    found = hold_repair.judge_flow(FLOW_RUNS[name], CONFIG, flow_report(cells, buffer))
+    print(found)
+    assert (found == []) if message is None else any(message in fault for fault in found)
+
+
+# running ORFS
+
+def fake_make(folder, body):
+    """A folder with a make script of the given body and the real openroad, for the PATH."""
+    path = Path(folder) / "make"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return {**os.environ, "PATH": f"{folder}:{os.environ['PATH']}"}
+
+
+def test_make_that_fails_names_the_folder(tmp_path):
+    environ = fake_make(tmp_path, "echo 'Error 2' >&2; exit 2")
+    message = re.escape(f"ORFS placement: make exited with 2 in {tmp_path / 'out'}")
+    with pytest.raises(HoldRepairError, match=message):
+        hold_repair.place_flow(CONFIG, tmp_path / "out", environ)
+    assert "Error 2" in (tmp_path / "out" / "orfs_place" / "make.log").read_text()
+
+
+def test_make_that_hangs_is_stopped(tmp_path, monkeypatch):
+    monkeypatch.setattr(hold_repair, "ORFS_TIMEOUT_S", 1)
+    environ = fake_make(tmp_path, "sleep 30")
+    with pytest.raises(HoldRepairError, match="make did not finish in 1 s in"):
+        hold_repair.run_make([str(tmp_path / "make")], tmp_path, environ, "ORFS placement")
+
+
+def test_orfs_run_without_a_placed_design_fails(tmp_path):
+    environ = fake_make(tmp_path, "exit 0")
+    setup = hold_repair.place_flow(CONFIG, tmp_path / "out", environ)
+    assert "SKIP_VT_SWAP=1" in setup.arguments and "NUM_CORES=1" in setup.arguments
+    with pytest.raises(HoldRepairError, match="run pre_cts_only: no placed design"):
+        hold_repair.run_flow(FLOW_RUNS["pre_cts_only"], setup, tmp_path / "out")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"FLOW_HOME": ""}, "FLOW_HOME is not set"),
+    ({"FLOW_HOME": "/nokit"}, "ORFS: no file /nokit/Makefile"),
+    ({"PATH": "/nokit"}, "make is not on the PATH"),
+])
+def test_orfs_without_its_tools_fails(tmp_path, change, message):
+    with pytest.raises(HoldRepairError, match=message):
+        hold_repair.place_flow(CONFIG, tmp_path, {**os.environ, **change})
+
+
+def test_orfs_without_library_views_fails(tmp_path):
+    with pytest.raises(HoldRepairError, match="no thadl LEF"):
+        hold_repair.place_flow(CONFIG, tmp_path, os.environ, tmp_path)
+    with pytest.raises(HoldRepairError, match="ORFS: no file"):
+        hold_repair.place_flow(CONFIG, tmp_path, os.environ, ROOT / "cells" / "lef", tmp_path / "absent.lib")
+
+
+def test_command_fails_when_orfs_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", fake_make(tmp_path, "exit 2")["PATH"])
+    assert hold_repair.main(["--out", str(tmp_path / "out")]) == 1
+    output = capsys.readouterr()
+    assert f"make exited with 2 in {tmp_path / 'out' / 'orfs_place'}" in output.out
+    assert "FAILED: pre_cts_only, pre_and_post_cts" in output.err
+    results = (tmp_path / "out" / "results.toml").read_text()
+    assert "[orfs.pre_cts_only]" in results and "passed = false" in results

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tomllib
@@ -39,6 +40,17 @@ REPAIR_OPTION = re.compile(r"^\s*lappend\s+repair_options\b")
 # OpenSTA gives 1e30 s as the slack of an endpoint that no path reaches
 NO_PATH_NS = 1e6
 
+ORFS_PLATFORM = "ihp-sg13g2"
+ORFS_HOOKS = {"PRE_CTS_TCL": "cts", "POST_CTS_TCL": "cts", "POST_GLOBAL_ROUTE_TCL": "grt"}
+ORFS_LOGS = {"cts": "4_1_cts.log", "grt": "5_1_grt.log"}
+ORFS_SET = ("DESIGN_CONFIG", "WORK_HOME", "NUM_CORES", "OPENROAD_EXE", "PRE_GLOBAL_ROUTE_TCL", *ORFS_HOOKS)
+ORFS_TIMEOUT_S = 900
+PROBE = "grt_probe.tcl"
+PROBE_REPORT = "grt_probe.txt"
+PLACE_FOLDER = "orfs_place"
+LIBRARY_PREFIX = "thadl_"
+REPAIR_LINE = re.compile(r"^repair_timing(\s|$)")
+
 
 class HoldRepairError(Exception):
     pass
@@ -63,6 +75,24 @@ class Run:
     smaller_than: str = None
 
 
+@dataclass(frozen=True)
+class FlowRun:
+    name: str
+    hooks: tuple              # (variable, file of SCRIPTS)
+    cts_inserts: str = None
+    grt_chooses: str = None
+
+
+@dataclass
+class Flow:
+    path: str
+    die_area_um: tuple
+    core_area_um: tuple
+    place_density: float
+    variables: tuple          # VARIABLE=value, for every make call
+    runs: list
+
+
 @dataclass
 class Config:
     period_ns: float
@@ -70,6 +100,16 @@ class Config:
     kit_delay_cells: list
     paths: dict
     runs: list
+    flow: Flow = None
+
+
+@dataclass
+class FlowReport:
+    cts_repair: str
+    grt_repair: str
+    pruning_disabled: bool    # at the start of the global route stage
+    hold_buffer: str          # at the start of the global route stage
+    instances: list           # (instance, cell) at the start of the global route stage
 
 
 @dataclass
@@ -176,20 +216,95 @@ def load_runs(text, source="the run list"):
         if other is None or other is run or other.path != run.path:
             raise HoldRepairError(f"{source}: run {run.name} is compared with {run.smaller_than!r}, "
                                   f"which is no other run of path {run.path}")
-    return Config(period, dont_use, kit_cells, paths, runs)
+    flow = load_flow(data.get("orfs"), paths, {run.name for run in runs}, source)
+    return Config(period, dont_use, kit_cells, paths, runs, flow)
+
+
+def assignment(value, what):
+    """NAME and value of a NAME=value word, NAME in capitals."""
+    match = re.fullmatch(r"([A-Z][A-Z0-9_]*)=(\S+)", value) if isinstance(value, str) else None
+    if match is None:
+        raise HoldRepairError(f"{what} holds {value!r}, not VARIABLE=value")
+    return match.groups()
+
+
+def area_of(value, what):
+    if not isinstance(value, list) or len(value) != 4:
+        raise HoldRepairError(f"{what} is {value!r}, not [x1, y1, x2, y2]")
+    x1, y1, x2, y2 = (number_of(corner, what) for corner in value)
+    if not (0 <= x1 < x2 and 0 <= y1 < y2):
+        raise HoldRepairError(f"{what} is {value!r}, not a rectangle from its lower left corner")
+    return x1, y1, x2, y2
+
+
+def load_flow(data, paths, names, source):
+    where = f"{source}: orfs"
+    if not isinstance(data, dict):
+        raise HoldRepairError(f"{source} has no [orfs] table")
+    if data.get("path") not in paths:
+        raise HoldRepairError(f"{where}.path is {data.get('path')!r}, not one of {sorted(paths)}")
+    die = area_of(data.get("die_area_um"), f"{where}.die_area_um")
+    core = area_of(data.get("core_area_um"), f"{where}.core_area_um")
+    if not (die[0] <= core[0] and die[1] <= core[1] and core[2] <= die[2] and core[3] <= die[3]):
+        raise HoldRepairError(f"{where}: the core area {core} is not inside the die area {die}")
+    density = number_of(data.get("place_density"), f"{where}.place_density")
+    if not 0 < density <= 1:
+        raise HoldRepairError(f"{where}.place_density is {density:g}, not above 0 and at most 1")
+
+    # check the variables of every make call
+    variables = data.get("variables")
+    if not isinstance(variables, list):
+        raise HoldRepairError(f"{where}.variables is {variables!r}, not a list")
+    for value in variables:
+        name, _ = assignment(value, f"{where}.variables")
+        if name in ORFS_SET:
+            raise HoldRepairError(f"{where}.variables sets {name}, which the runs set themselves")
+
+    # check each run and its hooks
+    runs = []
+    entries = data.get("run")
+    if not isinstance(entries, list) or not entries:
+        raise HoldRepairError(f"{source} has no [[orfs.run]] entry")
+    for number, entry in enumerate(entries, start=1):
+        name = entry.get("name")
+        what = f"{where} run {name or number}"
+        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
+            raise HoldRepairError(f"{what}: name is {name!r}, not a word")
+        if name in names or name == PLACE_FOLDER:
+            raise HoldRepairError(f"{what}: the name is taken by another run or folder")
+        names = names | {name}
+        hooks = entry.get("hooks")
+        if not isinstance(hooks, list) or not hooks:
+            raise HoldRepairError(f"{what}: hooks is {hooks!r}, not a list of hooks")
+        found = [assignment(value, f"{what}: hooks") for value in hooks]
+        for variable, file in found:
+            if variable not in ORFS_HOOKS:
+                raise HoldRepairError(f"{what}: {variable} is not one of the hooks {sorted(ORFS_HOOKS)}")
+            if not (SCRIPTS / file).is_file():
+                raise HoldRepairError(f"{what}: hook {file!r} is no file in {SCRIPTS}")
+        if len({variable for variable, _ in found}) != len(found):
+            raise HoldRepairError(f"{what}: a hook is given twice")
+        for key in ("cts_inserts", "grt_chooses"):
+            if key in entry and (not isinstance(entry[key], str) or not entry[key]):
+                raise HoldRepairError(f"{what}: {key} is {entry[key]!r}, not a cell name")
+        runs.append(FlowRun(name, tuple(found), entry.get("cts_inserts"), entry.get("grt_chooses")))
+    return Flow(data["path"], die, core, density, tuple(variables), runs)
 
 
 # inputs of one run
 
-def netlist():
+def netlist(output=False):
+    """The path; ORFS removes logic that reaches no output, so its netlist has captured as port q."""
+    ports, captured = ("clk, q", "q") if output else ("clk", "captured")
     return "\n".join([
         "// Hold repair path: written by thadl/block/hold_repair.py",
-        f"module {TOP} (clk);",
+        f"module {TOP} ({ports});",
         "  input clk;",
-        "  wire high, launched, launched_n, captured, captured_n;",
+        *(["  output q;"] if output else []),
+        f"  wire high, launched, launched_n, {'' if output else 'captured, '}captured_n;",
         "  sg13g2_tiehi tie (.L_HI(high));",
         "  sg13g2_dfrbp_1 launch (.CLK(clk), .D(high), .RESET_B(high), .Q(launched), .Q_N(launched_n));",
-        "  sg13g2_dfrbp_1 capture (.CLK(clk), .D(launched), .RESET_B(high), .Q(captured), .Q_N(captured_n));",
+        f"  sg13g2_dfrbp_1 capture (.CLK(clk), .D(launched), .RESET_B(high), .Q({captured}), .Q_N(captured_n));",
         "endmodule", ""])
 
 
@@ -301,8 +416,12 @@ def read_report(text, source="the report"):
 
 # judging
 
+def buffers_of(name, config):
+    return config.kit_delay_cells if name == KIT_BUFFER else [name]
+
+
 def allowed_buffers(run, config):
-    return config.kit_delay_cells if run.hold_buffer == KIT_BUFFER else [run.hold_buffer]
+    return buffers_of(run.hold_buffer, config)
 
 
 def judge(run, config, report):
@@ -362,6 +481,107 @@ def compare(run, reports):
     return []
 
 
+# ORFS logs and probe
+
+def repair_line(text, source):
+    """The one repair_timing command that ORFS logged in a stage."""
+    found = [line.strip() for line in text.splitlines() if REPAIR_LINE.match(line)]
+    if len(found) != 1:
+        raise HoldRepairError(f"{source} holds {len(found)} repair_timing commands, one expected")
+    return found[0]
+
+
+def check_sourced(text, path, source):
+    if f"source {path}" not in (line.strip() for line in text.splitlines()):
+        raise HoldRepairError(f"{source} does not show 'source {path}', so ORFS did not run that hook")
+
+
+def read_probe(text, source="the probe report"):
+    """Whether pruning is disabled, the hold buffer and the (instance, cell) pairs that grt_probe.tcl wrote."""
+    lines = text.splitlines()
+    if not lines or lines[-1].strip() != "end":
+        raise HoldRepairError(f"{source} does not end with 'end', so the probe stopped before its last step")
+    pruning, hold_buffer, instances = None, None, []
+    for number, line in enumerate(lines[:-1], start=1):
+        where = f"{source} line {number}"
+        if not line.split():
+            raise HoldRepairError(f"{where} is empty")
+        key, *words = line.split()
+        if key == "disable_buffer_pruning":
+            if pruning is not None:
+                raise HoldRepairError(f"{where}: {key} is given twice")
+            if words not in (["true"], ["false"]):
+                raise HoldRepairError(f"{where}: {key} is {' '.join(words)!r}, not true or false")
+            pruning = words[0] == "true"
+        elif key == "hold_buffer":
+            if hold_buffer is not None:
+                raise HoldRepairError(f"{where}: {key} is given twice")
+            if len(words) != 1:
+                raise HoldRepairError(f"{where}: hold_buffer holds {len(words)} words, one cell expected")
+            hold_buffer = words[0]
+        elif key == "instance" and len(words) == 2:
+            instances.append(tuple(words))
+        else:
+            raise HoldRepairError(f"{where} cannot be read: {line!r}")
+    missing = [key for key, value in (("disable_buffer_pruning", pruning), ("hold_buffer", hold_buffer),
+                                      ("instance", instances or None)) if value is None]
+    if missing:
+        raise HoldRepairError(f"{source} has no {', '.join(missing)}")
+    return pruning, hold_buffer, instances
+
+
+def flow_folders(folder):
+    """The log and report folders of ORFS in a run folder."""
+    work = Path(folder) / "work"
+    return work / "logs" / ORFS_PLATFORM / TOP / "base", work / "reports" / ORFS_PLATFORM / TOP / "base"
+
+
+def text_of(path, what):
+    if not Path(path).is_file():
+        raise HoldRepairError(f"{what}: no file {path}")
+    return Path(path).read_text(errors="replace")
+
+
+def read_flow(run, folder, hooks):
+    """What the CTS and global route stages of one ORFS run logged and what the probe saw."""
+    logs, reports = flow_folders(folder)
+    texts = {stage: text_of(logs / name, f"run {run.name}") for stage, name in ORFS_LOGS.items()}
+
+    # check that ORFS ran every hook in its stage
+    for variable, path in hooks:
+        stage = ORFS_HOOKS.get(variable, "grt")
+        check_sourced(texts[stage], path, str(logs / ORFS_LOGS[stage]))
+
+    probe = reports / PROBE_REPORT
+    pruning, hold_buffer, instances = read_probe(text_of(probe, f"run {run.name}"), str(probe))
+    return FlowReport(repair_line(texts["cts"], str(logs / ORFS_LOGS["cts"])),
+                      repair_line(texts["grt"], str(logs / ORFS_LOGS["grt"])), pruning, hold_buffer, instances)
+
+
+def hold_cells(report, config):
+    """The cells in the global route stage's database that only the CTS repair can have inserted."""
+    return sorted(cell for _, cell in report.instances
+                  if cell in config.kit_delay_cells or cell.startswith(LIBRARY_PREFIX))
+
+
+def judge_flow(run, config, report):
+    """What an ORFS run did against what it must show; an empty list passes."""
+    faults = []
+    cells = hold_cells(report, config)
+    if run.cts_inserts:
+        allowed = buffers_of(run.cts_inserts, config)
+        if not cells:
+            faults.append("the CTS repair inserted no hold cell")
+        faults += [f"the CTS repair inserted {cell}, not {' or '.join(allowed)}" for cell in cells
+                   if cell not in allowed]
+    if run.grt_chooses:
+        allowed = buffers_of(run.grt_chooses, config)
+        if report.hold_buffer not in allowed:
+            faults.append(f"the hold buffer of the global route stage is {report.hold_buffer}, "
+                          f"not {' or '.join(allowed)}")
+    return faults
+
+
 # running
 
 def openroad_version(environ=None):
@@ -409,6 +629,121 @@ def run_openroad(run, config, folder, environ=None, lef_folder=THADL_LEFS, liber
     return read_report(report.read_text(), str(report))
 
 
+@dataclass
+class FlowSetup:
+    arguments: list           # the make command that every ORFS call shares
+    place: Path               # run folder of the stages up to placement
+    environ: dict
+
+
+def flow_environment(environ, flow_home):
+    """The environment less ORFS's own variables and the flags of a calling make, so every run is the same."""
+    names = set(re.findall(r"^([A-Z][A-Z0-9_]*):", text_of(flow_home / "scripts" / "variables.yaml", "ORFS"),
+                           re.MULTILINE))
+    return {key: value for key, value in environ.items()
+            if key not in names and key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
+def flow_config(config, folder, lefs, liberty):
+    flow = config.flow
+    return "\n".join([
+        "# ORFS design of the hold repair path: written by thadl/block/hold_repair.py",
+        f"export DESIGN_NAME = {TOP}",
+        f"export PLATFORM = {ORFS_PLATFORM}",
+        f"export SYNTH_NETLIST_FILES = {folder / 'netlist.v'}",
+        f"export SDC_FILE = {folder / 'constraints.sdc'}",
+        f"export ADDITIONAL_LEFS = {' '.join(str(lef) for lef in lefs)}",
+        f"export ADDITIONAL_TYP_LIBS = {liberty}",
+        f"export DIE_AREA = {' '.join(f'{value:g}' for value in flow.die_area_um)}",
+        f"export CORE_AREA = {' '.join(f'{value:g}' for value in flow.core_area_um)}",
+        f"export PLACE_DENSITY = {flow.place_density:g}", ""])
+
+
+def run_make(arguments, folder, environ, what):
+    """Run make with its log in the run folder; a failure or a time-out names the folder."""
+    log = Path(folder) / "make.log"
+    with log.open("w") as stream:
+        process = subprocess.Popen(arguments, stdout=stream, stderr=subprocess.STDOUT, env=environ,
+                                   start_new_session=True)
+        try:
+            code = process.wait(timeout=ORFS_TIMEOUT_S)
+        except BaseException as error:
+            # stop make and the OpenROAD it started, all in the session of this make
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            process.wait()
+            if isinstance(error, subprocess.TimeoutExpired):
+                raise HoldRepairError(f"{what}: make did not finish in {ORFS_TIMEOUT_S} s in {folder}") from None
+            raise
+    if code != 0:
+        tail = log.read_text(errors="replace").splitlines()[-3:]
+        raise HoldRepairError(f"{what}: make exited with {code} in {folder} "
+                              f"({' / '.join(line.strip() for line in tail)})")
+
+
+def fresh(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+
+def place_flow(config, out, environ=None, lef_folder=THADL_LEFS, liberty=THADL_LIBERTY):
+    """Run ORFS from the netlist up to placement, once for every ORFS run."""
+    environ = os.environ if environ is None else environ
+    flow_home = environ.get("FLOW_HOME")
+    if not flow_home:
+        raise HoldRepairError("FLOW_HOME is not set; point it at the flow folder of OpenROAD-flow-scripts")
+    flow_home = Path(flow_home)
+    for path in (flow_home / "Makefile", flow_home / "platforms" / ORFS_PLATFORM / "config.mk"):
+        if not path.is_file():
+            raise HoldRepairError(f"ORFS: no file {path}")
+    tools = {name: shutil.which(name, path=environ.get("PATH")) for name in ("make", "openroad")}
+    for name, executable in tools.items():
+        if executable is None:
+            raise HoldRepairError(f"{name} is not on the PATH")
+    lefs = sorted(Path(lef_folder).resolve().glob("*.lef"))
+    if not lefs:
+        raise HoldRepairError(f"ORFS: no thadl LEF in {lef_folder}")
+    liberty = Path(liberty).resolve()
+    if not liberty.is_file():
+        raise HoldRepairError(f"ORFS: no file {liberty}")
+
+    # write the inputs
+    folder = (Path(out) / PLACE_FOLDER).resolve()
+    fresh(folder)
+    (folder / "netlist.v").write_text(netlist(output=True))
+    (folder / "constraints.sdc").write_text(constraints(config.period_ns, config.paths[config.flow.path].skew_ns))
+    (folder / "config.mk").write_text(flow_config(config, folder, lefs, liberty))
+
+    # run ORFS on one thread
+    arguments = [tools["make"], "-C", str(flow_home), f"DESIGN_CONFIG={folder / 'config.mk'}", "NUM_CORES=1",
+                 f"OPENROAD_EXE={tools['openroad']}", *config.flow.variables]
+    setup = FlowSetup(arguments, folder, flow_environment(environ, flow_home))
+    run_make([*arguments, f"WORK_HOME={folder / 'work'}", "place"], folder, setup.environ, "ORFS placement")
+    return setup
+
+
+def run_flow(run, setup, out):
+    """Copy the placed design into the run folder, run ORFS's CTS and global route there and read them."""
+    folder = (Path(out) / run.name).resolve()
+    fresh(folder)
+    if not (setup.place / "work").is_dir():
+        raise HoldRepairError(f"run {run.name}: no placed design in {setup.place / 'work'}")
+    shutil.copytree(setup.place / "work", folder / "work", symlinks=True)
+
+    # copy the hooks and the probe
+    hooks = []
+    for variable, file in (*run.hooks, ("PRE_GLOBAL_ROUTE_TCL", PROBE)):
+        shutil.copy(SCRIPTS / file, folder / file)
+        hooks.append((variable, folder / file))
+
+    run_make([*setup.arguments, f"WORK_HOME={folder / 'work'}", *(f"{name}={path}" for name, path in hooks),
+              "do-cts", "do-grt"], folder, setup.environ, f"run {run.name}")
+    return read_flow(run, folder, hooks)
+
+
 # results
 
 def ns(value):
@@ -434,7 +769,45 @@ def table(config, reports, faults):
     return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in [header, *rows]]
 
 
-def results_text(config, reports, faults, version):
+def flow_table(config, reports, faults):
+    header = ["ORFS run", "hooks", "CTS inserted", "grt pruning", "grt hold buffer", "grt repair", "result"]
+    rows = []
+    for run in config.flow.runs:
+        report = reports.get(run.name)
+        result = "pass" if not faults[run.name] else "FAIL"
+        hooks = "+".join(variable for variable, _ in run.hooks)
+        if report is None:
+            rows.append([run.name, hooks, "-", "-", "-", "-", result])
+            continue
+        rows.append([run.name, hooks, " ".join(hold_cells(report, config)) or "nothing",
+                     "disabled" if report.pruning_disabled else "enabled", report.hold_buffer,
+                     report.grt_repair.removeprefix("repair_timing "), result])
+    widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
+    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in [header, *rows]]
+
+
+def flow_text(config, reports, faults):
+    flow = config.flow
+    path = config.paths[flow.path]
+    lines = ["", "[orfs]", f"path = {json.dumps(flow.path)}", f"period_ns = {json.dumps(config.period_ns)}",
+             f"skew_ns = {json.dumps(path.skew_ns)}", f"variables = {json.dumps(list(flow.variables))}"]
+    for run in flow.runs:
+        report = reports.get(run.name)
+        entry = {"hooks": [variable for variable, _ in run.hooks]}
+        entry |= {variable: settings_commands((SCRIPTS / file).read_text()) for variable, file in run.hooks}
+        if report is not None:
+            entry |= {"cts_repair": report.cts_repair, "hold_cells_after_cts": hold_cells(report, config),
+                      "grt_disable_buffer_pruning": report.pruning_disabled, "grt_hold_buffer": report.hold_buffer,
+                      "grt_repair": report.grt_repair}
+        entry |= {key: value for key, value in (("cts_inserts", run.cts_inserts),
+                                                 ("grt_chooses", run.grt_chooses)) if value}
+        entry |= {"passed": not faults[run.name], "faults": faults[run.name]}
+        lines += ["", f"[orfs.{run.name}]"]
+        lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    return lines
+
+
+def results_text(config, reports, faults, version, flow_reports=None):
     lines = [f"# Hold repair runs at {CORNER}, written by {COMMAND} (thadl/block/hold_repair.py)", "",
              f"openroad = {json.dumps(version)}", f"corner = {json.dumps(CORNER)}"]
     for run in config.runs:
@@ -452,11 +825,14 @@ def results_text(config, reports, faults, version):
         entry |= {"passed": not faults[run.name], "faults": faults[run.name]}
         lines += ["", f"[{run.name}]"]
         lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    if config.flow is not None:
+        lines += flow_text(config, flow_reports or {}, faults)
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place two flops, repair hold with OpenROAD and judge each run.")
+    parser = argparse.ArgumentParser(description="Place two flops, repair hold with OpenROAD and with ORFS's stages, "
+                                                 "and judge each run.")
     parser.add_argument("--runs", default=str(RUNS), help="the run list")
     parser.add_argument("--out", default=str(RUNS_FOLDER), help="folder of the run folders and results.toml")
     parser.add_argument("--lef", default=str(THADL_LEFS), help="folder of the library's LEF files")
@@ -495,12 +871,32 @@ def main(argv=None):
                 for fault in found:
                     say(f"hold repair: {run.name}: FAILED: {fault}")
 
-        lines = table(config, reports, faults)
+        # run ORFS up to placement once, then CTS and global route for each ORFS run
+        flow_reports = {}
+        say(f"hold repair: ORFS up to placement, {config.flow.path} path, {' '.join(config.flow.variables)}")
+        try:
+            setup = place_flow(config, out, None, args.lef, args.lib)
+        except HoldRepairError as error:
+            setup = None
+            say(f"hold repair: ORFS placement: FAILED: {error}")
+            for run in config.flow.runs:
+                faults[run.name] = [f"no placed design: {error}"]
+        for run in config.flow.runs if setup else []:
+            say(f"hold repair: {run.name}: ORFS CTS and global route, "
+                f"{' '.join(f'{variable}={file}' for variable, file in run.hooks)}")
+            try:
+                flow_reports[run.name] = run_flow(run, setup, out)
+                faults[run.name] = judge_flow(run, config, flow_reports[run.name])
+            except HoldRepairError as error:
+                faults[run.name] = [str(error)]
+            for fault in faults[run.name]:
+                say(f"hold repair: {run.name}: FAILED: {fault}")
+
         say("")
-        for line in lines:
+        for line in [*table(config, reports, faults), "", *flow_table(config, flow_reports, faults)]:
             say(line)
         out.mkdir(parents=True, exist_ok=True)
-        (out / "results.toml").write_text(results_text(config, reports, faults, version))
+        (out / "results.toml").write_text(results_text(config, reports, faults, version, flow_reports))
         say(f"hold repair: wrote {out / 'results.toml'}")
     failed = [name for name, found in faults.items() if found]
     if failed:

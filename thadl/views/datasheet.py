@@ -44,6 +44,10 @@ SETTING_USES = {
                                                    "hold buffer",
     "-skip_vt_swap": "on repair_timing (SKIP_VT_SWAP=1 in ORFS)",
 }
+FLOW_RUN_TEXTS = {"hooks": list, "cts_repair": str, "hold_cells_after_cts": list,
+                  "grt_disable_buffer_pruning": bool, "grt_hold_buffer": str, "grt_repair": str, "passed": bool}
+FLOW_HOOKS = ("PRE_CTS_TCL", "POST_CTS_TCL", "POST_GLOBAL_ROUTE_TCL")
+FLOW_VT_SWAP = "SKIP_VT_SWAP=1"
 SETTING_REASONS = {
     "-skip_vt_swap": "Without -skip_vt_swap, setup repair in OpenROAD 26Q2 stopped with a segmentation fault "
                      "in its VT swap move once buffer pruning was disabled. The kit has one VT, so the move "
@@ -356,7 +360,8 @@ def read_hold_runs(text, cell, corner_names, source="the hold repair results"):
         raise DatasheetError(f"{source} does not give the OpenROAD version")
     if data.get("corner") not in corner_names:
         raise DatasheetError(f"{source}: corner is {data.get('corner')!r}, not one of {corner_names}")
-    runs = [hold_run(data, name, source) for name, value in data.items() if isinstance(value, dict)]
+    runs = [hold_run(data, name, source) for name, value in data.items()
+            if isinstance(value, dict) and name != "orfs"]
 
     # find the runs that the page quotes
     def one(what, test):
@@ -384,7 +389,67 @@ def read_hold_runs(text, cell, corner_names, source="the hold repair results"):
     if closing["settings"] != staying["settings"] or closing["repair"] != staying["repair"]:
         raise DatasheetError(f"{source}: {closing['name']} and {staying['name']} must use the same settings")
     return {"openroad": data["openroad"].strip(), "corner": data["corner"], "runs": runs, "shipped": shipped,
-            "closing": closing, "staying": staying, "compared": compared}
+            "closing": closing, "staying": staying, "compared": compared,
+            "orfs": read_flow_runs(data.get("orfs"), cell, closing, source)}
+
+
+def flow_run(data, name, source):
+    """One ORFS run of the hold repair results, checked; a run that missed its expectation fails."""
+    entry = data[name]
+    for key, kind in FLOW_RUN_TEXTS.items():
+        if not isinstance(entry.get(key), kind):
+            raise DatasheetError(f"{source}: orfs.{name}.{key} is {entry.get(key)!r}, not a {kind.__name__}")
+    for hook in entry["hooks"]:
+        if hook not in FLOW_HOOKS:
+            raise DatasheetError(f"{source}: orfs.{name} has the hook {hook!r}, not one of {FLOW_HOOKS}")
+        commands = entry.get(hook)
+        if not isinstance(commands, list) or not commands or not all(isinstance(line, str) for line in commands):
+            raise DatasheetError(f"{source}: orfs.{name}.{hook} is {commands!r}, not a list of commands")
+    if not entry["passed"]:
+        raise DatasheetError(f"{source}: ORFS run {name} did not meet its expectation ({entry.get('faults')})")
+    return {"name": name, **entry}
+
+
+def read_flow_runs(data, cell, closing, source):
+    """The two ORFS runs that the page of a hold cell quotes, one without and one with POST_CTS_TCL."""
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{source} has no [orfs] table")
+    variables = data.get("variables")
+    if not isinstance(variables, list) or FLOW_VT_SWAP not in variables:
+        raise DatasheetError(f"{source}: orfs.variables is {variables!r}, which does not hold {FLOW_VT_SWAP}")
+    if data.get("path") != closing["path"]:
+        raise DatasheetError(f"{source}: the ORFS runs take path {data.get('path')!r}, not the path of "
+                             f"{closing['name']}")
+    runs = [flow_run(data, name, source) for name, value in data.items() if isinstance(value, dict)]
+
+    # find the runs that the page quotes
+    def one(what, hooks):
+        found = [run for run in runs if run["hooks"] == hooks]
+        if len(found) != 1:
+            raise DatasheetError(f"{source}: {len(found)} ORFS runs in which {what}, one expected")
+        return found[0]
+
+    kept = one("only PRE_CTS_TCL sets the opt config", ["PRE_CTS_TCL"])
+    cleared = one("POST_CTS_TCL follows PRE_CTS_TCL", ["PRE_CTS_TCL", "POST_CTS_TCL"])
+
+    # check that both apply the settings of the closing run and that the CTS repair took the cell
+    for run in (kept, cleared):
+        if run["PRE_CTS_TCL"] != closing["settings"]:
+            raise DatasheetError(f"{source}: PRE_CTS_TCL of ORFS run {run['name']} is {run['PRE_CTS_TCL']}, "
+                                 f"not the settings of {closing['name']}")
+        if not run["hold_cells_after_cts"] or set(run["hold_cells_after_cts"]) != {cell}:
+            raise DatasheetError(f"{source}: the CTS repair of ORFS run {run['name']} inserted "
+                                 f"{run['hold_cells_after_cts']}, not {cell} alone")
+        for stage in ("cts_repair", "grt_repair"):
+            if "-skip_vt_swap" not in run[stage].split():
+                raise DatasheetError(f"{source}: ORFS run {run['name']} called {run[stage]!r}, "
+                                     f"without -skip_vt_swap")
+    if (kept["cts_repair"], kept["grt_repair"]) != (cleared["cts_repair"], cleared["grt_repair"]):
+        raise DatasheetError(f"{source}: ORFS runs {kept['name']} and {cleared['name']} called the repairs "
+                             f"differently")
+    if cleared["grt_disable_buffer_pruning"]:
+        raise DatasheetError(f"{source}: POST_CTS_TCL of ORFS run {cleared['name']} left buffer pruning disabled")
+    return {"variables": variables, "kept": kept, "cleared": cleared, "runs": runs}
 
 
 # figures of the page
@@ -524,6 +589,71 @@ def hold_runs_table(runs):
     return markdown_table(header, rows)
 
 
+def flow_runs_table(flow):
+    header = ["ORFS run", "hook scripts", "inserted by the CTS repair", "buffer pruning at global route",
+              "hold buffer at global route"]
+    rows = [[run["name"], " and ".join(run["hooks"]), ", ".join(run["hold_cells_after_cts"]),
+             "disabled" if run["grt_disable_buffer_pruning"] else "enabled", run["grt_hold_buffer"]]
+            for run in flow["runs"]]
+    return markdown_table(header, rows)
+
+
+def flow_section(cell, runs):
+    flow = runs["orfs"]
+    kept, cleared, closing, staying = flow["kept"], flow["cleared"], runs["closing"], runs["staying"]
+    rows = [variable.split("=", 1) for variable in flow["variables"]]
+    rows += [[hook, " ".join(f"`{command}`" for command in cleared[hook])] for hook in cleared["hooks"]]
+    lines = ["### Hold repair in ORFS", "",
+             f"ORFS repairs hold in the CTS stage and again after global routing, and only the first repair "
+             f"must take {cell}. Give the flow these variables, with each hook a Tcl script of the command "
+             f"shown:", ""]
+    lines += markdown_table(["variable", "value or script"], rows)
+    lines += ["", f"In ORFS run {cleared['name']}, with these variables, ORFS called the CTS repair as "
+              f"`{cleared['cts_repair']}`, and it inserted "
+              f"{cells_of(len(cleared['hold_cells_after_cts']), cell)}. {FLOW_VT_SWAP} gives -skip_vt_swap to "
+              f"the repairs of both stages and can stay set for the whole flow, because the kit has one VT.", ""]
+
+    # what the database carries into global routing
+    if kept["grt_disable_buffer_pruning"]:
+        text = (f"The POST_CTS_TCL script is needed because `set_opt_config` is saved in the design database, "
+                f"so a PRE_CTS_TCL script alone also rules the repair after global routing. In ORFS run "
+                f"{kept['name']}, which has no POST_CTS_TCL script, the global route stage read the database of "
+                f"the CTS stage, and before it called anything else, report_opt_config gave "
+                f"`-disable_buffer_pruning true` and report_buffers named {kept['grt_hold_buffer']} as the hold "
+                f"buffer.")
+        if kept["grt_hold_buffer"] == cell:
+            text += (f" That repair would give every hold violation left after global routing to {cell}, which "
+                     f"leaves it open where the setup slack is short, as in run {staying['name']}.")
+    else:
+        text = (f"In ORFS run {kept['name']}, which has no POST_CTS_TCL script, the global route stage read the "
+                f"database of the CTS stage with `-disable_buffer_pruning false` (report_opt_config) and "
+                f"report_buffers named {kept['grt_hold_buffer']} as the hold buffer, so the setting was not kept "
+                f"in the database and the POST_CTS_TCL script only makes sure of that.")
+    text += (f" In run {cleared['name']}, the same stage gave `-disable_buffer_pruning false` and named "
+             f"{cleared['grt_hold_buffer']}.")
+    lines += [text, ""]
+
+    # footprints after global routing
+    if "-match_cell_footprint" in cleared["grt_repair"].split():
+        lines += [f"ORFS calls the repair after global routing with -match_cell_footprint, as in the CTS stage. "
+                  f"Both ORFS runs called it as `{cleared['grt_repair']}`.", ""]
+    else:
+        lines += [f"ORFS calls the repair after global routing without -match_cell_footprint, although the "
+                  f"platform sets MATCH_CELL_FOOTPRINT=1 and the CTS repair has it. Both ORFS runs called it as "
+                  f"`{cleared['grt_repair']}`. The cause, read in ORFS's scripts, is that at the start of each "
+                  f"stage ORFS unsets every variable that its Flow Variables guide lists for other stages only, "
+                  f"and the guide lists MATCH_CELL_FOOTPRINT for floorplan, place, cts and route but not for grt. "
+                  f"That repair may therefore swap a cell, {cell} included, for one of another footprint.", ""]
+
+    lines += [f"Both ORFS runs take the path of run {closing['name']} from its netlist to global routing, with "
+              f"the platform's settings, the thadl LEF and typical Liberty as additional files and "
+              f"{' '.join(flow['variables'])}, and with the capture flop's Q on an output port, because ORFS "
+              f"removes logic that reaches no output. Placement is run once for both, and a PRE_GLOBAL_ROUTE_TCL "
+              f"script reports the opt config and the hold buffer before the global route stage does anything "
+              f"else.", ""]
+    return lines + flow_runs_table(flow)
+
+
 def hold_section(sheet, footprint):
     words = hold_footprint_words(footprint)
     if words:
@@ -581,6 +711,7 @@ def hold_section(sheet, footprint):
         f"run with thadl among its libraries reads those of the library too. The runs read the typical "
         f"Liberty files alone, so they do not show the setup slack that {sheet.slow} needs.", ""]
     lines += hold_runs_table(runs)
+    lines += [""] + flow_section(cell, runs)
     return lines + [""]
 
 

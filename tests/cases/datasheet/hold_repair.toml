@@ -79,3 +79,35 @@ setup_slack_after_ns = 1.5
 closes = false
 passed = true
 faults = []
+
+[orfs]
+path = "long"
+period_ns = 1.5
+skew_ns = 1.4
+variables = ["SKIP_VT_SWAP=1"]
+
+[orfs.pre_cts_only]
+hooks = ["PRE_CTS_TCL"]
+PRE_CTS_TCL = ["set_opt_config -disable_buffer_pruning true"]
+cts_repair = "repair_timing -setup_margin 0 -hold_margin 0.05 -repair_tns 100 -skip_vt_swap -match_cell_footprint -verbose"
+hold_cells_after_cts = ["thadl_hold_1", "thadl_hold_1"]
+grt_disable_buffer_pruning = true
+grt_hold_buffer = "thadl_hold_1"
+grt_repair = "repair_timing -setup_margin 0 -hold_margin 0.05 -repair_tns 100 -skip_vt_swap -verbose"
+cts_inserts = "thadl_hold_1"
+passed = true
+faults = []
+
+[orfs.pre_and_post_cts]
+hooks = ["PRE_CTS_TCL", "POST_CTS_TCL"]
+PRE_CTS_TCL = ["set_opt_config -disable_buffer_pruning true"]
+POST_CTS_TCL = ["set_opt_config -disable_buffer_pruning false"]
+cts_repair = "repair_timing -setup_margin 0 -hold_margin 0.05 -repair_tns 100 -skip_vt_swap -match_cell_footprint -verbose"
+hold_cells_after_cts = ["thadl_hold_1", "thadl_hold_1"]
+grt_disable_buffer_pruning = false
+grt_hold_buffer = "sg13g2_dlygate4sd2_1"
+grt_repair = "repair_timing -setup_margin 0 -hold_margin 0.05 -repair_tns 100 -skip_vt_swap -verbose"
+cts_inserts = "thadl_hold_1"
+grt_chooses = "kit"
+passed = true
+faults = []

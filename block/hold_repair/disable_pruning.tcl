@@ -1,0 +1,3 @@
+# Disable buffer pruning for the CTS repair
+
+set_opt_config -disable_buffer_pruning true

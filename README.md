@@ -142,9 +142,18 @@ Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 51
 | long_kit_only | long | kit | none | the repair picks a kit delay cell and closes the path |
 | short_hold_cells | short | kit and thadl | hold_cells.tcl | the repair picks thadl_hold_1, inserts nothing and the violation stays |
 
+The command also takes the long path through ORFS's own stages, from the netlist to global routing, with the platform's settings and `SKIP_VT_SWAP=1`. Placement runs once, and then each ORFS run repeats clock tree synthesis and global routing with its own hook scripts:
+
+| ORFS run | hooks | must show |
+|---|---|---|
+| pre_cts_only | PRE_CTS_TCL=disable_pruning.tcl | the CTS repair inserts thadl_hold_1 |
+| pre_and_post_cts | PRE_CTS_TCL=disable_pruning.tcl, POST_CTS_TCL=enable_pruning.tcl | the CTS repair inserts thadl_hold_1, and global routing starts with a kit delay cell as the hold buffer |
+
+Both ORFS runs source `grt_probe.tcl` as PRE_GLOBAL_ROUTE_TCL, which records the opt config and the hold buffer that the global route stage reads from the CTS stage's database. The command also records the repair_timing command that each stage logged. The datasheet of thadl_hold_1 gives the ORFS variables and hooks from these runs.
+
 The runs, the slack windows of each path and the settings files are in `block/hold_repair/`, beside the OpenROAD script `run.tcl`. A run must also start inside its path's windows, insert only the hold buffer that the repair reports, and neither swap nor remove a cell. A run that misses what it must show, an OpenROAD run that stops with an error or a crash, and a report that is missing or holds a line that cannot be parsed each fail the command.
 
-Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Its last run printed 0.02 wall minutes for all four. `make library` runs it on the views that it has just built (`--lef build/views/lef --lib build/lib/thadl_typ_1p20V_25C.lib`; the defaults are the committed views) and writes the datasheets from its results, and `make views` copies them to `cells/bench/hold_repair.toml`, because the datasheet of thadl_hold_1 gives the settings and the results from it. The sign-off's rebuilt check and `tests/test_hold_repair.py` compare the results of a fresh run with the committed file.
+Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The ORFS runs work in `build/hold_repair/orfs_place/` and one folder a run, with NUM_CORES=1. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Run on the views of `make library` (the command below), it printed 1.35 wall minutes and 1.41 CPU minutes for the four runs and both ORFS runs, almost all of it in ORFS. `make library` runs it on the views that it has just built (`--lef build/views/lef --lib build/lib/thadl_typ_1p20V_25C.lib`; the defaults are the committed views) and writes the datasheets from its results, and `make views` copies them to `cells/bench/hold_repair.toml`, because the datasheet of thadl_hold_1 gives the settings and the results from it. The sign-off's rebuilt check and `tests/test_hold_repair.py` compare the results of a fresh run with the committed file.
 
 ## Repository
 

@@ -115,6 +115,29 @@ The runs are those of `python3 -m thadl.block.hold_repair`, with OpenROAD 26Q2 a
 | long_kit_only | kit | as_shipped | -1.202 | 2.401 | sg13g2_dlygate4sd3_1 | 4 | 65.32 | 0.264 | 0.922 |
 | short_hold_cells | kit and thadl | hold_cells | -0.102 | 1.301 | thadl_hold_1 | 0 | 0.00 | -0.102 | 1.301 |
 
+### Hold repair in ORFS
+
+ORFS repairs hold in the CTS stage and again after global routing, and only the first repair must take thadl_hold_1. Give the flow these variables, with each hook a Tcl script of the command shown:
+
+| variable | value or script |
+|---|---|
+| SKIP_VT_SWAP | 1 |
+| PRE_CTS_TCL | `set_opt_config -disable_buffer_pruning true` |
+| POST_CTS_TCL | `set_opt_config -disable_buffer_pruning false` |
+
+In ORFS run pre_and_post_cts, with these variables, ORFS called the CTS repair as `repair_timing -setup_margin 0 -hold_margin 0 -repair_tns 100 -skip_vt_swap -match_cell_footprint -verbose`, and it inserted one thadl_hold_1 cell. SKIP_VT_SWAP=1 gives -skip_vt_swap to the repairs of both stages and can stay set for the whole flow, because the kit has one VT.
+
+The POST_CTS_TCL script is needed because `set_opt_config` is saved in the design database, so a PRE_CTS_TCL script alone also rules the repair after global routing. In ORFS run pre_cts_only, which has no POST_CTS_TCL script, the global route stage read the database of the CTS stage, and before it called anything else, report_opt_config gave `-disable_buffer_pruning true` and report_buffers named thadl_hold_1 as the hold buffer. That repair would give every hold violation left after global routing to thadl_hold_1, which leaves it open where the setup slack is short, as in run short_hold_cells. In run pre_and_post_cts, the same stage gave `-disable_buffer_pruning false` and named sg13g2_dlygate4sd3_1.
+
+ORFS calls the repair after global routing without -match_cell_footprint, although the platform sets MATCH_CELL_FOOTPRINT=1 and the CTS repair has it. Both ORFS runs called it as `repair_timing -setup_margin 0 -hold_margin 0 -repair_tns 100 -skip_vt_swap -verbose`. The cause, read in ORFS's scripts, is that at the start of each stage ORFS unsets every variable that its Flow Variables guide lists for other stages only, and the guide lists MATCH_CELL_FOOTPRINT for floorplan, place, cts and route but not for grt. That repair may therefore swap a cell, thadl_hold_1 included, for one of another footprint.
+
+Both ORFS runs take the path of run long_hold_cells from its netlist to global routing, with the platform's settings, the thadl LEF and typical Liberty as additional files and SKIP_VT_SWAP=1, and with the capture flop's Q on an output port, because ORFS removes logic that reaches no output. Placement is run once for both, and a PRE_GLOBAL_ROUTE_TCL script reports the opt config and the hold buffer before the global route stage does anything else.
+
+| ORFS run | hook scripts | inserted by the CTS repair | buffer pruning at global route | hold buffer at global route |
+|---|---|---|---|---|
+| pre_cts_only | PRE_CTS_TCL | thadl_hold_1 | disabled | thadl_hold_1 |
+| pre_and_post_cts | PRE_CTS_TCL and POST_CTS_TCL | thadl_hold_1 | enabled | sg13g2_dlygate4sd3_1 |
+
 ## Source of the figures
 
 Timing, capacitance, energy and leakage of thadl_hold_1 come from the Liberty files of the characterisation `python3 -m thadl.char.library thadl_hold_1 thadl_tgdly4_1`, run on the netlists that `signoff extract` writes (committed in cells/lib). Those of sg13g2_dlygate4sd3_1 come from the kit's Liberty of the same corner. The testbench figures come from the run `signoff sim signoff/thadl.toml delay_cells` (committed in cells/bench/values.csv). The pulse widths come from the run `python3 -m thadl.char.pulse thadl_hold_1 thadl_tgdly4_1` (committed in cells/bench/pulses.toml). The hold repair runs come from `python3 -m thadl.block.hold_repair` (committed in cells/bench/hold_repair.toml).

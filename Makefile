@@ -14,6 +14,7 @@ $(INSTALLED): requirements.txt
 # every cell and view from source, into build/
 library: $(INSTALLED)
 	$(PYTHON) -m thadl.build $(CELLS)
+	$(PYTHON) -m thadl.study.passgate -j $(JOBS)
 	$(PYTHON) -m thadl.stage "extraction" -- signoff extract signoff/thadl.toml $(CELLS) --out build/extract -j $(JOBS)
 	$(PYTHON) -m thadl.char.library $(CELLS) -j $(JOBS)
 	$(PYTHON) -m thadl.char.pulse $(CELLS)
@@ -33,6 +34,7 @@ views: library
 	cp build/bench/spec/values.csv build/char/pulses.toml cells/bench/
 	cp build/hold_repair/results.toml cells/bench/hold_repair.toml
 	cp build/doc/cells/* doc/cells/
+	cp build/study/passgate/results.toml study/passgate/results.toml
 
 template: $(INSTALLED)
 	$(PYTHON) -m thadl.tech.make_template

@@ -165,3 +165,48 @@ The drive-1 outputs, the two-stage output of the hold cells, the delay_cells tes
      - medium
      - Each delay value has a footprint of its own. Only drive variants share one (hold_1 and hold_2, pdly4_1 and pdly4_2).
      - ``tests/test_footprints.py``, which fails when two cells of different delay share a footprint or two drives of one cell do not
+
+Review of the matched pair, the pdly4 taps and the order of the next work
+-------------------------------------------------------------------------
+
+The plan for the pass-gate study, the double-height template with thadl_dlypair_1, thadl_pdly4_1 with its code testbench and faults, and pdly4's views and block ring was read in a further review, with three short probes: OpenROAD on double-height rows, and ngspice on a schematic pdly4 stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Equal-length taps break the carries. The bypass wire loads the stage input in both settings of the select, but the branch-end wire lies in the path only when its stage is selected, so every selected stage adds its own delay e and t(C) = t0 + C LSB + e popcount(C). With 2 fF on both inputs of every select, the step from 7 to 8 was 0.17 LSB (A rising) and 0.34 LSB (A falling) at tt, below pdly_min_step, and 4 fF made it negative.
+     - high
+     - Branches are folded to start and end beside their select, the last unit's load is sized against an inner unit's, and every tap is held to one common length that is at most the study's limit, the tap capacitance at which e reaches 0.1 LSB. With the unit inv_tg_inv the study finds that limit at 0.46 fF (5.43 um of Metal1, 6.28 um of Metal2, no neighbour), and a tap of 0.18 fF balances e within 0.037 LSB, so the last unit's load needs nothing added.
+     - the stage runs of ``python3 -m thadl.study.passgate`` with the tap capacitance swept at both corners and edges (``doc/study.rst``, section Taps), pdly_codes at both corners and both edges on the extracted netlist, and the matching check on pdly4's taps (pending: ``thadl:spec:pdly_min_step``, ``plan:cell:thadl_pdly4_1``, ``plan:fault:equal_length_dropped``)
+
+Findings of the pass-gate study
+-------------------------------
+
+The pass-gate study (``doc/study.rst``) gave two results that change the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - The plan estimated C R_eq near 10 ps and t_buf at 15 to 20 ps, which gives m_opt between 2 and 3. The minimum TG has C R_eq of 7.9 ps and the minimum restoring inverter a t_buf of 47.6 ps at typ_1p20V_25C (14.2 and 86.8 ps at slow_1p08V_125C), so m_opt is 4.2 at both corners. A thadl_tgdly8_1 buffered every 2 switches would carry two inverters more, for a delay within 3 % of a spacing of 4 in the chain runs.
+     - medium
+     - thadl_tgdly8_1 is buffered every 4 switches, the divisor of 8 nearest m_opt, with an output stage of two inverters, so it inverts four times. Chains of 8, 12 and 16 TGs put spacings of 2 to 4 within 7 % of each other, so the choice costs little delay.
+     - the figures and chain runs of ``python3 -m thadl.study.passgate``, ``tests/test_passgate.py`` on the committed results, and the cell itself (pending: ``plan:cell:thadl_tgdly8_1``)
+   * - P2
+     - The plan expected a unit with one minimum TG to take 85 to 95 ps and stated the LSB as an estimate of 60 to 110 ps. In a schematic pdly4 stage the unit of two minimum inverters around one minimum TG takes 57.95 ps at typ_1p20V_25C. The unit with two TGs gives 86 ps, but the LSB of its two edges lies 14 % either side of the stated one, which leaves 6 % of pdly_lsb for the extracted cell, and it needs four columns a unit where the plan sized three.
+     - medium
+     - The unit is two minimum inverters around one minimum TG, and the stated LSB is 58 ps. Its steps stay within 0.92 to 1.25 LSB and each edge's LSB within 11.3 % of the stated one.
+     - the stage runs of ``python3 -m thadl.study.passgate`` and ``tests/test_pdly_unit.py``; pdly_codes on the extracted cell (pending: ``thadl:spec:pdly_lsb``, ``thadl:spec:pdly_min_step``, ``thadl:spec:pdly_max_step``)

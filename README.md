@@ -31,12 +31,13 @@ make check      # builds the library and the proving block, then runs the unit t
 `make library` runs these steps, and each prints its CPU and wall minutes:
 
 1. `python3 -m thadl.build` draws every cell and writes its GDS, CDL and LEF.
-2. `signoff extract` writes the extracted netlist of each cell to `build/extracted/`.
-3. `python3 -m thadl.char.library` characterises those netlists and writes the Liberty files to `build/lib/`.
-4. `python3 -m thadl.char.pulse` measures the shortest pulse that each cell passes.
-5. `python3 -m thadl.views.verilog` writes the timed Verilog models.
-6. `python3 -m thadl.block.hold_repair` runs OpenROAD's hold repair with the library loaded.
-7. `signoff sim` runs the delay_cells testbench, and `python3 -m thadl.views.datasheet` writes the datasheets.
+2. `python3 -m thadl.study.passgate` runs the pass-gate study (`doc/study.rst`) and writes its results.
+3. `signoff extract` writes the extracted netlist of each cell to `build/extracted/`.
+4. `python3 -m thadl.char.library` characterises those netlists and writes the Liberty files to `build/lib/`.
+5. `python3 -m thadl.char.pulse` measures the shortest pulse that each cell passes.
+6. `python3 -m thadl.views.verilog` writes the timed Verilog models.
+7. `python3 -m thadl.block.hold_repair` runs OpenROAD's hold repair with the library loaded.
+8. `signoff sim` runs the delay_cells testbench, and `python3 -m thadl.views.datasheet` writes the datasheets.
 
 `make block` places and routes the proving block (`block/README.md`) from the views that `make library` wrote, and counts its thadl cells in the final database. `make check` runs it before the sign-off, whose routed check judges the block.
 
@@ -155,15 +156,19 @@ The runs, the slack windows of each path and the settings files are in `block/ho
 
 Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The ORFS runs work in `build/hold_repair/orfs_place/` and one folder a run, with NUM_CORES=1. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Run on the views of `make library` (the command below), it printed 1.35 wall minutes and 1.41 CPU minutes for the four runs and both ORFS runs, almost all of it in ORFS. `make library` runs it on the views that it has just built (`--lef build/views/lef --lib build/lib/thadl_typ_1p20V_25C.lib`; the defaults are the committed views) and writes the datasheets from its results, and `make views` copies them to `cells/bench/hold_repair.toml`, because the datasheet of thadl_hold_1 gives the settings and the results from it. The sign-off's rebuilt check and `tests/test_hold_repair.py` compare the results of a fresh run with the committed file.
 
+## Pass-gate study
+
+`python3 -m thadl.study.passgate` measures R_eq, C and t_buf of the kit's minimum devices, re-derives m_opt of the Pass Gate Logic notes, runs buffered TG chains beside the notes' formula, and chooses the unit element, stated LSB and tap limit of thadl_pdly4_1. It runs the decks of `study/passgate/` at both corners, one thread and one folder a run, and writes `build/study/passgate/results.toml`, which `make views` copies to `study/passgate/results.toml`. `doc/study.rst` is its guide. In short, m_opt is 4.2 at both corners, so thadl_tgdly8_1 is buffered every 4 TGs, and the unit of thadl_pdly4_1 is two minimum inverters around one minimum TG, with a stated LSB of 58 ps and every tap at most 0.46 fF.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, char (characterisation), views, bench (figures of the testbenches), block (the proving block's netlist, its final cell count, and the hold repair runs) |
+| thadl/ | the Python package: tech (layers, rule table, template), circuits, layout, char (characterisation), views, bench (figures of the testbenches), block (the proving block's netlist, its final cell count, and the hold repair runs), study (the pass-gate study) |
 | cells/ | committed views: cdl/, lef/, lib/, verilog/, and bench/ (the testbench figures, pulse widths and hold repair results that the datasheets are written from) |
 | benches/ | testbench decks of the specification and their post scripts |
 | block/ | the proving block (its description, flow configuration, SDC and guide) and hold_repair/ (the OpenROAD runs of hold repair) |
 | signoff/ | thadl.toml, the locked thadl.limits.toml, pending |
 | tests/ | unit tests |
-| study/ | the sizing study and the second review's cases, each with a README |
-| doc/ | design review, the Verilog models, and cells/ (one datasheet a cell) |
+| study/ | the sizing study and the second review's cases, each with a README, and the pass-gate study's decks and committed results (passgate/) |
+| doc/ | design review, the Verilog models, the pass-gate study, and cells/ (one datasheet a cell) |

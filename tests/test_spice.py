@@ -46,3 +46,20 @@ def test_run_is_single_threaded(tmp_path):
     folder = spice.run(deck, tmp_path / "run")
     assert spice.THREADS in (folder / ".spiceinit").read_text().splitlines()
     assert "threads=1" in (folder / "ngspice.log").read_text()
+
+
+# several runs at once
+
+def test_each_item_is_worked_once():
+    done = []
+    assert spice.run_each([1, 2, 3], done.append, 2) == [1, 2, 3]
+    assert sorted(done) == [1, 2, 3]
+
+
+def test_first_failure_is_raised():
+    def work(item):
+        if item == 2:
+            raise spice.SpiceError(f"run {item} failed")
+        return item
+    with pytest.raises(spice.SpiceError, match="run 2 failed"):
+        spice.run_each([1, 2, 3], work, 1)

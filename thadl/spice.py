@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 
@@ -54,6 +55,19 @@ def run(deck, folder, files=None):
         reason = fault.group(0).strip() if fault else f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed in {folder} ({reason}); see {log}")
     return folder
+
+
+def run_each(items, work, workers):
+    """work(item) for every item, at most `workers` at once; the first failure stops the rest and is raised."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        for future in futures:
+            error = future.exception()
+            if error:
+                for other in futures:
+                    other.cancel()
+                raise error
+    return items
 
 
 def stop_time(breakpoint, needed, step):

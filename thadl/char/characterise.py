@@ -2,7 +2,6 @@
 
 import re
 import statistics
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -260,15 +259,7 @@ def run_jobs(jobs, workers, say):
         say(f"  [{len(done):3d}/{len(jobs)}] {job.cell} {job.corner} {what}: done")
         return job
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(one, job) for job in jobs]
-        for future in futures:
-            error = future.exception()
-            if error:
-                for other in futures:
-                    other.cancel()
-                raise error
-    return jobs
+    return spice.run_each(jobs, one, workers)
 
 
 def plan(cell, netlist, corner, grid, folder):

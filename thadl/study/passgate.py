@@ -6,7 +6,6 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -136,15 +135,7 @@ def run_all(runs, jobs):
         say(f"  [{len(done):2d}/{len(runs)}] {run.corner} {run.deck}: done")
         return run
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(one, run) for run in runs]
-        for future in futures:
-            error = future.exception()
-            if error:
-                for other in futures:
-                    other.cancel()
-                raise error
-    return runs
+    return spice.run_each(runs, one, jobs)
 
 
 def need(values, name, source):

@@ -414,8 +414,8 @@ def test_flow_environment_leaves_out_orfs_variables_and_make_flags():
 # stage logs
 
 def test_repair_lines_of_the_case():
-    assert hold_repair.repair_line((CASES / "cts.log").read_text(), "cts.log") == CTS_REPAIR
-    assert hold_repair.repair_line((CASES / "grt.log").read_text(), "grt.log") == GRT_REPAIR
+    assert hold_repair.repair_line((CASES / "cts_log.txt").read_text(), "cts.log") == CTS_REPAIR
+    assert hold_repair.repair_line((CASES / "grt_log.txt").read_text(), "grt.log") == GRT_REPAIR
 
 
 @pytest.mark.parametrize("extra, count", [
@@ -425,7 +425,7 @@ def test_repair_lines_of_the_case():
     ("repair_timing\n", 2),
 ])
 def test_repair_line_counts_only_logged_commands(extra, count):
-    text = (CASES / "grt.log").read_text() + extra
+    text = (CASES / "grt_log.txt").read_text() + extra
     if count == 1:
         assert hold_repair.repair_line(text, "grt.log") == GRT_REPAIR
     else:
@@ -434,7 +434,7 @@ def test_repair_line_counts_only_logged_commands(extra, count):
 
 
 def test_log_without_a_repair_fails():
-    text = "\n".join(line for line in (CASES / "cts.log").read_text().splitlines() if "repair_timing " not in line)
+    text = "\n".join(line for line in (CASES / "cts_log.txt").read_text().splitlines() if "repair_timing " not in line)
     with pytest.raises(HoldRepairError, match="holds 0 repair_timing commands"):
         hold_repair.repair_line(text, "cts.log")
 
@@ -445,7 +445,7 @@ def test_log_without_a_repair_fails():
     (Path("/run/pre_cts_only/disable_pruning"), False),
 ])
 def test_hook_must_show_in_its_stage_log(path, passes):
-    text = (CASES / "cts.log").read_text()
+    text = (CASES / "cts_log.txt").read_text()
     if passes:
         hold_repair.check_sourced(text, path, "cts.log")
     else:
@@ -506,7 +506,7 @@ def flow_folder(folder, drop=None):
     logs, reports = hold_repair.flow_folders(folder)
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
-    for target, case in ((logs / "4_1_cts.log", "cts.log"), (logs / "5_1_grt.log", "grt.log"),
+    for target, case in ((logs / "4_1_cts.log", "cts_log.txt"), (logs / "5_1_grt.log", "grt_log.txt"),
                          (reports / "grt_probe.txt", "grt_probe.txt")):
         if case != drop:
             target.write_text((CASES / case).read_text())
@@ -521,7 +521,7 @@ def test_orfs_run_from_the_case(tmp_path):
     assert hold_repair.judge_flow(FLOW_RUNS["pre_cts_only"], CONFIG, found) == []
 
 
-@pytest.mark.parametrize("drop", ["cts.log", "grt.log", "grt_probe.txt"])
+@pytest.mark.parametrize("drop", ["cts_log.txt", "grt_log.txt", "grt_probe.txt"])
 def test_orfs_run_without_a_file_fails(tmp_path, drop):
     with pytest.raises(HoldRepairError, match="run pre_cts_only: no file"):
         hold_repair.read_flow(FLOW_RUNS["pre_cts_only"], flow_folder(tmp_path, drop), CASE_HOOKS)

@@ -125,7 +125,7 @@ For each ring of the block, rms_jitter_ps and divide_ratio are printed once more
 | thadl_hold_1 | slow_1p08V_125C | 4947.5 | 371.34 | 1053.3 | 2 |
 | sg13g2_dlygate4sd3_1 | slow_1p08V_125C | 1327.7 | 90.40 | 254.54 | 2 |
 
-Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at typ_1p20V_25C (Design review, row S2). The stop time is set from a short run without ripple, so the typical corner runs 173 ns and the slow corner 294 ns. In the same run the transient took 107 s and 175 s of ngspice time, and both corners together took 3.3 wall minutes with the two runs side by side. Each run's folder keeps the waveforms (`ring_jitter.data`) and every measured period (`ring_periods.csv`).
+Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at typ_1p20V_25C (Design review, row S2). The stop time is set from a short run without ripple and ends on the 5 ps grid of the enable's last point, so the typical corner runs 172.875 ns and the slow corner 293.43 ns. In the sign-off run of commit e28b3d7 on eight cores, the two runs took 105 s and 170 s of ngspice analysis time, side by side. Each run's folder keeps the waveforms (`ring_jitter.data`) and every measured period (`ring_periods.csv`).
 
 ## Hold repair runs
 

@@ -1,5 +1,7 @@
 """ngspice run folders"""
 
+import os
+
 import pytest
 
 from thadl import spice
@@ -63,3 +65,21 @@ def test_first_failure_is_raised():
         return item
     with pytest.raises(spice.SpiceError, match="run 2 failed"):
         spice.run_each([1, 2, 3], work, 1)
+
+
+# runs at once
+
+@pytest.mark.parametrize("jobs, count", [("3", 3), ("1", 1)])
+def test_jobs_sets_the_runs_at_once(jobs, count):
+    assert spice.cores({"JOBS": jobs}) == count
+
+
+@pytest.mark.parametrize("environ", [{}, {"JOBS": ""}])
+def test_without_jobs_the_runs_follow_the_affinity(environ):
+    assert spice.cores(environ) == len(os.sched_getaffinity(0))
+
+
+@pytest.mark.parametrize("jobs", ["0", "-2", "two", "1.5"])
+def test_jobs_that_is_no_count_fails(jobs):
+    with pytest.raises(spice.SpiceError, match="not a count of runs"):
+        spice.cores({"JOBS": jobs})

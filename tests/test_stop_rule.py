@@ -90,8 +90,9 @@ def outcomes(tmp_path_factory):
         return case, None
 
     todo = cases()
-    print(f"stop rule: {len(todo)} ngspice runs, {os.cpu_count()} at once")
-    with ThreadPoolExecutor(os.cpu_count()) as pool:
+    workers = spice.cores()
+    print(f"stop rule: {len(todo)} ngspice runs, {workers} at once")
+    with ThreadPoolExecutor(workers) as pool:
         for case, fault in pool.map(run, todo):
             found[case] = fault
             kind, step, stop, breakpoint, phase = case

@@ -57,6 +57,21 @@ def run(deck, folder, files=None):
     return folder
 
 
+def cores(environ=None):
+    """ngspice runs to start at once: JOBS where it is set, else the cores that this process may use."""
+    environ = os.environ if environ is None else environ
+    jobs = environ.get("JOBS")
+    if not jobs:
+        return len(os.sched_getaffinity(0))
+    try:
+        count = int(jobs)
+    except ValueError:
+        raise SpiceError(f"JOBS is {jobs!r}, not a count of runs") from None
+    if count < 1:
+        raise SpiceError(f"JOBS is {jobs!r}, not a count of runs")
+    return count
+
+
 def run_each(items, work, workers):
     """work(item) for every item, at most `workers` at once; the first failure stops the rest and is raised."""
     with ThreadPoolExecutor(max_workers=workers) as pool:

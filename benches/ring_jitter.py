@@ -1,4 +1,4 @@
-"""Post script of the ring_jitter bench: prints its figures from the waveforms in $SIGNOFF_DIR"""
+"""Command of the ring_jitter bench: runs every ring at $SIGNOFF_CORNER and prints its figures"""
 
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Figures of the ring_jitter bench, from waveforms built here; no ngspice"""
+"""The ring_jitter bench: its rings, and its figures from waveforms built here; no ngspice"""
 
 import bisect
 import math
@@ -69,10 +69,8 @@ def sample(points, times):
     return values
 
 
-def ring_data(periods, flop_every=2, ripple_period=None, ripple_mv=rj.RIPPLE_MV, peaks=None, names=("tgdly4_1",)):
-    """Columns as the deck writes them: ring, flop output and supply of each named ring on one time axis.
-
-    Every ring runs the same periods; each supply's ripple period is 4 % longer than the one before."""
+def ring_data(periods, flop_every=2, ripple_period=None, ripple_mv=rj.RIPPLE_MV, peaks=None):
+    """Columns as the deck writes them: the ring, the flop's output and the rippled supply."""
     edges = ring_edges(periods)
     widths = [period / 2 for period in (*periods, periods[-1])]
     ring = pulses(edges, widths, peaks)
@@ -83,12 +81,10 @@ def ring_data(periods, flop_every=2, ripple_period=None, ripple_mv=rj.RIPPLE_MV,
     step = min(min(periods) / 40, ripple_period / 200)
     times = sorted({*(time for time, _ in ring + flop), *(index * step for index in range(int(end / step) + 1))})
     times = [time for time in times if 0 <= time <= end]
-    columns = {"time": times}
-    for number, name in enumerate(names):
-        cycle = ripple_period * 1.04 ** number
-        columns[f"v(ring_{name})"] = sample(ring, times)
-        columns[f"v(q_{name})"] = sample(flop, times)
-        columns[f"v(vdd_{name})"] = [VDD + ripple_mv * 1e-3 * math.sin(2 * math.pi * time / cycle) for time in times]
+    columns = {"time": times,
+               "v(ring)": sample(ring, times),
+               "v(q)": sample(flop, times),
+               "v(vdd_ring)": [VDD + ripple_mv * 1e-3 * math.sin(2 * math.pi * time / ripple_period) for time in times]}
     return columns, edges
 
 
@@ -117,7 +113,7 @@ def test_falling_crossings_are_not_counted():
 
 def test_crossings_of_a_built_wave_are_where_they_were_put():
     columns, edges = ring_data(modulated())
-    found = rj.rising_crossings(columns["time"], columns["v(ring_tgdly4_1)"], VDD / 2)
+    found = rj.rising_crossings(columns["time"], columns["v(ring)"], VDD / 2)
     assert found == pytest.approx(edges, abs=1e-18)
 
 
@@ -178,8 +174,8 @@ def test_period_just_past_the_spread_from_the_median(share, fails):
 
 def ripple_check(ripple_period, ripple_mv=rj.RIPPLE_MV, count=70):
     columns, _ = ring_data([500e-12] * count, ripple_period=ripple_period, ripple_mv=ripple_mv)
-    edges = rj.measured_edges(rj.rising_crossings(columns["time"], columns["v(ring_tgdly4_1)"], VDD / 2), "tgdly4_1")
-    return rj.ripple_cycles(edges, columns["time"], columns["v(vdd_tgdly4_1)"], VDD, "tgdly4_1")
+    edges = rj.measured_edges(rj.rising_crossings(columns["time"], columns["v(ring)"], VDD / 2), "tgdly4_1")
+    return rj.ripple_cycles(edges, columns["time"], columns["v(vdd_ring)"], VDD, "tgdly4_1")
 
 
 def test_ripple_cycles_are_counted():
@@ -216,14 +212,14 @@ def test_ripple_amplitude_just_past_its_tolerance(ripple_mv, fails):
 
 def test_divider_that_sees_every_edge_reads_two():
     columns, edges = ring_data(modulated())
-    flop = rj.rising_crossings(columns["time"], columns["v(q_tgdly4_1)"], VDD / 2)
+    flop = rj.rising_crossings(columns["time"], columns["v(q)"], VDD / 2)
     ratios = rj.divide_ratios(rj.measured_edges(edges, "tgdly4_1"), flop)
     assert set(ratios) == {2} and len(ratios) >= rj.PERIODS // 2 - 1
 
 
 def test_divider_that_misses_edges_reads_three():
     columns, edges = ring_data(modulated(), flop_every=3)
-    flop = rj.rising_crossings(columns["time"], columns["v(q_tgdly4_1)"], VDD / 2)
+    flop = rj.rising_crossings(columns["time"], columns["v(q)"], VDD / 2)
     assert rj.worst_ratio(rj.divide_ratios(rj.measured_edges(edges, "tgdly4_1"), flop)) == 3
 
 
@@ -273,54 +269,70 @@ def test_garbled_waveform_file_fails(text, words):
 
 
 def test_missing_vector_is_named():
-    with pytest.raises(BenchError, match=r"no vector v\(q_hold_1\)"):
-        rj.vector({"time": [0.0]}, "q_hold_1")
+    with pytest.raises(BenchError, match=r"no vector v\(q\)"):
+        rj.vector({"time": [0.0]}, "q")
 
 
-# rings of the deck against the block
+# rings against the block
 
-def deck_text():
-    return DECK.read_text()
-
-
-def test_committed_deck_builds_the_blocks_rings():
-    block = rj.block_rings(BLOCK.read_text())
-    rj.check_rings(deck_text(), block)
-    found = rj.instances(deck_text())
-    assert {cell: rj.ring_count(found, cell) for cell in block} == block
-    assert rj.ring_count(found, rj.REFERENCE) == 1
+def block():
+    return rj.block_rings(BLOCK.read_text())
 
 
-def test_deck_with_fewer_cells_than_the_block_fails():
-    block = rj.block_rings(BLOCK.read_text())
-    cell = next(iter(block))
-    with pytest.raises(BenchError, match=f"ring of {cell} holds {block[cell]} cells, and .* builds {block[cell] + 1}"):
-        rj.check_rings(deck_text(), {**block, cell: block[cell] + 1})
+def test_every_ring_holds_the_blocks_count():
+    for cell, count in rj.bench_rings(block()).items():
+        found = rj.instances(rj.ring_text(cell, count))
+        assert rj.ring_count(found, cell) == count
+        rj.check_ring(rj.ring_text(cell, count), cell, count)
 
 
-def test_block_ring_missing_from_the_deck_fails():
-    with pytest.raises(BenchError, match="no sg13g2_nand2_1 xpdly4_1_nand"):
-        rj.check_rings(deck_text(), {"thadl_pdly4_1": 1})
+def test_reference_ring_runs_beside_the_blocks_rings():
+    assert list(rj.bench_rings(block())) == [*block(), rj.REFERENCE]
 
 
-def test_flop_fed_from_q_fails():
-    text = deck_text().replace("Xhold_1_flop q_hold_1 qn_hold_1 ring_hold_1 qn_hold_1",
-                               "Xhold_1_flop q_hold_1 qn_hold_1 ring_hold_1 q_hold_1")
-    with pytest.raises(BenchError, match="D on q_hold_1, not on its Q_N"):
-        rj.check_rings(text, {"thadl_hold_1": 1})
-
-
-def test_ring_that_does_not_close_fails():
-    text = deck_text().replace("Xtgdly4_1_1 start_tgdly4_1 ring_tgdly4_1", "Xtgdly4_1_1 start_tgdly4_1 open_tgdly4_1")
-    with pytest.raises(BenchError, match="does not close"):
-        rj.check_rings(text, {"thadl_tgdly4_1": 1})
+def test_ring_with_fewer_cells_than_the_block_fails():
+    cell, count = next(iter(block().items()))
+    with pytest.raises(BenchError, match=f"ring of {cell} holds {count} cells, and .* builds {count + 1}"):
+        rj.check_ring(rj.ring_text(cell, count), cell, count + 1)
 
 
 def test_ring_of_two_cells_is_counted():
-    text = deck_text().replace("Xtgdly4_1_1 start_tgdly4_1 ring_tgdly4_1 vdd_tgdly4_1 0 thadl_tgdly4_1",
-                               "Xtgdly4_1_1 start_tgdly4_1 middle_tgdly4_1 vdd_tgdly4_1 0 thadl_tgdly4_1\n"
-                               "Xtgdly4_1_2 middle_tgdly4_1 ring_tgdly4_1 vdd_tgdly4_1 0 thadl_tgdly4_1")
+    text = rj.ring_text("thadl_tgdly4_1", 2)
+    assert "stage_1" in text
     assert rj.ring_count(rj.instances(text), "thadl_tgdly4_1") == 2
+
+
+def test_ring_without_a_ripple_frequency_fails():
+    with pytest.raises(BenchError, match="thadl_pdly4_1 has no ripple frequency"):
+        rj.ring_text("thadl_pdly4_1", 1)
+
+
+def test_ring_without_its_nand_fails():
+    text = rj.ring_text("thadl_hold_1", 1).replace("Xhold_1_nand", "Xother_nand")
+    with pytest.raises(BenchError, match="no sg13g2_nand2_1 xhold_1_nand"):
+        rj.check_ring(text, "thadl_hold_1", 1)
+
+
+def test_flop_fed_from_q_fails():
+    text = rj.ring_text("thadl_hold_1", 1).replace("Xhold_1_flop q qn ring qn", "Xhold_1_flop q qn ring q")
+    with pytest.raises(BenchError, match="D on q, not on its Q_N"):
+        rj.check_ring(text, "thadl_hold_1", 1)
+
+
+def test_ring_that_does_not_close_fails():
+    text = rj.ring_text("thadl_tgdly4_1", 1).replace("Xtgdly4_1_1 start ring", "Xtgdly4_1_1 start open")
+    with pytest.raises(BenchError, match="does not close"):
+        rj.check_ring(text, "thadl_tgdly4_1", 1)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (" ring ", " loop ", "feeds back on loop, and the deck measures ring"),
+    ("Xhold_1_flop q qn", "Xhold_1_flop out qn", "drives Q on out, and the deck measures q"),
+    ("reset_b vdd_ring", "reset_b vdd_quiet", "take VDD from vdd_quiet, vdd_ring")])
+def test_ring_off_the_measured_nets_fails(old, new, words):
+    text = rj.ring_text("thadl_hold_1", 1).replace(old, new)
+    with pytest.raises(BenchError, match=words):
+        rj.check_ring(text, "thadl_hold_1", 1)
 
 
 @pytest.mark.parametrize("text, words", [("[rings]\nthadl_hold_1 = 0\n", "at least 1"),
@@ -333,15 +345,24 @@ def test_garbled_block_description_fails(text, words):
         rj.block_rings(text)
 
 
-def test_deck_settings_match_the_post_script():
-    text = deck_text()
+def test_deck_settings_match_the_bench():
+    text = DECK.read_text()
     params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.M))
     assert int(params["skipped"]) == rj.SKIPPED and int(params["periods"]) == rj.PERIODS
     assert params["ripple"] == f"{rj.RIPPLE_MV:g}m"
     written, = re.findall(r"^wrdata\s+(\S+)\s+(.*)$", text, re.M)
     assert written[0] == rj.DATA
-    rings = [rj.short_name(cell) for cell in (*rj.block_rings(BLOCK.read_text()), rj.REFERENCE)]
-    assert set(written[1].split()) == {f"v({kind}_{ring})" for ring in rings for kind in ("ring", "q", "vdd")}
+    assert written[1].split() == [f"v({net})" for net in (rj.FEEDBACK, rj.FLOP_OUTPUT, rj.SUPPLY)]
+    assert f".include {rj.RING}" in text.splitlines()
+    assert rj.DECK == DECK
+
+
+def test_signoff_bench_names_every_cell_of_the_rings():
+    config = tomllib.loads((ROOT / "signoff" / "thadl.toml").read_text())
+    bench, = [entry for entry in config["bench"] if entry["name"] == "ring_jitter"]
+    wanted = {*rj.bench_rings(block()), rj.NAND, rj.FLOP}
+    assert set(bench["cell"]) == wanted and len(bench["cell"]) == len(wanted)
+    assert bench["command"] == "python3 benches/ring_jitter.py"
 
 
 # hand calculation on a run
@@ -366,53 +387,134 @@ def test_jitter_by_hand_from_a_run():
     assert sum(periods) / len(periods) == pytest.approx(511.06008, abs=0.001)
 
 
-# the post script as signoff runs it
+# the bench as signoff runs it, with the ngspice runs replaced by built waveforms
 
-def post_folder(tmp_path, environment=None, drop=()):
-    """A project root with the block description, and a run folder with the deck and waveforms of 500 ps rings"""
-    (tmp_path / "block").mkdir()
-    (tmp_path / "block" / "block.toml").write_text(BLOCK.read_text())
+def bench_folder(tmp_path, environment=None, drop=(), failing=None):
+    """Runs the bench's main on a project root with the block description; each ring's run gives
+    waveforms of 500 ps rings, the runs of the rings in drop give none, and a run of failing fails."""
+    root = tmp_path / "root"
+    (root / "block").mkdir(parents=True)
+    (root / "block" / "block.toml").write_text(BLOCK.read_text())
     run = tmp_path / "run"
     run.mkdir()
-    rings = [rj.short_name(cell) for cell in (*rj.block_rings(BLOCK.read_text()), rj.REFERENCE)]
-    columns, _ = ring_data(modulated(), names=rings)
-    if "data" not in drop:
-        (run / rj.DATA).write_text(data_text(columns))
-    (run / rj.DECK).write_text(deck_text())
-    env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_VDD=str(VDD))
+    for name in ("header.spice", "cells.spice"):
+        (run / name).write_text("* given by signoff\n")
+    columns, _ = ring_data(modulated())
+    seen = {}
+
+    def fake_run(rings, folder, header, netlist, workers, say):
+        seen.update(rings=dict(rings), workers=workers)
+        texts = {}
+        for cell in rings:
+            if cell == failing:
+                raise BenchError(f"the {rj.short_name(cell)} ring's run failed: ngspice failed")
+            if cell not in drop:
+                texts[cell] = data_text(columns)
+        return texts
+
+    env = {"SIGNOFF_DIR": str(run), "SIGNOFF_VDD": str(VDD), "SIGNOFF_HEADER": str(run / "header.spice"),
+           "SIGNOFF_NETLIST": str(run / "cells.spice"), "JOBS": "2"}
     env.update(environment or {})
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "ring_jitter.py")], cwd=tmp_path,
-                          env=env, capture_output=True, text=True)
+    env = {name: value for name, value in env.items() if value is not None}
+    return rj.main(env, root=root, run=fake_run), seen
 
 
-def test_post_script_prints_every_ring_and_the_judged_figures(tmp_path):
-    done = post_folder(tmp_path)
-    assert done.returncode == 0, done.stderr
-    lines = [line.split(" = ") for line in done.stdout.splitlines()]
+def test_bench_prints_every_ring_and_the_judged_figures(tmp_path, capsys):
+    code, seen = bench_folder(tmp_path)
+    out = capsys.readouterr()
+    assert code == 0, out.err
+    lines = [line.split(" = ") for line in out.out.splitlines()]
     names = [name for name, _ in lines]
-    block = rj.block_rings(BLOCK.read_text())
-    for cell in (*block, rj.REFERENCE):
+    for cell in rj.bench_rings(block()):
         for figure in ("period_ps", "rms_jitter_ps", "pp_jitter_ps", "divide_ratio"):
             assert f"{rj.short_name(cell)}_{figure}" in names
-    assert names.count("divide_ratio") == names.count("rms_jitter_ps") == len(block)
+    assert names.count("divide_ratio") == names.count("rms_jitter_ps") == len(block())
     values = dict(lines)
     assert float(values["tgdly4_1_period_ps"]) == pytest.approx(500.0, rel=0.01)
     assert float(values["divide_ratio"]) == 2
-    assert (tmp_path / "run" / "ring_periods.csv").is_file()
+    assert (tmp_path / "run" / rj.PERIODS_FILE).is_file()
+    assert seen["rings"] == rj.bench_rings(block()) and seen["workers"] == 2
 
 
-def test_every_locked_row_of_the_bench_is_printed(tmp_path):
+def test_progress_holds_no_figure(tmp_path, capsys):
+    bench_folder(tmp_path)
+    assert " = " not in capsys.readouterr().err
+
+
+def test_every_locked_row_of_the_bench_is_printed(tmp_path, capsys):
     wanted = {entry["figure"].split(".", 1)[1] for entry in LIMITS
               if entry.get("figure", "").startswith("ring_jitter.")}
-    printed = {line.split(" = ")[0] for line in post_folder(tmp_path).stdout.splitlines()}
+    bench_folder(tmp_path)
+    printed = {line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()}
     assert wanted <= printed
 
 
-def test_post_script_fails_without_the_supply(tmp_path):
-    done = post_folder(tmp_path, {"SIGNOFF_VDD": ""})
-    assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr and done.stdout == ""
+def test_ring_whose_run_fails_fails_the_bench_and_is_named(tmp_path, capsys):
+    code, _ = bench_folder(tmp_path, failing="thadl_hold_1")
+    out = capsys.readouterr()
+    assert code == 1 and "the hold_1 ring's run failed" in out.err and out.out == ""
 
 
-def test_post_script_fails_without_its_waveforms(tmp_path):
-    done = post_folder(tmp_path, drop={"data"})
-    assert done.returncode != 0 and rj.DATA in done.stderr and done.stdout == ""
+def test_ring_without_waveforms_fails(tmp_path, capsys):
+    code, _ = bench_folder(tmp_path, drop={rj.REFERENCE})
+    out = capsys.readouterr()
+    assert code == 1 and "dlygate4sd3_1 ring has no waveforms" in out.err and out.out == ""
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("SIGNOFF_VDD", "", "SIGNOFF_VDD"), ("SIGNOFF_VDD", "-1.2", "SIGNOFF_VDD"),
+    ("SIGNOFF_DIR", None, "SIGNOFF_DIR is not set"), ("SIGNOFF_HEADER", None, "SIGNOFF_HEADER is not set"),
+    ("SIGNOFF_NETLIST", "missing.spice", "SIGNOFF_NETLIST names missing.spice"),
+    ("JOBS", "two", "JOBS is 'two'"), ("JOBS", "0", "JOBS is '0'")])
+def test_bench_fails_without_what_signoff_gives(tmp_path, capsys, name, value, words):
+    code, _ = bench_folder(tmp_path, {name: value})
+    out = capsys.readouterr()
+    assert code == 1 and words in out.err and out.out == ""
+
+
+def test_bench_fails_without_the_block_description(tmp_path, capsys):
+    assert rj.main({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
+                    "SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__}, root=tmp_path) == 1
+    assert "block.toml" in capsys.readouterr().err
+
+
+def test_run_that_writes_no_waveforms_names_its_ring(tmp_path, monkeypatch):
+    # ngspice replaced by a run that only makes its folder
+    def quiet(deck, folder, files=None):
+        Path(folder).mkdir(parents=True)
+
+    monkeypatch.setattr(rj.spice, "run", quiet)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    with pytest.raises(BenchError, match="the tgdly4_1 ring's run wrote no ring_jitter.data"):
+        rj.run_rings({"thadl_tgdly4_1": 1}, tmp_path / "run", header, header, 1, print)
+
+
+def test_ngspice_fault_names_its_ring(tmp_path, monkeypatch):
+    def failing(deck, folder, files=None):
+        raise rj.spice.SpiceError("ngspice failed (timestep too small)")
+
+    monkeypatch.setattr(rj.spice, "run", failing)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    with pytest.raises(BenchError, match="the hold_1 ring's run failed: ngspice failed"):
+        rj.run_rings({"thadl_hold_1": 1}, tmp_path / "run", header, header, 1, print)
+
+
+def test_each_ring_runs_the_deck_in_its_own_folder(tmp_path, monkeypatch):
+    columns, _ = ring_data(modulated())
+    calls = []
+
+    def recorded(deck, folder, files=None):
+        calls.append((Path(deck), Path(folder), dict(files)))
+        Path(folder).mkdir(parents=True)
+        (Path(folder) / rj.DATA).write_text(data_text(columns))
+
+    monkeypatch.setattr(rj.spice, "run", recorded)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    rings = rj.bench_rings(block())
+    texts = rj.run_rings(rings, tmp_path / "run", header, header, 2, print)
+    assert set(texts) == set(rings)
+    assert sorted(folder.name for _, folder, _ in calls) == sorted(rj.short_name(cell) for cell in rings)
+    assert all(deck == DECK and set(files) == {"header.spice", "cells.spice", rj.RING} for deck, _, files in calls)

@@ -1,12 +1,14 @@
-"""Figures of the ring_jitter bench"""
+"""The ring_jitter bench: one ngspice run a ring, and its figures"""
 
 import math
 import os
 import statistics
 import sys
+import time
 import tomllib
 from pathlib import Path
 
+from thadl import spice
 from thadl.bench import BenchError, run_folder
 from thadl.char import CharError, waveform
 
@@ -38,8 +40,24 @@ PHASE_BINS = 16
 
 DIVIDE = 2
 
+# Ripple frequency of each ring, chosen for 4 to 8 ring periods a ripple cycle at both corners and
+# checked by ripple_cycles. A ring of the block that has none here fails the bench.
+RIPPLE_HZ = {
+    "thadl_tgdly4_1": 270e6,
+    "thadl_hold_1": 46.6e6,
+    REFERENCE: 170e6,
+}
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "ring_jitter.sp"
+RING = "ring.spice"
 DATA = "ring_jitter.data"
-DECK = "run.sp"
+PERIODS_FILE = "ring_periods.csv"
+
+# nets of ring.spice that the deck reads
+FEEDBACK = "ring"
+FLOP_OUTPUT = "q"
+SUPPLY = "vdd_ring"
 
 
 # waveforms
@@ -163,10 +181,10 @@ def worst_ratio(ratios):
     return max(ratios, key=lambda ratio: (abs(ratio - DIVIDE), ratio))
 
 
-# rings in the deck against the block
+# rings of the block
 
 def short_name(cell):
-    """The name that the deck's nets and the figures use for a ring's cell."""
+    """The name that the instances and the figures use for a ring's cell."""
     return cell.removeprefix("thadl_").removeprefix("sg13g2_")
 
 
@@ -185,6 +203,27 @@ def block_rings(text, source="block/block.toml"):
     return rings
 
 
+def bench_rings(block):
+    """{cell: count} of every ring that the bench runs: the block's and the reference ring."""
+    return {**block, REFERENCE: 1}
+
+
+def ring_text(cell, count):
+    """ring.spice of one ring: its ripple frequency, the NAND2, the delay cells and the first flop."""
+    if cell not in RIPPLE_HZ:
+        raise BenchError(f"the ring of {cell} has no ripple frequency in RIPPLE_HZ")
+    ring = short_name(cell)
+    nets = ["start"] + [f"stage_{index}" for index in range(1, count)] + [FEEDBACK]
+    lines = [f"* the {ring} ring, written by thadl/bench/ring_jitter.py",
+             f".param f_ripple = {RIPPLE_HZ[cell]:g}",
+             f"X{ring}_nand start {FEEDBACK} enable {SUPPLY} 0 {NAND}"]
+    for index, (source, sink) in enumerate(zip(nets, nets[1:]), start=1):
+        pins = {"A": source, "X": sink, "VDD": SUPPLY, "VSS": "0"}
+        lines.append(f"X{ring}_{index} {' '.join(pins[port] for port in ports(cell))} {cell}")
+    lines.append(f"X{ring}_flop {FLOP_OUTPUT} qn {FEEDBACK} qn reset_b {SUPPLY} 0 {FLOP}")
+    return "\n".join(lines) + "\n"
+
+
 def ports(cell):
     if cell in PORTS:
         return PORTS[cell]
@@ -194,7 +233,7 @@ def ports(cell):
 
 
 def instances(text):
-    """{name: (cell, {port: net})} of the deck's instances of the cells whose ports are known."""
+    """{name: (cell, {port: net})} of the instances of the cells whose ports are known."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -218,15 +257,18 @@ def instances(text):
 
 
 def ring_count(found, cell):
-    """Delay cells in the ring of CELL, after checking its NAND2 and first divider flop."""
+    """Delay cells in the ring of CELL, after checking its NAND2, its first divider flop and the
+    nets that the deck measures."""
     ring = short_name(cell)
     name = f"x{ring}_nand"
     if name not in found or found[name][0] != NAND:
-        raise BenchError(f"the deck has no {NAND} {name} for the ring of {cell}")
+        raise BenchError(f"the ring has no {NAND} {name} for {cell}")
     nand = found[name][1]
     feedback, net = nand["A"], nand["Y"]
     if nand["B"] in (feedback, net):
         raise BenchError(f"the {NAND} of the {ring} ring has its enable on the ring")
+    if feedback != FEEDBACK:
+        raise BenchError(f"the {ring} ring feeds back on {feedback}, and the deck measures {FEEDBACK}")
 
     count = 0
     while net != feedback:
@@ -242,31 +284,34 @@ def ring_count(found, cell):
         raise BenchError(f"the {ring} ring's feedback {feedback} clocks {len(flops)} {FLOP} instead of one")
     if flops[0]["D"] != flops[0]["Q_N"]:
         raise BenchError(f"the {ring} ring's {FLOP} has D on {flops[0]['D']}, not on its Q_N")
+    if flops[0]["Q"] != FLOP_OUTPUT:
+        raise BenchError(f"the {ring} ring's {FLOP} drives Q on {flops[0]['Q']}, "
+                         f"and the deck measures {FLOP_OUTPUT}")
+    supplies = {pins["VDD"] for _, pins in found.values()}
+    if supplies != {SUPPLY}:
+        raise BenchError(f"the {ring} ring's cells take VDD from {', '.join(sorted(supplies))}, "
+                         f"not from the rippled {SUPPLY} alone")
     return count
 
 
-def check_rings(deck_text, block):
-    """The deck's ring of every block cell must hold the block's count; the reference ring must be there."""
-    found = instances(deck_text)
-    for cell, count in block.items():
-        built = ring_count(found, cell)
-        if built != count:
-            raise BenchError(f"the deck's ring of {cell} holds {built} cells, "
-                             f"and block/block.toml [rings] builds {count}")
-    ring_count(found, REFERENCE)
+def check_ring(text, cell, count):
+    """The ring's text must hold the block's count of CELL in a closed ring."""
+    built = ring_count(instances(text), cell)
+    if built != count:
+        raise BenchError(f"the ring of {cell} holds {built} cells, and block/block.toml [rings] builds {count}")
 
 
 # figures
 
 def ring_figures(columns, cell, nominal):
-    """Edges and periods of one ring, with its figures."""
+    """Edges and periods of one ring's run, with its figures."""
     ring = short_name(cell)
     time = columns["time"]
     threshold = nominal / 2
-    edges = measured_edges(rising_crossings(time, vector(columns, f"ring_{ring}"), threshold), ring)
+    edges = measured_edges(rising_crossings(time, vector(columns, FEEDBACK), threshold), ring)
     periods = periods_of(edges, ring)
-    cycles = ripple_cycles(edges, time, vector(columns, f"vdd_{ring}"), nominal, ring)
-    flop_edges = rising_crossings(time, vector(columns, f"q_{ring}"), threshold)
+    cycles = ripple_cycles(edges, time, vector(columns, SUPPLY), nominal, ring)
+    flop_edges = rising_crossings(time, vector(columns, FLOP_OUTPUT), threshold)
     figures = {
         "period_ps": statistics.fmean(periods) * 1e12,
         "rms_jitter_ps": rms_jitter(periods) * 1e12,
@@ -277,15 +322,15 @@ def ring_figures(columns, cell, nominal):
     return edges, periods, figures
 
 
-def report(data_text, deck_text, block_text, nominal):
-    """The lines that the post script prints, and the rows of the periods file."""
-    block = block_rings(block_text)
-    check_rings(deck_text, block)
-    columns = read_waveforms(data_text)
+def report(data_texts, block, nominal):
+    """The lines that the bench prints, and the rows of the periods file, from {cell: waveform text}."""
     lines, rows = [], ["ring,period,start_ns,period_ps"]
     judged = []
-    for cell in (*block, REFERENCE):
+    for cell in bench_rings(block):
         ring = short_name(cell)
+        if cell not in data_texts:
+            raise BenchError(f"the {ring} ring has no waveforms")
+        columns = read_waveforms(data_texts[cell], f"{ring}/{DATA}")
         edges, periods, figures = ring_figures(columns, cell, nominal)
         lines += [f"{ring}_{name} = {number:.10g}" for name, number in figures.items()]
         rows += [f"{ring},{index},{start * 1e9:.6f},{period * 1e12:.4f}"
@@ -295,25 +340,79 @@ def report(data_text, deck_text, block_text, nominal):
     return lines + judged, rows
 
 
-def main(environ=None, root="."):
-    """Post script of the bench: reads the run's waveforms and deck, prints the figures, or fails loudly."""
+# runs
+
+def given_file(environ, name):
+    value = environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; signoff sets it for a bench given as a command")
+    path = Path(value)
+    if not path.is_file():
+        raise BenchError(f"{name} names {path}, which does not exist")
+    return path
+
+
+def run_rings(rings, folder, header, netlist, workers, say):
+    """One ngspice run a ring, each in its own folder; {cell: waveform text}. A failed run fails
+    the bench and names its ring."""
+    files = {"header.spice": header.read_text(), "cells.spice": netlist.read_text()}
+    texts = {}
+
+    def one(cell):
+        ring = short_name(cell)
+        text = ring_text(cell, rings[cell])
+        check_ring(text, cell, rings[cell])
+        started = time.monotonic()
+        try:
+            spice.run(DECK, folder / ring, {**files, RING: text})
+        except spice.SpiceError as error:
+            raise BenchError(f"the {ring} ring's run failed: {error}") from None
+        data = folder / ring / DATA
+        if not data.is_file():
+            raise BenchError(f"the {ring} ring's run wrote no {DATA}")
+        texts[cell] = data.read_text(errors="replace")
+        say(f"ring_jitter: {ring} ring done in {time.monotonic() - started:.1f} s")
+
+    say(f"ring_jitter: {len(rings)} rings, {workers} at a time, in {folder}")
+    spice.run_each(list(rings), one, workers)
+    return texts
+
+
+def supply(environ):
+    vdd = environ.get("SIGNOFF_VDD")
+    try:
+        nominal = float(vdd)
+    except (TypeError, ValueError):
+        raise BenchError(f"SIGNOFF_VDD is {vdd!r}, not the corner's supply in V") from None
+    if not nominal > 0:
+        raise BenchError(f"SIGNOFF_VDD is {vdd!r}")
+    return nominal
+
+
+def main(environ=None, root=ROOT, run=run_rings):
+    """The bench as signoff runs it at one corner: prints the figures, or fails loudly."""
     environ = os.environ if environ is None else environ
+
+    def say(text):
+        print(text, file=sys.stderr, flush=True)
+
     try:
         folder = run_folder(environ)
-        vdd = environ.get("SIGNOFF_VDD")
+        nominal = supply(environ)
+        header = given_file(environ, "SIGNOFF_HEADER")
+        netlist = given_file(environ, "SIGNOFF_NETLIST")
+        path = Path(root) / "block" / "block.toml"
+        if not path.is_file():
+            raise BenchError(f"there is no {path}")
+        block = block_rings(path.read_text())
+        rings = bench_rings(block)
         try:
-            nominal = float(vdd)
-        except (TypeError, ValueError):
-            raise BenchError(f"SIGNOFF_VDD is {vdd!r}, not the corner's supply in V") from None
-        if not nominal > 0:
-            raise BenchError(f"SIGNOFF_VDD is {vdd!r}")
-        texts = {}
-        for path in (folder / DATA, folder / DECK, Path(root) / "block" / "block.toml"):
-            if not path.is_file():
-                raise BenchError(f"there is no {path}")
-            texts[path.name] = path.read_text(errors="replace")
-        lines, rows = report(texts[DATA], texts[DECK], texts["block.toml"], nominal)
-        (folder / "ring_periods.csv").write_text("\n".join(rows) + "\n")
+            workers = min(len(rings), spice.cores(environ))
+        except spice.SpiceError as error:
+            raise BenchError(str(error)) from None
+        texts = run(rings, folder, header, netlist, workers, say)
+        lines, rows = report(texts, block, nominal)
+        (folder / PERIODS_FILE).write_text("\n".join(rows) + "\n")
     except BenchError as error:
         print(f"ring_jitter error: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ from thadl.liberty import LibertyError, parse, table
 
 GRID = Grid(slews=(0.1, 0.2), loads=(0.001, 0.01), delay_share=0.5, lower_share=0.2, upper_share=0.8)
 VDD = 1.2
+SETTLE = 14.0
 
 
 def ramp(t, start, duration, rising):
@@ -132,7 +133,7 @@ def test_timing_deck_drives_every_load_with_its_own_supply(tmp_path):
     from thadl.corners import Corner
     corner = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
     ports = characterise.ports_of(netlist, "thadl_case")
-    deck = characterise.timing_deck("thadl_case", ports, netlist, corner, GRID, 0.1)
+    deck = characterise.timing_deck("thadl_case", ports, netlist, corner, GRID, 0.1, 3.0)
     print(deck)
     assert "X0 x_0 a_0 vdd_0 0 thadl_case" in deck
     assert "Cload_1 x_1 0 0.01p" in deck
@@ -149,13 +150,13 @@ def test_timing_deck_ends_on_the_grid_of_its_last_point(tmp_path, slew):
     netlist.write_text(".subckt thadl_case A X VDD VSS\n.ends\n")
     grid = Grid(slews=(slew,), loads=(0.001,), delay_share=0.5, lower_share=0.2, upper_share=0.8)
     deck = characterise.timing_deck("thadl_case", ["A", "X", "VDD", "VSS"], netlist,
-                                    Corner("typ_1p20V_25C", "tt", 1.2, 25.0), grid, slew)
+                                    Corner("typ_1p20V_25C", "tt", 1.2, 25.0), grid, slew, 7.5)
     last_point = float(re.search(r"pwl\(.* (\S+)n 0\)", deck)[1])
     step, stop, maximum = re.search(r"^tran (\S+)n (\S+)n 0 (\S+)n$", deck, re.M).groups()
     steps = (float(stop) - last_point) / float(maximum)
     print(f"slew {slew} ns: last point {last_point} ns, stop {stop} ns, {steps:.6f} steps of {maximum} ns")
     assert steps == pytest.approx(round(steps), abs=1e-6)
-    assert float(stop) >= characterise.windows(slew, grid)[1][1] + characterise.MAX_STEP_NS
+    assert float(stop) >= characterise.windows(slew, grid, 7.5)[1][1] + characterise.MAX_STEP_NS - 1e-9
 
 
 def test_ports_other_than_a_buffer_fail(tmp_path):
@@ -268,7 +269,7 @@ def edge_waves(path, rise_charge, fall_charge, late_charge=0.0):
     and takes fall_charge back while A falls, and late_charge more arrives just after the rising ramp."""
     slew = GRID.slews[0]
     ramp = characterise.ramp_ns(slew, GRID) * 1e-9
-    (rise_start, fall_start), (_, stop) = characterise.windows(slew, GRID)
+    (rise_start, fall_start), (_, stop) = characterise.windows(slew, GRID, SETTLE)
     rise_start, fall_start, stop = rise_start * 1e-9, fall_start * 1e-9, stop * 1e-9
     marks = {0.0, stop, stop + 1e-12}
     for start in (rise_start, fall_start):
@@ -299,8 +300,114 @@ def edge_waves(path, rise_charge, fall_charge, late_charge=0.0):
 @pytest.mark.parametrize("rise_ff, fall_ff", [(1.0, 1.5), (1.5, 1.0)])
 def test_rising_ramp_charge_is_the_rise_capacitance(tmp_path, rise_ff, fall_ff):
     path = edge_waves(tmp_path / "waves.txt", rise_ff * 1e-15 * VDD, fall_ff * 1e-15 * VDD, late_charge=1e-15)
-    points = characterise.measure_run(path, GRID, GRID.slews[0], VDD, {"A": 0.0, "!A": 0.0})
+    points = characterise.measure_run(path, GRID, GRID.slews[0], VDD, {"A": 0.0, "!A": 0.0}, SETTLE)
     for point in points:
         print(f"rise {point['rise']['capacitance'] * 1e3:.4f} fF, fall {point['fall']['capacitance'] * 1e3:.4f} fF")
         assert point["rise"]["capacitance"] == pytest.approx(rise_ff * 1e-3, rel=1e-6)
         assert point["fall"]["capacitance"] == pytest.approx(fall_ff * 1e-3, rel=1e-6)
+
+
+# settling window of each cell, from its pilot run
+
+def pilot_waves(path, rise_settle, fall_settle, settle_ns=characterise.PILOT_SETTLE_NS, grid=GRID):
+    """Waveforms of a pilot run: after each ramp X moves at once and reaches its rail 0.5 ns before
+    the edge's settle time, and 1 uA flows from the supply until that time."""
+    slew = grid.slews[0]
+    ramp = characterise.ramp_ns(slew, grid)
+    (rise_start, fall_start), (_, stop) = characterise.windows(slew, grid, settle_ns)
+    edges = ((rise_start + ramp, rise_settle, True), (fall_start + ramp, fall_settle, False))
+    marks = {0.0, stop, rise_start, fall_start}
+    for start, settle, _ in edges:
+        marks |= {start, start + settle - 0.5, start + settle, start + settle + 0.001}
+    time = sorted({round(t, 6) for t in marks | {n * 0.01 for n in range(int(stop / 0.01) + 1)}})
+    time = [t for t in time if t < stop] + [stop + 0.001]
+    rows = []
+    for t in time:
+        a = min(max((t - rise_start) / ramp, 0.0), 1.0) * VDD
+        if t >= fall_start:
+            a = VDD - min((t - fall_start) / ramp, 1.0) * VDD
+        x, supply = (VDD if t >= fall_start else 0.0), 0.0
+        for start, settle, rising in edges:
+            if start <= t:
+                share = min((t - start) / (settle - 0.5), 1.0)
+                x = VDD * share if rising else VDD * (1 - share)
+                supply = -1e-6 if t < start + settle else 0.0
+        rows.append([t * 1e-9, a, x, supply, 0.0])
+    return write_waves(path, characterise.vector_names(1), rows)
+
+
+@pytest.mark.parametrize("rise, fall", [(3.0, 4.5), (4.5, 3.0)])
+def test_pilot_settles_by_its_later_edge(tmp_path, rise, fall):
+    # the current's mean over the last 0.5 ns drops below 0.1 uA 0.45 ns after the current stops
+    path = pilot_waves(tmp_path / "waves.txt", rise, fall)
+    settle = characterise.settle_time(path, GRID, VDD)
+    print(f"rise {rise} ns, fall {fall} ns: settles {settle:.2f} ns after the ramp")
+    assert 4.5 + 0.45 <= settle <= 4.5 + 0.45 + characterise.SCAN_NS + 1e-9
+
+
+def test_pilot_not_settled_in_its_window_fails(tmp_path):
+    path = pilot_waves(tmp_path / "waves.txt", 3.0, characterise.PILOT_SETTLE_NS + 1.0)
+    with pytest.raises(CharError, match="needs a longer pilot window"):
+        characterise.settle_time(path, GRID, VDD)
+
+
+@pytest.mark.parametrize("text", [None, "", "time v(a_0)\n0 0\n1e-9 1.2\n"])
+def test_missing_or_garbled_pilot_fails(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharError):
+        characterise.settle_time(path, GRID, VDD)
+
+
+@pytest.mark.parametrize("settle, window", [(4.0, 5.0), (4.0001, 5.5), (0.0, 0.5), (0.39, 0.5), (0.41, 1.0)])
+def test_window_on_its_grid_just_past_each_step(settle, window):
+    assert characterise.window_of(settle) == window
+
+
+@pytest.mark.parametrize("settle", [-0.1, float("nan")])
+def test_window_of_no_time_fails(settle):
+    with pytest.raises(CharError, match="is not a time"):
+        characterise.window_of(settle)
+
+
+def run_waves(path, settle_needed, window):
+    """A timing run of GRID's first slew into both loads, edges followed by WINDOW ns, from a cell
+    whose X and supply settle SETTLE_NEEDED ns after each ramp."""
+    pilot = pilot_waves(path.with_name("pilot.txt"), settle_needed, settle_needed, window)
+    lines = pilot.read_text().splitlines()
+    names = characterise.vector_names(len(GRID.loads))
+    rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    return write_waves(path, names, [[row[0], row[1]] + row[2:] * len(GRID.loads) for row in rows])
+
+
+@pytest.mark.parametrize("window, fails", [(3.94, True), (3.96, False)])
+def test_window_too_short_for_its_cell_fails(tmp_path, window, fails):
+    # the supply's 1 uA stops 3.5 ns after each ramp, so its mean over the last 0.5 ns of the
+    # window falls to the 0.1 uA limit for a window of 3.95 ns
+    path = run_waves(tmp_path / "waves.txt", 3.5, window)
+    measure = lambda: characterise.measure_run(path, GRID, GRID.slews[0], VDD, {"A": 0.0, "!A": 0.0}, window)
+    if fails:
+        with pytest.raises(CharError, match=f"the supply current has not settled {window:g} ns after the ramp"):
+            measure()
+    else:
+        assert len(measure()) == len(GRID.loads)
+
+
+def test_pilot_window_passes_the_run_that_it_sizes(tmp_path):
+    settle = characterise.settle_time(pilot_waves(tmp_path / "pilot.txt", 3.5, 2.0), GRID, VDD)
+    window = characterise.window_of(settle)
+    path = run_waves(tmp_path / "waves.txt", 3.5, window)
+    print(f"settles {settle:.2f} ns, window {window:g} ns")
+    assert len(characterise.measure_run(path, GRID, GRID.slews[0], VDD, {"A": 0.0, "!A": 0.0}, window)) == 2
+
+
+def test_first_runs_drive_one_copy_into_the_largest_load(tmp_path):
+    from thadl.corners import Corner
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt thadl_case A X VDD VSS\n.ends\n")
+    jobs = characterise.first_runs("thadl_case", netlist, Corner("typ_1p20V_25C", "tt", 1.2, 25.0), GRID, tmp_path)
+    assert [job.kind for job in jobs] == ["leakage", "pilot"]
+    deck = jobs[1].deck.read_text()
+    assert "Cload_0 x_0 0 0.01p" in deck and "Cload_1" not in deck
+    assert f"input transition {GRID.slews[0]:g} ns" in deck

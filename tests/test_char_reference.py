@@ -1,11 +1,11 @@
 """The characteriser on sg13g2_dlygate4sd3_1 against the kit's typical Liberty"""
 
-import os
 import subprocess
 from pathlib import Path
 
+from thadl import spice
 from thadl.char import reference
-from thadl.char.characterise import REFERENCE_CELL, collect, grid_of, pin_capacitance, plan, run_jobs
+from thadl.char.characterise import REFERENCE_CELL, collect, grid_of, pin_capacitance, run_cell
 from thadl.corners import corner
 from thadl.liberty import kit_library
 
@@ -19,8 +19,8 @@ def test_kit_delay_cell_within_the_median_bound(tmp_path):
     setting = corner(reference.CORNER)
     kit = kit_library(reference.CORNER)
     grid = grid_of(kit)
-    jobs = plan(REFERENCE_CELL, tmp_path / f"{REFERENCE_CELL}.spice", setting, grid, tmp_path / "runs")
-    run_jobs(jobs, min(2, os.cpu_count() or 1), print)
+    jobs = run_cell(REFERENCE_CELL, tmp_path / f"{REFERENCE_CELL}.spice", setting, grid, tmp_path / "runs",
+                    min(2, spice.cores()), print)
     tables = collect(REFERENCE_CELL, setting, grid, jobs)
     found = reference.errors(tables, kit.one("cell", REFERENCE_CELL))
     print(reference.report(found))

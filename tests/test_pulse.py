@@ -22,17 +22,24 @@ def log(**changes):
     return "\n".join(f"{name} = {word}" for name, word in values.items() if word is not None) + "\n"
 
 
-def fake_ngspice(monkeypatch, shortest, delays):
-    """Replace ngspice by a cell whose pulses pass from shortest[polarity] ns on."""
+def fake_ngspice(monkeypatch, shortest, delays, settles=None):
+    """Replace ngspice by a cell whose pulses pass from shortest[polarity] ns on, and whose X is
+    back settles(polarity, width) ns after A's second edge (0.5 ns by default)."""
     def run(deck, folder, files=None):
-        _, polarity, width = TITLE.match(Path(deck).read_text()).groups()
+        text = Path(deck).read_text()
+        _, polarity, width = TITLE.match(text).groups()
         width = float(width)
         passed = width >= shortest[polarity]
         rail, other = (0.0, 1.2) if polarity == "high" else (1.2, 0.0)
+        a_back = pulse.START_NS + pulse.RAMP_NS / 2 + width
+        back = a_back + (settles(polarity, width) if settles else 0.5)
+        stop = float(re.search(r"^\.tran \S+ (\S+)n$", text, re.M)[1])
         lines = {"a_width_s": f"{width * 1e-9:.6e}", "x_start_v": rail,
-                 "x_extreme_v": other if passed else rail, "x_end_v": rail}
-        if "meas tran delay" in Path(deck).read_text():
+                 "x_extreme_v": other if passed else rail, "x_end_v": rail if back < stop or not passed else other}
+        if "meas tran delay" in text:
             lines["delay_s"] = f"{delays[polarity] * 1e-9:.6e}"
+            lines["a_back_s"] = f"{a_back * 1e-9:.6e}"
+            lines["x_back_s"] = f"{back * 1e-9:.6e}"
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "ngspice.log").write_text("".join(f"{name} = {word}\n" for name, word in lines.items()))
@@ -210,6 +217,55 @@ def test_unequal_pulses_and_delays_keep_their_polarity(monkeypatch, tmp_path, ne
     assert found == {"high": pytest.approx(high), "low": pytest.approx(low),
                      "rise_delay": pytest.approx(rise), "fall_delay": pytest.approx(fall)}
     assert len(list((tmp_path / "runs" / "high").iterdir())) == 14
+
+
+def stop_of(deck):
+    return float(re.search(r"^\.tran \S+ (\S+)n$", Path(deck).read_text(), re.M)[1])
+
+
+def test_later_runs_end_twice_the_first_runs_settling_after_a(monkeypatch, tmp_path, netlist):
+    fake_ngspice(monkeypatch, {"high": 0.272, "low": 0.251}, {"high": 0.34, "low": 0.33},
+                 settles=lambda polarity, width: 0.7 if polarity == "high" else 1.3)
+    pulse.shortest_pulses("thadl_fake", "typ_1p20V_25C", netlist, tmp_path / "runs")
+    decks = tmp_path / "runs" / "decks"
+    for polarity, after in (("high", 1.5), ("low", 3.0)):
+        first = stop_of(decks / f"{polarity}_01.sp") - pulse.START_NS - pulse.RAMP_NS - 4.1
+        width = float(TITLE.match((decks / f"{polarity}_05.sp").read_text())[3])
+        later = stop_of(decks / f"{polarity}_05.sp") - pulse.START_NS - pulse.RAMP_NS - width
+        print(f"{polarity}: the first run ends {first:.4f} ns after A, a later one {later:.4f} ns")
+        assert first == pytest.approx(pulse.SETTLE_NS, abs=0.001)
+        assert later == pytest.approx(after, abs=0.001)
+
+
+def test_window_too_short_for_a_runt_fails(monkeypatch, tmp_path, netlist):
+    # narrow pulses take three times as long to leave X as the first, longest one
+    fake_ngspice(monkeypatch, {"high": 0.272, "low": 0.251}, {"high": 0.34, "low": 0.33},
+                 settles=lambda polarity, width: 0.5 if width > 4 else 1.5)
+    with pytest.raises(PulseError, match=r"runs/(high|low)/03: X is at .* at the end, not within 1 %"):
+        pulse.shortest_pulses("thadl_fake", "typ_1p20V_25C", netlist, tmp_path / "runs")
+
+
+@pytest.mark.parametrize("settle, window", [(0.5, 1.0), (0.5001, 1.5), (0.25, 0.5), (0.2499, 0.5), (2.9999, 6.0)])
+def test_window_on_its_grid_just_past_each_step(settle, window):
+    assert pulse.window_of(settle) == window
+
+
+@pytest.mark.parametrize("settle", [0.0, -0.1, 6.0, float("nan")])
+def test_settling_outside_the_first_run_fails(settle):
+    with pytest.raises(PulseError, match="not within the first run's 6 ns"):
+        pulse.window_of(settle)
+
+
+def test_first_run_without_its_settling_fails(monkeypatch, tmp_path, netlist):
+    def run(deck, folder, files=None):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "ngspice.log").write_text("a_width_s = 4.1e-9\nx_start_v = 0\nx_extreme_v = 1.2\n"
+                                            "x_end_v = 0\ndelay_s = 3.4e-10\na_back_s = 4.38e-9\n")
+        return folder
+    monkeypatch.setattr(pulse.spice, "run", run)
+    with pytest.raises(PulseError, match="no line 'x_back_s = number'"):
+        pulse.shortest_pulses("thadl_fake", "typ_1p20V_25C", netlist, tmp_path / "runs")
 
 
 def test_failed_run_names_its_folder(monkeypatch, tmp_path, netlist):

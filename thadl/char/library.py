@@ -1,7 +1,6 @@
 """Liberty files of the library, one a corner"""
 
 import argparse
-import os
 import re
 import statistics
 import sys
@@ -9,7 +8,8 @@ import time
 from pathlib import Path
 
 from thadl.char import CharError
-from thadl.char.characterise import collect, grid_of, pin_capacitance, plan, run_jobs
+from thadl import spice
+from thadl.char.characterise import collect, first_runs, grid_of, pin_capacitance, run_jobs, timing_runs
 from thadl.circuits import CircuitError, load
 from thadl.corners import CornerError, corners
 from thadl.liberty import LibertyError, kit_library, number, parse, write_table
@@ -166,13 +166,18 @@ def cell_area(cell, lef_folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the cells and write their Liberty files.")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+    parser.add_argument("-j", "--jobs", type=int, default=None,
                         help="ngspice runs at once, one thread each (default: the cores)")
     parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--lef", default=str(ROOT / "build" / "views" / "lef"))
     parser.add_argument("--runs", default=str(ROOT / "build" / "char"))
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     args = parser.parse_args(argv)
+    if args.jobs is None:
+        try:
+            args.jobs = spice.cores()
+        except spice.SpiceError as error:
+            parser.error(str(error))
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
@@ -184,19 +189,31 @@ def main(argv=None):
             grids = {name: grid_of(kits[name]) for name in settings}
             areas = {circuit.cell: cell_area(circuit.cell, args.lef) for circuit in circuits}
 
-            # plan every run of every corner, then run them all in one pool
-            planned = {}
-            for name, corner in settings.items():
-                for circuit in circuits:
-                    netlist = Path(args.netlists) / f"{circuit.cell}.spice"
-                    if not netlist.is_file():
-                        raise CharError(f"no extracted netlist {netlist}; run signoff extract first")
-                    planned[name, circuit.cell] = plan(circuit.cell, netlist, corner, grids[name], args.runs)
-            jobs = [job for group in planned.values() for job in group]
+            # leakage and pilot runs of every cell and corner, in one pool
+            netlists = {}
+            for circuit in circuits:
+                netlists[circuit.cell] = Path(args.netlists) / f"{circuit.cell}.spice"
+                if not netlists[circuit.cell].is_file():
+                    raise CharError(f"no extracted netlist {netlists[circuit.cell]}; run signoff extract first")
+            planned = {(name, circuit.cell): first_runs(circuit.cell, netlists[circuit.cell], corner,
+                                                        grids[name], args.runs)
+                       for name, corner in settings.items() for circuit in circuits}
+            first = [job for group in planned.values() for job in group]
             say(f"characterisation: {len(circuits)} cells at {len(settings)} corners, "
-                f"{len(jobs)} ngspice runs, {args.jobs} at once")
+                f"{len(first)} leakage and pilot runs, {args.jobs} at once")
             started = time.monotonic()
-            run_jobs(jobs, args.jobs, say)
+            run_jobs(first, args.jobs, say)
+
+            # timing runs, each cell's window sized from its pilot
+            timing = []
+            for (name, cell), group in planned.items():
+                runs, settle = timing_runs(cell, netlists[cell], settings[name], grids[name], args.runs, group)
+                say(f"characterisation: {cell} at {name} settles {settle:.2f} ns after the fastest ramp "
+                    f"into {grids[name].loads[-1]:g} pF, so each edge gets {runs[0].settle:g} ns")
+                group += runs
+                timing += runs
+            say(f"characterisation: {len(timing)} timing runs, {args.jobs} at once")
+            run_jobs(timing, args.jobs, say)
             say(f"characterisation: runs took {time.monotonic() - started:.1f} s")
 
             # write one Liberty file a corner

@@ -25,10 +25,15 @@ SLEW_NS = 0.0966
 RAMP_NS = SLEW_NS / 0.6
 LOAD_PF = 0.0234
 START_NS = 0.2
-SETTLE_NS = 6.0
+SETTLE_NS = 6.0          # after A, in the first run of each bisection
 STEP_PS = 1
 SETTLED = 0.01
 WIDTH_TOLERANCE_NS = 0.0002
+
+# Later runs end WINDOW_MARGIN times the first run's settling time after A's second edge, on a
+# coarse grid, so each cell's runs last as long as its own output needs.
+WINDOW_MARGIN = 2.0
+WINDOW_GRAIN_NS = 0.5
 
 # bisection
 SHORTEST_NS = 0.004
@@ -39,12 +44,15 @@ RUNS = 2
 POLARITIES = ("high", "low")
 VALUES = ("a_width_s", "x_start_v", "x_extreme_v", "x_end_v")
 DELAY = "delay_s"
+SETTLING = ("a_back_s", "x_back_s")
 KEYS = ("high_ns", "low_ns", "rise_delay_ns", "fall_delay_ns")
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 METHOD = (f"A is driven by straight ramps of {SLEW_NS} ns from 20 to 80 % of vdd, and the width is taken "
           f"at 50 % of vdd. X is loaded by {LOAD_PF} pF. A pulse reaches X when X crosses 50 % of vdd and "
-          f"is back within {SETTLED * 100:g} % of its rail {SETTLE_NS:g} ns after A. Bisection in {STEPS} steps "
+          f"is back within {SETTLED * 100:g} % of its rail at the end of the run. The first run, the longest "
+          f"pulse, ends {SETTLE_NS:g} ns after A and gives the time that X takes to return after A's second "
+          f"edge, and every later run ends {WINDOW_MARGIN:g} times that after A. Bisection in {STEPS} steps "
           f"from {SHORTEST_NS} to {LONGEST_NS} ns, so to "
           f"{(LONGEST_NS - SHORTEST_NS) / 2 ** STEPS * 1000:.0f} ps, with {STEP_PS} ps time steps. "
           f"The value is the shortest width that passed. The delays, from A to X at 50 % of vdd, come "
@@ -83,24 +91,34 @@ def drive(width, polarity, vdd):
     return points
 
 
-def stop_ns(points, width):
+def stop_ns(points, width, settle=SETTLE_NS):
     """End of the run in ns, on the step grid of the last point of A's drive."""
     last_point = round(points[-1][0], 6)
-    return round(spice.stop_time(last_point, START_NS + RAMP_NS + width + SETTLE_NS, STEP_PS / 1000), 6)
+    return round(spice.stop_time(last_point, START_NS + RAMP_NS + width + settle, STEP_PS / 1000), 6)
 
 
-def deck(cell, setting, width, polarity, ports, delay=False):
+def window_of(settle):
+    """Time after A that later runs get: the first run's settling time with a margin, on a coarse grid."""
+    if not 0 < settle < SETTLE_NS:
+        raise PulseError(f"X settles {settle!r} ns after A's second edge, which is not within the "
+                         f"first run's {SETTLE_NS:g} ns")
+    return min(SETTLE_NS, math.ceil(settle * WINDOW_MARGIN / WINDOW_GRAIN_NS - 1e-9) * WINDOW_GRAIN_NS)
+
+
+def deck(cell, setting, width, polarity, ports, delay=False, settle=SETTLE_NS):
     vdd = setting.vdd
     middle = vdd / 2
     nets = {"A": "a", "X": "x", "VDD": "vdd", "VSS": "0"}
     if sorted(ports) != sorted(nets):
         raise PulseError(f"{cell} has ports {' '.join(ports)}, not A X VDD VSS")
     points = drive(width, polarity, vdd)
-    stop = stop_ns(points, width)
+    stop = stop_ns(points, width, settle)
     last = stop - STEP_PS / 1000
     points = " ".join(f"{time:.6f}n {volts:.6g}" for time, volts in points)
     first, second = ("rise", "fall") if polarity == "high" else ("fall", "rise")
     extreme = "max" if polarity == "high" else "min"
+    back = SETTLED * vdd if polarity == "high" else (1 - SETTLED) * vdd
+    timed = (DELAY,) + SETTLING if delay else ()
     lines = [f"pulse: {cell}, {polarity} pulse of {width:.6f} ns at {setting.name}",
              *setting.header(),
              ".include cell.spice",
@@ -118,8 +136,10 @@ def deck(cell, setting, width, polarity, ports, delay=False):
              f"meas tran x_start find v(x) at={START_NS:g}n",
              f"meas tran x_extreme {extreme} v(x) from={START_NS:g}n to={last:.6f}n",
              f"meas tran x_end find v(x) at={last:.6f}n",
-             *([f"meas tran delay trig v(a) val={middle:g} {first}=1 targ v(x) val={middle:g} {first}=1"] if delay else []),
-             *(f'echo "{name} = $&{name[:-2]}"' for name in VALUES + ((DELAY,) if delay else ())),
+             *([f"meas tran delay trig v(a) val={middle:g} {first}=1 targ v(x) val={middle:g} {first}=1",
+                f"meas tran a_back when v(a)={middle:g} {second}=1",
+                f"meas tran x_back when v(x)={back:.6g} {second}=last"] if delay else []),
+             *(f'echo "{name} = $&{name[:-2]}"' for name in VALUES + timed),
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -217,7 +237,7 @@ def shortest_pulses(cell, corner, netlist, folder):
     stop = threading.Event()
 
     def measure(polarity):
-        runs, delays = [], []
+        runs, delays, windows = [], [], [SETTLE_NS]
 
         def trial(width):
             if stop.is_set():
@@ -227,15 +247,22 @@ def shortest_pulses(cell, corner, netlist, folder):
             runs.append(run)
             deck_path = folder / "decks" / f"{polarity}_{len(runs):02d}.sp"
             deck_path.parent.mkdir(parents=True, exist_ok=True)
-            deck_path.write_text(deck(cell, setting, width, polarity, ports, delay=timed))
+            deck_path.write_text(deck(cell, setting, width, polarity, ports, delay=timed, settle=windows[-1]))
             try:
                 spice.run(deck_path, run, {"cell.spice": text})
             except spice.SpiceError as error:
                 raise PulseError(f"{shown(run)}: {error}") from None
-            values = read_log(run, VALUES + ((DELAY,) if timed else ()))
+            values = read_log(run, VALUES + ((DELAY,) + SETTLING if timed else ()))
             passed = judge(values, polarity, setting.vdd, width, run)
             if timed:
                 delays.append(values[DELAY] * 1e9)
+                settle = (values["x_back_s"] - values["a_back_s"]) * 1e9
+                try:
+                    windows.append(window_of(settle))
+                except PulseError as error:
+                    raise PulseError(f"{shown(run)}: {error}") from None
+                say(f"  {cell} {polarity:4}: X is back {settle:.3f} ns after A, so later runs end "
+                    f"{windows[-1]:g} ns after A")
             say(f"  {cell} {polarity:4} {len(runs):2d}/{count}: {width:.3f} ns "
                 f"{'reaches X' if passed else 'is swallowed'} (X to {values['x_extreme_v']:.3f} V), {shown(run)}")
             return passed, shown(run)

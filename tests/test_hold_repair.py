@@ -305,11 +305,39 @@ def test_command_fails_without_a_run_list(tmp_path, capsys):
     assert "no run list" in capsys.readouterr().err
 
 
-def test_runs_meet_their_expectations_and_equal_the_committed_results(tmp_path):
-    # OpenROAD and the kit are inputs, so a missing tool or PDK_ROOT fails here
-    assert hold_repair.main(["--out", str(tmp_path)]) == 0
-    committed = ROOT / "cells" / "bench" / "hold_repair.toml"
-    assert (tmp_path / "results.toml").read_text() == committed.read_text()
+def test_runs_of_make_library_meet_their_expectations_and_equal_the_committed_results():
+    # make library ran every run on the views that it had just built; they are judged again here
+    built = ROOT / "build" / "hold_repair"
+    assert (built / "results.toml").is_file(), f"no {built / 'results.toml'}; run make library first"
+    reports, faults = {}, {}
+    for run in CONFIG.runs:
+        report = built / run.name / "report.txt"
+        reports[run.name] = hold_repair.read_report(hold_repair.text_of(report, run.name), str(report))
+        faults[run.name] = hold_repair.judge(run, CONFIG, reports[run.name])
+    for run in CONFIG.runs:
+        if run.smaller_than:
+            faults[run.name] += hold_repair.compare(run, reports)
+    flow_reports = {}
+    for run in CONFIG.flow.runs:
+        folder = (built / run.name).resolve()
+        hooks = [(variable, folder / file) for variable, file in (*run.hooks, ("PRE_GLOBAL_ROUTE_TCL", hold_repair.PROBE))]
+        flow_reports[run.name] = hold_repair.read_flow(run, folder, hooks)
+        faults[run.name] = hold_repair.judge_flow(run, CONFIG, flow_reports[run.name])
+    print("\n".join([*hold_repair.table(CONFIG, reports, faults), *hold_repair.flow_table(CONFIG, flow_reports, faults)]))
+    assert not any(faults.values()), faults
+
+    # the results file holds what the runs' own files hold, and equals the committed one
+    text = hold_repair.results_text(CONFIG, reports, faults, hold_repair.openroad_version(), flow_reports)
+    assert (built / "results.toml").read_text() == text
+    assert (ROOT / "cells" / "bench" / "hold_repair.toml").read_text() == text
+
+
+def test_run_of_make_library_with_a_garbled_report_fails(tmp_path):
+    built = ROOT / "build" / "hold_repair" / "long_hold_cells" / "report.txt"
+    assert built.is_file(), f"no {built}; run make library first"
+    text = built.read_text().replace("hold_slack_after_ns", "hold_slack_after")
+    with pytest.raises(HoldRepairError):
+        hold_repair.read_report(text, "garbled copy")
 
 
 def test_views_given_by_relative_path_reach_openroad_whole(tmp_path, monkeypatch):

@@ -8,6 +8,7 @@ import pytest
 
 from thadl.study import passgate
 from thadl.study.passgate import StudyError
+from thadl.study.runs import read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "study" / "passgate" / "results.toml"
@@ -147,14 +148,14 @@ def test_echo_and_measure_lines_are_read():
     text = ("req_dc_rise_ohm = 11799.5\n"
             "delay_arise         =  3.411495e-10 targ=  5.643111e-10 trig=  2.231615e-10\n"
             "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n")
-    assert passgate.read_values(text, "log") == {"req_dc_rise_ohm": 11799.5, "delay_arise": 3.411495e-10}
+    assert read_values(text, "log") == {"req_dc_rise_ohm": 11799.5, "delay_arise": 3.411495e-10}
 
 
 @pytest.mark.parametrize("text, words", [("c_in_f = nope\n", "not a number"), ("c_in_f = nan\n", "is nan"),
                                          ("c_in_f = 1e-15\nc_in_f = 2e-15\n", "printed twice")])
 def test_garbled_value_fails(text, words):
     with pytest.raises(StudyError, match=words):
-        passgate.read_values(text, "log")
+        read_values(text, "log")
 
 
 def test_figure_missing_from_a_deck_fails():

@@ -6,9 +6,8 @@ from pathlib import Path
 import pytest
 
 from thadl.corners import Corner, corners
-from thadl.study import passgate
 from thadl.study import pdly_unit as study
-from thadl.study.passgate import Run, StudyError
+from thadl.study.runs import Run, StudyError, read_values, run_one
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
@@ -534,7 +533,7 @@ def test_measure_fails_without_a_run(tmp_path):
 
 def test_garbled_log_line_fails():
     with pytest.raises(StudyError, match="not a number"):
-        passgate.read_values("t0_b1_rise          =  nonsense targ= 1 trig= 0\n", "run")
+        read_values("t0_b1_rise          =  nonsense targ= 1 trig= 0\n", "run")
 
 
 # one deck on ngspice
@@ -543,7 +542,7 @@ def test_the_two_inverter_unit_runs_at_the_typical_corner(tmp_path):
     corner = corners()[TYPICAL.name]
     run = next(run for run in study.plan({corner.name: corner}, tmp_path) if run.folder.name == "inv_inv")
     print(f"running {run.deck} for inv_inv at {corner.name} in {run.folder}", flush=True)
-    passgate.run_one(run)
+    run_one(run)
     stages, units_of = study.run_delays(run.values, corner, "inv_inv", "inv_inv run")
     for edge in study.EDGES:
         figures = study.stage_figures(study.steps_of(stages[0], edge))

@@ -3,39 +3,25 @@
 import argparse
 import math
 import os
-import re
 import sys
 import time
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from thadl import spice
 from thadl.corners import CornerError, corners
 from thadl.stage import stage
 from thadl.study import pdly_unit
+from thadl.study.runs import DECKS, ROOT, SETTLED_SHARE, Run, StudyError, corner_text, need, run_all, say
 
-ROOT = Path(__file__).resolve().parents[2]
-DECKS = ROOT / "study" / "passgate"
 RUNS = ROOT / "build" / "study" / "passgate"
 COMMITTED = DECKS / "results.toml"
 COMMAND = "python3 -m thadl.study.passgate"
 GENERATOR = "thadl/study/passgate.py"
 
 CHAIN_LENGTHS = (8, 12, 16)
-SETTLED_SHARE = 0.02
 TGDLY8_SWITCHES = 8
 DISAGREEMENT = 1.3          # formula against simulation, as a factor
 SECOND_WAY = 0.3            # largest difference of a figure from its second simulation
-# "name = value" of an echo, and "name   =  value targ= ... trig= ..." of a .meas
-VALUE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+targ=.*)?$", re.M)
-
-
-class StudyError(Exception):
-    pass
-
-
-def say(text):
-    print(text, flush=True)
 
 
 # formulas of the Pass Gate Logic notes, Design Issues: Delay
@@ -78,70 +64,6 @@ def agrees(first, second, tolerance=SECOND_WAY):
 
 def divisors(n):
     return [m for m in range(1, n + 1) if n % m == 0]
-
-
-# runs
-
-@dataclass
-class Run:
-    """One deck at one corner, in a run folder of its own."""
-    deck: str
-    corner: str
-    folder: Path
-    files: dict = field(default_factory=dict)
-    values: dict = field(default_factory=dict)
-
-
-def corner_text(corner):
-    return "\n".join([f"* {corner.name}"] + corner.header()) + "\n"
-
-
-def read_values(text, source):
-    """{name: number} of the lines 'name = number' that a deck echoes."""
-    values = {}
-    for name, word in VALUE.findall(text):
-        try:
-            number = float(word)
-        except ValueError:
-            raise StudyError(f"{source}: {name} is {word!r}, not a number") from None
-        if not math.isfinite(number):
-            raise StudyError(f"{source}: {name} is {word}")
-        if name in values and values[name] != number:
-            raise StudyError(f"{source}: {name} is printed twice, as {values[name]:g} and {word}")
-        values[name] = number
-    return values
-
-
-def run_one(run):
-    deck = DECKS / run.deck
-    if not deck.is_file():
-        raise StudyError(f"no deck {deck}")
-    files = {"devices.spice": (DECKS / "devices.spice").read_text(), **run.files}
-    try:
-        spice.run(deck, run.folder, files)
-    except spice.SpiceError as error:
-        raise StudyError(str(error)) from None
-    run.values = read_values((run.folder / "ngspice.log").read_text(errors="replace"), run.folder)
-    return run
-
-
-def run_all(runs, jobs):
-    """Every run, at most `jobs` at once; the first failure stops the rest."""
-    done = []
-
-    def one(run):
-        run_one(run)
-        done.append(run)
-        say(f"  [{len(done):2d}/{len(runs)}] {run.corner} {run.deck}: done")
-        return run
-
-    return spice.run_each(runs, one, jobs)
-
-
-def need(values, name, source):
-    if name not in values:
-        raise StudyError(f"{source}: the log has no line '{name} = number'")
-    return values[name]
 
 
 # chains

@@ -9,7 +9,7 @@ from thadl.build import lay_out
 from thadl.circuits import Circuit, Column, Device
 from thadl.layout.place import SolveError
 from thadl.layout.row import LayoutError, Row
-from thadl.study import passgate
+from thadl.study.runs import DECKS, SETTLED_SHARE, Run, StudyError, corner_text, need
 from thadl.tech import TechError, load_rules
 
 DECK = "pdly_stage.sp"
@@ -74,16 +74,16 @@ WIRE_SOURCE = ("the kit's Magic extraction rules (ihp-sg13g2-extract.tech, nomin
 
 def finite(name, value):
     if value is None:
-        raise passgate.StudyError(f"{name} is missing")
+        raise StudyError(f"{name} is missing")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise passgate.StudyError(f"{name} must be a finite number, not {value!r}")
+        raise StudyError(f"{name} must be a finite number, not {value!r}")
     return float(value)
 
 
 def branch_steps(steps):
     """{units: step} of the four branches, checked."""
     if sorted(steps) != list(BRANCHES):
-        raise passgate.StudyError(f"the branches must be {BRANCHES}, not {tuple(sorted(steps))}")
+        raise StudyError(f"the branches must be {BRANCHES}, not {tuple(sorted(steps))}")
     return {units: finite(f"step of the {units}-unit branch", steps[units]) for units in BRANCHES}
 
 
@@ -118,7 +118,7 @@ def corner_lsb(steps):
 def spread(values):
     values = [finite("value", value) for value in values]
     if not values:
-        raise passgate.StudyError("no values to spread")
+        raise StudyError("no values to spread")
     return max(values) - min(values)
 
 
@@ -127,7 +127,7 @@ def stage_figures(steps):
     u, e = fit_unit(steps)
     lsb = corner_lsb(steps)
     if lsb <= 0:
-        raise passgate.StudyError(f"the line's LSB is {lsb!r}, not above zero")
+        raise StudyError(f"the line's LSB is {lsb!r}, not above zero")
     per_unit = [steps[units] / units for units in BRANCHES]
     each = code_steps(steps)
     return {"steps_s": [steps[units] for units in BRANCHES], "per_unit_s": per_unit,
@@ -151,20 +151,20 @@ def choose(summaries, steps=STEP_LSB, error=LSB_ERROR):
         off = finite(f"{name} LSB error", summary.get("worst_lsb_error"))
         count = summary.get("transistors")
         if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
-            raise passgate.StudyError(f"{name}: the transistor count must be a whole number above zero, "
-                                      f"not {count!r}")
+            raise StudyError(f"{name}: the transistor count must be a whole number above zero, "
+                             f"not {count!r}")
         if steps[0] <= least and greatest <= steps[1] and off <= error:
             fitting.append((count, max(1 - least, greatest - 1), name))
     if not fitting:
-        raise passgate.StudyError(f"no unit has every step within {steps[0]:g} to {steps[1]:g} LSB and each "
-                                  f"edge's LSB within {error * 100:g} % of the stated one")
+        raise StudyError(f"no unit has every step within {steps[0]:g} to {steps[1]:g} LSB and each "
+                         f"edge's LSB within {error * 100:g} % of the stated one")
     return min(fitting)[2]
 
 
 def worst(values, pick):
     """The least (pick = min) or greatest (pick = max) of {name: number}, with its name."""
     if not values:
-        raise passgate.StudyError("nothing to compare")
+        raise StudyError("nothing to compare")
     checked = {name: finite(str(name), value) for name, value in values.items()}
     name = pick(sorted(checked), key=lambda key: checked[key])
     return name, checked[name]
@@ -177,7 +177,7 @@ def slope(xs, ys):
     xs = [finite("x", x) for x in xs]
     ys = [finite("y", y) for y in ys]
     if len(xs) != len(ys) or len(set(xs)) < 2:
-        raise passgate.StudyError("a slope needs two or more distinct points")
+        raise StudyError("a slope needs two or more distinct points")
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     return (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
             / sum((x - mean_x) ** 2 for x in xs))
@@ -188,27 +188,27 @@ def reaches(taps, values, level):
     taps = [finite("tap", tap) for tap in taps]
     values = [finite("value", value) for value in values]
     if len(taps) != len(values) or len(taps) < 2 or taps != sorted(set(taps)):
-        raise passgate.StudyError("the taps must be two or more, rising, with one value each")
+        raise StudyError("the taps must be two or more, rising, with one value each")
     if values[0] >= level:
         return taps[0]
     for (low_tap, low), (high_tap, high) in zip(zip(taps, values), zip(taps[1:], values[1:])):
         if low < level <= high:
             return low_tap + (level - low) / (high - low) * (high_tap - low_tap)
-    raise passgate.StudyError(f"the value stays below {level:g} up to {taps[-1]:g} fF; sweep further")
+    raise StudyError(f"the value stays below {level:g} up to {taps[-1]:g} fF; sweep further")
 
 
 def interpolate(taps, values, tap):
     for (low_tap, low), (high_tap, high) in zip(zip(taps, values), zip(taps[1:], values[1:])):
         if low_tap <= tap <= high_tap:
             return low + (tap - low_tap) / (high_tap - low_tap) * (high - low)
-    raise passgate.StudyError(f"{tap:g} fF lies outside the sweep")
+    raise StudyError(f"{tap:g} fF lies outside the sweep")
 
 
 def balance(taps, curves, grid=BALANCE_GRID_FF):
     """The tap, on a grid across the sweep, at which the worst |e| of every curve is least."""
     taps = [finite("tap", tap) for tap in taps]
     if len(taps) < 2 or taps != sorted(set(taps)) or not curves:
-        raise passgate.StudyError("a balance needs rising taps and at least one curve")
+        raise StudyError("a balance needs rising taps and at least one curve")
     best = None
     for step in range(round((taps[-1] - taps[0]) / grid) + 1):
         tap = min(taps[0] + step * grid, taps[-1])
@@ -224,8 +224,8 @@ def tap_window(taps, curves, limit=E_LIMIT_LSB):
     least = max(reaches(taps, curve, -limit) for curve in curves.values())
     greatest = min(reaches(taps, curve, limit) for curve in curves.values())
     if least > greatest:
-        raise passgate.StudyError(f"no tap keeps |e| within {limit:g} LSB at every corner and edge: it needs "
-                                  f"at least {least:.3f} fF and at most {greatest:.3f} fF")
+        raise StudyError(f"no tap keeps |e| within {limit:g} LSB at every corner and edge: it needs "
+                         f"at least {least:.3f} fF and at most {greatest:.3f} fF")
     return least, greatest
 
 
@@ -237,10 +237,10 @@ def wire_capacitance(kit=None, rules=None):
         kit = Path(kit) if kit else spice.kit_root()
         rules = rules or load_rules()
     except (spice.SpiceError, TechError) as error:
-        raise passgate.StudyError(str(error)) from None
+        raise StudyError(str(error)) from None
     path = kit / MAGIC_RULES
     if not path.is_file():
-        raise passgate.StudyError(f"no Magic extraction rules at {path}")
+        raise StudyError(f"no Magic extraction rules at {path}")
     section = nominal_section(path.read_text(), path)
     found = {}
     for layer, (types, rule) in WIRES.items():
@@ -256,7 +256,7 @@ def nominal_section(text, source):
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip() == "variants ()"]
     if len(starts) != 1:
-        raise passgate.StudyError(f"{source}: {len(starts)} nominal sections ('variants ()'), not one")
+        raise StudyError(f"{source}: {len(starts)} nominal sections ('variants ()'), not one")
     section = []
     for line in lines[starts[0] + 1:]:
         if line.strip().startswith("variants") or line.strip() == "end":
@@ -268,30 +268,30 @@ def nominal_section(text, source):
 def magic_value(section, keyword, types, layer, source):
     found = re.findall(rf"^\s*{keyword}\s+{types}\s+{layer}\s+(\S+)\s*$", section, re.M)
     if len(found) != 1:
-        raise passgate.StudyError(f"{source}: {len(found)} lines '{keyword} {types} {layer}' in the nominal "
-                                  f"section")
+        raise StudyError(f"{source}: {len(found)} lines '{keyword} {types} {layer}' in the nominal "
+                         f"section")
     try:
         return finite(f"{keyword} of {layer}", float(found[0]))
     except ValueError:
-        raise passgate.StudyError(f"{source}: {keyword} {types} {layer} is {found[0]!r}, not a number") from None
+        raise StudyError(f"{source}: {keyword} {types} {layer} is {found[0]!r}, not a number") from None
 
 
 # netlists
 
 def device_sizes(path=None):
     """{part: {"nmos" or "pmos": (W nm, L nm)}} of the subckts of devices.spice."""
-    path = Path(path) if path else passgate.DECKS / "devices.spice"
+    path = Path(path) if path else DECKS / "devices.spice"
     text = path.read_text()
     sizes = {}
     for part in INVERTS:
         body = re.search(rf"^\.subckt\s+{part}\b.*?^\.ends", text, re.M | re.S | re.I)
         if not body:
-            raise passgate.StudyError(f"{path}: no subckt {part}")
+            raise StudyError(f"{path}: no subckt {part}")
         sizes[part] = {}
         for kind in ("nmos", "pmos"):
             device = re.findall(rf"\bsg13_lv_{kind}\s+w=([\d.]+)u\s+l=([\d.]+)u", body.group(0))
             if len(device) != 1:
-                raise passgate.StudyError(f"{path}: subckt {part} holds {len(device)} sg13_lv_{kind}, not one")
+                raise StudyError(f"{path}: subckt {part} holds {len(device)} sg13_lv_{kind}, not one")
             sizes[part][kind] = tuple(round(float(value) * 1000) for value in device[0])
     return sizes
 
@@ -299,7 +299,7 @@ def device_sizes(path=None):
 
 def half_period_ps(corner, name):
     if corner.process not in HALF_PERIOD_PS:
-        raise passgate.StudyError(f"no half period for process {corner.process} of {corner.name}")
+        raise StudyError(f"no half period for process {corner.process} of {corner.name}")
     settle, per_part, per_ff = HALF_PERIOD_PS[corner.process]
     largest = max(tap for _, tap, _ in stage_sets(name))
     return settle + max(BRANCHES) * len(CANDIDATES[name]) * per_part + round(largest * per_ff)
@@ -426,23 +426,23 @@ def plan(settings, folder):
     runs = []
     for corner in settings.values():
         for name in CANDIDATES:
-            runs.append(passgate.Run(DECK, corner.name, Path(folder) / corner.name / "pdly_unit" / name,
-                            {"corner.spice": passgate.corner_text(corner), NETLIST: stage_netlist(name, corner)}))
+            runs.append(Run(DECK, corner.name, Path(folder) / corner.name / "pdly_unit" / name,
+                            {"corner.spice": corner_text(corner), NETLIST: stage_netlist(name, corner)}))
     return runs
 
 
 def settled(values, name, level, vdd, source):
-    found = passgate.need(values, name, source)
-    if abs(found - level) > passgate.SETTLED_SHARE * vdd:
-        raise passgate.StudyError(f"{source}: {name} is {found:.3f} V, not within "
-                                  f"{passgate.SETTLED_SHARE * 100:g} % of {level:g} V; the stage has not settled")
+    found = need(values, name, source)
+    if abs(found - level) > SETTLED_SHARE * vdd:
+        raise StudyError(f"{source}: {name} is {found:.3f} V, not within "
+                         f"{SETTLED_SHARE * 100:g} % of {level:g} V; the stage has not settled")
 
 
 def stage_delay(values, name, half_s, source):
-    found = passgate.need(values, name, source)
+    found = need(values, name, source)
     if not 0 < found < half_s:
-        raise passgate.StudyError(f"{source}: {name} is {found:.4g} s, outside 0 to the half period of "
-                                  f"{half_s:.4g} s, so the measure caught the wrong edge")
+        raise StudyError(f"{source}: {name} is {found:.4g} s, outside 0 to the half period of "
+                         f"{half_s:.4g} s, so the measure caught the wrong edge")
     return found
 
 
@@ -489,9 +489,9 @@ def probe_deviation(reference, measured, probe=PROBE):
 def checked_probe(reference, measured, source, tolerance=PROBE_TOLERANCE_LSB):
     deviation = probe_deviation(reference, measured)
     if deviation > tolerance:
-        raise passgate.StudyError(f"{source}: at {TAPS_FF[-1]:g} fF the steps differ from those composed from "
-                                  f"the {PROBE}-unit branch by {deviation:.4f} LSB, above {tolerance:g} LSB, so "
-                                  f"the tap's effect depends on the branch")
+        raise StudyError(f"{source}: at {TAPS_FF[-1]:g} fF the steps differ from those composed from "
+                         f"the {PROBE}-unit branch by {deviation:.4f} LSB, above {tolerance:g} LSB, so "
+                         f"the tap's effect depends on the branch")
     return deviation
 
 
@@ -499,8 +499,8 @@ def checked_bypass(short, long, lsb, source, tolerance=BYPASS_TOLERANCE_LSB):
     """Difference in s between the bypass with the longest branch behind it and with one unit."""
     difference = finite("bypass delay", long) - finite("bypass delay", short)
     if abs(difference) > tolerance * lsb:
-        raise passgate.StudyError(f"{source}: the bypass with a {max(BRANCHES)}-unit branch differs from that "
-                                  f"with one unit by {difference / lsb:.4f} LSB, above {tolerance:g} LSB")
+        raise StudyError(f"{source}: the bypass with a {max(BRANCHES)}-unit branch differs from that "
+                         f"with one unit by {difference / lsb:.4f} LSB, above {tolerance:g} LSB")
     return difference
 
 
@@ -561,19 +561,19 @@ def summary(found_by_corner, name, transistors):
 def measure(runs, settings):
     """Figures of items 4 and 5 from the runs that plan() made, after they ran."""
     if TYPICAL not in settings:
-        raise passgate.StudyError(f"the typical corner {TYPICAL} is not among the corners {', '.join(settings)}")
+        raise StudyError(f"the typical corner {TYPICAL} is not among the corners {', '.join(settings)}")
     by_key = {}
     for run in runs:
         if run.deck != DECK:
             continue
         if run.folder.name not in CANDIDATES:
-            raise passgate.StudyError(f"{run.folder}: no unit candidate {run.folder.name}")
+            raise StudyError(f"{run.folder}: no unit candidate {run.folder.name}")
         by_key[run.corner, run.folder.name] = run
     found = {"corners": {}}
     for corner_name, corner in settings.items():
         missing = [name for name in CANDIDATES if (corner_name, name) not in by_key]
         if missing:
-            raise passgate.StudyError(f"no {DECK} run of {', '.join(missing)} at {corner_name}")
+            raise StudyError(f"no {DECK} run of {', '.join(missing)} at {corner_name}")
         found["corners"][corner_name] = corner_figures(
             {name: by_key[corner_name, name] for name in CANDIDATES}, corner)
 
@@ -583,8 +583,8 @@ def measure(runs, settings):
     found["summaries"] = summaries
     chosen = choose(summaries)
     if chosen != SWEPT:
-        raise passgate.StudyError(f"the unit chosen is {chosen}, but the taps were swept on {SWEPT}; "
-                                  f"set SWEPT to {chosen} and run the study again")
+        raise StudyError(f"the unit chosen is {chosen}, but the taps were swept on {SWEPT}; "
+                         f"set SWEPT to {chosen} and run the study again")
     found["unit"] = chosen
     found["stated_lsb_ps"] = summaries[chosen]["stated_lsb_ps"]
 
@@ -630,13 +630,13 @@ def unit_area(name, row=None):
     try:
         row = row or Row()
     except (TechError, KeyError) as error:
-        raise passgate.StudyError(f"the row template is unusable: {error}") from None
+        raise StudyError(f"the row template is unusable: {error}") from None
     widths = []
     for copies, limit in zip((1, 2), LAYOUT_LIMITS[name]):
         try:
             _, placement, drawing = lay_out(unit_circuit(name, copies), row, limit)
         except SolveError as error:
-            raise passgate.StudyError(f"{name}, {copies} unit(s): {error}") from None
+            raise StudyError(f"{name}, {copies} unit(s): {error}") from None
         except LayoutError as error:
             return {**area, "placed": False, "reason": str(error)}
         widths.append((drawing.width, placement.effort["deterministic_time"]))

@@ -44,9 +44,9 @@ def typed_cell_names(folder, names):
 
 
 def test_no_module_types_a_cell_name():
-    from thadl.bench import delay_cells
+    from thadl import bench_cells
     package = ROOT / "thadl"
-    bench_table = {(package / "bench" / "delay_cells.py", name) for name in delay_cells.CELLS.values()}
+    bench_table = {(package / "bench_cells.py", name) for name in bench_cells.CELLS.values()}
     found = typed_cell_names(package, cells())
     for path, number, name in found:
         print(f"{path.relative_to(ROOT)}:{number}: {name}")
@@ -54,11 +54,20 @@ def test_no_module_types_a_cell_name():
 
 
 def test_bench_table_names_described_cells():
-    from thadl.bench import delay_cells
-    for short, cell in delay_cells.CELLS.items():
+    from thadl import bench_cells
+    for short, cell in bench_cells.CELLS.items():
         print(short, cell)
         assert cell in cells() or cell.startswith("sg13g2_")
         assert cell.removeprefix("thadl_").removeprefix("sg13g2_") == short
+
+
+def test_bench_and_datasheets_read_the_one_table():
+    from thadl import bench_cells
+    from thadl.bench import delay_cells
+    from thadl.views import datasheet
+    assert delay_cells.CELLS is bench_cells.CELLS
+    assert datasheet.BENCH_CELLS is bench_cells.CELLS
+    assert delay_cells.KIT_LEF == datasheet.KIT_LEF == bench_cells.KIT_LEF
 
 
 def test_typed_name_is_found(tmp_path):

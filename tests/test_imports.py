@@ -58,6 +58,14 @@ def find_cycle(graph):
     return None
 
 
+def imports_into(graph, lower, upper):
+    """(module, imported) of every import from a module under `lower` of one under `upper`."""
+    def under(module, folder):
+        return module == folder or module.startswith(folder + ".")
+    return sorted((module, imported) for module, modules in graph.items() if under(module, lower)
+                  for imported in modules if under(imported, upper))
+
+
 def package(tmp_path, files):
     top = tmp_path / "pkg"
     for name, text in files.items():
@@ -76,7 +84,13 @@ def test_package_has_no_import_cycle():
     assert cycle is None, " -> ".join(cycle)
 
 
-# the checker on small packages
+def test_views_import_no_bench():
+    found = imports_into(import_graph(ROOT / "thadl"), "thadl.views", "thadl.bench")
+    print("views importing a bench:", found)
+    assert found == []
+
+
+# the checkers on small packages
 
 def test_cycle_through_a_submodule_is_found(tmp_path):
     top = package(tmp_path, {"__init__.py": "", "study/__init__.py": "",
@@ -98,3 +112,12 @@ def test_shared_module_below_both_is_no_cycle(tmp_path):
     graph = import_graph(top)
     assert graph["pkg.first"] == {"pkg.shared", "pkg.second"}
     assert find_cycle(graph) is None
+
+
+def test_view_importing_a_bench_is_found(tmp_path):
+    top = package(tmp_path, {"__init__.py": "", "bench/__init__.py": "", "bench/cells.py": "CELLS = {}\n",
+                             "views/__init__.py": "", "views/sheet.py": "from pkg.bench.cells import CELLS\n",
+                             "views/lef.py": "from pkg.views import sheet\n"})
+    graph = import_graph(top)
+    assert imports_into(graph, "pkg.views", "pkg.bench") == [("pkg.views.sheet", "pkg.bench.cells")]
+    assert imports_into(graph, "pkg.bench", "pkg.views") == []

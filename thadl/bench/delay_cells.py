@@ -7,16 +7,14 @@ import sys
 from pathlib import Path
 
 from thadl.bench import BenchError, run_folder
+from thadl.bench_cells import CELLS, KIT_LEF
 from thadl.views.lef import LefError, file_size
 
-# short name in the deck's values: the cell
-CELLS = {"tgdly4_1": "thadl_tgdly4_1", "hold_1": "thadl_hold_1", "dlygate4sd3_1": "sg13g2_dlygate4sd3_1"}
 REFERENCE = "dlygate4sd3_1"
 COPY = "copy"                      # X loaded by a second copy of the same cell
 SLEW_LOADS = ("c23p4f", "c300f")   # 23.4 fF and 300 fF
 RISE_FALL_LOAD = "c23p4f"
 EDGES = ("rise", "fall")
-KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 VALUE = re.compile(r"^\s*(\w+_ps)\s*=(.*)$", re.M)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")

@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from thadl.bench.delay_cells import CELLS as BENCH_CELLS, KIT_LEF
+from thadl.bench_cells import CELLS as BENCH_CELLS, KIT_LEF
 from thadl.circuits import CircuitError, load
 from thadl.corners import LIMITS, CornerError, corners
 from thadl.liberty import LibertyError, kit_library, read, table

@@ -1,13 +1,15 @@
 """CP-SAT placement"""
 
+import copy
 import math
 from dataclasses import replace
+from itertools import permutations, product
 
 import pytest
 
-from thadl.circuits import cells, load
+from thadl.circuits import Circuit, Column, Device, cells, load
 from thadl.layout.draw import draw
-from thadl.layout.place import SolveError, place
+from thadl.layout.place import SolveError, can_share, fixed_width, place, share_saving, side_pins
 from thadl.layout.row import columns_of
 
 STEP = 0.0001
@@ -121,3 +123,88 @@ def test_drawing_keeps_the_width_that_was_solved(row):
         drawing = draw(cell, columns, placement, row, circuit.ports, True)
         print(cell, "solved", placement.width, "drawn", drawing.content)
         assert drawing.content == placement.width
+
+
+# width first, then wire
+
+def inverter(name, gate, out):
+    return Column(name, Device(f"MN_{name}", "nmos", out, gate, "VSS", "VSS", 150, 130),
+                  Device(f"MP_{name}", "pmos", out, gate, "VDD", "VDD", 150, 130))
+
+
+def mos_capacitor(name, net):
+    return Column(name, Device(f"MN_{name}", "nmos", "VSS", net, "VSS", "VSS", 150, 130),
+                  Device(f"MP_{name}", "pmos", "VDD", net, "VDD", "VDD", 150, 130))
+
+
+def arrangements(columns):
+    """Every order, flip and choice of shared diffusions: (order, flips, shared), routing aside."""
+    for order in permutations(range(len(columns))):
+        for flips in product((False, True), repeat=len(columns)):
+            pairs = []
+            for left, right in zip(order, order[1:]):
+                right_side = 0 if flips[left] else 1
+                left_side = 1 if flips[right] else 0
+                pairs.append(can_share(columns[left], right_side, columns[right], left_side))
+            for shared in product((False, True), repeat=len(pairs)):
+                if all(can or not share for can, share in zip(pairs, shared)):
+                    yield order, flips, shared
+
+
+def width_of(columns, row, ties, order, shared):
+    grid = row.rules["grid"]
+    saved = sum(share_saving(columns[left], columns[right], row.rules) // grid
+                for (left, right), share in zip(zip(order, order[1:]), shared) if share)
+    return (fixed_width(columns, row, ties) // grid - saved) * grid
+
+
+def wire_of(columns, order, flips, shared):
+    """Summed span of every net's pins, in the placer's events."""
+    pins = {}
+    for position, number in enumerate(order):
+        column = columns[number]
+        left = 4 * position
+        right = 4 * position + 2 + (2 if position < len(shared) and shared[position] else 0)
+        events = (right, left) if flips[number] else (left, right)
+        for side in (0, 1):
+            for net, _ in side_pins(column, side):
+                pins.setdefault(net, []).append(events[side])
+        if column.gate is not None:
+            pins.setdefault(column.gate, []).append(events[0])
+    return sum(max(events) - min(events) for events in pins.values())
+
+
+def coarse(row, grid):
+    found = copy.copy(row)
+    found.rules = {**row.rules, "grid": grid}
+    return found
+
+
+def test_least_width_wins_over_less_wire(row):
+    # On the kit's 5 nm grid a shared diffusion saves about 100 steps, more than the wire of a
+    # small cell can cost on its one track, so the case takes a grid as coarse as one shared
+    # diffusion. Sharing the two capacitors then saves one step and costs two events of wire.
+    circuit = Circuit("wire_against_width", ["A", "VDD", "VSS"], ["A"], [], {}, "none",
+                      [mos_capacitor("load1", "n"), inverter("driver", "A", "n"), mos_capacitor("load2", "n")])
+    columns = columns_of(circuit, row)
+    row = coarse(row, share_saving(columns[0], columns[2], row.rules))
+    ties = any(column.kind == "tied" for column in columns)
+
+    # enumerate the least wire of every width
+    least = {}
+    for order, flips, shared in arrangements(columns):
+        width = width_of(columns, row, ties, order, shared)
+        least[width] = min(least.get(width, math.inf), wire_of(columns, order, flips, shared))
+    narrowest = min(least)
+    print("least wire at each width (nm: events):", dict(sorted(least.items())))
+    assert least[narrowest] > min(least.values()), "the narrowest placement costs no wire, so the case tests nothing"
+
+    placement = place(columns, row, ties, 1.0)
+    print("placed", placement.order, placement.flips, placement.shared, "width", placement.width,
+          "wire", placement.wire, "least width", narrowest)
+    assert placement.width == narrowest
+
+    # the enumeration counts wire as the placer does
+    names = [column.name for column in columns]
+    order = [names.index(name) for name in placement.order]
+    assert placement.wire == wire_of(columns, order, [placement.flips[name] for name in names], placement.shared)

@@ -1,13 +1,14 @@
 """Unit element and tap study of thadl_pdly4_1"""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
 
 from thadl.corners import Corner, corners
 from thadl.study import pdly_unit as study
-from thadl.study.runs import Run, StudyError, read_values, run_one
+from thadl.study.runs import DECKS, Run, StudyError, read_values, run_one
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
@@ -322,6 +323,46 @@ def test_netlist_measures_every_stage_and_stops_on_the_step_grid():
                     assert f".meas tran {label}_{suffix} " in text
         assert text.count("+ v(") == len(set(line.split("=")[0] for line in text.splitlines()
                                               if line.startswith("+ v(")))
+
+
+def typed_times(deck):
+    """Numbers other than zero on A's source and the tran line of a deck, braces included."""
+    lines = [line for line in deck.splitlines() if re.match(r"(Va\s|\.tran\s)", line)]
+    if [line.split()[0] for line in lines] != ["Va", ".tran"]:
+        raise AssertionError(f"the deck needs one source Va and then one .tran line, not {lines}")
+    source, tran = lines
+    # the tran line's first step is the print step, which the study does not use
+    numbers = re.findall(r"(?<![\w.])(\d+\.?\d*|\.\d+)([a-z]*)", source + " " + " ".join(tran.split()[2:]), re.I)
+    return [number + scale for number, scale in numbers if float(number) != 0]
+
+
+def test_drive_and_step_are_written_once():
+    deck = (DECKS / study.DECK).read_text()
+    print("typed times on the drive and tran lines:", typed_times(deck))
+    assert typed_times(deck) == []
+    text = study.stage_netlist(study.SWEPT, TYPICAL)
+    for line in (f".param t_rise = {study.RISE_AT_PS}p", f".param t_ramp = {study.RAMP_PS}p",
+                 f".param t_max_step = {study.MAX_STEP_PS}p"):
+        assert line in text.splitlines()
+    for name in ("t_rise", "t_ramp", "t_fall", "t_stop", "t_max_step"):
+        assert re.search(rf"\{{[^}}]*\b{name}\b", deck), f"the deck does not use {name}"
+
+
+@pytest.mark.parametrize("source, tran, typed", [
+    ("pwl(0 0 {t_rise} 0 {t_rise + t_ramp} {vdd} {t_fall} {vdd} {t_fall + 16.1p} 0)", "1p {t_stop} 0 {t_max_step}",
+     ["16.1p"]),
+    ("pwl(0 0 0.1n 0 0.261n {vdd} {t_fall} {vdd} {t_fall + t_ramp} 0)", "1p {t_stop} 0 {t_max_step}",
+     ["0.1n", "0.261n"]),
+    ("pwl(0 0 {t_rise} 0 {t_rise + t_ramp} {vdd} {t_fall} {vdd} {t_fall + t_ramp} 0)", "1p {t_stop} 0 5p", ["5p"]),
+])
+def test_typed_time_is_found(source, tran, typed):
+    deck = f"title\nVdd vdd 0 {{vdd}}\nVa a 0 {source}\n.tran {tran}\n.end\n"
+    assert typed_times(deck) == typed
+
+
+def test_deck_without_its_drive_fails():
+    with pytest.raises(AssertionError, match="one source Va"):
+        typed_times("title\n.tran 1p {t_stop} 0 {t_max_step}\n.end\n")
 
 
 def test_only_the_swept_unit_has_taps_and_probes():

@@ -342,8 +342,9 @@ def stage_netlist(name, corner):
     parts = CANDIDATES[name]
     half = half_period_ps(corner, name)
     lines = [f"* {DESCRIPTIONS[name]} at {corner.name}",
+             f".param t_rise = {RISE_AT_PS}p", f".param t_ramp = {RAMP_PS}p",
              f".param t_fall = {half}p", f".param t_stop = {stop_ps(half)}p",
-             f".param t_end = {stop_ps(half) - MAX_STEP_PS}p", "",
+             f".param t_end = {stop_ps(half) - MAX_STEP_PS}p", f".param t_max_step = {MAX_STEP_PS}p", "",
              ".subckt unit in out vdd vss"]
     node = "in"
     for index, part in enumerate(parts, 1):

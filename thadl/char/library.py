@@ -167,7 +167,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the cells and write their Liberty files.")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("-j", "--jobs", type=int, default=None,
-                        help="ngspice runs at once, one thread each (default: the cores)")
+                        help="ngspice runs at once, one thread each (default: JOBS, or the cores)")
     parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--lef", default=str(ROOT / "build" / "views" / "lef"))
     parser.add_argument("--runs", default=str(ROOT / "build" / "char"))

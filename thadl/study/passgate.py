@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -312,10 +311,15 @@ def report(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the pass-gate study and write its results.")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
-                        help="ngspice runs at once, one thread each (default: the cores)")
+    parser.add_argument("-j", "--jobs", type=int, default=None,
+                        help="ngspice runs at once, one thread each (default: JOBS, or the cores)")
     parser.add_argument("--out", default=str(RUNS), help="run folders and results.toml")
     args = parser.parse_args(argv)
+    if args.jobs is None:
+        try:
+            args.jobs = spice.cores()
+        except spice.SpiceError as error:
+            parser.error(str(error))
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     with stage("pass-gate study"):

@@ -276,4 +276,8 @@ def write_gds(drawing, path):
     text_layer = layout.layer(*LAYERS["Metal1.text"])
     for net, x, y, _ in drawing.labels:
         top.shapes(text_layer).insert(db.Text(net, db.Trans(x, y)))
-    layout.write(str(path))
+
+    # Write zero dates, so that two builds of one layout give the same bytes.
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)

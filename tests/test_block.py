@@ -129,10 +129,12 @@ def test_missing_description_fails(tmp_path):
 KIT_PORTS = {NAND: ["Y", "A", "B", "VDD", "VSS"], FLOP: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]}
 
 
-def deck_instances():
-    """{instance name: (cell, {pin: net})} of the ring testbench, with the thadl cells' A X VDD VSS."""
+def deck_instances(cell, count):
+    """{instance name: (cell, {pin: net})} of the ring that the ring testbench runs for CELL, with the
+    thadl cells' A X VDD VSS."""
+    from thadl.bench.ring_jitter import ring_text
     found = {}
-    for line in (ROOT / "benches" / "ring_jitter.sp").read_text().splitlines():
+    for line in ring_text(cell, count).splitlines():
         words = line.split()
         if not words or not words[0].startswith("X"):
             continue
@@ -147,7 +149,7 @@ def deck_instances():
 def test_ring_testbench_wires_each_ring_as_the_block_does(cell):
     block = by_name(read(ROOT / "block" / "block.toml"))
     short = cell.removeprefix("thadl_")
-    deck = deck_instances()
+    deck = deck_instances(cell, read(ROOT / "block" / "block.toml").rings[cell])
     _, nand = deck[f"{short}_nand"]
     _, flop = deck[f"{short}_flop"]
     chain = [pins(block[name]) for name in sorted(block) if name.startswith(f"ring_{short}_delay_")]
@@ -156,9 +158,9 @@ def test_ring_testbench_wires_each_ring_as_the_block_does(cell):
     print(f"{cell}: testbench NAND {nand}, flop {flop}")
 
     # feedback and enable on the same NAND inputs
-    assert (built_nand["A"] == chain[-1]["X"]) == (nand["A"] == f"ring_{short}")
+    assert (built_nand["A"] == chain[-1]["X"]) == (nand["A"] == "ring")
     assert (built_nand["B"].startswith("enable_")) == (nand["B"] == "enable")
 
     # the first divider flop toggles on the ring's last X
-    assert built_flop["CLK"] == chain[-1]["X"] and flop["CLK"] == f"ring_{short}"
+    assert built_flop["CLK"] == chain[-1]["X"] and flop["CLK"] == "ring"
     assert built_flop["D"] == built_flop["Q_N"] and flop["D"] == flop["Q_N"]

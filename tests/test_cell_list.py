@@ -46,7 +46,7 @@ def typed_cell_names(folder, names):
 def test_no_module_types_a_cell_name():
     from thadl import bench_cells
     package = ROOT / "thadl"
-    bench_table = {(package / "bench_cells.py", name) for name in bench_cells.CELLS.values()}
+    bench_table = {(package / "bench_cells.py", name) for name in [*bench_cells.CELLS.values(), *bench_cells.RIPPLE_HZ]}
     found = typed_cell_names(package, cells())
     for path, number, name in found:
         print(f"{path.relative_to(ROOT)}:{number}: {name}")
@@ -59,6 +59,14 @@ def test_bench_table_names_described_cells():
         print(short, cell)
         assert cell in cells() or cell.startswith("sg13g2_")
         assert cell.removeprefix("thadl_").removeprefix("sg13g2_") == short
+
+
+def test_ripple_table_names_described_cells_and_the_reference():
+    from thadl import bench_cells
+    from thadl.bench import ring_jitter
+    print(bench_cells.RIPPLE_HZ)
+    assert all(cell in cells() or cell == ring_jitter.REFERENCE for cell in bench_cells.RIPPLE_HZ)
+    assert ring_jitter.RIPPLE_HZ is bench_cells.RIPPLE_HZ
 
 
 def test_bench_and_datasheets_read_the_one_table():

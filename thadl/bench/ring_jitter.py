@@ -10,6 +10,7 @@ from pathlib import Path
 
 from thadl import spice
 from thadl.bench import BenchError, run_folder
+from thadl.bench_cells import RIPPLE_HZ
 from thadl.char import CharError, waveform
 
 REFERENCE = "sg13g2_dlygate4sd3_1"
@@ -39,14 +40,6 @@ RIPPLE_CYCLES = 5
 PHASE_BINS = 16
 
 DIVIDE = 2
-
-# Ripple frequency of each ring, chosen for 4 to 8 ring periods a ripple cycle at both corners and
-# checked by ripple_cycles. A ring of the block that has none here fails the bench.
-RIPPLE_HZ = {
-    "thadl_tgdly4_1": 270e6,
-    "thadl_hold_1": 46.6e6,
-    REFERENCE: 170e6,
-}
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "ring_jitter.sp"
@@ -211,7 +204,7 @@ def bench_rings(block):
 def ring_text(cell, count):
     """ring.spice of one ring: its ripple frequency, the NAND2, the delay cells and the first flop."""
     if cell not in RIPPLE_HZ:
-        raise BenchError(f"the ring of {cell} has no ripple frequency in RIPPLE_HZ")
+        raise BenchError(f"the ring of {cell} has no ripple frequency in thadl/bench_cells.py")
     ring = short_name(cell)
     nets = ["start"] + [f"stage_{index}" for index in range(1, count)] + [FEEDBACK]
     lines = [f"* the {ring} ring, written by thadl/bench/ring_jitter.py",

@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from thadl import spice
-from thadl.bench import BenchError, run_folder
+from thadl.bench import BenchError, given_file, run_folder
 from thadl.char import CharError, waveform
 
 REFERENCE = "sg13g2_dlygate4sd3_1"
@@ -341,16 +341,6 @@ def report(data_texts, block, nominal):
 
 
 # runs
-
-def given_file(environ, name):
-    value = environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; signoff sets it for a bench given as a command")
-    path = Path(value)
-    if not path.is_file():
-        raise BenchError(f"{name} names {path}, which does not exist")
-    return path
-
 
 def run_rings(rings, folder, header, netlist, workers, say):
     """One ngspice run a ring, each in its own folder; {cell: waveform text}. A failed run fails

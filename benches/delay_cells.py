@@ -1,4 +1,4 @@
-"""Post script of the delay_cells bench: prints its figures from $SIGNOFF_DIR/run.log"""
+"""Command of the delay_cells bench: runs every cell at $SIGNOFF_CORNER and prints its figures"""
 
 import sys
 from pathlib import Path

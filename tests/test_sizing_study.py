@@ -7,6 +7,8 @@ from pathlib import Path
 import pytest
 
 from thadl import spice
+from thadl.bench import delay_cells as dc
+from thadl.bench_cells import CELLS
 from thadl.circuits import CircuitError, load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,5 +131,9 @@ def test_bench_is_that_of_the_sign_off_deck():
     count = int(re.fullmatch(r"\{t_fall \+ ramp \+ (\d+) \* 2p\}", params["t_stop"])[1])
     deck_stop = sizing.T_FALL + sizing.RAMP + count * number(step)
     assert deck_stop == pytest.approx(spice.stop_time(sizing.T_FALL + sizing.RAMP, sizing.T_STOP, sizing.STEP))
-    loads = sorted({number(word) for word in re.findall(r"^C\w+ \S+ 0 (\S+)$", text, re.M)})
-    assert loads == pytest.approx(sorted(value for value in sizing.LOADS.values() if value))
+    for short in CELLS:
+        cell = dc.cell_text(short)
+        loads = {net: number(word) for net, word in re.findall(r"^C\w+ x_(\w+) 0 (\S+)$", cell, re.M)}
+        assert loads == pytest.approx({load: value for load, value in sizing.LOADS.items() if value})
+        assert re.search(rf"^X\w+ .*\bx_{sizing.COPY}\b.* {CELLS[short]}$", cell, re.M)
+    assert tuple(sizing.LOADS) == dc.LOADS

@@ -1,37 +1,111 @@
-"""Figures of the delay_cells bench"""
+"""The delay_cells bench: one ngspice run a cell, and its figures"""
 
 import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
-from thadl.bench import BenchError, run_folder
+from thadl import spice
+from thadl.bench import BenchError, given_file, run_folder
 from thadl.bench_cells import CELLS, KIT_LEF
 from thadl.views.lef import LefError, file_size
 
 REFERENCE = "dlygate4sd3_1"
 COPY = "copy"                      # X loaded by a second copy of the same cell
-SLEW_LOADS = ("c23p4f", "c300f")   # 23.4 fF and 300 fF
+CAPACITORS = {"c23p4f": "23.4f", "c300f": "300f"}
+LOADS = (COPY, *CAPACITORS)
+SLEW_LOADS = tuple(CAPACITORS)
 RISE_FALL_LOAD = "c23p4f"
 EDGES = ("rise", "fall")
+KINDS = ("delay", "slew")
+
+# ports of the reference, in the kit's order; the thadl cells' are A X VDD VSS
+KIT_PORTS = {CELLS[REFERENCE]: ("X", "A", "VDD", "VSS")}
+DELAY_PORTS = ("A", "X", "VDD", "VSS")
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "delay_cells.sp"
+CELL = "cell.spice"
+LOG = "ngspice.log"
 
 VALUE = re.compile(r"^\s*(\w+_ps)\s*=(.*)$", re.M)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
+# cell.spice
+
+def ports(cell):
+    if cell in KIT_PORTS:
+        return KIT_PORTS[cell]
+    if cell.startswith("thadl_"):
+        return DELAY_PORTS
+    raise BenchError(f"the bench does not know the ports of {cell}")
+
+
+def cell_text(short):
+    """cell.spice of one cell: a copy on each load, each driven from A."""
+    if short not in CELLS:
+        raise BenchError(f"{short} is not a cell of the bench")
+    cell = CELLS[short]
+
+    def instance(name, a, x):
+        pins = {"A": a, "X": x, "VDD": "vdd", "VSS": "0"}
+        return f"X{short}_{name} {' '.join(pins[port] for port in ports(cell))} {cell}"
+
+    lines = [f"* {cell} on the loads of the delay_cells bench, written by thadl/bench/delay_cells.py",
+             instance(COPY, "a", f"x_{COPY}"),
+             instance(f"{COPY}_load", f"x_{COPY}", "open")]
+    for load, capacitance in CAPACITORS.items():
+        lines += [instance(load, "a", f"x_{load}"), f"C{short}_{load} x_{load} 0 {capacitance}"]
+    return "\n".join(lines) + "\n"
+
+
+def subckt_ports(text, cell, source="cells.spice"):
+    """Ports of CELL as its .subckt line in the netlist gives them."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", joined, re.I | re.M)
+    if not found:
+        raise BenchError(f"{source} has no .subckt {cell}")
+    return tuple(word.upper() for word in found[1].split() if "=" not in word)
+
+
+def check_ports(text, cell, source="cells.spice"):
+    """The bench wires CELL in the netlist's own port order."""
+    given = subckt_ports(text, cell, source)
+    if given != ports(cell):
+        raise BenchError(f"{source} gives {cell} the ports {' '.join(given)}, "
+                         f"and the bench wires {' '.join(ports(cell))}")
+
+
 # reading
 
-def read_values(text):
+def read_values(text, source=LOG):
     """{name: ps} of the lines 'NAME_ps = number'; a value that is not one finite number is an error."""
     values = {}
     for name, word in VALUE.findall(text):
         word = word.strip()
         if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-            raise BenchError(f"{name} is {word!r}, not a number (did its measure fail?)")
+            raise BenchError(f"{source}: {name} is {word!r}, not a number (did its measure fail?)")
         if name in values and values[name] != float(word):
-            raise BenchError(f"{name} is printed twice, as {values[name]:g} and {word}")
+            raise BenchError(f"{source}: {name} is printed twice, as {values[name]:g} and {word}")
         values[name] = float(word)
+    return values
+
+
+def cell_values(text, short):
+    """The twelve values of one cell's log, under the names that the bench prints."""
+    source = f"{short}/{LOG}"
+    printed = read_values(text, source)
+    values = {}
+    for load in LOADS:
+        for kind in KINDS:
+            for edge in EDGES:
+                name = f"{load}_{edge}_{kind}_ps"
+                if name not in printed:
+                    raise BenchError(f"{source} has no line '{name} = number'")
+                values[f"{short}_{name}"] = printed[name]
     return values
 
 
@@ -39,7 +113,7 @@ def value(values, cell, load, edge, kind):
     """One delay or transition in ps; it must be there and above zero."""
     name = f"{cell}_{load}_{edge}_{kind}_ps"
     if name not in values:
-        raise BenchError(f"the log has no line '{name} = number'")
+        raise BenchError(f"no value {name}")
     if values[name] <= 0:
         raise BenchError(f"{name} is {values[name]:g}: a measure that caught the wrong edge")
     return values[name]
@@ -84,7 +158,7 @@ def slew_ratio(slews, reference_slews):
 
 
 def figures(values, areas):
-    """The five judged figures, from the deck's values and {short name: um2}."""
+    """The five judged figures, from the runs' values and {short name: um2}."""
 
     def both(cell, load, kind):
         return tuple(value(values, cell, load, edge, kind) for edge in EDGES)
@@ -105,23 +179,70 @@ def figures(values, areas):
     }
 
 
-def report(log_text, root=".", pdk_root=None):
-    """The lines that the post script prints: the areas used, then the figures."""
-    values = read_values(log_text)
-    areas = {cell: area(CELLS[cell], root, pdk_root) for cell in ("hold_1", REFERENCE)}
+def bench_areas(root=".", pdk_root=None):
+    """{short name: um2} of the cells whose areas the figures use."""
+    return {cell: area(CELLS[cell], root, pdk_root) for cell in ("hold_1", REFERENCE)}
+
+
+def report(logs, areas):
+    """The lines that the bench prints, from {short name: log text}: every value, the areas, then the figures."""
+    values = {}
+    for short in CELLS:
+        if short not in logs:
+            raise BenchError(f"the run of {CELLS[short]} has no log")
+        values |= cell_values(logs[short], short)
     found = figures(values, areas)
-    return [f"{cell}_area_um2 = {um2:.6g}" for cell, um2 in areas.items()] + [f"{name} = {number:.10g}" for name, number in found.items()]
+    return ([f"{name} = {number:.10g}" for name, number in values.items()]
+            + [f"{cell}_area_um2 = {um2:.6g}" for cell, um2 in areas.items()]
+            + [f"{name} = {number:.10g}" for name, number in found.items()])
 
 
-def main(environ=None, root="."):
-    """Post script of the bench: reads $SIGNOFF_DIR/run.log and prints the figures, or fails loudly."""
+# runs
+
+def run_cells(cells, folder, header, netlist, workers, say):
+    """One ngspice run a cell, each in its own folder; {short name: log text}. A failed run fails
+    the bench and names its cell."""
+    files = {"header.spice": header.read_text(), "cells.spice": netlist.read_text()}
+    for short in cells:
+        check_ports(files["cells.spice"], CELLS[short], netlist.name)
+    logs = {}
+
+    def one(short):
+        cell = CELLS[short]
+        started = time.monotonic()
+        try:
+            spice.run(DECK, folder / short, {**files, CELL: cell_text(short)})
+        except spice.SpiceError as error:
+            raise BenchError(f"the run of {cell} failed: {error}") from None
+        log = folder / short / LOG
+        if not log.is_file():
+            raise BenchError(f"the run of {cell} wrote no {LOG}")
+        logs[short] = log.read_text(errors="replace")
+        say(f"delay_cells: {cell} done in {time.monotonic() - started:.1f} s")
+
+    say(f"delay_cells: {len(cells)} cells, {workers} at a time, in {folder}")
+    spice.run_each(list(cells), one, workers)
+    return logs
+
+
+def main(environ=None, root=ROOT, run=run_cells):
+    """The bench as signoff runs it at one corner: prints every value and the figures, or fails loudly."""
     environ = os.environ if environ is None else environ
+
+    def say(text):
+        print(text, file=sys.stderr, flush=True)
+
     try:
         folder = run_folder(environ)
-        log = folder / "run.log"
-        if not log.is_file():
-            raise BenchError(f"there is no {log}")
-        lines = report(log.read_text(errors="replace"), root, environ.get("PDK_ROOT"))
+        header = given_file(environ, "SIGNOFF_HEADER")
+        netlist = given_file(environ, "SIGNOFF_NETLIST")
+        areas = bench_areas(root, environ.get("PDK_ROOT"))
+        try:
+            workers = min(len(CELLS), spice.cores(environ))
+        except spice.SpiceError as error:
+            raise BenchError(str(error)) from None
+        logs = run(list(CELLS), folder, header, netlist, workers, say)
+        lines = report(logs, areas)
     except BenchError as error:
         print(f"delay_cells error: {error}", file=sys.stderr)
         return 1

@@ -141,12 +141,12 @@ library (thadl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0174767, 0.0172429, 0.0172654, 0.0173019, 0.0173447, 0.0173848, 0.0174183", \
+            "0.0174767, 0.0172429, 0.0172654, 0.0173019, 0.0173446, 0.0173848, 0.0174183", \
             "0.017425, 0.0171911, 0.0172136, 0.0172501, 0.0172928, 0.017333, 0.0173664", \
-            "0.0174124, 0.0171785, 0.017201, 0.0172374, 0.0172802, 0.0173204, 0.0173537", \
+            "0.0174124, 0.0171785, 0.017201, 0.0172374, 0.0172802, 0.0173204, 0.0173538", \
             "0.0174156, 0.0171818, 0.0172043, 0.0172408, 0.0172835, 0.0173237, 0.017357", \
             "0.0174532, 0.0172193, 0.0172418, 0.0172782, 0.017321, 0.0173612, 0.0173943", \
-            "0.0175635, 0.0173297, 0.0173522, 0.0173886, 0.0174313, 0.0174715, 0.0175044", \
+            "0.0175635, 0.0173296, 0.0173522, 0.0173886, 0.0174313, 0.0174715, 0.0175044", \
             "0.0178258, 0.017592, 0.0176145, 0.017651, 0.0176937, 0.0177339, 0.0177666" \
           );
         }
@@ -211,12 +211,12 @@ library (thadl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.351858, 0.507929, 0.580681, 0.687572, 0.853777, 1.12151, 1.56305", \
-            "0.377609, 0.533662, 0.606414, 0.713309, 0.879518, 1.14726, 1.5888", \
-            "0.39889, 0.554929, 0.627682, 0.734583, 0.900799, 1.16855, 1.61009", \
-            "0.435979, 0.591961, 0.664713, 0.771627, 0.937862, 1.20563, 1.64719", \
-            "0.495711, 0.652761, 0.725624, 0.832618, 0.998905, 1.2667, 1.70828", \
-            "0.576589, 0.738784, 0.813153, 0.92148, 1.0887, 1.35673, 1.79822", \
+            "0.351858, 0.507929, 0.580681, 0.687572, 0.853777, 1.12151, 1.56304", \
+            "0.377609, 0.533662, 0.606414, 0.713309, 0.879518, 1.14726, 1.58878", \
+            "0.39889, 0.554929, 0.627682, 0.734583, 0.900799, 1.16855, 1.61008", \
+            "0.435979, 0.591961, 0.664713, 0.771627, 0.937862, 1.20563, 1.64718", \
+            "0.495711, 0.652761, 0.725624, 0.832618, 0.998905, 1.2667, 1.70827", \
+            "0.576589, 0.738784, 0.813153, 0.92148, 1.0887, 1.35673, 1.79821", \
             "0.67155, 0.843054, 0.920192, 1.03111, 1.20023, 1.46936, 1.91133" \
           );
         }
@@ -240,26 +240,26 @@ library (thadl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00470118, 0.00468343, 0.00473052, 0.00478215, 0.00482864, 0.00486451, 0.00488955", \
-            "0.0046371, 0.00461775, 0.00466412, 0.00471543, 0.00476226, 0.00479872, 0.00482425", \
-            "0.00463686, 0.00461389, 0.00465819, 0.00470877, 0.00475621, 0.00479387, 0.00482062", \
-            "0.0046698, 0.00463609, 0.00467595, 0.00472444, 0.00477266, 0.00481308, 0.00484289", \
-            "0.00479885, 0.00472919, 0.00476001, 0.00480313, 0.00485128, 0.00489553, 0.00493054", \
-            "0.00516578, 0.00500627, 0.00502165, 0.0050529, 0.00509556, 0.00514079, 0.00518067", \
-            "0.00604155, 0.00571301, 0.0057, 0.00570746, 0.00573368, 0.00577143, 0.00581134" \
+            "0.00470118, 0.00468343, 0.00473052, 0.00478215, 0.00482864, 0.00486451, 0.00488629", \
+            "0.0046371, 0.00461775, 0.00466412, 0.00471543, 0.00476226, 0.00479872, 0.00482114", \
+            "0.00463686, 0.00461389, 0.00465819, 0.00470877, 0.00475621, 0.00479387, 0.00481764", \
+            "0.0046698, 0.00463609, 0.00467595, 0.00472444, 0.00477266, 0.00481308, 0.00484017", \
+            "0.00479885, 0.00472919, 0.00476001, 0.00480313, 0.00485128, 0.00489553, 0.00492832", \
+            "0.00516578, 0.00500627, 0.00502165, 0.0050529, 0.00509556, 0.00514079, 0.00517924", \
+            "0.00604155, 0.00571301, 0.0057, 0.00570746, 0.00573368, 0.00577143, 0.00581081" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0073435, 0.0072687, 0.00731726, 0.00736542, 0.00740509, 0.00743381, 0.00745304", \
-            "0.00730582, 0.00722778, 0.00727586, 0.00732402, 0.00736444, 0.007394, 0.00741387", \
-            "0.00730918, 0.00722489, 0.00727172, 0.0073204, 0.00736198, 0.00739296, 0.00741402", \
-            "0.00734346, 0.00724285, 0.00728651, 0.00733552, 0.00737982, 0.0074139, 0.00743763", \
-            "0.00747759, 0.00733179, 0.00736761, 0.00741431, 0.00746075, 0.00749933, 0.00752755", \
-            "0.00783273, 0.00760194, 0.00762338, 0.00766155, 0.00770694, 0.00774947, 0.00778334", \
-            "0.00868556, 0.00829949, 0.00829333, 0.00831083, 0.00834539, 0.00838617, 0.0084237" \
+            "0.00734347, 0.00726866, 0.00731723, 0.00736539, 0.00740505, 0.00743378, 0.00745366", \
+            "0.00730581, 0.00722778, 0.00727586, 0.00732402, 0.00736444, 0.007394, 0.00741477", \
+            "0.00730918, 0.00722489, 0.00727172, 0.0073204, 0.00736198, 0.00739296, 0.0074151", \
+            "0.00734346, 0.00724285, 0.00728651, 0.00733552, 0.00737982, 0.0074139, 0.00743893", \
+            "0.00747759, 0.00733179, 0.00736761, 0.00741431, 0.00746075, 0.00749933, 0.00752899", \
+            "0.00783273, 0.00760194, 0.00762338, 0.00766155, 0.00770694, 0.00774947, 0.00778452", \
+            "0.00868556, 0.00829949, 0.00829333, 0.00831083, 0.00834539, 0.00838617, 0.00842422" \
           );
         }
       }

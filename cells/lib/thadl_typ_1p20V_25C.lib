@@ -99,26 +99,26 @@ library (thadl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.78656, 1.87779, 1.91554, 1.97285, 2.06712, 2.22425, 2.48661", \
-            "1.81921, 1.91043, 1.94818, 2.0055, 2.09976, 2.25689, 2.51926", \
-            "1.84434, 1.93557, 1.97332, 2.03063, 2.1249, 2.28203, 2.5444", \
-            "1.88096, 1.97219, 2.00993, 2.06724, 2.16151, 2.31864, 2.58101", \
-            "1.93338, 2.02461, 2.06236, 2.11968, 2.21395, 2.37108, 2.63344", \
-            "2.0103, 2.10152, 2.13927, 2.19658, 2.29085, 2.44798, 2.71034", \
-            "2.12806, 2.2193, 2.25704, 2.31436, 2.40863, 2.56575, 2.82812" \
+            "1.78619, 1.87742, 1.91517, 1.97248, 2.06675, 2.22388, 2.48624", \
+            "1.81888, 1.9101, 1.94785, 2.00517, 2.09944, 2.25656, 2.51893", \
+            "1.84405, 1.93527, 1.97302, 2.03034, 2.12461, 2.28174, 2.5441", \
+            "1.88072, 1.97196, 2.0097, 2.06701, 2.16128, 2.31841, 2.58078", \
+            "1.93322, 2.02445, 2.0622, 2.11952, 2.21379, 2.37091, 2.63328", \
+            "2.01025, 2.10146, 2.13921, 2.19653, 2.29079, 2.44792, 2.71029", \
+            "2.12806, 2.21929, 2.25704, 2.31435, 2.40862, 2.56574, 2.82811" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0598984, 0.110466, 0.145854, 0.213047, 0.335371, 0.546301, 0.90109", \
-            "0.0599799, 0.110492, 0.145891, 0.213035, 0.335385, 0.546299, 0.901094", \
-            "0.0599677, 0.110474, 0.145891, 0.213033, 0.335383, 0.546301, 0.901094", \
-            "0.0599268, 0.110481, 0.145856, 0.213045, 0.335374, 0.5463, 0.901091", \
-            "0.0599679, 0.110474, 0.145891, 0.213034, 0.335383, 0.546301, 0.901094", \
-            "0.0599776, 0.110502, 0.14588, 0.213038, 0.335384, 0.546295, 0.901094", \
-            "0.0599704, 0.110495, 0.145891, 0.213037, 0.335386, 0.546299, 0.901094" \
+            "0.0599069, 0.110449, 0.145867, 0.213048, 0.335373, 0.546301, 0.901092", \
+            "0.0599818, 0.110498, 0.145889, 0.213037, 0.335385, 0.546298, 0.901094", \
+            "0.0599747, 0.110484, 0.145892, 0.213032, 0.335384, 0.5463, 0.901094", \
+            "0.0599117, 0.110474, 0.145855, 0.213047, 0.335372, 0.546301, 0.90109", \
+            "0.0599707, 0.110478, 0.145891, 0.213031, 0.335384, 0.546301, 0.901094", \
+            "0.0599766, 0.110502, 0.145878, 0.213038, 0.335383, 0.546295, 0.901094", \
+            "0.0599704, 0.110496, 0.145891, 0.213037, 0.335386, 0.546299, 0.901094" \
           );
         }
       }
@@ -128,26 +128,26 @@ library (thadl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0335963, 0.0327635, 0.0327277, 0.0327263, 0.0327524, 0.0327938, 0.0328389", \
-            "0.0335422, 0.0327095, 0.0326736, 0.0326723, 0.0326983, 0.0327397, 0.0327849", \
-            "0.0335652, 0.0327324, 0.0326965, 0.0326952, 0.0327212, 0.0327626, 0.0328077", \
-            "0.03366, 0.0328273, 0.0327914, 0.0327901, 0.0328161, 0.0328575, 0.0329026", \
-            "0.0339135, 0.0330807, 0.0330448, 0.0330434, 0.0330695, 0.0331108, 0.033156", \
-            "0.0344958, 0.0336629, 0.033627, 0.0336257, 0.0336517, 0.0336931, 0.0337382", \
-            "0.0357525, 0.0349196, 0.0348836, 0.0348822, 0.0349082, 0.0349495, 0.0349947" \
+            "0.033589, 0.0327563, 0.0327204, 0.0327191, 0.0327451, 0.0327865, 0.0328314", \
+            "0.0335352, 0.0327025, 0.0326666, 0.0326652, 0.0326913, 0.0327327, 0.0327776", \
+            "0.0335584, 0.0327257, 0.0326898, 0.0326884, 0.0327144, 0.0327558, 0.0328008", \
+            "0.0336539, 0.0328211, 0.0327852, 0.0327839, 0.03281, 0.0328514, 0.0328963", \
+            "0.0339085, 0.0330757, 0.0330398, 0.0330384, 0.0330645, 0.0331059, 0.0331509", \
+            "0.0344925, 0.0336596, 0.0336238, 0.0336224, 0.0336484, 0.0336898, 0.0337349", \
+            "0.0357511, 0.0349183, 0.0348822, 0.0348809, 0.0349068, 0.0349482, 0.0349933" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0228776, 0.0225209, 0.0225526, 0.0226015, 0.022657, 0.0227077, 0.0227479", \
-            "0.0228354, 0.0224787, 0.0225104, 0.0225593, 0.0226148, 0.0226655, 0.0227057", \
-            "0.0228621, 0.0225054, 0.0225371, 0.022586, 0.0226415, 0.0226923, 0.0227325", \
-            "0.0229562, 0.0225995, 0.0226312, 0.0226801, 0.0227356, 0.0227863, 0.0228265", \
-            "0.0231956, 0.0228388, 0.0228705, 0.0229194, 0.0229749, 0.0230257, 0.0230659", \
-            "0.0237443, 0.0233875, 0.0234193, 0.0234682, 0.0235236, 0.0235744, 0.0236146", \
-            "0.0249477, 0.0245908, 0.0246223, 0.0246711, 0.0247266, 0.0247773, 0.0248174" \
+            "0.0228757, 0.022519, 0.0225507, 0.0225996, 0.0226551, 0.0227059, 0.0227463", \
+            "0.0228346, 0.0224779, 0.0225096, 0.0225585, 0.022614, 0.0226647, 0.0227051", \
+            "0.0228619, 0.0225052, 0.0225369, 0.0225857, 0.0226413, 0.022692, 0.0227324", \
+            "0.0229568, 0.0226001, 0.0226318, 0.0226807, 0.0227362, 0.0227869, 0.0228273", \
+            "0.0231969, 0.0228401, 0.0228719, 0.0229207, 0.0229762, 0.023027, 0.0230673", \
+            "0.0237462, 0.0233894, 0.0234211, 0.02347, 0.0235255, 0.0235763, 0.0236165", \
+            "0.0249488, 0.0245919, 0.0246234, 0.0246722, 0.0247277, 0.0247784, 0.0248186" \
           );
         }
       }
@@ -211,9 +211,9 @@ library (thadl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.213407, 0.310305, 0.355133, 0.420445, 0.521043, 0.681876, 0.946171", \
-            "0.234787, 0.331677, 0.376506, 0.441823, 0.542428, 0.703266, 0.967565", \
-            "0.251862, 0.34872, 0.393553, 0.458878, 0.559495, 0.720342, 0.984647", \
+            "0.213407, 0.310305, 0.355133, 0.420445, 0.521043, 0.681876, 0.946167", \
+            "0.234787, 0.331677, 0.376506, 0.441823, 0.542428, 0.703266, 0.967562", \
+            "0.251862, 0.34872, 0.393553, 0.458878, 0.559495, 0.720342, 0.984644", \
             "0.280004, 0.377159, 0.422028, 0.487388, 0.588032, 0.748895, 1.01321", \
             "0.319259, 0.418813, 0.464383, 0.530376, 0.631418, 0.792372, 1.05667", \
             "0.368828, 0.472399, 0.519246, 0.586465, 0.688537, 0.850185, 1.11484", \
@@ -240,26 +240,26 @@ library (thadl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00574167, 0.00566361, 0.00572207, 0.00578625, 0.00584421, 0.00588881, 0.00591995", \
-            "0.00571415, 0.00562931, 0.00568486, 0.00574804, 0.00580712, 0.00585386, 0.00588704", \
-            "0.00577355, 0.00567664, 0.00572753, 0.00578902, 0.0058494, 0.00589925, 0.00593568", \
-            "0.00597033, 0.00582983, 0.00587076, 0.00592698, 0.00598817, 0.00604276, 0.00608501", \
-            "0.00650539, 0.00625183, 0.00627395, 0.0063173, 0.00637386, 0.00643105, 0.00647966", \
-            "0.00776378, 0.00729762, 0.00728555, 0.00730165, 0.00734135, 0.00739278, 0.00744377", \
-            "0.0106124, 0.00973855, 0.00966215, 0.00962255, 0.00961975, 0.009645, 0.00968474" \
+            "0.00574167, 0.00566361, 0.00572207, 0.00578625, 0.00584421, 0.00588881, 0.00591834", \
+            "0.00571415, 0.00562931, 0.00568486, 0.00574804, 0.00580712, 0.00585386, 0.00588553", \
+            "0.00577355, 0.00567664, 0.00572753, 0.00578902, 0.0058494, 0.00589925, 0.00593429", \
+            "0.00597033, 0.00582983, 0.00587076, 0.00592698, 0.00598817, 0.00604276, 0.00608382", \
+            "0.00650539, 0.00625183, 0.00627395, 0.0063173, 0.00637386, 0.00643105, 0.00647882", \
+            "0.00776378, 0.00729762, 0.00728555, 0.00730165, 0.00734135, 0.00739278, 0.00744338", \
+            "0.0106124, 0.00973855, 0.00966215, 0.00962255, 0.00961975, 0.009645, 0.00968466" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00931844, 0.00906585, 0.00912097, 0.00917685, 0.00922399, 0.00925826, 0.00928126", \
-            "0.00931461, 0.00905091, 0.00910464, 0.00916193, 0.00921094, 0.00924749, 0.00927233", \
-            "0.00937949, 0.00909785, 0.00914888, 0.00920683, 0.00925854, 0.00929808, 0.00932548", \
-            "0.00959136, 0.00925392, 0.00929678, 0.00935249, 0.00940707, 0.00945122, 0.0094829", \
-            "0.0101294, 0.00967946, 0.00970514, 0.0097527, 0.0098076, 0.00985654, 0.00989417", \
-            "0.0113917, 0.0107393, 0.0107308, 0.0107557, 0.0108006, 0.0108496, 0.0108922", \
-            "0.0142757, 0.0132231, 0.0131454, 0.0131145, 0.0131219, 0.013152, 0.0131892" \
+            "0.00931823, 0.00906563, 0.00912076, 0.00917663, 0.00922378, 0.00925804, 0.00928136", \
+            "0.00931461, 0.00905091, 0.00910463, 0.00916192, 0.00921093, 0.00924748, 0.00927281", \
+            "0.00937949, 0.00909785, 0.00914888, 0.00920683, 0.00925853, 0.00929808, 0.00932605", \
+            "0.00959135, 0.00925391, 0.00929678, 0.00935249, 0.00940707, 0.00945122, 0.00948356", \
+            "0.0101294, 0.00967946, 0.00970514, 0.0097527, 0.0098076, 0.00985654, 0.00989479", \
+            "0.0113917, 0.0107393, 0.0107308, 0.0107557, 0.0108006, 0.0108496, 0.0108925", \
+            "0.0142757, 0.0132231, 0.0131454, 0.0131145, 0.0131219, 0.013152, 0.0131893" \
           );
         }
       }

@@ -20,7 +20,7 @@ module thadl_hold_1 (X, A);
 
   // Delays of the typical Liberty at input transition 0.0966 ns, load 0.0234 pF
   specify
-    (A => X) = (1.88516, 1.91043);
+    (A => X) = (1.88516, 1.9101);
   endspecify
 endmodule
 `endcelldefine

@@ -85,7 +85,7 @@ These are the shortest pulses on A that reach X at typ_1p20V_25C. A shorter puls
 | high | 1.249 |
 | low | 1.381 |
 
-A is driven by straight ramps of 0.0966 ns from 20 to 80 % of vdd, and the width is taken at 50 % of vdd. X is loaded by 0.0234 pF. A pulse reaches X when X crosses 50 % of vdd and is back within 1 % of its rail 6 ns after A. Bisection in 12 steps from 0.004 to 4.1 ns, so to 1 ps, with 1 ps time steps. The value is the shortest width that passed. The delays, from A to X at 50 % of vdd, come from the first edge of the longest pulses.
+A is driven by straight ramps of 0.0966 ns from 20 to 80 % of vdd, and the width is taken at 50 % of vdd. X is loaded by 0.0234 pF. A pulse reaches X when X crosses 50 % of vdd and is back within 1 % of its rail at the end of the run. The first run, the longest pulse, ends 6 ns after A and gives the time that X takes to return after A's second edge, and every later run ends 2 times that after A. Bisection in 12 steps from 0.004 to 4.1 ns, so to 1 ps, with 1 ps time steps. The value is the shortest width that passed. The delays, from A to X at 50 % of vdd, come from the first edge of the longest pulses.
 
 ## When to use it
 
@@ -111,7 +111,7 @@ The runs are those of `python3 -m thadl.block.hold_repair`, with OpenROAD 26Q2 a
 | run | libraries | settings | hold slack before (ns) | setup slack before (ns) | hold buffer | cells inserted | area (um2) | hold slack after (ns) | setup slack after (ns) |
 |---|---|---|---|---|---|---|---|---|---|
 | short_as_shipped | kit and thadl | as_shipped | -0.102 | 1.301 | sg13g2_dlygate4sd3_1 | 1 | 16.33 | 0.269 | 0.942 |
-| long_hold_cells | kit and thadl | hold_cells | -1.202 | 2.401 | thadl_hold_1 | 1 | 39.92 | 0.603 | 0.601 |
+| long_hold_cells | kit and thadl | hold_cells | -1.202 | 2.401 | thadl_hold_1 | 1 | 39.92 | 0.603 | 0.602 |
 | long_kit_only | kit | as_shipped | -1.202 | 2.401 | sg13g2_dlygate4sd3_1 | 4 | 65.32 | 0.264 | 0.922 |
 | short_hold_cells | kit and thadl | hold_cells | -0.102 | 1.301 | thadl_hold_1 | 0 | 0.00 | -0.102 | 1.301 |
 

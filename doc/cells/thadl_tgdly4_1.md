@@ -70,7 +70,7 @@ The delay_cells testbench drives thadl_tgdly4_1 and sg13g2_dlygate4sd3_1 with on
 
 | figure | limit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| slower X transition of thadl_tgdly4_1 over that of sg13g2_dlygate4sd3_1, worst of 23.4 fF and 300 fF | at most 1.5 | 1.213 | 1.224 |
+| slower X transition of thadl_tgdly4_1 over that of sg13g2_dlygate4sd3_1, worst of 23.4 fF and 300 fF | at most 1.5 | 1.213 | 1.223 |
 | larger over smaller of the rise and fall delays of thadl_tgdly4_1, at 23.4 fF | at most 1.15 | 1.015 | 1.039 |
 
 ## Shortest pulse
@@ -82,7 +82,7 @@ These are the shortest pulses on A that reach X at typ_1p20V_25C. A shorter puls
 | high | 0.272 |
 | low | 0.251 |
 
-A is driven by straight ramps of 0.0966 ns from 20 to 80 % of vdd, and the width is taken at 50 % of vdd. X is loaded by 0.0234 pF. A pulse reaches X when X crosses 50 % of vdd and is back within 1 % of its rail 6 ns after A. Bisection in 12 steps from 0.004 to 4.1 ns, so to 1 ps, with 1 ps time steps. The value is the shortest width that passed. The delays, from A to X at 50 % of vdd, come from the first edge of the longest pulses.
+A is driven by straight ramps of 0.0966 ns from 20 to 80 % of vdd, and the width is taken at 50 % of vdd. X is loaded by 0.0234 pF. A pulse reaches X when X crosses 50 % of vdd and is back within 1 % of its rail at the end of the run. The first run, the longest pulse, ends 6 ns after A and gives the time that X takes to return after A's second edge, and every later run ends 2 times that after A. Bisection in 12 steps from 0.004 to 4.1 ns, so to 1 ps, with 1 ps time steps. The value is the shortest width that passed. The delays, from A to X at 50 % of vdd, come from the first edge of the longest pulses.
 
 ## Source of the figures
 

@@ -39,7 +39,7 @@ views: library
 template: $(INSTALLED)
 	$(PYTHON) -m thadl.tech.make_template
 
-UNIT_TESTS := $(PYTHON) -m thadl.stage "unit tests" -- $(PYTHON) -m pytest -v tests
+UNIT_TESTS := $(PYTHON) -m thadl.stage "unit tests" -- $(PYTHON) -m pytest -v --durations=15 tests
 SIGNOFF_RUN := $(PYTHON) -m thadl.stage "signoff run" -- signoff run signoff/thadl.toml
 
 test: $(INSTALLED)

@@ -41,7 +41,7 @@ make check      # builds the library and the proving block, then runs the unit t
 
 `make block` places and routes the proving block (`block/README.md`) from the views that `make library` wrote, and counts its thadl cells in the final database. `make check` runs it before the sign-off, whose routed check judges the block.
 
-`JOBS=N` sets how many ngspice runs go at once (default: every core). Each run is single-threaded and has a folder of its own.
+`JOBS=N` sets how many ngspice runs go at once (default: the cores that the command may use, as `nproc` gives them). Each run is single-threaded and has a folder of its own.
 
 `.ci/run` installs the same packages, checks that the tools exist, calls `make check` and prints `signoff/pending`. Every stage prints its CPU and wall minutes.
 
@@ -63,7 +63,16 @@ The rule table is a copy, so the unit tests compare each of its values and the g
 
 ## Characterisation
 
-The characteriser (`thadl/char`) reads only the netlists that `signoff extract` writes, because the sign-off simulates those again and other extractions differ by more than its 5 % tolerance. It uses the kit's index of the delay cells (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 x 7), the kit's thresholds (delay at 50 %, transition from 20 to 80 %) and a straight ramp on A. One ngspice run covers one input transition. It drives seven copies of the cell, one for each load, each with its own supply and input source, through a rising and then a falling ramp, each followed by 14 ns for the cell to settle. Time steps are at most 5 ps. In a trial run of thadl_tgdly4_1 at typ_1p20V_25C with an input transition of 18.6 ps, 5 ps steps moved no delay or transition by more than 0.2 ps against 1 ps steps.
+The characteriser (`thadl/char`) reads only the netlists that `signoff extract` writes, because the sign-off simulates those again and other extractions differ by more than its 5 % tolerance. It uses the kit's index of the delay cells (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 x 7), the kit's thresholds (delay at 50 %, transition from 20 to 80 %) and a straight ramp on A. One ngspice run covers one input transition. It drives seven copies of the cell, one for each load, each with its own supply and input source, through a rising and then a falling ramp, each followed by the cell's settling window at that corner. Time steps are at most 5 ps.
+
+The window is sized for each cell and corner by a pilot run, which drives one copy at the fastest input transition into the largest load, where the drawn cells settle last, and follows each ramp by 20 ns. The settling time is the first point of a 0.05 ns grid after which X stays within 0.5 % of its rail and the supply current, averaged over the last 0.5 ns, stays below 0.1 uA. The window is 1.25 times that time, rounded up to 0.5 ns. `make library` prints each window. On the extracted cells of this version they are:
+
+| cell | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| thadl_tgdly4_1 | settles in 5.90 ns, window 7.5 ns | settles in 8.35 ns, window 10.5 ns |
+| thadl_hold_1 | settles in 7.80 ns, window 10 ns | settles in 11.15 ns, window 14 ns |
+
+Every timing run checks again at the end of its own window, at every load and for both edges, so a pilot that chose too short a window fails the characterisation. In a trial run of thadl_tgdly4_1 at typ_1p20V_25C with an input transition of 18.6 ps, 5 ps steps moved no delay or transition by more than 0.2 ps against 1 ps steps.
 
 | Liberty entry | measured as |
 |---|---|
@@ -88,7 +97,7 @@ The Verilog models pass exactly the pulses that the cells pass, with the delays 
 
 ## Testbenches
 
-`benches/delay_cells.sp` holds both cells to sg13g2_dlygate4sd3_1 on the extracted netlists at both corners of the configuration. One ramp of 96.6 ps (20 to 80 %) drives every cell, and X is loaded by a copy of the same cell, by 23.4 fF and by 300 fF. The post script `benches/delay_cells.py` takes the areas from the LEF views and prints the five figures that the specification judges. The figures below come from `signoff run signoff/thadl.toml --only spec` on the cells as drawn in this version.
+The delay_cells testbench holds both cells to sg13g2_dlygate4sd3_1 on the extracted netlists at both corners of the configuration. Its command, `benches/delay_cells.py`, runs the deck `benches/delay_cells.sp` once for each cell (thadl_tgdly4_1, thadl_hold_1 and sg13g2_dlygate4sd3_1, as `thadl/bench_cells.py` lists them), each in a folder of its own and as many at once as `JOBS` or the cores allow. In each run one ramp of 96.6 ps (20 to 80 %) drives three copies of the cell, and X is loaded by a copy of the same cell, by 23.4 fF and by 300 fF. A run that fails fails the testbench and names its cell. The command prints every delay and transition under the cell's short name, takes the areas from the LEF views and prints the five figures that the specification judges. The figures below come from `signoff run signoff/thadl.toml --only spec` on the cells as drawn in this version.
 
 | figure | limit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
@@ -102,9 +111,9 @@ To run the testbench alone while you work on a cell, use `signoff sim signoff/th
 
 ### Rings under supply ripple
 
-`benches/ring_jitter.sp` runs the rings of the proving block on the extracted netlists. Each ring is an sg13g2_nand2_1 (feedback on A, enable on B) and the count of delay cells that `block/block.toml` gives under [rings], and its last X clocks the ring's first sg13g2_dfrbp_1 divider flop, which toggles through Q_N to D. The flop's reset is released before the ring is enabled. The same ring built with one sg13g2_dlygate4sd3_1 runs beside them. Each ring has a supply of its own with a sine ripple of 60 mV peak, whose frequency gives 6.8 to 11.8 ripple cycles over the measured periods. The first 3 periods after the enable are left out, and the next 50 are measured between rising crossings of 50 % of the nominal supply.
+`benches/ring_jitter.sp` runs one ring of the proving block on the extracted netlists. Each ring is an sg13g2_nand2_1 (feedback on A, enable on B) and the count of delay cells that `block/block.toml` gives under [rings], and its last X clocks the ring's first sg13g2_dfrbp_1 divider flop, which toggles through Q_N to D. The flop's reset is released before the ring is enabled. The same ring built with one sg13g2_dlygate4sd3_1 runs beside them. Each ring has a supply of its own with a sine ripple of 60 mV peak, whose frequency gives 7 to 12 ripple cycles over the measured periods. The first 3 periods after the enable are left out, and the next 50 are measured between rising crossings of 50 % of the nominal supply.
 
-The post script `benches/ring_jitter.py` checks the deck's rings against `block/block.toml` and checks the ripple's amplitude, its cycle count, and that the ring's edges meet every sixteenth of its cycle. It then prints these figures for each ring, with the ring's short name (such as tgdly4_1) in front:
+The bench is given to the sign-off as a command, `benches/ring_jitter.py`, which signoff runs once at each corner with the extracted netlists of every cell that the rings hold (the bench's `cell` list, which `tests/test_ring_jitter.py` ties to `block/block.toml`). For each ring the command writes `ring.spice` (the ring, written by `thadl/bench/ring_jitter.py`, with its ripple frequency from `thadl/bench_cells.py`) and runs the deck in a folder of its own under the run's folder, one ngspice process on one thread a ring, as many at once as `JOBS` or the cores allow. Each run estimates its own ring's period without ripple over 1.5 ripple cycles after the enable, then stops after that ring's 3 + 50 periods and two more, with 5 % added for the ripple. A ring whose run fails, or whose waveforms are missing, fails the bench with the ring's name. The command checks each ring against `block/block.toml`, checks the ripple's amplitude, its cycle count, and that the ring's edges meet every sixteenth of its cycle, and prints these figures for each ring, with the ring's short name (such as tgdly4_1) in front:
 
 | figure | meaning |
 |---|---|
@@ -114,18 +123,20 @@ The post script `benches/ring_jitter.py` checks the deck's rings against `block/
 | divide_ratio | ring periods within one period of the flop's Q, taken from the flop period furthest from 2 |
 | ripple_cycles | ripple cycles over the measured periods |
 
-For each ring of the block, rms_jitter_ps and divide_ratio are printed once more under the bare names, which the rows ring_rms_jitter and ring_divide judge. The reference ring's figures are not judged. The figures below come from `signoff sim signoff/thadl.toml ring_jitter --out build/ring-sim` on the cells as drawn in this version.
+For each ring of the block, rms_jitter_ps and divide_ratio are printed once more under the bare names, which the rows ring_rms_jitter and ring_divide judge. The reference ring's figures are not judged. The figures below come from `signoff sim signoff/thadl.toml ring_jitter` on the cells as drawn in this version.
 
-| ring | corner | period (ps) | RMS jitter (ps) | p-p jitter (ps) | divide_ratio |
-|---|---|---|---|---|---|
-| thadl_tgdly4_1 | typ_1p20V_25C | 511.06 | 42.64 | 123.04 | 2 |
-| thadl_hold_1 | typ_1p20V_25C | 2916.8 | 191.30 | 536.42 | 2 |
-| sg13g2_dlygate4sd3_1 | typ_1p20V_25C | 824.05 | 47.69 | 135.24 | 2 |
-| thadl_tgdly4_1 | slow_1p08V_125C | 875.63 | 86.02 | 245.37 | 2 |
-| thadl_hold_1 | slow_1p08V_125C | 4947.5 | 371.34 | 1053.3 | 2 |
-| sg13g2_dlygate4sd3_1 | slow_1p08V_125C | 1327.7 | 90.40 | 254.54 | 2 |
+| ring | corner | period (ps) | RMS jitter (ps) | p-p jitter (ps) | divide_ratio | stop time (ns) | analysis time (s) |
+|---|---|---|---|---|---|---|---|
+| thadl_tgdly4_1 | typ_1p20V_25C | 511.06 | 42.64 | 123.04 | 2 | 31.095 | 8.4 |
+| thadl_hold_1 | typ_1p20V_25C | 2916.4 | 191.28 | 536.46 | 2 | 172.85 | 37.1 |
+| sg13g2_dlygate4sd3_1 | typ_1p20V_25C | 824.04 | 47.69 | 135.24 | 2 | 49.41 | 10.5 |
+| thadl_tgdly4_1 | slow_1p08V_125C | 875.63 | 86.02 | 245.37 | 2 | 52.40 | 13.5 |
+| thadl_hold_1 | slow_1p08V_125C | 4947.1 | 371.30 | 1053.2 | 2 | 293.43 | 56.4 |
+| sg13g2_dlygate4sd3_1 | slow_1p08V_125C | 1327.7 | 90.40 | 254.56 | 2 | 79.17 | 15.8 |
 
-Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at typ_1p20V_25C (Design review, row S2). The stop time is set from a short run without ripple and ends on the 5 ps grid of the enable's last point, so the typical corner runs 172.875 ns and the slow corner 293.43 ns. In the sign-off run of commit e28b3d7 on eight cores, the two runs took 105 s and 170 s of ngspice analysis time, side by side. Each run's folder keeps the waveforms (`ring_jitter.data`) and every measured period (`ring_periods.csv`).
+The analysis times are those of the ripple runs in one such run on eight cores, with the three rings of each corner side by side. Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at typ_1p20V_25C (Design review, row S2). Each ring's folder keeps its deck's inputs, its log and its waveforms (`ring_jitter.data`), and the run's folder keeps every measured period (`ring_periods.csv`).
+
+Before the rings ran apart, one deck held all three at each corner, and every ring was simulated at the fastest ring's steps up to the slowest ring's stop time (172.875 ns and 293.43 ns, 105 s and 170 s of analysis time). The periods of the two forms agree within 0.014 % and the RMS jitter within 0.04 ps.
 
 ## Hold repair runs
 
@@ -154,7 +165,7 @@ Both ORFS runs source `grt_probe.tcl` as PRE_GLOBAL_ROUTE_TCL, which records the
 
 The runs, the slack windows of each path and the settings files are in `block/hold_repair/`, beside the OpenROAD script `run.tcl`. A run must also start inside its path's windows, insert only the hold buffer that the repair reports, and neither swap nor remove a cell. A run that misses what it must show, an OpenROAD run that stops with an error or a crash, and a report that is missing or holds a line that cannot be parsed each fail the command.
 
-Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The ORFS runs work in `build/hold_repair/orfs_place/` and one folder a run, with NUM_CORES=1. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Run on the views of `make library` (the command below), it printed 1.35 wall minutes and 1.41 CPU minutes for the four runs and both ORFS runs, almost all of it in ORFS. `make library` runs it on the views that it has just built (`--lef build/views/lef --lib build/lib/thadl_typ_1p20V_25C.lib`; the defaults are the committed views) and writes the datasheets from its results, and `make views` copies them to `cells/bench/hold_repair.toml`, because the datasheet of thadl_hold_1 gives the settings and the results from it. The sign-off's rebuilt check and `tests/test_hold_repair.py` compare the results of a fresh run with the committed file.
+Each run has a folder of its own under `build/hold_repair/` with its netlist, constraints, log and report, and runs OpenROAD on one thread. The placement sources the platform's make_tracks.tcl and setRC.tcl, so `FLOW_HOME` must point at the flow folder of ORFS. The ORFS runs work in `build/hold_repair/orfs_place/` and one folder a run, with NUM_CORES=1. The command prints a table of the runs and writes `build/hold_repair/results.toml`. Run on the views of `make library` (the command below), it printed 1.35 wall minutes and 1.41 CPU minutes for the four runs and both ORFS runs, almost all of it in ORFS. `make library` runs it on the views that it has just built (`--lef build/views/lef --lib build/lib/thadl_typ_1p20V_25C.lib`; the defaults are the committed views) and writes the datasheets from its results, and `make views` copies them to `cells/bench/hold_repair.toml`, because the datasheet of thadl_hold_1 gives the settings and the results from it. The sign-off's rebuilt check compares the results of that run with the committed file, and `tests/test_hold_repair.py` judges the reports that the run left in `build/hold_repair/` once more and compares the results file that they give with the committed one, without running OpenROAD again.
 
 ## Pass-gate study
 

@@ -41,7 +41,7 @@ The corners and the limits of the rows are read from the specification (`signoff
 
 ## Bench
 
-The bench is that of the delay_cells rows of the specification. Its timing and loads are those of the sign-off's deck (`benches/delay_cells.sp`), and a unit test holds the two equal.
+The bench is that of the delay_cells rows of the specification. Its timing is that of the sign-off's deck (`benches/delay_cells.sp`) and its loads are those that `thadl/bench/delay_cells.py` writes into each run's `cell.spice`, and a unit test holds them equal.
 
 | Setting | Value |
 |---|---|

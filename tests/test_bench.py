@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from thadl.bench import BenchError, run_folder
+from thadl.bench import BenchError, run_folder, workers
 
 
 @pytest.mark.parametrize("environ", [{}, {"SIGNOFF_DIR": ""}, {"PDK_ROOT": "pdk"}],
@@ -19,3 +19,15 @@ def test_run_folder_is_the_one_given(tmp_path):
     print("SIGNOFF_DIR =", folder)
     assert run_folder({"SIGNOFF_DIR": str(folder)}) == folder
     assert run_folder({"SIGNOFF_DIR": "runs/one"}) == Path("runs/one")
+
+
+# runs at once
+
+@pytest.mark.parametrize("environ, runs, count", [({"JOBS": "4"}, 3, 3), ({"JOBS": "2"}, 3, 2), ({"JOBS": "3"}, 3, 3)])
+def test_runs_at_once_are_the_least_of_runs_and_jobs(environ, runs, count):
+    assert workers(environ, runs) == count
+
+
+def test_jobs_that_is_no_count_is_a_bench_error():
+    with pytest.raises(BenchError, match="JOBS is 'many'"):
+        workers({"JOBS": "many"}, 3)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from thadl import spice
 from thadl.bench import ring_jitter as rj
 from thadl.bench.ring_jitter import BenchError
 
@@ -407,7 +408,7 @@ def bench_folder(tmp_path, environment=None, drop=(), failing=None):
         texts = {}
         for cell in rings:
             if cell == failing:
-                raise BenchError(f"the {rj.short_name(cell)} ring's run failed: ngspice failed")
+                raise BenchError(f"the run of the {rj.short_name(cell)} ring failed: ngspice failed")
             if cell not in drop:
                 texts[cell] = data_text(columns)
         return texts
@@ -452,7 +453,7 @@ def test_every_locked_row_of_the_bench_is_printed(tmp_path, capsys):
 def test_ring_whose_run_fails_fails_the_bench_and_is_named(tmp_path, capsys):
     code, _ = bench_folder(tmp_path, failing="thadl_hold_1")
     out = capsys.readouterr()
-    assert code == 1 and "the hold_1 ring's run failed" in out.err and out.out == ""
+    assert code == 1 and "the run of the hold_1 ring failed" in out.err and out.out == ""
 
 
 def test_ring_without_waveforms_fails(tmp_path, capsys):
@@ -483,21 +484,21 @@ def test_run_that_writes_no_waveforms_names_its_ring(tmp_path, monkeypatch):
     def quiet(deck, folder, files=None):
         Path(folder).mkdir(parents=True)
 
-    monkeypatch.setattr(rj.spice, "run", quiet)
+    monkeypatch.setattr(spice, "run", quiet)
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")
-    with pytest.raises(BenchError, match="the tgdly4_1 ring's run wrote no ring_jitter.data"):
+    with pytest.raises(BenchError, match="the run of the tgdly4_1 ring wrote no ring_jitter.data"):
         rj.run_rings({"thadl_tgdly4_1": 1}, tmp_path / "run", header, header, 1, print)
 
 
 def test_ngspice_fault_names_its_ring(tmp_path, monkeypatch):
     def failing(deck, folder, files=None):
-        raise rj.spice.SpiceError("ngspice failed (timestep too small)")
+        raise spice.SpiceError("ngspice failed (timestep too small)")
 
-    monkeypatch.setattr(rj.spice, "run", failing)
+    monkeypatch.setattr(spice, "run", failing)
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")
-    with pytest.raises(BenchError, match="the hold_1 ring's run failed: ngspice failed"):
+    with pytest.raises(BenchError, match="the run of the hold_1 ring failed: ngspice failed"):
         rj.run_rings({"thadl_hold_1": 1}, tmp_path / "run", header, header, 1, print)
 
 
@@ -510,7 +511,7 @@ def test_each_ring_runs_the_deck_in_its_own_folder(tmp_path, monkeypatch):
         Path(folder).mkdir(parents=True)
         (Path(folder) / rj.DATA).write_text(data_text(columns))
 
-    monkeypatch.setattr(rj.spice, "run", recorded)
+    monkeypatch.setattr(spice, "run", recorded)
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")
     rings = rj.bench_rings(block())

@@ -4,11 +4,10 @@ import math
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 from thadl import spice
-from thadl.bench import BenchError, given_file, run_folder
+from thadl.bench import BenchError, given_file, run_decks, run_folder, workers
 from thadl.bench_cells import CELLS, KIT_LEF
 from thadl.views.lef import LefError, file_size
 
@@ -202,27 +201,11 @@ def report(logs, areas):
 def run_cells(cells, folder, header, netlist, workers, say):
     """One ngspice run a cell, each in its own folder; {short name: log text}. A failed run fails
     the bench and names its cell."""
-    files = {"header.spice": header.read_text(), "cells.spice": netlist.read_text()}
+    given = {"folder": folder, "header.spice": header.read_text(), "cells.spice": netlist.read_text()}
     for short in cells:
-        check_ports(files["cells.spice"], CELLS[short], netlist.name)
-    logs = {}
-
-    def one(short):
-        cell = CELLS[short]
-        started = time.monotonic()
-        try:
-            spice.run(DECK, folder / short, {**files, CELL: cell_text(short)})
-        except spice.SpiceError as error:
-            raise BenchError(f"the run of {cell} failed: {error}") from None
-        log = folder / short / LOG
-        if not log.is_file():
-            raise BenchError(f"the run of {cell} wrote no {LOG}")
-        logs[short] = log.read_text(errors="replace")
-        say(f"delay_cells: {cell} done in {time.monotonic() - started:.1f} s")
-
-    say(f"delay_cells: {len(cells)} cells, {workers} at a time, in {folder}")
-    spice.run_each(list(cells), one, workers)
-    return logs
+        check_ports(given["cells.spice"], CELLS[short], netlist.name)
+    runs = {short: {CELL: cell_text(short)} for short in cells}
+    return run_decks(DECK, runs, given, LOG, workers, say, lambda short: CELLS[short])
 
 
 def main(environ=None, root=ROOT, run=run_cells):
@@ -237,11 +220,7 @@ def main(environ=None, root=ROOT, run=run_cells):
         header = given_file(environ, "SIGNOFF_HEADER")
         netlist = given_file(environ, "SIGNOFF_NETLIST")
         areas = bench_areas(root, environ.get("PDK_ROOT"))
-        try:
-            workers = min(len(CELLS), spice.cores(environ))
-        except spice.SpiceError as error:
-            raise BenchError(str(error)) from None
-        logs = run(list(CELLS), folder, header, netlist, workers, say)
+        logs = run(list(CELLS), folder, header, netlist, workers(environ, len(CELLS)), say)
         lines = report(logs, areas)
     except BenchError as error:
         print(f"delay_cells error: {error}", file=sys.stderr)

@@ -4,12 +4,10 @@ import math
 import os
 import statistics
 import sys
-import time
 import tomllib
 from pathlib import Path
 
-from thadl import spice
-from thadl.bench import BenchError, given_file, run_folder
+from thadl.bench import BenchError, given_file, run_decks, run_folder, workers
 from thadl.bench_cells import RIPPLE_HZ
 from thadl.char import CharError, waveform
 
@@ -338,27 +336,14 @@ def report(data_texts, block, nominal):
 def run_rings(rings, folder, header, netlist, workers, say):
     """One ngspice run a ring, each in its own folder; {cell: waveform text}. A failed run fails
     the bench and names its ring."""
-    files = {"header.spice": header.read_text(), "cells.spice": netlist.read_text()}
-    texts = {}
-
-    def one(cell):
-        ring = short_name(cell)
-        text = ring_text(cell, rings[cell])
-        check_ring(text, cell, rings[cell])
-        started = time.monotonic()
-        try:
-            spice.run(DECK, folder / ring, {**files, RING: text})
-        except spice.SpiceError as error:
-            raise BenchError(f"the {ring} ring's run failed: {error}") from None
-        data = folder / ring / DATA
-        if not data.is_file():
-            raise BenchError(f"the {ring} ring's run wrote no {DATA}")
-        texts[cell] = data.read_text(errors="replace")
-        say(f"ring_jitter: {ring} ring done in {time.monotonic() - started:.1f} s")
-
-    say(f"ring_jitter: {len(rings)} rings, {workers} at a time, in {folder}")
-    spice.run_each(list(rings), one, workers)
-    return texts
+    given = {"folder": folder, "header.spice": header.read_text(), "cells.spice": netlist.read_text()}
+    runs = {}
+    for cell, count in rings.items():
+        text = ring_text(cell, count)
+        check_ring(text, cell, count)
+        runs[short_name(cell)] = {RING: text}
+    found = run_decks(DECK, runs, given, DATA, workers, say, lambda ring: f"the {ring} ring")
+    return {cell: found[short_name(cell)] for cell in rings}
 
 
 def supply(environ):
@@ -389,11 +374,7 @@ def main(environ=None, root=ROOT, run=run_rings):
             raise BenchError(f"there is no {path}")
         block = block_rings(path.read_text())
         rings = bench_rings(block)
-        try:
-            workers = min(len(rings), spice.cores(environ))
-        except spice.SpiceError as error:
-            raise BenchError(str(error)) from None
-        texts = run(rings, folder, header, netlist, workers, say)
+        texts = run(rings, folder, header, netlist, workers(environ, len(rings)), say)
         lines, rows = report(texts, block, nominal)
         (folder / PERIODS_FILE).write_text("\n".join(rows) + "\n")
     except BenchError as error:

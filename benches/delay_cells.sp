@@ -19,20 +19,19 @@ delay_cells: one delay cell on its three loads
 * The ramp and both loads of 23.4 and 300 fF are points of the kit's Liberty tables; there the
 * delays and transitions of sg13g2_dlygate4sd3_1 lie within 1.5 % of its Liberty at both corners.
 
-* At the slow corner the slowest X (thadl_tgdly4_1 rising into 300 fF) is within 0.1 % of the
-* supply by 14.8 ns, and thadl_hold_1 falling into 300 fF 10.2 ns after A falls. If any
-* X is still 1 % of the supply away when A falls or at the end, the control section prints an Error
-* line, which voids the run.
-* The run ends 5920 steps of 2 ps after the last point of A's drive (at 28.001 ns, the first such
-* point after 28 ns). After a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step
-* and then whole steps, so on a quiet tail its time points lie half a step off the breakpoint's
-* grid, and their sum falls short by rounding. A stop on those points leaves a remainder on which
-* the kit's devices do not converge ("Timestep too small"). A stop on the breakpoint's grid stays
-* half a step clear.
+* Each edge of A is followed by the cell's own window, settle_rise and settle_fall in cell.spice
+* (the table in thadl/bench_cells.py). If any X is still 1 % of the supply away when A falls or at
+* the end, the control section prints an Error line, which voids the run.
+* Both windows are whole numbers of 2 ps steps, so the run ends a whole number of steps after the
+* last point of A's drive. After a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum
+* step and then whole steps, so on a quiet tail its time points lie half a step off the
+* breakpoint's grid, and their sum falls short by rounding. A stop on those points leaves a
+* remainder on which the kit's devices do not converge ("Timestep too small"). A stop on the
+* breakpoint's grid stays half a step clear.
 .param ramp = {96.6p / 0.6}
 .param t_rise = 100p
-.param t_fall = 16n
-.param t_stop = {t_fall + ramp + 5920 * 2p}
+.param t_fall = {t_rise + ramp + settle_rise}
+.param t_stop = {t_fall + ramp + settle_fall}
 .csparam t_fall = {t_fall}
 
 Vdd vdd 0 {vdd}

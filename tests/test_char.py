@@ -4,12 +4,12 @@ import pytest
 
 from thadl.char import CharError
 from thadl.char import characterise, reference, waveform
-from thadl.char.characterise import Grid, Tables
+from thadl.char.characterise import Grid, Settle, Tables
 from thadl.liberty import LibertyError, parse, table
 
 GRID = Grid(slews=(0.1, 0.2), loads=(0.001, 0.01), delay_share=0.5, lower_share=0.2, upper_share=0.8)
 VDD = 1.2
-SETTLE = 14.0
+SETTLE = Settle(14.0, 14.0)
 
 
 def ramp(t, start, duration, rising):
@@ -133,7 +133,7 @@ def test_timing_deck_drives_every_load_with_its_own_supply(tmp_path):
     from thadl.corners import Corner
     corner = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
     ports = characterise.ports_of(netlist, "thadl_case")
-    deck = characterise.timing_deck("thadl_case", ports, netlist, corner, GRID, 0.1, 3.0)
+    deck = characterise.timing_deck("thadl_case", ports, netlist, corner, GRID, 0.1, Settle(3.0, 2.0))
     print(deck)
     assert "X0 x_0 a_0 vdd_0 0 thadl_case" in deck
     assert "Cload_1 x_1 0 0.01p" in deck
@@ -150,13 +150,13 @@ def test_timing_deck_ends_on_the_grid_of_its_last_point(tmp_path, slew):
     netlist.write_text(".subckt thadl_case A X VDD VSS\n.ends\n")
     grid = Grid(slews=(slew,), loads=(0.001,), delay_share=0.5, lower_share=0.2, upper_share=0.8)
     deck = characterise.timing_deck("thadl_case", ["A", "X", "VDD", "VSS"], netlist,
-                                    Corner("typ_1p20V_25C", "tt", 1.2, 25.0), grid, slew, 7.5)
+                                    Corner("typ_1p20V_25C", "tt", 1.2, 25.0), grid, slew, Settle(7.5, 3.5))
     last_point = float(re.search(r"pwl\(.* (\S+)n 0\)", deck)[1])
     step, stop, maximum = re.search(r"^tran (\S+)n (\S+)n 0 (\S+)n$", deck, re.M).groups()
     steps = (float(stop) - last_point) / float(maximum)
     print(f"slew {slew} ns: last point {last_point} ns, stop {stop} ns, {steps:.6f} steps of {maximum} ns")
     assert steps == pytest.approx(round(steps), abs=1e-6)
-    assert float(stop) >= characterise.windows(slew, grid, 7.5)[1][1] + characterise.MAX_STEP_NS - 1e-9
+    assert float(stop) >= characterise.windows(slew, grid, Settle(7.5, 3.5))[1][1] + characterise.MAX_STEP_NS - 1e-9
 
 
 def test_ports_other_than_a_buffer_fail(tmp_path):
@@ -309,12 +309,12 @@ def test_rising_ramp_charge_is_the_rise_capacitance(tmp_path, rise_ff, fall_ff):
 
 # settling window of each cell, from its pilot run
 
-def pilot_waves(path, rise_settle, fall_settle, settle_ns=characterise.PILOT_SETTLE_NS, grid=GRID):
+def pilot_waves(path, rise_settle, fall_settle, settle=characterise.PILOT, grid=GRID):
     """Waveforms of a pilot run: after each ramp X moves at once and reaches its rail 0.5 ns before
     the edge's settle time, and 1 uA flows from the supply until that time."""
     slew = grid.slews[0]
     ramp = characterise.ramp_ns(slew, grid)
-    (rise_start, fall_start), (_, stop) = characterise.windows(slew, grid, settle_ns)
+    (rise_start, fall_start), (_, stop) = characterise.windows(slew, grid, settle)
     edges = ((rise_start + ramp, rise_settle, True), (fall_start + ramp, fall_settle, False))
     marks = {0.0, stop, rise_start, fall_start}
     for start, settle, _ in edges:
@@ -337,12 +337,13 @@ def pilot_waves(path, rise_settle, fall_settle, settle_ns=characterise.PILOT_SET
 
 
 @pytest.mark.parametrize("rise, fall", [(3.0, 4.5), (4.5, 3.0)])
-def test_pilot_settles_by_its_later_edge(tmp_path, rise, fall):
+def test_pilot_settles_each_edge_on_its_own(tmp_path, rise, fall):
     # the current's mean over the last 0.5 ns drops below 0.1 uA 0.45 ns after the current stops
     path = pilot_waves(tmp_path / "waves.txt", rise, fall)
     settle = characterise.settle_time(path, GRID, VDD)
-    print(f"rise {rise} ns, fall {fall} ns: settles {settle:.2f} ns after the ramp")
-    assert 4.5 + 0.45 <= settle <= 4.5 + 0.45 + characterise.SCAN_NS + 1e-9
+    print(f"current stops {rise} ns after the rising ramp and {fall} ns after the falling one: settles {settle}")
+    assert rise + 0.45 <= settle.rise <= rise + 0.45 + characterise.SCAN_NS + 1e-9
+    assert fall + 0.45 <= settle.fall <= fall + 0.45 + characterise.SCAN_NS + 1e-9
 
 
 def test_pilot_not_settled_in_its_window_fails(tmp_path):
@@ -371,24 +372,25 @@ def test_window_of_no_time_fails(settle):
         characterise.window_of(settle)
 
 
-def run_waves(path, settle_needed, window):
-    """A timing run of GRID's first slew into both loads, edges followed by WINDOW ns, from a cell
-    whose X and supply settle SETTLE_NEEDED ns after each ramp."""
-    pilot = pilot_waves(path.with_name("pilot.txt"), settle_needed, settle_needed, window)
+def run_waves(path, needed, window):
+    """A timing run of GRID's first slew into both loads, whose edges are followed by the Settle
+    WINDOW, from a cell whose supply current stops at the Settle NEEDED after each ramp."""
+    pilot = pilot_waves(path.with_name("pilot.txt"), needed.rise, needed.fall, window)
     lines = pilot.read_text().splitlines()
     names = characterise.vector_names(len(GRID.loads))
     rows = [[float(word) for word in line.split()] for line in lines[1:]]
     return write_waves(path, names, [[row[0], row[1]] + row[2:] * len(GRID.loads) for row in rows])
 
 
-@pytest.mark.parametrize("window, fails", [(3.94, True), (3.96, False)])
-def test_window_too_short_for_its_cell_fails(tmp_path, window, fails):
+@pytest.mark.parametrize("window, edge", [(Settle(3.94, 3.96), "rise"), (Settle(3.96, 3.94), "fall"),
+                                          (Settle(3.96, 3.96), None)])
+def test_window_too_short_for_its_cell_fails(tmp_path, window, edge):
     # the supply's 1 uA stops 3.5 ns after each ramp, so its mean over the last 0.5 ns of the
     # window falls to the 0.1 uA limit for a window of 3.95 ns
-    path = run_waves(tmp_path / "waves.txt", 3.5, window)
+    path = run_waves(tmp_path / "waves.txt", Settle(3.5, 3.5), window)
     measure = lambda: characterise.measure_run(path, GRID, GRID.slews[0], VDD, {"A": 0.0, "!A": 0.0}, window)
-    if fails:
-        with pytest.raises(CharError, match=f"the supply current has not settled {window:g} ns after the ramp"):
+    if edge:
+        with pytest.raises(CharError, match=f"{edge}: the supply current has not settled 3.94 ns after the ramp"):
             measure()
     else:
         assert len(measure()) == len(GRID.loads)
@@ -396,9 +398,10 @@ def test_window_too_short_for_its_cell_fails(tmp_path, window, fails):
 
 def test_pilot_window_passes_the_run_that_it_sizes(tmp_path):
     settle = characterise.settle_time(pilot_waves(tmp_path / "pilot.txt", 3.5, 2.0), GRID, VDD)
-    window = characterise.window_of(settle)
-    path = run_waves(tmp_path / "waves.txt", 3.5, window)
-    print(f"settles {settle:.2f} ns, window {window:g} ns")
+    window = Settle(characterise.window_of(settle.rise), characterise.window_of(settle.fall))
+    path = run_waves(tmp_path / "waves.txt", Settle(3.5, 2.0), window)
+    print(f"settles {settle}, windows {window}")
+    assert window.fall < window.rise
     assert len(characterise.measure_run(path, GRID, GRID.slews[0], VDD, {"A": 0.0, "!A": 0.0}, window)) == 2
 
 

@@ -11,7 +11,7 @@ import pytest
 
 from thadl.bench import delay_cells as dc
 from thadl.bench.delay_cells import BenchError
-from thadl.bench_cells import CELLS
+from thadl.bench_cells import BENCH_SETTLE_NS, CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "delay_cells.sp"
@@ -479,3 +479,29 @@ def test_netlist_with_other_ports_stops_before_any_run(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="cells.spice gives sg13g2_dlygate4sd3_1 the ports A X VDD VSS"):
         dc.run_cells(list(CELLS), tmp_path / "run", header, cells, 2, print)
     assert calls == []
+
+
+# windows of each cell
+
+def test_every_cell_has_its_windows_on_the_step_grid():
+    for short in CELLS:
+        rise, fall = BENCH_SETTLE_NS[short]
+        text = dc.cell_text(short)
+        print(short, rise, fall)
+        assert f".param settle_rise = {rise:g}n" in text and f".param settle_fall = {fall:g}n" in text
+        for window in (rise, fall):
+            steps = window * 1e-9 / 2e-12
+            assert steps == pytest.approx(round(steps), abs=1e-9) and window > 0
+
+
+def test_cell_without_windows_fails(monkeypatch):
+    monkeypatch.setitem(dc.BENCH_SETTLE_NS, "hold_1", None)
+    monkeypatch.delitem(dc.BENCH_SETTLE_NS, "hold_1")
+    with pytest.raises(BenchError, match="thadl_hold_1 has no windows"):
+        dc.cell_text("hold_1")
+
+
+def test_deck_takes_the_windows_of_the_cell():
+    text = dc.DECK.read_text()
+    assert ".param t_fall = {t_rise + ramp + settle_rise}" in text
+    assert ".param t_stop = {t_fall + ramp + settle_fall}" in text

@@ -8,7 +8,7 @@ import pytest
 
 from thadl import spice
 from thadl.bench import delay_cells as dc
-from thadl.bench_cells import CELLS
+from thadl.bench_cells import BENCH_SETTLE_NS, CELLS
 from thadl.circuits import CircuitError, load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,12 +125,18 @@ def test_bench_is_that_of_the_sign_off_deck():
     assert params["ramp"] == "{96.6p / 0.6}"
     assert sizing.RAMP == pytest.approx(96.6e-12 / 0.6)
     assert number(params["t_rise"]) == pytest.approx(sizing.T_RISE)
-    assert number(params["t_fall"]) == pytest.approx(sizing.T_FALL)
     step = re.search(r"^\.tran (\S+)", text, re.M)[1]
     assert number(step) == pytest.approx(sizing.STEP)
-    count = int(re.fullmatch(r"\{t_fall \+ ramp \+ (\d+) \* 2p\}", params["t_stop"])[1])
-    deck_stop = sizing.T_FALL + sizing.RAMP + count * number(step)
-    assert deck_stop == pytest.approx(spice.stop_time(sizing.T_FALL + sizing.RAMP, sizing.T_STOP, sizing.STEP))
+
+    # the study gives its variants at least the windows that the bench gives any cell
+    assert params["t_fall"] == "{t_rise + ramp + settle_rise}"
+    assert params["t_stop"] == "{t_fall + ramp + settle_fall}"
+    rise = max(rise for rise, _ in BENCH_SETTLE_NS.values()) * 1e-9
+    fall = max(fall for _, fall in BENCH_SETTLE_NS.values()) * 1e-9
+    print(f"study windows {(sizing.T_FALL - sizing.T_RISE - sizing.RAMP) * 1e9:.3f} and "
+          f"{(sizing.T_STOP - sizing.T_FALL - sizing.RAMP) * 1e9:.3f} ns, the bench's longest {rise * 1e9:g} and {fall * 1e9:g} ns")
+    assert sizing.T_FALL - sizing.T_RISE - sizing.RAMP >= rise - 1e-15
+    assert spice.stop_time(sizing.T_FALL + sizing.RAMP, sizing.T_STOP, sizing.STEP) - sizing.T_FALL - sizing.RAMP >= fall - 1e-15
     for short in CELLS:
         cell = dc.cell_text(short)
         loads = {net: number(word) for net, word in re.findall(r"^C\w+ x_(\w+) 0 (\S+)$", cell, re.M)}

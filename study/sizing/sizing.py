@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from thadl import spice  # noqa: E402
 from thadl.bench.delay_cells import (COPY, EDGES, RISE_FALL_LOAD, SLEW_LOADS,  # noqa: E402
                                       BenchError, area_ratio, rise_fall, slew_ratio)
+from thadl.bench_cells import BENCH_SETTLE_NS  # noqa: E402
 from thadl.build import lay_out, solve_limit  # noqa: E402
 from thadl.circuits import MIN_L_NM, MIN_W_NM, CircuitError, length_nm, load  # noqa: E402
 from thadl.layout.draw import write_gds  # noqa: E402
@@ -39,11 +40,12 @@ JOBS = 2
 REFERENCE = "sg13g2_dlygate4sd3_1"
 KIT_CELLS = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
 
-# bench of the delay_cells rows, as in benches/delay_cells.sp
+# bench of the delay_cells rows: the ramp, step and loads of benches/delay_cells.sp, and the longest
+# windows that the bench gives any cell, for every variant
 RAMP = 96.6e-12 / 0.6
 T_RISE = 100e-12
-T_FALL = 16e-9
-T_STOP = 28e-9
+T_FALL = T_RISE + RAMP + max(rise for rise, _ in BENCH_SETTLE_NS.values()) * 1e-9
+T_STOP = T_FALL + RAMP + max(fall for _, fall in BENCH_SETTLE_NS.values()) * 1e-9
 STEP = 2e-12
 LOADS = {COPY: None, "c23p4f": 23.4e-15, "c300f": 300e-15}
 SETTLED = 0.01

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from thadl import spice
 from thadl.bench import BenchError, given_file, run_decks, run_folder, workers
-from thadl.bench_cells import CELLS, KIT_LEF
+from thadl.bench_cells import BENCH_SETTLE_NS, CELLS, KIT_LEF
 from thadl.views.lef import LefError, file_size
 
 REFERENCE = "dlygate4sd3_1"
@@ -53,7 +53,12 @@ def cell_text(short):
         pins = {"A": a, "X": x, "VDD": "vdd", "VSS": "0"}
         return f"X{short}_{name} {' '.join(pins[port] for port in ports(cell))} {cell}"
 
+    if short not in BENCH_SETTLE_NS:
+        raise BenchError(f"{cell} has no windows in BENCH_SETTLE_NS of thadl/bench_cells.py")
+    rise, fall = BENCH_SETTLE_NS[short]
     lines = [f"* {cell} on the loads of the delay_cells bench, written by thadl/bench/delay_cells.py",
+             f".param settle_rise = {rise:g}n",
+             f".param settle_fall = {fall:g}n",
              instance(COPY, "a", f"x_{COPY}"),
              instance(f"{COPY}_load", f"x_{COPY}", "open")]
     for load, capacitance in CAPACITORS.items():

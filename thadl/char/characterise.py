@@ -5,6 +5,7 @@ import re
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from thadl import spice
 from thadl.char import CharError
@@ -21,12 +22,21 @@ SETTLED_CURRENT = 1e-7      # A, mean over the last TAIL_NS of each edge's windo
 TAIL_NS = 0.5
 
 # The pilot run drives one copy at the fastest input transition into the largest load, where
-# every cell drawn so far settles last, and sizes the cell's window at that corner.
+# every cell drawn so far settles last, and sizes the cell's windows at that corner.
 PILOT_SETTLE_NS = 20.0
 WINDOW_MARGIN = 1.25
 WINDOW_GRAIN_NS = 0.5
 SCAN_NS = 0.05
 OP_VALUE = re.compile(r"^\s*(i\(vdd_[a-z0-9]+\))\s*=\s*(\S+)\s*$", re.I | re.M)
+
+
+class Settle(NamedTuple):
+    """Time in ns after the rising and after the falling ramp."""
+    rise: float
+    fall: float
+
+
+PILOT = Settle(PILOT_SETTLE_NS, PILOT_SETTLE_NS)
 
 
 @dataclass(frozen=True)
@@ -113,10 +123,11 @@ def ramp_ns(slew, grid):
 
 
 def windows(slew, grid, settle):
-    """Start and end of the rising and the falling edge's windows, in ns, each SETTLE ns after its ramp."""
+    """Start and end of the rising and the falling edge's windows, in ns, each ending its own
+    time of SETTLE after its ramp."""
     rise_start = START_NS
-    fall_start = rise_start + ramp_ns(slew, grid) + settle
-    stop = fall_start + ramp_ns(slew, grid) + settle
+    fall_start = rise_start + ramp_ns(slew, grid) + settle.rise
+    stop = fall_start + ramp_ns(slew, grid) + settle.fall
     return (rise_start, fall_start), (fall_start, stop)
 
 
@@ -202,16 +213,16 @@ def unsettled(time, x, supply, end, final, vdd):
 
 
 def settle_time(path, grid, vdd):
-    """Time in ns after each ramp by which the pilot run has settled, the later of its two edges.
+    """Settle of the pilot run: the time in ns after each ramp by which it has settled.
 
-    The time is the first point of a SCAN_NS grid after the last one at which a window ending
+    Each time is the first point of a SCAN_NS grid after the last one at which a window ending
     there would fail, so a window of this length passes at the pilot's point."""
     slew = grid.slews[0]
     ramp = ramp_ns(slew, grid)
-    (rise_start, fall_start), (_, stop) = windows(slew, grid, PILOT_SETTLE_NS)
+    (rise_start, fall_start), (_, stop) = windows(slew, grid, PILOT)
     waves = waveform.read(path, vector_names(1), stop * 1e-9)
     time, x, supply = waves.time, waves["v(x_0)"], waves["i(vdd_0)"]
-    latest = 0.0
+    found = []
     for start, end, final in ((rise_start, fall_start, vdd), (fall_start, stop, 0.0)):
         fault = unsettled(time, x, supply, end * 1e-9, final, vdd)
         if fault:
@@ -224,12 +235,12 @@ def settle_time(path, grid, vdd):
             if moment - TAIL_NS * 1e-9 <= time[0] or unsettled(time, x, supply, moment, final, vdd):
                 settled = index + 1
                 break
-        latest = max(latest, min(settled, steps) * SCAN_NS)
-    return latest
+        found.append(min(settled, steps) * SCAN_NS)
+    return Settle(*found)
 
 
 def window_of(settle):
-    """Settling window of a cell's runs: the pilot's settle time with a margin, on a coarse grid."""
+    """Settling window of a cell's runs after one edge: the pilot's settle time with a margin, on a coarse grid."""
     if not settle >= 0:
         raise CharError(f"a settle time of {settle!r} ns is not a time")
     return max(1, math.ceil(settle * WINDOW_MARGIN / WINDOW_GRAIN_NS - 1e-9)) * WINDOW_GRAIN_NS
@@ -260,7 +271,7 @@ def measure_run(path, grid, slew, vdd, leakage, settle):
             # check that the window holds the whole edge
             fault = unsettled(time, x, supply, end, vdd if rising else 0.0, vdd)
             if fault:
-                raise CharError(f"load {load:g} pF, {edge}: {fault} {settle:g} ns after the ramp")
+                raise CharError(f"load {load:g} pF, {edge}: {fault} {getattr(settle, edge):g} ns after the ramp")
 
             # energy from the supply, less leakage and the load's charge
             drawn = -waveform.integral(time, supply, start, end) * vdd
@@ -291,7 +302,7 @@ class Job:
     slew: float
     deck: Path
     folder: Path
-    settle: float = PILOT_SETTLE_NS
+    settle: Settle = PILOT
 
 
 def run_jobs(jobs, workers, say):
@@ -319,7 +330,7 @@ def first_runs(cell, netlist, corner, grid, folder):
     leakage = base / "leakage.sp"
     leakage.write_text(leakage_deck(cell, ports, netlist, corner))
     pilot = base / "pilot.sp"
-    pilot.write_text(timing_deck(cell, ports, netlist, corner, grid, grid.slews[0], PILOT_SETTLE_NS,
+    pilot.write_text(timing_deck(cell, ports, netlist, corner, grid, grid.slews[0], PILOT,
                                  loads=grid.loads[-1:]))
     return [Job(cell, corner.name, "leakage", 0.0, leakage, base / "leakage"),
             Job(cell, corner.name, "pilot", grid.slews[0], pilot, base / "pilot")]
@@ -332,7 +343,7 @@ def timing_runs(cell, netlist, corner, grid, folder, jobs):
         settle = settle_time(pilot.folder / "waves.txt", grid, corner.vdd)
     except CharError as error:
         raise CharError(f"run {pilot.folder}: {error}") from None
-    window = window_of(settle)
+    window = Settle(window_of(settle.rise), window_of(settle.fall))
     ports = ports_of(netlist, cell)
     base = Path(folder) / corner.name / cell
     timing = []
@@ -348,8 +359,9 @@ def run_cell(cell, netlist, corner, grid, folder, workers, say):
     jobs = first_runs(cell, netlist, corner, grid, folder)
     run_jobs(jobs, workers, say)
     timing, settle = timing_runs(cell, netlist, corner, grid, folder, jobs)
-    say(f"{cell} at {corner.name} settles {settle:.2f} ns after the fastest ramp into {grid.loads[-1]:g} pF, "
-        f"so each edge gets {timing[0].settle:g} ns")
+    say(f"{cell} at {corner.name} settles {settle.rise:.2f} ns after the fastest rising ramp and {settle.fall:.2f} ns "
+        f"after the falling one into {grid.loads[-1]:g} pF, so the edges get {timing[0].settle.rise:g} and "
+        f"{timing[0].settle.fall:g} ns")
     run_jobs(timing, workers, say)
     return jobs + timing
 

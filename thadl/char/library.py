@@ -208,8 +208,9 @@ def main(argv=None):
             timing = []
             for (name, cell), group in planned.items():
                 runs, settle = timing_runs(cell, netlists[cell], settings[name], grids[name], args.runs, group)
-                say(f"characterisation: {cell} at {name} settles {settle:.2f} ns after the fastest ramp "
-                    f"into {grids[name].loads[-1]:g} pF, so each edge gets {runs[0].settle:g} ns")
+                say(f"characterisation: {cell} at {name} settles {settle.rise:.2f} ns after the fastest rising ramp "
+                    f"and {settle.fall:.2f} ns after the falling one into {grids[name].loads[-1]:g} pF, so the "
+                    f"edges get {runs[0].settle.rise:g} and {runs[0].settle.fall:g} ns")
                 group += runs
                 timing += runs
             say(f"characterisation: {len(timing)} timing runs, {args.jobs} at once")

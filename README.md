@@ -63,16 +63,16 @@ The rule table is a copy, so the unit tests compare each of its values and the g
 
 ## Characterisation
 
-The characteriser (`thadl/char`) reads only the netlists that `signoff extract` writes, because the sign-off simulates those again and other extractions differ by more than its 5 % tolerance. It uses the kit's index of the delay cells (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 x 7), the kit's thresholds (delay at 50 %, transition from 20 to 80 %) and a straight ramp on A. One ngspice run covers one input transition. It drives seven copies of the cell, one for each load, each with its own supply and input source, through a rising and then a falling ramp, each followed by the cell's settling window at that corner. Time steps are at most 5 ps.
+The characteriser (`thadl/char`) reads only the netlists that `signoff extract` writes, because the sign-off simulates those again and other extractions differ by more than its 5 % tolerance. It uses the kit's index of the delay cells (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 x 7), the kit's thresholds (delay at 50 %, transition from 20 to 80 %) and a straight ramp on A. One ngspice run covers one input transition. It drives seven copies of the cell, one for each load, each with its own supply and input source, through a rising and then a falling ramp, each followed by the cell's settling window for that edge at that corner. Time steps are at most 5 ps. In a trial run of thadl_tgdly4_1 at typ_1p20V_25C with an input transition of 18.6 ps, 5 ps steps moved no delay or transition by more than 0.2 ps against 1 ps steps.
 
-The window is sized for each cell and corner by a pilot run, which drives one copy at the fastest input transition into the largest load, where the drawn cells settle last, and follows each ramp by 20 ns. The settling time is the first point of a 0.05 ns grid after which X stays within 0.5 % of its rail and the supply current, averaged over the last 0.5 ns, stays below 0.1 uA. The window is 1.25 times that time, rounded up to 0.5 ns. `make library` prints each window. On the extracted cells of this version they are:
+The windows are sized for each cell and corner by a pilot run, which drives one copy at the fastest input transition into the largest load, where the drawn cells settle last, and follows each ramp by 20 ns. For each edge the settling time is the first point of a 0.05 ns grid after which X stays within 0.5 % of its rail and the supply current, averaged over the last 0.5 ns, stays below 0.1 uA. That edge's window is 1.25 times its settling time, rounded up to 0.5 ns. `make library` prints the windows. On the extracted cells of this version they are (rising / falling):
 
-| cell | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|
-| thadl_tgdly4_1 | settles in 5.90 ns, window 7.5 ns | settles in 8.35 ns, window 10.5 ns |
-| thadl_hold_1 | settles in 7.80 ns, window 10 ns | settles in 11.15 ns, window 14 ns |
+| cell | typ_1p20V_25C settles in | window | slow_1p08V_125C settles in | window |
+|---|---|---|---|---|
+| thadl_tgdly4_1 | 5.90 / 2.65 ns | 7.5 / 3.5 ns | 8.35 / 4.25 ns | 10.5 / 5.5 ns |
+| thadl_hold_1 | 7.80 / 4.35 ns | 10 / 5.5 ns | 11.15 / 6.90 ns | 14 / 9 ns |
 
-Every timing run checks again at the end of its own window, at every load and for both edges, so a pilot that chose too short a window fails the characterisation. In a trial run of thadl_tgdly4_1 at typ_1p20V_25C with an input transition of 18.6 ps, 5 ps steps moved no delay or transition by more than 0.2 ps against 1 ps steps.
+Every timing run checks again at the end of its own window, at every load and for both edges, so a pilot that chose too short a window fails the characterisation. The energy of an edge is taken over its own window, so the power tables move in the fifth or sixth digit when a window changes: on the tail ngspice's supply current alternates in sign from one step to the next, and the value at the window's end is interpolated between two of those steps.
 
 | Liberty entry | measured as |
 |---|---|

@@ -141,13 +141,13 @@ library (thadl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0174767, 0.0172429, 0.0172654, 0.0173019, 0.0173446, 0.0173848, 0.0174183", \
-            "0.017425, 0.0171911, 0.0172136, 0.0172501, 0.0172928, 0.017333, 0.0173664", \
-            "0.0174124, 0.0171785, 0.017201, 0.0172374, 0.0172802, 0.0173204, 0.0173538", \
-            "0.0174156, 0.0171818, 0.0172043, 0.0172408, 0.0172835, 0.0173237, 0.017357", \
-            "0.0174532, 0.0172193, 0.0172418, 0.0172782, 0.017321, 0.0173612, 0.0173943", \
-            "0.0175635, 0.0173296, 0.0173522, 0.0173886, 0.0174313, 0.0174715, 0.0175044", \
-            "0.0178258, 0.017592, 0.0176145, 0.017651, 0.0176937, 0.0177339, 0.0177666" \
+            "0.0174738, 0.01724, 0.0172625, 0.017299, 0.0173417, 0.0173819, 0.0174153", \
+            "0.0174222, 0.0171882, 0.0172108, 0.0172472, 0.01729, 0.0173302, 0.0173635", \
+            "0.0174096, 0.0171758, 0.0171983, 0.0172347, 0.0172775, 0.0173176, 0.0173509", \
+            "0.0174131, 0.0171793, 0.0172018, 0.0172383, 0.017281, 0.0173212, 0.0173544", \
+            "0.0174512, 0.0172172, 0.0172397, 0.0172762, 0.017319, 0.0173591, 0.0173922", \
+            "0.0175622, 0.0173284, 0.0173509, 0.0173873, 0.0174301, 0.0174702, 0.0175031", \
+            "0.0178253, 0.0175915, 0.0176141, 0.0176505, 0.0176933, 0.0177334, 0.0177662" \
           );
         }
       }
@@ -253,13 +253,13 @@ library (thadl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00734347, 0.00726866, 0.00731723, 0.00736539, 0.00740505, 0.00743378, 0.00745366", \
-            "0.00730581, 0.00722778, 0.00727586, 0.00732402, 0.00736444, 0.007394, 0.00741477", \
-            "0.00730918, 0.00722489, 0.00727172, 0.0073204, 0.00736198, 0.00739296, 0.0074151", \
-            "0.00734346, 0.00724285, 0.00728651, 0.00733552, 0.00737982, 0.0074139, 0.00743893", \
-            "0.00747759, 0.00733179, 0.00736761, 0.00741431, 0.00746075, 0.00749933, 0.00752899", \
-            "0.00783273, 0.00760194, 0.00762338, 0.00766155, 0.00770694, 0.00774947, 0.00778452", \
-            "0.00868556, 0.00829949, 0.00829333, 0.00831083, 0.00834539, 0.00838617, 0.00842422" \
+            "0.00734345, 0.00726865, 0.00731721, 0.00736537, 0.00740504, 0.00743376, 0.00745309", \
+            "0.00730581, 0.00722778, 0.00727586, 0.00732402, 0.00736444, 0.007394, 0.00741426", \
+            "0.00730918, 0.00722489, 0.00727172, 0.0073204, 0.00736198, 0.00739296, 0.00741464", \
+            "0.00734346, 0.00724285, 0.00728651, 0.00733552, 0.00737982, 0.0074139, 0.00743855", \
+            "0.00747758, 0.00733179, 0.00736761, 0.00741431, 0.00746075, 0.00749933, 0.00752874", \
+            "0.00783273, 0.00760194, 0.00762338, 0.00766155, 0.00770694, 0.00774947, 0.00778443", \
+            "0.00868556, 0.00829949, 0.00829333, 0.00831083, 0.00834539, 0.00838617, 0.0084242" \
           );
         }
       }

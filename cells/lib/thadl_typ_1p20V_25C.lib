@@ -141,13 +141,13 @@ library (thadl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0228757, 0.022519, 0.0225507, 0.0225996, 0.0226551, 0.0227059, 0.0227463", \
-            "0.0228346, 0.0224779, 0.0225096, 0.0225585, 0.022614, 0.0226647, 0.0227051", \
-            "0.0228619, 0.0225052, 0.0225369, 0.0225857, 0.0226413, 0.022692, 0.0227324", \
-            "0.0229568, 0.0226001, 0.0226318, 0.0226807, 0.0227362, 0.0227869, 0.0228273", \
-            "0.0231969, 0.0228401, 0.0228719, 0.0229207, 0.0229762, 0.023027, 0.0230673", \
-            "0.0237462, 0.0233894, 0.0234211, 0.02347, 0.0235255, 0.0235763, 0.0236165", \
-            "0.0249488, 0.0245919, 0.0246234, 0.0246722, 0.0247277, 0.0247784, 0.0248186" \
+            "0.0228741, 0.0225174, 0.0225491, 0.0225981, 0.0226535, 0.0227043, 0.0227446", \
+            "0.0228331, 0.0224763, 0.022508, 0.0225569, 0.0226124, 0.0226632, 0.0227035", \
+            "0.0228605, 0.0225037, 0.0225355, 0.0225843, 0.0226398, 0.0226906, 0.0227309", \
+            "0.0229557, 0.0225989, 0.0226306, 0.0226795, 0.022735, 0.0227858, 0.0228261", \
+            "0.0231961, 0.0228394, 0.0228711, 0.02292, 0.0229755, 0.0230263, 0.0230665", \
+            "0.0237459, 0.0233891, 0.0234208, 0.0234697, 0.0235252, 0.023576, 0.0236162", \
+            "0.0249488, 0.0245919, 0.0246234, 0.0246722, 0.0247276, 0.0247783, 0.0248185" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (thadl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00931823, 0.00906563, 0.00912076, 0.00917663, 0.00922378, 0.00925804, 0.00928136", \
-            "0.00931461, 0.00905091, 0.00910463, 0.00916192, 0.00921093, 0.00924748, 0.00927281", \
-            "0.00937949, 0.00909785, 0.00914888, 0.00920683, 0.00925853, 0.00929808, 0.00932605", \
-            "0.00959135, 0.00925391, 0.00929678, 0.00935249, 0.00940707, 0.00945122, 0.00948356", \
-            "0.0101294, 0.00967946, 0.00970514, 0.0097527, 0.0098076, 0.00985654, 0.00989479", \
+            "0.00931827, 0.00906567, 0.0091208, 0.00917667, 0.00922381, 0.00925808, 0.00928084", \
+            "0.00931461, 0.0090509, 0.00910463, 0.00916192, 0.00921093, 0.00924748, 0.00927232", \
+            "0.00937949, 0.00909784, 0.00914888, 0.00920683, 0.00925853, 0.00929808, 0.00932564", \
+            "0.00959135, 0.00925391, 0.00929678, 0.00935248, 0.00940707, 0.00945121, 0.00948327", \
+            "0.0101294, 0.00967946, 0.00970514, 0.00975269, 0.0098076, 0.00985654, 0.00989465", \
             "0.0113917, 0.0107393, 0.0107308, 0.0107557, 0.0108006, 0.0108496, 0.0108925", \
             "0.0142757, 0.0132231, 0.0131454, 0.0131145, 0.0131219, 0.013152, 0.0131893" \
           );

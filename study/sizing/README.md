@@ -30,10 +30,12 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice, and
 
 `schematic` simulates two grids on netlists written from the circuit descriptions, together with the kit's schematic netlists of sg13g2_dlygate4sd1_1, sd2_1 and sd3_1. `extracted` draws thadl_tgdly4_1 as described and thadl_hold_1 at seven TG lengths, extracts each with `signoff extract`, extracts the three kit cells the same way, and simulates the extracted netlists.
 
-| Command | Variants | ngspice decks | Wall time (8 cores, 2 decks at a time) |
+| Command | Variants | ngspice decks | Wall time (2 cores, 2 decks at a time) |
 |---|---|---|---|
-| schematic | tgdly4_1 over wp0 in {0.3, 0.5, 0.8} and wpt in {0.15, 0.3, 0.4, 0.6}, and hold_1 over lt in {0.7, 0.8, 0.9, 1.0} and middle in {0.3/0.6, 0.4/0.75, 0.6/1.0} | 54 | 5.5 min |
-| extracted | tgdly4_1 as drawn, and hold_1 at lt in {0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0} with the drawn middle inverter | 22 | 4.9 min |
+| schematic | tgdly4_1 over wp0 in {0.3, 0.5, 0.8} and wpt in {0.15, 0.3, 0.4, 0.6}, and hold_1 over lt in {0.7, 0.8, 0.9, 1.0} and middle in {0.3/0.6, 0.4/0.75, 0.6/1.0} | 54 | 4.5 min |
+| extracted | tgdly4_1 as drawn, and hold_1 at lt in {0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0} with the drawn middle inverter | 22 | 4.1 min |
+
+The tables on this page come from one run of each command with the windows given under Bench. Before the bench gave each cell its own windows, A fell at 16 ns and the runs ended at 28 ns. Against those runs four entries of the schematic grids moved in their last digit, and no entry of the extracted tables moved.
 
 Every variant is a copy of the cell's circuit description (`thadl.circuits.load`) with its sizes overridden and the variant's name as the cell name. Its netlist is the CDL view (`thadl.views.cdl`), with each device called as the kit's subcircuit, so the study and the cells cannot disagree. Each area is the width that the project's placer and drawing give the variant, times the row height of 3.78 um. The kit cells' areas come from the kit's LEF. For `extracted`, each variant's GDS, CDL, extracted netlist and a small sign-off configuration for `signoff extract` are written to `build/study/sizing/VARIANT/`, and the drawing is re-checked by z3 against the rule table before the GDS is written. The committed views and the sign-off configuration are neither read nor changed.
 
@@ -41,16 +43,16 @@ The corners and the limits of the rows are read from the specification (`signoff
 
 ## Bench
 
-The bench is that of the delay_cells rows of the specification. Its timing is that of the sign-off's deck (`benches/delay_cells.sp`) and its loads are those that `thadl/bench/delay_cells.py` writes into each run's `cell.spice`, and a unit test holds them equal.
+The bench is that of the delay_cells rows of the specification. Its ramp, step and loads are those of the sign-off's deck (`benches/delay_cells.sp`) and of the `cell.spice` that `thadl/bench/delay_cells.py` writes for each run. The bench gives each cell its own time after each edge, and the study gives every variant the longest of them (16.5 and 12.5 ns, those of thadl_hold_1). A unit test holds the two equal.
 
 | Setting | Value |
 |---|---|
 | Corners | typ_1p20V_25C (process tt, 1.2 V, 25 C) and slow_1p08V_125C (process ss, 1.08 V, 125 C) |
-| Input | one straight ramp on A, 96.6 ps from 20 to 80 % (161 ps from 0 to 100 %), rising at 0.1 ns and falling at 16 ns |
+| Input | one straight ramp on A, 96.6 ps from 20 to 80 % (161 ps from 0 to 100 %), rising at 0.1 ns and falling at 16.761 ns, 16.5 ns after the rising ramp |
 | Loads on X | a copy of the same cell with its X open, 23.4 fF, and 300 fF, each on its own instance driven by A |
 | Delay | A to X at 50 % of the supply. Rise is A and X rising, fall is both falling. |
 | Transition | X from 20 to 80 % of the supply |
-| Settling | X within 1 % of the supply when A falls and at 28 ns |
+| Settling | X within 1 % of the supply when A falls and at 29.422 ns, 12.5 ns after the falling ramp |
 | Step | 2 ps |
 | Reference | sg13g2_dlygate4sd3_1 at the same corner, on the same kind of netlist |
 
@@ -101,7 +103,7 @@ These figures come from `sizing.py schematic`. Every variant is 5.28 um wide, be
 | 0.3 | 0.6 | 404 / 442 | 1.094 | 1.050 | 1.327 | 1.341 | none |
 | 0.5 | 0.15 | 334 / 439 | 1.314 | 1.395 | 1.524 | 1.653 | tgdly4_rise_fall, tgdly4_slew_ratio |
 | 0.5 | 0.3 | 363 / 435 | 1.197 | 1.177 | 1.412 | 1.433 | tgdly4_rise_fall |
-| 0.5 | 0.4 | 378 / 410 | 1.084 | 1.049 | 1.297 | 1.310 | none |
+| 0.5 | 0.4 | 378 / 410 | 1.084 | 1.049 | 1.297 | 1.311 | none |
 | 0.5 | 0.6 | 407 / 388 | 1.049 | 1.102 | 1.328 | 1.341 | none |
 | 0.8 | 0.15 | 339 / 417 | 1.231 | 1.320 | 1.486 | 1.615 | tgdly4_rise_fall, tgdly4_slew_ratio |
 | 0.8 | 0.3 | 368 / 409 | 1.111 | 1.098 | 1.367 | 1.389 | none |
@@ -119,13 +121,13 @@ These figures come from `sizing.py schematic`. The delay is the shorter edge wit
 | 0.7 | 0.3/0.6 | 36.29 | 1333 | 1.637 | 1.753 | 1.329 | 1.285 | 1.029 | none |
 | 0.7 | 0.4/0.75 | 36.29 | 1352 | 1.660 | 1.770 | 1.318 | 1.273 | 1.034 | none |
 | 0.7 | 0.6/1 | 36.29 | 1397 | 1.716 | 1.814 | 1.331 | 1.285 | 1.050 | none |
-| 0.8 | 0.3/0.6 | 38.10 | 1573 | 1.841 | 1.963 | 1.434 | 1.388 | 1.048 | none |
+| 0.8 | 0.3/0.6 | 38.10 | 1573 | 1.840 | 1.963 | 1.434 | 1.388 | 1.048 | none |
 | 0.8 | 0.4/0.75 | 38.10 | 1597 | 1.868 | 1.981 | 1.422 | 1.375 | 1.055 | none |
-| 0.8 | 0.6/1 | 38.10 | 1640 | 1.918 | 2.027 | 1.439 | 1.391 | 1.070 | none |
+| 0.8 | 0.6/1 | 38.10 | 1639 | 1.918 | 2.027 | 1.439 | 1.391 | 1.070 | none |
 | 0.9 | 0.3/0.6 | 39.92 | 1829 | 2.042 | 2.178 | 1.546 | 1.498 | 1.067 | hold_slew_ratio |
 | 0.9 | 0.4/0.75 | 39.92 | 1855 | 2.071 | 2.196 | 1.533 | 1.485 | 1.073 | hold_slew_ratio |
 | 0.9 | 0.6/1 | 39.92 | 1902 | 2.124 | 2.243 | 1.552 | 1.504 | 1.089 | hold_slew_ratio |
-| 1 | 0.3/0.6 | 41.73 | 2104 | 2.247 | 2.395 | 1.662 | 1.615 | 1.084 | hold_slew_ratio |
+| 1 | 0.3/0.6 | 41.73 | 2104 | 2.247 | 2.395 | 1.662 | 1.615 | 1.085 | hold_slew_ratio |
 | 1 | 0.4/0.75 | 41.73 | 2133 | 2.278 | 2.414 | 1.649 | 1.600 | 1.090 | hold_slew_ratio |
 | 1 | 0.6/1 | 41.73 | 2184 | 2.332 | 2.462 | 1.670 | 1.623 | 1.106 | hold_slew_ratio |
 

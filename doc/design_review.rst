@@ -49,7 +49,7 @@ First review
      - CI did not fit its time: the full pdly4 grid at every code was 3,136 runs, the pdly4 ring took up to 37 minutes, and 30 mismatch samples cost 40 CPU-minutes a cell.
      - high
      - Full grid at codes 0 and 15 only, three points for the other codes, rings with one divider flop for 50 periods, 10 mismatch samples, and budgets kept in CPU-minutes.
-     - every stage prints its CPU and wall minutes (install, build, extraction, characterisation, pulses, testbench, block flow, unit tests, sign-off). With two cells, their characterisation, the proving block and the ring testbench, the .ci/run of commit cf58e3c under ``taskset -c 0,1`` took about 10 wall minutes, 4.0 of them in the sign-off. CI with every cell, bench and fault is not timed yet (pending: ``plan:budget:two_cores``)
+     - every stage prints its CPU and wall minutes, and the unit tests their slowest 15. The section CI time below gives the measured stages with two cells and the projection for the nine cells. CI with every cell, bench and fault is not timed yet (pending: ``plan:budget:two_cores``)
    * - R8
      - pdly4 was sized at 35 to 45 columns, but it needs about 70, so the top-level solve and the block floorplan would be 1.5 to 1.8 times too small.
      - medium
@@ -99,7 +99,7 @@ A second reading of the plan raised five cases. Each was put on the shortest sim
      - The pdly4 characterisation count is 2 cells x 2 corners x (2 codes x 49 points + 14 codes x 3 points) = 560 runs, not 340. At 5.5 s a run that is 51 CPU-minutes, and CI on two cores then reaches the hard limit of 120 minutes.
      - medium
      - The budget is about 105 CPU-minutes in all. pdly4_1 and pdly4_2 share their code offsets, checked at one point, and each fault rebuilds and checks only the cell that it touches.
-     - stage times printed by every CI run (pending: ``plan:char:pdly_offsets_shared``, ``plan:fault:rebuild_one_cell``, ``plan:budget:two_cores``)
+     - stage times printed by every CI run and the section CI time below (pending: ``plan:char:pdly_offsets_shared``, ``plan:fault:rebuild_one_cell``, ``plan:budget:two_cores``)
 
 Findings of the first cells
 ---------------------------
@@ -159,7 +159,7 @@ The drive-1 outputs, the two-stage output of the hold cells, the delay_cells tes
      - The budget table totalled 200 CPU-minutes and 111 wall minutes on two cores, while the text said 105, and CI must end in 60 minutes.
      - medium
      - One table of 88 CPU-minutes, about 55 wall minutes on two cores. pdly4 codes 1 to 14 drop to one point if the first extracted run needs it, and each fault checks only its own cell.
-     - CI timed under ``taskset -c 0,1`` whenever a cell, bench or fault is added (pending: ``plan:budget:two_cores``)
+     - CI timed under ``taskset -c 0,1`` whenever a cell, bench or fault is added, in the section CI time below (pending: ``plan:budget:two_cores``)
    * - V5
      - With one footprint a family, a setup repair may swap thadl_tgdly4_1 for thadl_tgdly2_1, which has the same output devices and is faster, so a delay placed on purpose would be halved.
      - medium
@@ -186,6 +186,12 @@ The plan for the pass-gate study, the double-height template with thadl_dlypair_
      - Branches are folded to start and end beside their select, the last unit's load is sized against an inner unit's, and every tap is held to one common length that is at most the study's limit, the tap capacitance at which e reaches 0.1 LSB. With the unit inv_tg_inv the study finds that limit at 0.46 fF (5.43 um of Metal1, 6.28 um of Metal2, no neighbour), and a tap of 0.18 fF balances e within 0.037 LSB, so the last unit's load needs nothing added.
      - the stage runs of ``python3 -m thadl.study.passgate`` with the tap capacitance swept at both corners and edges (``doc/study.rst``, section Taps), pdly_codes at both corners and both edges on the extracted netlist, and the matching check on pdly4's taps (pending: ``thadl:spec:pdly_min_step``, ``plan:cell:thadl_pdly4_1``, ``plan:fault:equal_length_dropped``)
 
+   * - W2
+     - pdly4's characterisation does not fit. One schematic pdly4 copy on the characteriser's 28 ns window took 23.7 s at the slow corner, and the characteriser runs seven copies at once, so 476 runs cost over 100 CPU-minutes for pdly4_1 alone.
+     - high
+     - Full grid at code 0 only, the offsets of codes 1 to 15 from one deck that holds a copy at each code, code 15 checked at three points, windows sized for each cell, and the first extracted pdly4 run timed before the count is fixed.
+     - the windows of each cell and edge, which the characteriser sizes from a pilot run (section CI time below), and the first extracted pdly4 run (pending: ``plan:cell:thadl_pdly4_1``, ``plan:char:pdly_offsets_shared``)
+
 Findings of the pass-gate study
 -------------------------------
 
@@ -210,3 +216,147 @@ The pass-gate study (``doc/study.rst``) gave two results that change the plan.
      - medium
      - The unit is two minimum inverters around one minimum TG, and the stated LSB is 58 ps. Its steps stay within 0.92 to 1.25 LSB and each edge's LSB within 11.3 % of the stated one.
      - the stage runs of ``python3 -m thadl.study.passgate`` and ``tests/test_pdly_unit.py``; pdly_codes on the extracted cell (pending: ``thadl:spec:pdly_lsb``, ``thadl:spec:pdly_min_step``, ``thadl:spec:pdly_max_step``)
+
+Budget of the nine-cell library
+-------------------------------
+
+The first CI runs with the pass-gate study and two cells were read against the budget of row V4. The row was found by measurement, and the architecture is unchanged apart from the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - The budget left out the sign-off's own simulations, which grow with every cell and table. ring_jitter put every ring in one deck, so each ring was simulated at the fastest ring's steps up to the slowest ring's stop time, and each added ring lengthened one single-threaded run. The delay_cells testbench held every cell in one run as well. The characteriser's 14 ns settling window, sized for thadl_hold_1 at the slow corner, was spent on every cell and edge, and ``tests/test_hold_repair.py`` ran every hold repair run of ``make library`` again. Nine cells on this basis came to roughly 250 CPU-minutes.
+     - high
+     - ring_jitter and delay_cells are benches given as a command, which run one ngspice process a ring or a cell, side by side, each only as long as its own ring or cell needs. The characteriser sizes each cell's rising and falling windows at each corner from a pilot run, and the pulse measurement sizes its later runs from its first. A run that has not settled still fails. The hold repair test judges the runs that ``make library`` wrote. The budget below gives CPU-minutes a cell for every stage and a projection for nine cells.
+     - the stage minutes that CI prints, each check's seconds in the sign-off's ``report.json``, and the section CI time below
+
+CI time
+-------
+
+These figures come from four runs of ``.ci/run`` on clean clones on this machine with an empty HOME, two cells at each (thadl_tgdly4_1 and thadl_hold_1): commit 99b29ae, before each ring and cell ran alone, and commits 3351220 (two cores) and 4525bcf (eight cores), after. The two differ only in a guide that CI does not read. The two runs under ``taskset -c 0,1`` ran side by side, each on two cores of its own, and the two runs on eight cores ran one after the other with nothing else on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 8 cores, before (CPU / wall min)
+     - 8 cores, after
+     - 2 cores, before
+     - 2 cores, after
+   * - install, build, pass-gate study, extraction
+     - 1.93 / 0.86
+     - 1.74 / 0.80
+     - 1.83 / 1.15
+     - 1.88 / 1.17
+   * - characterisation, two corners
+     - 4.44 / 0.68
+     - 2.73 / 0.47
+     - 3.48 / 1.80
+     - 2.66 / 1.40
+   * - pulse measurement
+     - 1.53 / 0.80
+     - 0.95 / 0.51
+     - 1.39 / 0.73
+     - 0.89 / 0.45
+   * - hold repair runs
+     - 0.87 / 0.80
+     - 0.93 / 0.86
+     - 0.87 / 0.82
+     - 0.86 / 0.81
+   * - delay_cells testbench and datasheets
+     - 0.85 / 0.46
+     - 0.88 / 0.29
+     - 0.89 / 0.48
+     - 0.73 / 0.39
+   * - block flow and cell count
+     - 1.74 / 1.06
+     - 2.18 / 1.26
+     - 1.76 / 1.27
+     - 1.81 / 1.32
+   * - unit tests
+     - 3.72 / 1.92
+     - 2.54 / 0.91
+     - 3.40 / 2.32
+     - 2.09 / 1.29
+   * - sign-off
+     - 7.54 / 3.27
+     - 4.51 / 1.18
+     - 7.05 / 4.24
+     - 4.23 / 2.26
+   * - whole run (``/usr/bin/time``)
+     - 22.78 / 9.97
+     - 16.59 / 6.40
+     - 20.77 / 12.93
+     - 15.27 / 9.22
+
+The whole run fell by 27 % of its CPU-minutes on eight cores and by 26 % on two. The sign-off's spec check took 195 s before and 70 s after on eight cores. Its other checks took about the same time in both runs (drc 11 s, abutment 11 s, routed 15 s, logic 8 to 13 s and arcs 12 to 14 s on eight cores, lvs, pex, lef, liberty and rebuilt under 1 s each).
+
+The cost of each cell comes from the run folders of the eight-core run after the change. Each figure is the sum of the wall times of the cell's single-threaded ngspice runs, which is close to their CPU time where no more runs than cores go at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - thadl_tgdly4_1 (CPU min)
+     - thadl_hold_1 (CPU min)
+     - grows with
+   * - characterisation, both corners (9 runs a corner)
+     - 0.91
+     - 1.77
+     - each cell, its windows and its tables
+   * - pulse measurement (28 runs)
+     - 0.26
+     - 0.68
+     - each cell
+   * - delay_cells testbench, both corners, in ``make library`` and again in the sign-off
+     - 2 x 0.28
+     - 2 x 0.48
+     - each delay cell, and 2 x 0.14 for sg13g2_dlygate4sd3_1
+   * - ring_jitter in the sign-off, both corners
+     - 0.33
+     - 1.42
+     - each ring, and 0.44 for the sg13g2_dlygate4sd3_1 ring
+   * - arcs and logic in the sign-off (8 ngspice runs)
+     - 0.62
+     - 0.70
+     - each cell and each of its tables
+
+The rest does not grow with the cells: the pass-gate study (1.2 CPU-minutes), the hold repair runs (0.9), the unit tests (2.5, of which the ngspice runs of ``tests/test_stop_rule.py`` take about 1.4) and the build and drawn checks (under 0.3 a cell). The block flow (2.2) grows with the block, and the router's pin access takes about 1.3 CPU-minutes of it, in global and in detailed routing (79 s of the flow's CPU in a two-core run).
+
+Projection for the nine cells
+-----------------------------
+
+The projection scales the measured cells. tgdly2_1 and nrdly_1 are taken as thadl_tgdly4_1, hold_2 as thadl_hold_1, tgdly8_1 and dlypair_1 as two thadl_tgdly4_1 each (dlypair_1 with two rings). pdly4_1's characterisation is the estimate of row W2 (about 20 CPU-minutes at both corners from a schematic copy), and pdly4_2's is 16, because it shares the code offsets. The sign-off's arcs and logic on a pdly4 cell, with a table a code at each corner, are not timed yet and are taken as about 15 CPU-minutes each, which is 16 tables of a cell ten times the size of thadl_tgdly4_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU-minutes
+   * - stages that do not grow with the cells (install, study, hold repair runs, unit tests, block flow with every ring)
+     - 9
+   * - tgdly2_1, tgdly4_1, nrdly_1 (3.1 each)
+     - 9
+   * - hold_1, hold_2 (6.1 each)
+     - 12
+   * - tgdly8_1, dlypair_1 (6.2 each)
+     - 12
+   * - pdly4_1 (build 2, characterisation 20, pulses 2, arcs and logic 15, ring at code 15 3, drawn checks 1)
+     - 43
+   * - pdly4_2 (as pdly4_1, with 16 for its characterisation)
+     - 39
+   * - benches to come: pdly_codes (12 runs of 16 copies), dlypair_skew (12 runs), nrdly_level, restorer_sweep
+     - 15
+   * - five faults, each rebuilding and checking one cell
+     - 10
+   * - total
+     - about 150
+
+Eight ngspice runs at once gave a speed-up of 5.6 on this machine, and the block flow, the hold repair runs and the study's serial parts add about 3 wall minutes. On eight cores the nine cells should then take about 30 wall minutes, within the specification's 60. On two cores they come to about 80, over the 60 and within the hard limit of 120. pdly4's characterisation and its arcs and logic in the sign-off are about half of the total, so they are timed first when pdly4_1 is drawn (pending: ``plan:budget:two_cores``).

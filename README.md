@@ -136,7 +136,7 @@ For each ring of the block, rms_jitter_ps and divide_ratio are printed once more
 
 The analysis times are those of the ripple runs in one such run on eight cores, with the three rings of each corner side by side. Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at typ_1p20V_25C (Design review, row S2). Each ring's folder keeps its deck's inputs, its log and its waveforms (`ring_jitter.data`), and the run's folder keeps every measured period (`ring_periods.csv`).
 
-Before the rings ran apart, one deck held all three at each corner, and every ring was simulated at the fastest ring's steps up to the slowest ring's stop time (172.875 ns and 293.43 ns, 105 s and 170 s of analysis time). The periods of the two forms agree within 0.014 % and the RMS jitter within 0.04 ps.
+Before the rings ran apart, one deck held all three at each corner, and every ring was simulated at the fastest ring's steps up to the slowest ring's stop time (172.875 ns and 293.43 ns, 105 s and 170 s of analysis time). In the CI runs of commits 99b29ae and 4525bcf on eight cores the periods of the two forms agree within 0.011 % and the RMS jitter within 0.05 ps.
 
 ## Hold repair runs
 

@@ -126,12 +126,10 @@ def test_missing_description_fails(tmp_path):
 
 # ring testbench against the generator
 
-KIT_PORTS = {NAND: ["Y", "A", "B", "VDD", "VSS"], FLOP: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]}
-
-
 def deck_instances(cell, count):
     """{instance name: (cell, {pin: net})} of the ring that the ring testbench runs for CELL, with the
     thadl cells' A X VDD VSS."""
+    from thadl.bench import ports as bench_ports
     from thadl.bench.ring_jitter import ring_text
     found = {}
     for line in ring_text(cell, count).splitlines():
@@ -139,7 +137,7 @@ def deck_instances(cell, count):
         if not words or not words[0].startswith("X"):
             continue
         cell, nets = words[-1], words[1:-1]
-        ports = KIT_PORTS.get(cell, ["A", "X", "VDD", "VSS"] if cell.startswith("thadl_") else None)
+        ports = bench_ports(cell)
         if ports:
             found[words[0][1:]] = (cell, dict(zip(ports, nets)))
     return found

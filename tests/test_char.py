@@ -414,3 +414,32 @@ def test_first_runs_drive_one_copy_into_the_largest_load(tmp_path):
     deck = jobs[1].deck.read_text()
     assert "Cload_0 x_0 0 0.01p" in deck and "Cload_1" not in deck
     assert f"input transition {GRID.slews[0]:g} ns" in deck
+
+
+def test_all_pilots_run_before_any_timing_run_and_size_their_own_cell(tmp_path, monkeypatch):
+    from thadl.corners import Corner
+    corner = Corner("typ_1p20V_25C", "tt", VDD, 25.0)
+    needed = {"thadl_one": (3.0, 1.0), "thadl_two": (1.0, 3.0)}
+    groups = {}
+    for cell in needed:
+        netlist = tmp_path / f"{cell}.spice"
+        netlist.write_text(f".subckt {cell} A X VDD VSS\n.ends\n")
+        groups[cell] = (cell, netlist, corner, GRID)
+    batches = []
+
+    def fake_jobs(jobs, workers, say):
+        batches.append([(job.cell, job.kind) for job in jobs])
+        for job in jobs:
+            job.folder.mkdir(parents=True, exist_ok=True)
+            if job.kind == "pilot":
+                pilot_waves(job.folder / "waves.txt", *needed[job.cell])
+        return jobs
+
+    monkeypatch.setattr(characterise, "run_jobs", fake_jobs)
+    planned = characterise.run_cells(groups, tmp_path / "runs", 2, print)
+    assert [sorted({kind for _, kind in batch}) for batch in batches] == [["leakage", "pilot"], ["timing"]]
+    for cell, (rise, fall) in needed.items():
+        windows = {job.settle for job in planned[cell] if job.kind == "timing"}
+        expected = Settle(characterise.window_of(rise + 0.5), characterise.window_of(fall + 0.5))
+        print(cell, windows, expected)
+        assert windows == {expected} and len(planned[cell]) == 2 + len(GRID.slews)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from thadl import bench as shared, spice
 from thadl.bench import delay_cells as dc
 from thadl.bench.delay_cells import BenchError
 from thadl.bench_cells import BENCH_SETTLE_NS, CELLS
@@ -64,7 +65,7 @@ def netlist(swap=None):
     """cells.spice as signoff gives it: each cell with its ports, and SWAP's A and X swapped."""
     lines = ["* The cells of bench delay_cells"]
     for cell in CELLS.values():
-        ports = " ".join(dc.ports(cell))
+        ports = " ".join(shared.ports(cell))
         if cell == swap:
             ports = ports.replace("A", "@").replace("X", "A").replace("@", "X")
         lines += [f".subckt {cell} {ports}", "R0 VDD VSS 1meg", ".ends"]
@@ -228,7 +229,7 @@ def test_each_cell_is_wired_on_the_nets_that_the_deck_measures(short):
     by_a = {}
     for instance, (name, nets) in cells.items():
         assert name == cell
-        pins = dict(zip(dc.ports(cell), nets))
+        pins = dict(zip(shared.ports(cell), nets))
         assert len(nets) == 4 and pins["VDD"] == "vdd" and pins["VSS"] == "0"
         by_a.setdefault(pins["A"], []).append(pins["X"])
     assert sorted(by_a["a"]) == sorted(f"x_{load}" for load in dc.LOADS)
@@ -270,23 +271,23 @@ def test_deck_measures_every_load_of_cell_spice():
 
 def test_netlist_ports_match_the_bench():
     for cell in CELLS.values():
-        dc.check_ports(netlist(), cell)
+        shared.check_ports(netlist(), cell)
 
 
 def test_netlist_with_other_ports_fails_and_names_the_cell():
     with pytest.raises(BenchError, match="gives thadl_hold_1 the ports X A VDD VSS, and the bench wires A X VDD VSS"):
-        dc.check_ports(netlist(swap="thadl_hold_1"), "thadl_hold_1")
+        shared.check_ports(netlist(swap="thadl_hold_1"), "thadl_hold_1")
     with pytest.raises(BenchError, match="gives sg13g2_dlygate4sd3_1 the ports A X VDD VSS"):
-        dc.check_ports(netlist(swap="sg13g2_dlygate4sd3_1"), "sg13g2_dlygate4sd3_1")
+        shared.check_ports(netlist(swap="sg13g2_dlygate4sd3_1"), "sg13g2_dlygate4sd3_1")
 
 
 def test_netlist_ports_on_a_continued_line_are_read():
-    assert dc.subckt_ports(".SUBCKT thadl_hold_1 A X\n+ VDD VSS\n.ends\n", "thadl_hold_1") == dc.DELAY_PORTS
+    assert shared.subckt_ports(".SUBCKT thadl_hold_1 A X\n+ VDD VSS\n.ends\n", "thadl_hold_1") == shared.DELAY_PORTS
 
 
 def test_netlist_without_the_cell_fails():
     with pytest.raises(BenchError, match="no .subckt thadl_tgdly4_1"):
-        dc.check_ports(netlist().replace("thadl_tgdly4_1", "thadl_other_1"), "thadl_tgdly4_1")
+        shared.check_ports(netlist().replace("thadl_tgdly4_1", "thadl_other_1"), "thadl_tgdly4_1")
 
 
 def test_signoff_bench_names_every_cell_of_the_runs():
@@ -438,7 +439,7 @@ def test_each_cell_runs_the_deck_in_its_own_folder(tmp_path, monkeypatch):
         Path(folder).mkdir(parents=True)
         (Path(folder) / dc.LOG).write_text(texts[Path(folder).name])
 
-    monkeypatch.setattr(dc.spice, "run", recorded)
+    monkeypatch.setattr(spice, "run", recorded)
     header, cells = run_files(tmp_path)
     found = dc.run_cells(list(CELLS), tmp_path / "run", header, cells, 2, print)
     assert found == texts
@@ -453,7 +454,7 @@ def test_run_that_writes_no_log_names_its_cell(tmp_path, monkeypatch):
     def quiet(deck, folder, files=None):
         Path(folder).mkdir(parents=True)
 
-    monkeypatch.setattr(dc.spice, "run", quiet)
+    monkeypatch.setattr(spice, "run", quiet)
     header, cells = run_files(tmp_path)
     with pytest.raises(BenchError, match="the run of thadl_tgdly4_1 wrote no ngspice.log"):
         dc.run_cells(["tgdly4_1"], tmp_path / "run", header, cells, 1, print)
@@ -462,11 +463,11 @@ def test_run_that_writes_no_log_names_its_cell(tmp_path, monkeypatch):
 def test_ngspice_fault_names_its_cell(tmp_path, monkeypatch):
     def failing(deck, folder, files=None):
         if Path(folder).name == "hold_1":
-            raise dc.spice.SpiceError("ngspice failed (timestep too small)")
+            raise spice.SpiceError("ngspice failed (timestep too small)")
         Path(folder).mkdir(parents=True)
         (Path(folder) / dc.LOG).write_text(logs()[Path(folder).name])
 
-    monkeypatch.setattr(dc.spice, "run", failing)
+    monkeypatch.setattr(spice, "run", failing)
     header, cells = run_files(tmp_path)
     with pytest.raises(BenchError, match="the run of thadl_hold_1 failed: ngspice failed"):
         dc.run_cells(list(CELLS), tmp_path / "run", header, cells, 2, print)
@@ -474,7 +475,7 @@ def test_ngspice_fault_names_its_cell(tmp_path, monkeypatch):
 
 def test_netlist_with_other_ports_stops_before_any_run(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(dc.spice, "run", lambda deck, folder, files=None: calls.append(folder))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, files=None: calls.append(folder))
     header, cells = run_files(tmp_path, netlist(swap="sg13g2_dlygate4sd3_1"))
     with pytest.raises(BenchError, match="cells.spice gives sg13g2_dlygate4sd3_1 the ports A X VDD VSS"):
         dc.run_cells(list(CELLS), tmp_path / "run", header, cells, 2, print)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from thadl import spice
+from thadl import bench as shared, spice
 from thadl.bench import ring_jitter as rj
 from thadl.bench.ring_jitter import BenchError
 
@@ -479,27 +479,47 @@ def test_bench_fails_without_the_block_description(tmp_path, capsys):
     assert "block.toml" in capsys.readouterr().err
 
 
-def test_run_that_writes_no_waveforms_names_its_ring(tmp_path, monkeypatch):
-    # ngspice replaced by a run that only makes its folder
-    def quiet(deck, folder, files=None):
-        Path(folder).mkdir(parents=True)
-
-    monkeypatch.setattr(spice, "run", quiet)
+def given(tmp_path, swap=None):
+    """header.spice and cells.spice as signoff gives them, each cell with the bench's ports; SWAP's
+    first two ports are swapped."""
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")
-    with pytest.raises(BenchError, match="the run of the tgdly4_1 ring wrote no ring_jitter.data"):
-        rj.run_rings({"thadl_tgdly4_1": 1}, tmp_path / "run", header, header, 1, print)
+    lines = []
+    for cell in (*rj.bench_rings(block()), rj.NAND, rj.FLOP):
+        names = list(shared.ports(cell))
+        if cell == swap:
+            names[:2] = names[1::-1]
+        lines += [f".subckt {cell} {' '.join(names)}", "R0 VDD VSS 1meg", ".ends"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    return header, netlist
 
 
-def test_ngspice_fault_names_its_ring(tmp_path, monkeypatch):
-    def failing(deck, folder, files=None):
-        raise spice.SpiceError("ngspice failed (timestep too small)")
+def quiet(deck, folder, files=None):
+    Path(folder).mkdir(parents=True)
 
-    monkeypatch.setattr(spice, "run", failing)
-    header = tmp_path / "header.spice"
-    header.write_text("* corner\n")
-    with pytest.raises(BenchError, match="the run of the hold_1 ring failed: ngspice failed"):
-        rj.run_rings({"thadl_hold_1": 1}, tmp_path / "run", header, header, 1, print)
+
+def failing(deck, folder, files=None):
+    raise spice.SpiceError("ngspice failed (timestep too small)")
+
+
+@pytest.mark.parametrize("run, words", [(quiet, "the run of the tgdly4_1 ring wrote no ring_jitter.data"),
+                                        (failing, "the run of the tgdly4_1 ring failed: ngspice failed")])
+def test_run_without_waveforms_or_with_a_fault_names_its_ring(tmp_path, monkeypatch, run, words):
+    monkeypatch.setattr(spice, "run", run)
+    header, netlist = given(tmp_path)
+    with pytest.raises(BenchError, match=words):
+        rj.run_rings({"thadl_tgdly4_1": 1}, tmp_path / "run", header, netlist, 1, print)
+
+
+@pytest.mark.parametrize("cell", [rj.NAND, rj.FLOP, "thadl_hold_1"])
+def test_netlist_with_other_ports_stops_before_any_run(tmp_path, monkeypatch, cell):
+    calls = []
+    monkeypatch.setattr(spice, "run", lambda deck, folder, files=None: calls.append(folder))
+    header, netlist = given(tmp_path, swap=cell)
+    with pytest.raises(BenchError, match=f"cells.spice gives {cell} the ports"):
+        rj.run_rings(rj.bench_rings(block()), tmp_path / "run", header, netlist, 2, print)
+    assert calls == []
 
 
 def test_each_ring_runs_the_deck_in_its_own_folder(tmp_path, monkeypatch):
@@ -512,10 +532,9 @@ def test_each_ring_runs_the_deck_in_its_own_folder(tmp_path, monkeypatch):
         (Path(folder) / rj.DATA).write_text(data_text(columns))
 
     monkeypatch.setattr(spice, "run", recorded)
-    header = tmp_path / "header.spice"
-    header.write_text("* corner\n")
+    header, netlist = given(tmp_path)
     rings = rj.bench_rings(block())
-    texts = rj.run_rings(rings, tmp_path / "run", header, header, 2, print)
+    texts = rj.run_rings(rings, tmp_path / "run", header, netlist, 2, print)
     assert set(texts) == set(rings)
     assert sorted(folder.name for _, folder, _ in calls) == sorted(rj.short_name(cell) for cell in rings)
     assert all(deck == DECK and set(files) == {"header.spice", "cells.spice", rj.RING} for deck, _, files in calls)

@@ -1,13 +1,52 @@
 """Figures of the sign-off benches, computed from what their decks print"""
 
+import re
 import time
 from pathlib import Path
 
 from thadl import spice
 
 
+# ports of the kit cells that the benches wire, in the kit's order; every thadl cell has A X VDD VSS
+KIT_PORTS = {
+    "sg13g2_nand2_1": ("Y", "A", "B", "VDD", "VSS"),
+    "sg13g2_dfrbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
+    "sg13g2_dlygate4sd3_1": ("X", "A", "VDD", "VSS"),
+}
+DELAY_PORTS = ("A", "X", "VDD", "VSS")
+
+
 class BenchError(Exception):
     pass
+
+
+def ports(cell):
+    """The port order that the benches wire CELL in, or None for a cell they do not know."""
+    if cell in KIT_PORTS:
+        return KIT_PORTS[cell]
+    if cell.startswith("thadl_"):
+        return DELAY_PORTS
+    return None
+
+
+def subckt_ports(text, cell, source="cells.spice"):
+    """Ports of CELL as its .subckt line in the netlist gives them."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", joined, re.I | re.M)
+    if not found:
+        raise BenchError(f"{source} has no .subckt {cell}")
+    return tuple(word.upper() for word in found[1].split() if "=" not in word)
+
+
+def check_ports(text, cell, source="cells.spice"):
+    """The benches wire CELL in the netlist's own port order."""
+    wired = ports(cell)
+    if wired is None:
+        raise BenchError(f"the benches do not know the ports of {cell}")
+    given = subckt_ports(text, cell, source)
+    if given != wired:
+        raise BenchError(f"{source} gives {cell} the ports {' '.join(given)}, "
+                         f"and the bench wires {' '.join(wired)}")
 
 
 def run_folder(environ):
@@ -37,12 +76,10 @@ def workers(environ, runs):
         raise BenchError(str(error)) from None
 
 
-def run_decks(deck, runs, given, output, workers, say, what):
-    """Run one deck once for each of runs, {name: {file: text}}, in a folder of its own under
-    given["folder"] with the given files beside; {name: text of the run's output file}. A failed
-    run fails the bench and names its entry, as what(name) words it."""
-    folder = given["folder"]
-    shared = {name: text for name, text in given.items() if name != "folder"}
+def run_decks(deck, folder, shared, runs, output, workers, say, what):
+    """Run one deck once for each of runs, {name: {file: text}}, in folder/name with the shared
+    files beside; {name: text of the run's output file}. A failed run fails the bench and names
+    its entry, as what(name) words it."""
     found = {}
 
     def one(name):

@@ -6,8 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from thadl import spice
-from thadl.bench import BenchError, given_file, run_decks, run_folder, workers
+from thadl.bench import BenchError, check_ports, given_file, ports, run_decks, run_folder, workers
 from thadl.bench_cells import BENCH_SETTLE_NS, CELLS, KIT_LEF
 from thadl.views.lef import LefError, file_size
 
@@ -20,10 +19,6 @@ RISE_FALL_LOAD = "c23p4f"
 EDGES = ("rise", "fall")
 KINDS = ("delay", "slew")
 
-# ports of the reference, in the kit's order; the thadl cells' are A X VDD VSS
-KIT_PORTS = {CELLS[REFERENCE]: ("X", "A", "VDD", "VSS")}
-DELAY_PORTS = ("A", "X", "VDD", "VSS")
-
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "delay_cells.sp"
 CELL = "cell.spice"
@@ -35,19 +30,13 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 # cell.spice
 
-def ports(cell):
-    if cell in KIT_PORTS:
-        return KIT_PORTS[cell]
-    if cell.startswith("thadl_"):
-        return DELAY_PORTS
-    raise BenchError(f"the bench does not know the ports of {cell}")
-
-
 def cell_text(short):
     """cell.spice of one cell: a copy on each load, each driven from A."""
     if short not in CELLS:
         raise BenchError(f"{short} is not a cell of the bench")
     cell = CELLS[short]
+    if ports(cell) is None:
+        raise BenchError(f"the benches do not know the ports of {cell}")
 
     def instance(name, a, x):
         pins = {"A": a, "X": x, "VDD": "vdd", "VSS": "0"}
@@ -64,23 +53,6 @@ def cell_text(short):
     for load, capacitance in CAPACITORS.items():
         lines += [instance(load, "a", f"x_{load}"), f"C{short}_{load} x_{load} 0 {capacitance}"]
     return "\n".join(lines) + "\n"
-
-
-def subckt_ports(text, cell, source="cells.spice"):
-    """Ports of CELL as its .subckt line in the netlist gives them."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", joined, re.I | re.M)
-    if not found:
-        raise BenchError(f"{source} has no .subckt {cell}")
-    return tuple(word.upper() for word in found[1].split() if "=" not in word)
-
-
-def check_ports(text, cell, source="cells.spice"):
-    """The bench wires CELL in the netlist's own port order."""
-    given = subckt_ports(text, cell, source)
-    if given != ports(cell):
-        raise BenchError(f"{source} gives {cell} the ports {' '.join(given)}, "
-                         f"and the bench wires {' '.join(ports(cell))}")
 
 
 # reading
@@ -206,11 +178,11 @@ def report(logs, areas):
 def run_cells(cells, folder, header, netlist, workers, say):
     """One ngspice run a cell, each in its own folder; {short name: log text}. A failed run fails
     the bench and names its cell."""
-    given = {"folder": folder, "header.spice": header.read_text(), "cells.spice": netlist.read_text()}
+    shared = {"header.spice": header.read_text(), "cells.spice": netlist.read_text()}
     for short in cells:
-        check_ports(given["cells.spice"], CELLS[short], netlist.name)
+        check_ports(shared["cells.spice"], CELLS[short], netlist.name)
     runs = {short: {CELL: cell_text(short)} for short in cells}
-    return run_decks(DECK, runs, given, LOG, workers, say, lambda short: CELLS[short])
+    return run_decks(DECK, folder, shared, runs, LOG, workers, say, lambda short: CELLS[short])
 
 
 def main(environ=None, root=ROOT, run=run_cells):

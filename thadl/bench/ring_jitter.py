@@ -7,21 +7,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-from thadl.bench import BenchError, given_file, run_decks, run_folder, workers
+from thadl.bench import BenchError, check_ports, given_file, ports, run_decks, run_folder, workers
 from thadl.bench_cells import RIPPLE_HZ
 from thadl.char import CharError, waveform
 
 REFERENCE = "sg13g2_dlygate4sd3_1"
 NAND = "sg13g2_nand2_1"
 FLOP = "sg13g2_dfrbp_1"
-
-# ports of the kit cells, in the kit's order; the thadl cells' are A X VDD VSS
-PORTS = {
-    NAND: ("Y", "A", "B", "VDD", "VSS"),
-    FLOP: ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
-    "sg13g2_dlygate4sd3_1": ("X", "A", "VDD", "VSS"),
-}
-DELAY_PORTS = ("A", "X", "VDD", "VSS")
 
 # measured periods
 SKIPPED = 3            # left out after the enable
@@ -215,14 +207,6 @@ def ring_text(cell, count):
     return "\n".join(lines) + "\n"
 
 
-def ports(cell):
-    if cell in PORTS:
-        return PORTS[cell]
-    if cell.startswith("thadl_"):
-        return DELAY_PORTS
-    return None
-
-
 def instances(text):
     """{name: (cell, {port: net})} of the instances of the cells whose ports are known."""
     lines = []
@@ -336,13 +320,15 @@ def report(data_texts, block, nominal):
 def run_rings(rings, folder, header, netlist, workers, say):
     """One ngspice run a ring, each in its own folder; {cell: waveform text}. A failed run fails
     the bench and names its ring."""
-    given = {"folder": folder, "header.spice": header.read_text(), "cells.spice": netlist.read_text()}
+    shared = {"header.spice": header.read_text(), "cells.spice": netlist.read_text()}
+    for cell in (*rings, NAND, FLOP):
+        check_ports(shared["cells.spice"], cell, netlist.name)
     runs = {}
     for cell, count in rings.items():
         text = ring_text(cell, count)
         check_ring(text, cell, count)
         runs[short_name(cell)] = {RING: text}
-    found = run_decks(DECK, runs, given, DATA, workers, say, lambda ring: f"the {ring} ring")
+    found = run_decks(DECK, folder, shared, runs, DATA, workers, say, lambda ring: f"the {ring} ring")
     return {cell: found[short_name(cell)] for cell in rings}
 
 

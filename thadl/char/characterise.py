@@ -336,14 +336,17 @@ def first_runs(cell, netlist, corner, grid, folder):
             Job(cell, corner.name, "pilot", grid.slews[0], pilot, base / "pilot")]
 
 
-def timing_runs(cell, netlist, corner, grid, folder, jobs):
-    """The timing runs of one cell at one corner, whose window is sized from its finished pilot run."""
+def timing_runs(cell, netlist, corner, grid, folder, jobs, say):
+    """The timing runs of one cell at one corner, whose windows are sized from its finished pilot run."""
     pilot = next(job for job in jobs if job.kind == "pilot")
     try:
         settle = settle_time(pilot.folder / "waves.txt", grid, corner.vdd)
     except CharError as error:
         raise CharError(f"run {pilot.folder}: {error}") from None
     window = Settle(window_of(settle.rise), window_of(settle.fall))
+    say(f"characterisation: {cell} at {corner.name} settles {settle.rise:.2f} ns after the fastest rising ramp "
+        f"and {settle.fall:.2f} ns after the falling one into {grid.loads[-1]:g} pF, so the edges get "
+        f"{window.rise:g} and {window.fall:g} ns")
     ports = ports_of(netlist, cell)
     base = Path(folder) / corner.name / cell
     timing = []
@@ -351,19 +354,26 @@ def timing_runs(cell, netlist, corner, grid, folder, jobs):
         deck = base / f"slew_{n}.sp"
         deck.write_text(timing_deck(cell, ports, netlist, corner, grid, slew, window))
         timing.append(Job(cell, corner.name, "timing", slew, deck, base / f"slew_{n}", window))
-    return timing, settle
+    return timing
 
 
-def run_cell(cell, netlist, corner, grid, folder, workers, say):
-    """Every run of one cell at one corner: the leakage and pilot runs, then the timing runs."""
-    jobs = first_runs(cell, netlist, corner, grid, folder)
-    run_jobs(jobs, workers, say)
-    timing, settle = timing_runs(cell, netlist, corner, grid, folder, jobs)
-    say(f"{cell} at {corner.name} settles {settle.rise:.2f} ns after the fastest rising ramp and {settle.fall:.2f} ns "
-        f"after the falling one into {grid.loads[-1]:g} pF, so the edges get {timing[0].settle.rise:g} and "
-        f"{timing[0].settle.fall:g} ns")
+def run_cells(groups, folder, workers, say):
+    """Every run of {key: (cell, netlist, corner, grid)}: the leakage and pilot runs of all in one
+    pool, then the timing runs of all, each sized from its own pilot; {key: jobs}."""
+    planned = {key: first_runs(cell, netlist, corner, grid, folder)
+               for key, (cell, netlist, corner, grid) in groups.items()}
+    first = [job for jobs in planned.values() for job in jobs]
+    say(f"characterisation: {len(first)} leakage and pilot runs, {workers} at once")
+    run_jobs(first, workers, say)
+
+    timing = []
+    for key, (cell, netlist, corner, grid) in groups.items():
+        runs = timing_runs(cell, netlist, corner, grid, folder, planned[key], say)
+        planned[key] += runs
+        timing += runs
+    say(f"characterisation: {len(timing)} timing runs, {workers} at once")
     run_jobs(timing, workers, say)
-    return jobs + timing
+    return planned
 
 
 def collect(cell, corner, grid, jobs):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from thadl.char import CharError
 from thadl import spice
-from thadl.char.characterise import collect, first_runs, grid_of, pin_capacitance, run_jobs, timing_runs
+from thadl.char.characterise import collect, grid_of, pin_capacitance, run_cells
 from thadl.circuits import CircuitError, load
 from thadl.corners import CornerError, corners
 from thadl.liberty import LibertyError, kit_library, number, parse, write_table
@@ -189,32 +189,17 @@ def main(argv=None):
             grids = {name: grid_of(kits[name]) for name in settings}
             areas = {circuit.cell: cell_area(circuit.cell, args.lef) for circuit in circuits}
 
-            # leakage and pilot runs of every cell and corner, in one pool
-            netlists = {}
+            # every run of every cell and corner
+            groups = {}
             for circuit in circuits:
-                netlists[circuit.cell] = Path(args.netlists) / f"{circuit.cell}.spice"
-                if not netlists[circuit.cell].is_file():
-                    raise CharError(f"no extracted netlist {netlists[circuit.cell]}; run signoff extract first")
-            planned = {(name, circuit.cell): first_runs(circuit.cell, netlists[circuit.cell], corner,
-                                                        grids[name], args.runs)
-                       for name, corner in settings.items() for circuit in circuits}
-            first = [job for group in planned.values() for job in group]
-            say(f"characterisation: {len(circuits)} cells at {len(settings)} corners, "
-                f"{len(first)} leakage and pilot runs, {args.jobs} at once")
+                netlist = Path(args.netlists) / f"{circuit.cell}.spice"
+                if not netlist.is_file():
+                    raise CharError(f"no extracted netlist {netlist}; run signoff extract first")
+                for name, corner in settings.items():
+                    groups[name, circuit.cell] = (circuit.cell, netlist, corner, grids[name])
+            say(f"characterisation: {len(circuits)} cells at {len(settings)} corners")
             started = time.monotonic()
-            run_jobs(first, args.jobs, say)
-
-            # timing runs, each cell's window sized from its pilot
-            timing = []
-            for (name, cell), group in planned.items():
-                runs, settle = timing_runs(cell, netlists[cell], settings[name], grids[name], args.runs, group)
-                say(f"characterisation: {cell} at {name} settles {settle.rise:.2f} ns after the fastest rising ramp "
-                    f"and {settle.fall:.2f} ns after the falling one into {grids[name].loads[-1]:g} pF, so the "
-                    f"edges get {runs[0].settle.rise:g} and {runs[0].settle.fall:g} ns")
-                group += runs
-                timing += runs
-            say(f"characterisation: {len(timing)} timing runs, {args.jobs} at once")
-            run_jobs(timing, args.jobs, say)
+            planned = run_cells(groups, args.runs, args.jobs, say)
             say(f"characterisation: runs took {time.monotonic() - started:.1f} s")
 
             # write one Liberty file a corner

@@ -113,7 +113,7 @@ To run the testbench alone while you work on a cell, use `signoff sim signoff/th
 
 `benches/ring_jitter.sp` runs one ring of the proving block on the extracted netlists. Each ring is an sg13g2_nand2_1 (feedback on A, enable on B) and the count of delay cells that `block/block.toml` gives under [rings], and its last X clocks the ring's first sg13g2_dfrbp_1 divider flop, which toggles through Q_N to D. The flop's reset is released before the ring is enabled. The same ring built with one sg13g2_dlygate4sd3_1 runs beside them. Each ring has a supply of its own with a sine ripple of 60 mV peak, whose frequency gives 7 to 12 ripple cycles over the measured periods. The first 3 periods after the enable are left out, and the next 50 are measured between rising crossings of 50 % of the nominal supply.
 
-The bench is given to the sign-off as a command, `benches/ring_jitter.py`, which signoff runs once at each corner with the extracted netlists of every cell that the rings hold (the bench's `cell` list, which `tests/test_ring_jitter.py` ties to `block/block.toml`). For each ring the command writes `ring.spice` (the ring, written by `thadl/bench/ring_jitter.py`, with its ripple frequency from `thadl/bench_cells.py`) and runs the deck in a folder of its own under the run's folder, one ngspice process on one thread a ring, as many at once as `JOBS` or the cores allow. Each run estimates its own ring's period without ripple over 1.5 ripple cycles after the enable, then stops after that ring's 3 + 50 periods and two more, with 5 % added for the ripple. A ring whose run fails, or whose waveforms are missing, fails the bench with the ring's name. The command checks each ring against `block/block.toml`, checks the ripple's amplitude, its cycle count, and that the ring's edges meet every sixteenth of its cycle, and prints these figures for each ring, with the ring's short name (such as tgdly4_1) in front:
+The bench is given to the sign-off as a command, `benches/ring_jitter.py`, which signoff runs once at each corner with the extracted netlists of every cell that the rings hold (the bench's `cell` list, which `tests/test_ring_jitter.py` ties to `block/block.toml`). For each ring the command writes `ring.spice` (the ring, written by `thadl/bench/ring_jitter.py`, with its ripple frequency from `thadl/bench_cells.py`) and runs the deck in a folder of its own under the run's folder, one ngspice process on one thread a ring, as many at once as `JOBS` or the cores allow. Each run estimates its own ring's period without ripple over 1.5 ripple cycles after the enable, then stops after that ring's 3 + 50 periods and two more, with 5 % added for the ripple. A ring whose run fails, or whose waveforms are missing, fails the bench with the ring's name. Before any run, the command checks that $SIGNOFF_NETLIST gives every cell of the rings the port order that the rings are wired in, from one table that both benches read (`thadl/bench/__init__.py`). The command checks each ring against `block/block.toml`, checks the ripple's amplitude, its cycle count, and that the ring's edges meet every sixteenth of its cycle, and prints these figures for each ring, with the ring's short name (such as tgdly4_1) in front:
 
 | figure | meaning |
 |---|---|

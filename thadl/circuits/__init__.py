@@ -9,6 +9,7 @@ GRID_NM = 5
 MIN_W_NM = 150
 MIN_L_NM = 130
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
+HEIGHTS = ("single", "double")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
@@ -39,6 +40,13 @@ class Column:
     pmos: Device
 
 
+@dataclass(frozen=True)
+class Mirror:
+    """The upper line of a double-height cell: the lower line's columns, renamed."""
+    suffix: tuple        # (lower, upper) ends of the column and device names
+    nets: dict           # lower net -> upper net
+
+
 @dataclass
 class Circuit:
     cell: str
@@ -49,6 +57,14 @@ class Circuit:
     footprint: str
     columns: list
     source: Path = field(default=None)
+    height: str = "single"
+    mirror: Mirror = None
+    groups: list = field(default_factory=list)    # equal-length groups, each a list of nets
+    placed: list = None                           # the columns that the placer orders
+
+    def __post_init__(self):
+        if self.placed is None:
+            self.placed = list(self.columns)
 
     @property
     def devices(self):
@@ -112,11 +128,12 @@ def read_circuit(path):
     except tomllib.TOMLDecodeError as error:
         raise CircuitError(f"{path}: not valid TOML ({error})") from error
 
-    known = {"cell", "ports", "inputs", "outputs", "function", "footprint", "column"}
+    required = {"cell", "ports", "inputs", "outputs", "function", "footprint", "column"}
+    known = required | {"height", "mirror", "group"}
     extra = set(data) - known
     if extra:
         _fail(path, f"unknown keys {sorted(extra)}")
-    for key in known:
+    for key in required:
         if key not in data:
             _fail(path, f"missing key {key!r}")
     if data["cell"] != path.stem:
@@ -157,13 +174,81 @@ def read_circuit(path):
             names.add(device.name)
         columns.append(Column(entry["name"], by_type["nmos"], by_type["pmos"]))
 
+    height = data.get("height", "single")
+    if height not in HEIGHTS:
+        _fail(path, f"height must be single or double, not {height!r}")
+    placed, mirror = columns, None
+    if "mirror" in data:
+        if height != "double":
+            _fail(path, "a mirrored line needs height = \"double\"")
+        mirror = _mirror(path, data["mirror"], columns)
+        columns = columns + [_mirrored(column, mirror) for column in columns]
+    elif height == "double":
+        _fail(path, "a double-height cell needs a [mirror] table for its upper line")
+
     circuit = Circuit(data["cell"], ports, data["inputs"], data["outputs"], function,
-                      data["footprint"], columns, path)
+                      data["footprint"], columns, path, height, mirror, [], placed)
     nets = circuit.nets()
     for port in ports:
         if port not in nets:
             _fail(path, f"port {port} is on no device")
+    circuit.groups = _groups(path, data.get("group", []), nets)
     return circuit
+
+
+def _mirror(path, data, columns):
+    if not isinstance(data, dict) or set(data) != {"suffix", "nets"}:
+        _fail(path, "[mirror] must hold exactly suffix and nets")
+    suffix = data["suffix"]
+    if (not isinstance(suffix, list) or len(suffix) != 2 or not all(isinstance(end, str) and end for end in suffix)
+            or suffix[0] == suffix[1]):
+        _fail(path, "[mirror] suffix must be two different name ends, lower then upper")
+    names = [column.name for column in columns] + [device.name for column in columns
+                                                   for device in (column.nmos, column.pmos)]
+    for name in names:
+        if not name.endswith(suffix[0]):
+            _fail(path, f"{name} is in the lower line but does not end in {suffix[0]}")
+    nets = data["nets"]
+    if not isinstance(nets, dict) or not all(isinstance(value, str) and value for value in nets.values()):
+        _fail(path, "[mirror] nets must be a table of net names")
+    lower = {net for column in columns for device in (column.nmos, column.pmos)
+             for net in (device.d, device.g, device.s)} - set(RAILS.values())
+    if set(nets) != lower:
+        missing, extra = sorted(lower - set(nets)), sorted(set(nets) - lower)
+        _fail(path, f"[mirror] nets must name every net of the lower line but the rails"
+                    f" (missing {missing}, not in the line {extra})")
+    upper = list(nets.values())
+    if len(set(upper)) != len(upper) or set(upper) & (lower | set(RAILS.values())):
+        _fail(path, "[mirror] nets must give each lower net a new name of its own")
+    return Mirror(tuple(suffix), dict(nets))
+
+
+def _mirrored(column, mirror):
+    def rename(name):
+        return name[:-len(mirror.suffix[0])] + mirror.suffix[1]
+
+    def device(each):
+        return Device(rename(each.name), each.type, *(mirror.nets.get(net, net) for net in (each.d, each.g, each.s)),
+                      each.b, each.w, each.l)
+    return Column(rename(column.name), device(column.nmos), device(column.pmos))
+
+
+def _groups(path, data, nets):
+    if not isinstance(data, list):
+        _fail(path, "group must be a list of [[group]] tables")
+    groups = []
+    for index, entry in enumerate(data):
+        where = f"group {index + 1}"
+        if not isinstance(entry, dict) or set(entry) != {"nets"}:
+            _fail(path, f"{where} must hold exactly nets")
+        members = entry["nets"]
+        if not isinstance(members, list) or len(members) < 2 or len(set(members)) != len(members):
+            _fail(path, f"{where} must list two or more different nets")
+        for net in members:
+            if net not in nets or net in RAILS.values():
+                _fail(path, f"{where}: {net!r} is no signal net of the cell")
+        groups.append(list(members))
+    return groups
 
 
 def circuit_path(cell):

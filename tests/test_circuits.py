@@ -81,3 +81,65 @@ def test_verilog_model_follows_the_function():
     print(text)
     assert "module thadl_tgdly4_1 (X, A);" in text
     assert "  assign X = A;" in text
+
+
+# double-height cells: a lower line and its mirror image
+
+PAIR = """
+cell = "thadl_pair_1"
+ports = ["A1", "A2", "X1", "X2", "VDD", "VSS"]
+inputs = ["A1", "A2"]
+outputs = ["X1", "X2"]
+function = {X1 = "!A1", X2 = "!A2"}
+footprint = "thadl_pair"
+height = "double"
+
+[mirror]
+suffix = ["_1", "_2"]
+nets = {A1 = "A2", X1 = "X2"}
+
+[[group]]
+nets = ["X1", "X2"]
+
+[[column]]
+name = "inverter_1"
+devices = [
+  {name = "MN0_1", type = "nmos", d = "X1", g = "A1", s = "VSS", w = 0.42, l = 0.13},
+  {name = "MP0_1", type = "pmos", d = "X1", g = "A1", s = "VDD", w = 0.64, l = 0.13},
+]
+"""
+
+
+def test_mirrored_line_is_the_lower_one_renamed(tmp_path):
+    circuit = read_circuit(write(tmp_path, PAIR, "thadl_pair_1"))
+    upper = circuit.columns[1]
+    print([device.name for device in circuit.devices], circuit.groups)
+    assert [column.name for column in circuit.placed] == ["inverter_1"]
+    assert upper.name == "inverter_2"
+    assert (upper.nmos.name, upper.nmos.d, upper.nmos.g, upper.nmos.s) == ("MN0_2", "X2", "A2", "VSS")
+    assert (upper.pmos.w, upper.pmos.l) == (640, 130)
+    assert circuit.groups == [["X1", "X2"]]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('height = "double"\n', ""), 'mirrored line needs height = "double"'),
+    (lambda text: text.replace(', X1 = "X2"}', "}"),
+     r"must name every net of the lower line but the rails \(missing \['X1'\]"),
+    (lambda text: text.replace('X1 = "X2"', 'X1 = "A2"'), "a new name of its own"),
+    (lambda text: text.replace('X1 = "X2"', 'X1 = "VDD"'), "a new name of its own"),
+    (lambda text: text.replace('"MN0_1"', '"MN0"'), "MN0 is in the lower line but does not end in _1"),
+    (lambda text: text.replace('suffix = ["_1", "_2"]', 'suffix = ["_1", "_1"]'), "two different name ends"),
+    (lambda text: text.replace('nets = ["X1", "X2"]', 'nets = ["X1", "X3"]'), "'X3' is no signal net"),
+    (lambda text: text.replace('nets = ["X1", "X2"]', 'nets = ["X1"]'), "two or more different nets"),
+    (lambda text: text.replace('nets = ["X1", "X2"]', 'nets = ["X1", "VSS"]'), "'VSS' is no signal net"),
+    (lambda text: text.replace('height = "double"', 'height = "triple"'), "height must be single or double"),
+])
+def test_garbled_pair_fails(tmp_path, change, message):
+    with pytest.raises(CircuitError, match=message):
+        read_circuit(write(tmp_path, change(PAIR), "thadl_pair_1"))
+
+
+def test_double_height_without_a_mirror_fails(tmp_path):
+    text = GOOD.replace('footprint = "thadl_case"', 'footprint = "thadl_case"\nheight = "double"')
+    with pytest.raises(CircuitError, match=r"needs a \[mirror\] table"):
+        read_circuit(write(tmp_path, text))

@@ -6,11 +6,12 @@ import tomllib
 from pathlib import Path
 
 from thadl.circuits import CircuitError, cells, load
-from thadl.layout.draw import draw, write_gds
-from thadl.views.lef import write as write_lef
+from thadl.layout.draw import draw, draw_pair, write_gds
+from thadl.layout.matching import check_groups
+from thadl.views.lef import write as write_lef, write_sites
 from thadl.layout.place import place
 from thadl.layout.recheck import RLIMIT, recheck
-from thadl.layout.row import LayoutError, Row, columns_of
+from thadl.layout.row import DoubleRow, LayoutError, Row, columns_of
 from thadl.stage import stage
 from thadl.tech import TechError
 from thadl.views.cdl import write as write_cdl
@@ -27,29 +28,57 @@ def solve_limit(cell, path=LIMITS):
 
 
 def lay_out(circuit, row, limit):
-    """Columns, CP-SAT placement and drawing of one circuit."""
+    """Columns, CP-SAT placement and drawing of one circuit, and the name of its site."""
     columns = columns_of(circuit, row)
     ties = any(column.kind == "tied" for column in columns)
     placement = place(columns, row, ties, limit)
-    return columns, placement, draw(circuit.cell, columns, placement, row, circuit.ports, ties)
+    if circuit.height == "single":
+        return columns, placement, draw(circuit.cell, columns, placement, row, circuit.ports, ties), row.site_name
+    double = DoubleRow(row)
+    twins = {}
+    for lower, upper in zip(circuit.placed, circuit.columns[len(circuit.placed):]):
+        twins.update({lower.nmos: upper.nmos, lower.pmos: upper.pmos})
+    drawing = draw_pair(circuit.cell, columns, placement, double, circuit.ports, ties,
+                        twins, circuit.mirror.nets)
+    return columns, placement, drawing, double.site_name
 
 
 def build_cell(cell, row, gds_folder, views_folder, rlimit=RLIMIT):
     circuit = load(cell)
     cdl = write_cdl(circuit, Path(views_folder) / "cdl")
-    columns, placement, drawing = lay_out(circuit, row, solve_limit(cell))
+    columns, placement, drawing, site = lay_out(circuit, row, solve_limit(cell))
     checked = recheck(drawing, row.rules, rlimit)
     gds = Path(gds_folder) / f"{cell}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
-    write_gds(drawing, gds)
-    lef = write_lef(drawing, circuit, Path(views_folder) / "lef")
+    gds.unlink(missing_ok=True)
+    matched = []
+    if circuit.groups:
+        # the GDS is accepted only once its equal-length groups match
+        trial = gds.with_suffix(".trial.gds")
+        write_gds(drawing, trial)
+        accepted = False
+        try:
+            matched = check_groups(trial, drawing, circuit.groups, row.rules["grid"])
+            accepted = True
+        finally:
+            if not accepted:
+                trial.unlink(missing_ok=True)
+        trial.rename(gds)
+    else:
+        write_gds(drawing, gds)
+    lef = write_lef(drawing, circuit, Path(views_folder) / "lef", site)
     effort = placement.effort
     area = drawing.width * drawing.height / 1e6
-    print(f"{cell}: {len(columns)} columns, width {drawing.width / 1000:.2f} um "
-          f"({drawing.width // row.site} sites), area {area:.2f} um2, order {' '.join(placement.order)}")
+    lines = "" if circuit.height == "single" else f" a line, two lines mirrored about VDD"
+    print(f"{cell}: {len(columns)} columns{lines}, {drawing.width / 1000:.2f} x {drawing.height / 1000:.2f} um "
+          f"({drawing.width // row.site} sites of {site}), area {area:.2f} um2, order {' '.join(placement.order)}")
     print(f"{cell}: CP-SAT OPTIMAL in {effort['deterministic_time']:.4f} of {effort['limit']} "
           f"deterministic time, {effort['branches']} branches, {effort['conflicts']} conflicts; "
           f"z3 unsat over {checked['checks']} checks, rlimit {checked['spent']} of {checked['rlimit']}")
+    if circuit.groups:
+        print(f"{cell}: matching check passed on {len(circuit.groups)} equal-length groups")
+        for line in matched:
+            print(f"{cell}:   {line}")
     print(f"{cell}: wrote {cdl.relative_to(ROOT) if cdl.is_relative_to(ROOT) else cdl}, "
           f"{gds}, {lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef}")
     return {"cell": cell, "columns": len(columns), "width": drawing.width, "area": area,
@@ -69,6 +98,11 @@ def main(argv=None):
             row = Row()
         except (TechError, KeyError) as error:
             print(f"build: template or rule table unusable: {error}", file=sys.stderr)
+            return 1
+        try:
+            write_sites(DoubleRow(row), Path(args.views) / "lef")
+        except LayoutError as error:
+            print(f"build: double-height site unusable: {error}", file=sys.stderr)
             return 1
         for cell in wanted:
             try:

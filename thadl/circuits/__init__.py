@@ -60,11 +60,13 @@ class Circuit:
     height: str = "single"
     mirror: Mirror = None
     groups: list = field(default_factory=list)    # equal-length groups, each a list of nets
-    placed: list = None                           # the columns that the placer orders
 
-    def __post_init__(self):
-        if self.placed is None:
-            self.placed = list(self.columns)
+    @property
+    def placed(self):
+        """The columns that the placer orders: the lower line of a mirrored pair."""
+        if self.mirror:
+            return self.columns[:len(self.columns) // 2]
+        return self.columns
 
     @property
     def devices(self):
@@ -177,7 +179,7 @@ def read_circuit(path):
     height = data.get("height", "single")
     if height not in HEIGHTS:
         _fail(path, f"height must be single or double, not {height!r}")
-    placed, mirror = columns, None
+    mirror = None
     if "mirror" in data:
         if height != "double":
             _fail(path, "a mirrored line needs height = \"double\"")
@@ -187,7 +189,7 @@ def read_circuit(path):
         _fail(path, "a double-height cell needs a [mirror] table for its upper line")
 
     circuit = Circuit(data["cell"], ports, data["inputs"], data["outputs"], function,
-                      data["footprint"], columns, path, height, mirror, [], placed)
+                      data["footprint"], columns, path, height, mirror)
     nets = circuit.nets()
     for port in ports:
         if port not in nets:

@@ -39,6 +39,7 @@ class Drawing:
     gates: list = field(default_factory=list)       # (device, Shape of poly over active)
     terminals: list = field(default_factory=list)   # (device, pin, net, Shape of its diffusion)
     routes: dict = field(default_factory=dict)      # net -> channel wire Shape
+    rails: list = field(default_factory=list)       # rail Shapes, joined by the row above
 
     def add(self, layer, x0, y0, x1, y1, net=None):
         shape = Shape(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net)
@@ -61,196 +62,231 @@ def contact_rows(low, high, rules):
     return [low + index * step for index in range(count)]
 
 
-def draw(cell, columns, placement, row, ports, ties):
-    rules = row.rules
-    by_name = {column.name: column for column in columns}
-    ordered = [by_name[name] for name in placement.order]
-    drawing = Drawing(cell, 0, row.height)
-    cont, enclosure = rules["Cnt.a"], rules["Cnt.c"]
+class Sketch:
+    """The drawing of one placed row of columns, step by step."""
 
-    # x plan of every column
-    cursor, right_end = row.ends(ties)
-    plans = []
-    for position, column in enumerate(ordered):
-        shared_left = position > 0 and placement.shared[position - 1]
-        shared_right = position < len(ordered) - 1 and placement.shared[position]
-        if shared_left:
-            left_gap = shared_to_gate(ordered[position - 1], column, rules)[1]
-            left_contact = plans[-1]["right_contact"]
-        else:
-            left_gap = column.to_gate
-            left_contact = cursor + enclosure
-        gate_x0 = left_contact + cont + left_gap
-        gate_x1 = gate_x0 + column.length
-        right_gap = shared_to_gate(column, ordered[position + 1], rules)[0] if shared_right else column.to_gate
-        flipped = placement.flips[column.name]
-        left_side, right_side = (1, 0) if flipped else (0, 1)
-        plans.append({"column": column, "gate": (gate_x0, gate_x1),
-                      "left_contact": left_contact, "right_contact": gate_x1 + right_gap,
-                      "sides": (left_side, right_side), "shared_left": shared_left,
-                      "shared_right": shared_right})
-        cursor = gate_x1 + right_gap + cont + enclosure + rules["Act.b"]
-    content_right = cursor - rules["Act.b"] + right_end
-    site = row.site
-    width = -(-content_right // site) * site
-    drawing.width = width
-    drawing.content = content_right
+    def __init__(self, cell, columns, placement, row, ties):
+        self.rules, self.row, self.placement, self.ties = row.rules, row, placement, ties
+        by_name = {column.name: column for column in columns}
+        self.ordered = [by_name[name] for name in placement.order]
+        self.drawing = Drawing(cell, 0, row.height)
+        self.cont, self.enclosure, self.end = self.rules["Cnt.a"], self.rules["Cnt.c"], self.rules["M1.c1"]
+        self.rail_mid = {"VSS": (row.vss[0] + row.vss[1]) // 2, "VDD": (row.vdd[0] + row.vdd[1]) // 2}
+        self.places, self.pads, self.rails = [], {}, {}
 
-    # devices and their diffusion
-    n_top, p_bottom = row.n_top, row.p_bottom
+    def plan(self):
+        """X plan of every column, and the cell width on the site grid."""
+        rules, cont, enclosure, placement = self.rules, self.cont, self.enclosure, self.placement
+        ordered = self.ordered
+        cursor, right_end = self.row.ends(self.ties)
+        self.plans = plans = []
+        for position, column in enumerate(ordered):
+            shared_left = position > 0 and placement.shared[position - 1]
+            shared_right = position < len(ordered) - 1 and placement.shared[position]
+            if shared_left:
+                left_gap = shared_to_gate(ordered[position - 1], column, rules)[1]
+                left_contact = plans[-1]["right_contact"]
+            else:
+                left_gap = column.to_gate
+                left_contact = cursor + enclosure
+            gate_x0 = left_contact + cont + left_gap
+            gate_x1 = gate_x0 + column.length
+            right_gap = shared_to_gate(column, ordered[position + 1], rules)[0] if shared_right else column.to_gate
+            flipped = placement.flips[column.name]
+            left_side, right_side = (1, 0) if flipped else (0, 1)
+            plans.append({"column": column, "gate": (gate_x0, gate_x1),
+                          "left_contact": left_contact, "right_contact": gate_x1 + right_gap,
+                          "sides": (left_side, right_side), "shared_left": shared_left,
+                          "shared_right": shared_right})
+            cursor = gate_x1 + right_gap + cont + enclosure + rules["Act.b"]
+        content_right = cursor - rules["Act.b"] + right_end
+        site = self.row.site
+        self.drawing.width = -(-content_right // site) * site
+        self.drawing.content = content_right
 
-    def band(device):
+    def band(self, device):
         if device.type == "nmos":
-            return (n_top - device.w, n_top)
-        return (p_bottom, p_bottom + device.w)
+            return (self.row.n_top - device.w, self.row.n_top)
+        return (self.row.p_bottom, self.row.p_bottom + device.w)
 
-    def contact_band(device):
+    def contact_band(self, device):
         """Where a diffusion contact can sit: the device, or the head of a narrow one."""
+        row = self.row
         if device.w >= row.head:
-            return band(device)
-        return (n_top - row.head, n_top) if device.type == "nmos" else (p_bottom, p_bottom + row.head)
+            return self.band(device)
+        return (row.n_top - row.head, row.n_top) if device.type == "nmos" else (row.p_bottom, row.p_bottom + row.head)
 
-    places = []
-    for plan in plans:
-        column = plan["column"]
-        gate_x0, gate_x1 = plan["gate"]
-        active_x0 = plan["left_contact"] - enclosure
-        active_x1 = plan["right_contact"] + cont + enclosure
-        for device in (column.nmos, column.pmos):
-            y0, y1 = band(device)
-            drawing.add("Activ", active_x0, y0, active_x1, y1)
-            drawing.gates.append((device, drawing.add("gate", gate_x0, y0, gate_x1, y1)))
-            if device.w < row.head:
-                head = contact_band(device)
-                for contact_x in (plan["left_contact"], plan["right_contact"]):
-                    drawing.add("Activ", contact_x - enclosure, head[0], contact_x + cont + enclosure, head[1])
-        for side_position, contact_x in ((0, plan["left_contact"]), (1, plan["right_contact"])):
-            n_net, p_net = column.sides[plan["sides"][side_position]]
-            for device, net in ((column.nmos, n_net), (column.pmos, p_net)):
-                low, high = contact_band(device)
-                drawing.terminals.append((device, "s" if device.s == net else "d", net, drawing.add(
-                    "diffusion", contact_x - enclosure, low, contact_x + cont + enclosure, high, net)))
-            own = {"nmos": contact_band(column.nmos), "pmos": contact_band(column.pmos)}
-            if side_position == 0 and plan["shared_left"]:
-                # contacts of a shared diffusion sit where both actives are
-                shared = places[-1]["bands"]
-                for kind in shared:
-                    shared[kind] = (max(shared[kind][0], own[kind][0]), min(shared[kind][1], own[kind][1]))
+    def devices(self):
+        """Diffusion, gates and gate poly of every column."""
+        drawing, rules, row, cont, enclosure = self.drawing, self.rules, self.row, self.cont, self.enclosure
+        band, contact_band, places = self.band, self.contact_band, self.places
+        for plan in self.plans:
+            column = plan["column"]
+            gate_x0, gate_x1 = plan["gate"]
+            active_x0 = plan["left_contact"] - enclosure
+            active_x1 = plan["right_contact"] + cont + enclosure
+            for device in (column.nmos, column.pmos):
+                y0, y1 = band(device)
+                drawing.add("Activ", active_x0, y0, active_x1, y1)
+                drawing.gates.append((device, drawing.add("gate", gate_x0, y0, gate_x1, y1)))
+                if device.w < row.head:
+                    head = contact_band(device)
+                    for contact_x in (plan["left_contact"], plan["right_contact"]):
+                        drawing.add("Activ", contact_x - enclosure, head[0], contact_x + cont + enclosure, head[1])
+            for side_position, contact_x in ((0, plan["left_contact"]), (1, plan["right_contact"])):
+                n_net, p_net = column.sides[plan["sides"][side_position]]
+                for device, net in ((column.nmos, n_net), (column.pmos, p_net)):
+                    low, high = contact_band(device)
+                    drawing.terminals.append((device, "s" if device.s == net else "d", net, drawing.add(
+                        "diffusion", contact_x - enclosure, low, contact_x + cont + enclosure, high, net)))
+                own = {"nmos": contact_band(column.nmos), "pmos": contact_band(column.pmos)}
+                if side_position == 0 and plan["shared_left"]:
+                    # contacts of a shared diffusion sit where both actives are
+                    shared = places[-1]["bands"]
+                    for kind in shared:
+                        shared[kind] = (max(shared[kind][0], own[kind][0]), min(shared[kind][1], own[kind][1]))
+                    continue
+                places.append({"x": contact_x, "n": n_net, "p": p_net, "column": column, "bands": own})
+
+            if column.kind == "gate":
+                drawing.add("GatPoly", gate_x0, band(column.nmos)[0] - rules["Gat.c"],
+                            gate_x1, band(column.pmos)[1] + rules["Gat.c"], column.gate)
+            else:
+                drawing.add("GatPoly", gate_x0, row.low_bar[0], gate_x1, row.n_top + rules["Gat.c"], "VDD")
+                drawing.add("GatPoly", gate_x0, row.p_bottom - rules["Gat.c"], gate_x1, row.high_bar[1], "VSS")
+
+    def straps(self):
+        """Diffusion contacts and their Metal1 straps."""
+        drawing, rules, row, cont, enclosure, end = (self.drawing, self.rules, self.row, self.cont,
+                                                      self.enclosure, self.end)
+        tracks = self.placement.tracks
+        for place in self.places:
+            x0, x1 = place["x"], place["x"] + cont
+            rows = {}
+            for kind in ("nmos", "pmos"):
+                low, high = place["bands"][kind]
+                rows[kind] = contact_rows(low + enclosure, high - enclosure, rules)
+                net = place["n"] if kind == "nmos" else place["p"]
+                for bottom in rows[kind]:
+                    drawing.add("Cont", x0, bottom, x1, bottom + cont, net)
+            n_low, n_high = rows["nmos"][0], rows["nmos"][-1] + cont
+            p_low, p_high = rows["pmos"][0], rows["pmos"][-1] + cont
+            n_net, p_net = place["n"], place["p"]
+            if n_net == p_net:
+                drawing.add("Metal1", x0, n_low - end, x1, p_high + end, n_net)
                 continue
-            places.append({"x": contact_x, "n": n_net, "p": p_net, "column": column, "bands": own})
+            if n_net == "VSS":
+                drawing.add("Metal1", x0, self.rail_mid["VSS"], x1, n_high + end, "VSS")
+            else:
+                top = n_high + end
+                if n_net in tracks:
+                    top = row.tracks[tracks[n_net]][1]
+                drawing.add("Metal1", x0, n_low - end, x1, top, n_net)
+            if p_net == "VDD":
+                drawing.add("Metal1", x0, p_low - end, x1, self.rail_mid["VDD"], "VDD")
+            else:
+                bottom = p_low - end
+                if p_net in tracks:
+                    bottom = row.tracks[tracks[p_net]][0]
+                drawing.add("Metal1", x0, bottom, x1, p_high + end, p_net)
 
-        # gate poly
-        if column.kind == "gate":
-            drawing.add("GatPoly", gate_x0, band(column.nmos)[0] - rules["Gat.c"],
-                        gate_x1, band(column.pmos)[1] + rules["Gat.c"], column.gate)
-        else:
-            drawing.add("GatPoly", gate_x0, row.low_bar[0], gate_x1, n_top + rules["Gat.c"], "VDD")
-            drawing.add("GatPoly", gate_x0, p_bottom - rules["Gat.c"], gate_x1, row.high_bar[1], "VSS")
+    def gate_pads(self):
+        """Gate contacts on the rail side."""
+        drawing, rules, row, cont, end = self.drawing, self.rules, self.row, self.cont, self.end
+        pad_width = max(cont + 2 * end, -(-rules["M1.d"] // row.track_height))
+        pad_width += -pad_width % rules["grid"]
+        for plan in self.plans:
+            column = plan["column"]
+            if column.kind != "gate":
+                continue
+            bottom, top = row.tracks[self.placement.tracks[column.gate]]
+            middle = (bottom + top) // 2
+            gate_x0, gate_x1 = plan["gate"]
+            on_left = plan["sides"][0] == 0
+            contact_x = plan["left_contact"] if on_left else plan["right_contact"]
+            if on_left:
+                drawing.add("GatPoly", contact_x - rules["Cnt.d"], middle - cont // 2 - rules["Cnt.d"],
+                            gate_x1, middle + cont // 2 + rules["Cnt.d"], column.gate)
+                metal = drawing.add("Metal1", contact_x - end, bottom, contact_x - end + pad_width, top, column.gate)
+            else:
+                drawing.add("GatPoly", gate_x0, middle - cont // 2 - rules["Cnt.d"],
+                            contact_x + cont + rules["Cnt.d"], middle + cont // 2 + rules["Cnt.d"], column.gate)
+                metal = drawing.add("Metal1", contact_x + cont + end - pad_width, bottom,
+                                    contact_x + cont + end, top, column.gate)
+            drawing.add("Cont", contact_x, middle - cont // 2, contact_x + cont, middle + cont // 2, column.gate)
+            self.pads.setdefault(column.gate, []).append(metal)
 
-    # diffusion contacts and straps
-    rail_mid = {"VSS": (row.vss[0] + row.vss[1]) // 2, "VDD": (row.vdd[0] + row.vdd[1]) // 2}
-    end = rules["M1.c1"]
-    for place in places:
-        x0, x1 = place["x"], place["x"] + cont
-        rows = {}
-        for kind in ("nmos", "pmos"):
-            low, high = place["bands"][kind]
-            rows[kind] = contact_rows(low + enclosure, high - enclosure, rules)
-            net = place["n"] if kind == "nmos" else place["p"]
-            for bottom in rows[kind]:
-                drawing.add("Cont", x0, bottom, x1, bottom + cont, net)
-        n_low, n_high = rows["nmos"][0], rows["nmos"][-1] + cont
-        p_low, p_high = rows["pmos"][0], rows["pmos"][-1] + cont
-        n_net, p_net = place["n"], place["p"]
-        if n_net == p_net:
-            drawing.add("Metal1", x0, n_low - end, x1, p_high + end, n_net)
-            continue
-        if n_net == "VSS":
-            drawing.add("Metal1", x0, rail_mid["VSS"], x1, n_high + end, "VSS")
-        else:
-            top = n_high + end
-            if n_net in placement.tracks:
-                top = row.tracks[placement.tracks[n_net]][1]
-            drawing.add("Metal1", x0, n_low - end, x1, top, n_net)
-        if p_net == "VDD":
-            drawing.add("Metal1", x0, p_low - end, x1, rail_mid["VDD"], "VDD")
-        else:
-            bottom = p_low - end
-            if p_net in placement.tracks:
-                bottom = row.tracks[placement.tracks[p_net]][0]
-            drawing.add("Metal1", x0, bottom, x1, p_high + end, p_net)
+    def channel(self):
+        """Channel wires of the routed nets."""
+        cont = self.cont
+        for net, track in self.placement.tracks.items():
+            spans = [(place["x"], place["x"] + cont) for place in self.places if net in (place["n"], place["p"])]
+            spans += [(pad.x0, pad.x1) for pad in self.pads.get(net, [])]
+            bottom, top = self.row.tracks[track]
+            self.drawing.routes[net] = self.drawing.add("Metal1", min(x for x, _ in spans), bottom,
+                                                        max(x for _, x in spans), top, net)
 
-    # gate contacts on the rail side
-    pad_width = max(cont + 2 * end, -(-rules["M1.d"] // row.track_height))
-    pad_width += -pad_width % rules["grid"]
-    pads = {}
-    for plan in plans:
-        column = plan["column"]
-        if column.kind != "gate":
-            continue
-        bottom, top = row.tracks[placement.tracks[column.gate]]
-        middle = (bottom + top) // 2
-        gate_x0, gate_x1 = plan["gate"]
-        on_left = plan["sides"][0] == 0
-        contact_x = plan["left_contact"] if on_left else plan["right_contact"]
-        if on_left:
-            drawing.add("GatPoly", contact_x - rules["Cnt.d"], middle - cont // 2 - rules["Cnt.d"],
-                        gate_x1, middle + cont // 2 + rules["Cnt.d"], column.gate)
-            metal = drawing.add("Metal1", contact_x - end, bottom, contact_x - end + pad_width, top, column.gate)
-        else:
-            drawing.add("GatPoly", gate_x0, middle - cont // 2 - rules["Cnt.d"],
-                        contact_x + cont + rules["Cnt.d"], middle + cont // 2 + rules["Cnt.d"], column.gate)
-            metal = drawing.add("Metal1", contact_x + cont + end - pad_width, bottom,
-                                contact_x + cont + end, top, column.gate)
-        drawing.add("Cont", contact_x, middle - cont // 2, contact_x + cont, middle + cont // 2, column.gate)
-        pads.setdefault(column.gate, []).append(metal)
-
-    # channel wires
-    for net, track in placement.tracks.items():
-        spans = [(place["x"], place["x"] + cont) for place in places if net in (place["n"], place["p"])]
-        spans += [(pad.x0, pad.x1) for pad in pads.get(net, [])]
-        bottom, top = row.tracks[track]
-        drawing.routes[net] = drawing.add("Metal1", min(x for x, _ in spans), bottom,
-                                          max(x for _, x in spans), top, net)
-
-    # poly bars and their rail ties
-    if ties:
-        tied_end = max(plan["gate"][1] for plan in plans if plan["column"].kind == "tied")
+    def ties_to_rails(self):
+        """Poly bars of the tied gates and their rail ties."""
+        if not self.ties:
+            return
+        drawing, rules, row, cont, end = self.drawing, self.rules, self.row, self.cont, self.end
+        tied_end = max(plan["gate"][1] for plan in self.plans if plan["column"].kind == "tied")
         vss_x, vdd_x = row.tie_x("VSS"), row.tie_x("VDD")
         drawing.add("GatPoly", vss_x, row.high_bar[0], tied_end, row.high_bar[1], "VSS")
         drawing.add("GatPoly", vss_x, row.vss_tie["pad"][0], vss_x + row.tie_pad, row.vss_tie["pad"][1], "VSS")
         contact_x = vss_x + rules["Cnt.d"]
         low, high = row.vss_tie["contact"]
         drawing.add("Cont", contact_x, low, contact_x + cont, high, "VSS")
-        drawing.add("Metal1", contact_x, rail_mid["VSS"], contact_x + cont, high + end, "VSS")
+        drawing.add("Metal1", contact_x, self.rail_mid["VSS"], contact_x + cont, high + end, "VSS")
 
         drawing.add("GatPoly", vdd_x, row.low_bar[0], tied_end, row.low_bar[1], "VDD")
         drawing.add("GatPoly", vdd_x, row.vdd_tie["pad"][0], vdd_x + row.tie_pad, row.vdd_tie["pad"][1], "VDD")
         contact_x = vdd_x + rules["Cnt.d"]
         low, high = row.vdd_tie["contact"]
         drawing.add("Cont", contact_x, low, contact_x + cont, high, "VDD")
-        drawing.add("Metal1", contact_x, low - end, contact_x + cont, rail_mid["VDD"], "VDD")
+        drawing.add("Metal1", contact_x, low - end, contact_x + cont, self.rail_mid["VDD"], "VDD")
 
-    # rails, taps, wells and implant
-    rails = {"VSS": drawing.add("Metal1", 0, row.vss[0], width, row.vss[1], "VSS"),
-             "VDD": drawing.add("Metal1", 0, row.vdd[0], width, row.vdd[1], "VDD")}
-    for name, net in (("ptap", "VSS"), ("ntap", "VDD")):
-        tap = row.taps[name]
-        drawing.add("Activ", 0, tap["y"][0], width, tap["y"][1], net)
-        x = tap["offset"]
-        while x + cont <= width - tap["offset"]:
-            drawing.add("Cont", x, tap["contact_y"], x + cont, tap["contact_y"] + cont, net)
-            x += tap["pitch"]
-    for low, high, beyond in (row.psd_tap, row.psd_pmos):
-        drawing.add("pSD", -beyond, low, width + beyond, high)
-    drawing.add("NWell", -row.nwell[2], row.nwell[0], width + row.nwell[2], row.nwell[1], "VDD")
-    drawing.add("prBoundary", 0, 0, width, row.height)
+    def frame(self):
+        """Rails, taps, wells, implant and boundary."""
+        drawing, row, cont, width = self.drawing, self.row, self.cont, self.drawing.width
+        self.rails = {"VSS": drawing.add("Metal1", 0, row.vss[0], width, row.vss[1], "VSS"),
+                      "VDD": drawing.add("Metal1", 0, row.vdd[0], width, row.vdd[1], "VDD")}
+        for name, net in (("ptap", "VSS"), ("ntap", "VDD")):
+            tap = row.taps[name]
+            drawing.add("Activ", 0, tap["y"][0], width, tap["y"][1], net)
+            x = tap["offset"]
+            while x + cont <= width - tap["offset"]:
+                drawing.add("Cont", x, tap["contact_y"], x + cont, tap["contact_y"] + cont, net)
+                x += tap["pitch"]
+        for low, high, beyond in (row.psd_tap, row.psd_pmos):
+            drawing.add("pSD", -beyond, low, width + beyond, high)
+        drawing.add("NWell", -row.nwell[2], row.nwell[0], width + row.nwell[2], row.nwell[1], "VDD")
+        drawing.add("prBoundary", 0, 0, width, row.height)
 
-    # port labels on Metal1
+
+def draw_row(cell, columns, placement, row, ties):
+    """Shapes of one placed row, without port labels."""
+    sketch = Sketch(cell, columns, placement, row, ties)
+    sketch.plan()
+    sketch.devices()
+    sketch.straps()
+    sketch.gate_pads()
+    sketch.channel()
+    sketch.ties_to_rails()
+    sketch.frame()
+    return sketch.drawing, sketch.pads
+
+
+def label_ports(drawing, ports, pads):
+    """Port labels on Metal1: a rail on every rail piece, a signal on its largest shape."""
     for port in ports:
         if port in RAILS:
-            rail = rails[port]
-            drawing.labels.append((port, width // 2, (rail.y0 + rail.y1) // 2, rail))
+            rails = [shape for shape in drawing.shapes if shape.layer == "Metal1" and shape.net == port
+                     and shape.x0 == 0 and shape.x1 == drawing.width]
+            for rail in sorted(rails, key=lambda shape: shape.y0):
+                drawing.labels.append((port, drawing.width // 2, (rail.y0 + rail.y1) // 2, rail))
+                drawing.rails.append(rail)
             continue
         candidates = pads.get(port) or [shape for shape in drawing.on("Metal1") if shape.net == port]
         if not candidates:
@@ -258,6 +294,45 @@ def draw(cell, columns, placement, row, ports, ties):
         pin = max(candidates, key=lambda shape: shape.width * shape.height)
         drawing.labels.append((port, (pin.x0 + pin.x1) // 2, (pin.y0 + pin.y1) // 2, pin))
     return drawing
+
+
+def draw(cell, columns, placement, row, ports, ties):
+    drawing, pads = draw_row(cell, columns, placement, row, ties)
+    return label_ports(drawing, ports, pads)
+
+
+def mirror_shape(shape, axis, nets):
+    return Shape(shape.layer, shape.x0, 2 * axis - shape.y1, shape.x1, 2 * axis - shape.y0,
+                 nets.get(shape.net, shape.net))
+
+
+def draw_pair(cell, columns, placement, double, ports, ties, twins, nets):
+    """A double-height cell: one placed line drawn twice, the upper copy mirrored about VDD.
+
+    twins maps each device of the lower line to its copy in the upper line, and nets
+    each lower net to the upper one, so both lines have the same shapes by construction.
+    """
+    lower, pads = draw_row(cell, columns, placement, double.single, ties)
+    axis = double.axis
+
+    def upper(shape):
+        return mirror_shape(shape, axis, nets)
+
+    drawing = Drawing(cell, lower.width, double.height, lower.content)
+    seen = set()
+    for shape in lower.shapes + [upper(shape) for shape in lower.shapes]:
+        if shape.layer != "prBoundary" and shape not in seen:
+            seen.add(shape)
+            drawing.shapes.append(shape)
+    drawing.add("prBoundary", 0, 0, lower.width, double.height)
+    drawing.gates = lower.gates + [(twins[device], upper(shape)) for device, shape in lower.gates]
+    drawing.terminals = lower.terminals + [(twins[device], pin, nets.get(net, net), upper(shape))
+                                           for device, pin, net, shape in lower.terminals]
+    drawing.routes = {**lower.routes, **{nets[net]: upper(shape) for net, shape in lower.routes.items()}}
+    both = {net: list(shapes) for net, shapes in pads.items()}
+    for net, shapes in pads.items():
+        both.setdefault(nets.get(net, net), []).extend(upper(shape) for shape in shapes)
+    return label_ports(drawing, ports, both)
 
 
 def write_gds(drawing, path):

@@ -182,10 +182,23 @@ def violations(drawing, rules):
                 if linked:
                     rules_of_split.append(z3.Implies(geometry.touching(first, second),
                                                      side[first] == side[second]))
+        # rails of one net are joined by the row above, as a VSS-VDD-VSS cell's two VSS rails are
+        rails = [shapes.index(rail) for rail in drawing.rails if rail.net == net]
+        rules_of_split += [side[first] == side[second] for first, second in zip(rails, rails[1:])]
         split = z3.And(rules_of_split + [z3.Or([side[number] for number in members]),
                                          z3.Or([z3.Not(side[number]) for number in members])])
         add(f"open: net {net} is in more than one piece", split)
     return geometry, found
+
+
+def resource_count():
+    """z3's resource count so far in this process; a solver's rlimit counts from it."""
+    probe = z3.Solver()
+    probe.check()
+    statistics = probe.statistics()
+    if "rlimit count" not in statistics.keys():
+        raise RecheckError("z3 gives no rlimit count, so the re-check's effort cannot be measured")
+    return statistics.get_key_value("rlimit count")
 
 
 def recheck(drawing, rules, rlimit=RLIMIT):
@@ -200,9 +213,9 @@ def recheck(drawing, rules, rlimit=RLIMIT):
         flags.append(flag)
     solver.add(geometry.facts)
     solver.add(z3.Or(flags))
+    before = resource_count()
     answer = solver.check()
-    spent = solver.statistics().get_key_value("rlimit count") \
-        if "rlimit count" in solver.statistics().keys() else None
+    spent = resource_count() - before
     if answer == z3.unsat:
         return {"checks": len(found), "rlimit": rlimit, "spent": spent}
     if answer == z3.unknown:

@@ -16,6 +16,7 @@ class Row:
         self.rules = rules = rules or load_rules()
         template = template or load_template()
         single = template["single"]
+        self.site_name = single["site"]
         self.height = nm(single["height"])
         self.site = nm(single["site_width"])
         self.vss = (nm(single["rail"]["VSS"]["bottom"]), nm(single["rail"]["VSS"]["top"]))
@@ -122,6 +123,26 @@ class Row:
         return (self.p_ceiling_clear if clear else self.p_ceiling) - self.p_bottom
 
 
+class DoubleRow:
+    """Double-height row: a single row and its mirror image about the VDD rail."""
+
+    def __init__(self, row, template=None):
+        template = template or load_template()
+        if "double" not in template:
+            raise LayoutError("the template has no [double] section; run make template")
+        double = template["double"]
+        self.single = row
+        self.site_name = double["site"]
+        self.site = nm(double["site_width"])
+        self.height = nm(double["height"])
+        self.axis = nm(double["mirror_axis"])
+        middle = (row.vdd[0] + row.vdd[1]) // 2
+        if self.axis != middle or self.height != 2 * self.axis or self.site != row.site:
+            raise LayoutError(f"the double-height template ({self.site} by {self.height} nm, mirrored at "
+                              f"{self.axis} nm) is not the single row ({row.site} nm sites, VDD at {middle} nm) "
+                              f"and its mirror image")
+
+
 @dataclass
 class LayoutColumn:
     name: str
@@ -160,9 +181,10 @@ def shared_to_gate(left, right, rules):
 
 
 def columns_of(circuit, row):
+    """Layout columns of the line that the placer orders (the lower one of a mirrored pair)."""
     rules = row.rules
     columns = []
-    for column in circuit.columns:
+    for column in circuit.placed:
         nmos, pmos = column.nmos, column.pmos
         narrow = min(nmos.w, pmos.w) < row.head
         to_gate = max(rules["Cnt.f"], rules["Gat.d"] + rules["Cnt.c"]) if narrow else rules["Cnt.f"]

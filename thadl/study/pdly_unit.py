@@ -635,7 +635,7 @@ def unit_area(name, row=None):
     widths = []
     for copies, limit in zip((1, 2), LAYOUT_LIMITS[name]):
         try:
-            _, placement, drawing = lay_out(unit_circuit(name, copies), row, limit)
+            _, placement, drawing, _ = lay_out(unit_circuit(name, copies), row, limit)
         except SolveError as error:
             raise StudyError(f"{name}, {copies} unit(s): {error}") from None
         except LayoutError as error:

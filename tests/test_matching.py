@@ -1,0 +1,92 @@
+"""Matching check of equal-length groups"""
+
+import pytest
+
+from thadl.layout.draw import Drawing, write_gds
+from thadl.layout.matching import MatchingError, check_groups, wire_lengths
+
+GRID = 5
+
+
+def wires(first, second):
+    """Two Metal1 wires of one group, in lines 1 and 2, and a wire of another net."""
+    drawing = Drawing("thadl_case_1", 4000, 7560)
+    drawing.add("Metal1", 500, 1000, 500 + first, 1160, "n0_1")
+    drawing.add("Metal1", 500, 6400, 500 + second, 6560, "n0_2")
+    drawing.add("Metal1", 500, 3000, 900, 3400, "other")
+    return drawing
+
+
+def pair(tmp_path, first=2000, second=2000):
+    """The drawing and the GDS that holds it."""
+    drawing = wires(first, second)
+    path = tmp_path / "thadl_case_1.gds"
+    write_gds(drawing, path)
+    return drawing, path
+
+
+def test_half_perimeter_of_a_straight_wire(tmp_path):
+    drawing, path = pair(tmp_path)
+    lengths = wire_lengths(path, drawing, ["n0_1", "n0_2"])
+    print(lengths)
+    assert lengths["n0_1"] == {"Metal1": 2160, "Metal2": 0}
+
+
+def test_equal_wires_pass(tmp_path):
+    drawing, path = pair(tmp_path)
+    lines = check_groups(path, drawing, [["n0_1", "n0_2"]], GRID)
+    print(lines)
+    assert lines == ["group n0_1 n0_2: Metal1 n0_1 2.160, n0_2 2.160 um"]
+
+
+def test_one_grid_step_apart_passes(tmp_path):
+    drawing, path = pair(tmp_path, 2000, 2000 + GRID)
+    check_groups(path, drawing, [["n0_1", "n0_2"]], GRID)
+
+
+@pytest.mark.parametrize("first, second", [(2000 + 2 * GRID, 2000), (2000, 2000 + 2 * GRID)],
+                         ids=["line 1 longer", "line 2 longer"])
+def test_two_grid_steps_apart_fail(tmp_path, first, second):
+    drawing, path = pair(tmp_path, first, second)
+    with pytest.raises(MatchingError, match=r"group n0_1 n0_2 differs by 10 nm on Metal1"):
+        check_groups(path, drawing, [["n0_1", "n0_2"]], GRID)
+
+
+def test_longer_wire_in_the_gds_alone_fails(tmp_path):
+    # the GDS is measured, not the drawing: a wire made longer in the file is caught
+    drawing, path = pair(tmp_path)
+    write_gds(wires(2100, 2000), path)
+    with pytest.raises(MatchingError, match="differs by 100 nm"):
+        check_groups(path, drawing, [["n0_1", "n0_2"]], GRID)
+
+
+def test_missing_gds_fails(tmp_path):
+    drawing, path = pair(tmp_path)
+    path.unlink()
+    with pytest.raises(MatchingError, match="there is no GDS"):
+        check_groups(path, drawing, [["n0_1", "n0_2"]], GRID)
+
+
+def test_garbled_gds_fails(tmp_path):
+    drawing, path = pair(tmp_path)
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"garbled" * 10)
+    with pytest.raises(MatchingError, match="cannot read|has no cell"):
+        check_groups(path, drawing, [["n0_1", "n0_2"]], GRID)
+
+
+def test_gds_without_the_wire_fails(tmp_path):
+    drawing, path = pair(tmp_path)
+    empty = Drawing("thadl_case_1", 4000, 7560)
+    empty.add("Metal1", 500, 1000, 2500, 1160, "n0_1")
+    write_gds(empty, path)
+    with pytest.raises(MatchingError, match="no Metal1 under net n0_2"):
+        check_groups(path, drawing, [["n0_1", "n0_2"]], GRID)
+
+
+def test_shorted_nets_fail(tmp_path):
+    drawing, path = pair(tmp_path)
+    shorted = Drawing("thadl_case_1", 4000, 7560)
+    shorted.add("Metal1", 500, 1000, 2500, 6560, "n0_1")
+    write_gds(shorted, path)
+    with pytest.raises(MatchingError, match="share one piece of Metal1"):
+        check_groups(path, drawing, [["n0_1", "n0_2"]], GRID)

@@ -1,0 +1,82 @@
+"""Matching check of equal-length groups on the drawn shapes"""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from thadl.layout.row import LayoutError
+from thadl.tech import LAYERS
+
+METALS = ("Metal1", "Metal2")
+
+
+class MatchingError(LayoutError):
+    pass
+
+
+def read_top(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise MatchingError(f"matching check: there is no GDS {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MatchingError(f"matching check: cannot read {path} ({error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise MatchingError(f"matching check: {path} has no cell {cell}")
+    return layout, top
+
+
+def wire_lengths(path, drawing, nets):
+    """{net: {layer: length in nm}} of the GDS's metal under each net's drawn shapes.
+
+    A net's pieces on a layer are the merged polygons of the GDS that hold the centre
+    of one of its drawn shapes. A piece's length is half its perimeter, which is
+    L + w for a straight wire of length L and width w.
+    """
+    layout, top = read_top(path, drawing.cell)
+    lengths = {net: {} for net in nets}
+    for layer in METALS:
+        index = layout.find_layer(*LAYERS[layer])
+        pieces = list(db.Region(top.begin_shapes_rec(index)).merged().each()) if index is not None else []
+        owners = [set() for _ in pieces]
+        for net in nets:
+            for shape in drawing.shapes:
+                if shape.layer != layer or shape.net != net:
+                    continue
+                centre = db.Point((shape.x0 + shape.x1) // 2, (shape.y0 + shape.y1) // 2)
+                holders = [number for number, piece in enumerate(pieces) if piece.inside(centre)]
+                if not holders:
+                    raise MatchingError(f"matching check: the GDS has no {layer} under net {net}'s shape at "
+                                        f"({centre.x / 1000:.3f}, {centre.y / 1000:.3f}) um")
+                for number in holders:
+                    owners[number].add(net)
+        for number, held in enumerate(owners):
+            if len(held) > 1:
+                raise MatchingError(f"matching check: nets {', '.join(sorted(held))} share one piece of {layer}")
+        for net in nets:
+            lengths[net][layer] = sum(pieces[number].perimeter() for number, held in enumerate(owners)
+                                      if net in held) / 2
+    return lengths
+
+
+def check_groups(path, drawing, groups, grid):
+    """Each group's nets equal within one grid step on every metal layer; returns report lines."""
+    nets = [net for group in groups for net in group]
+    lengths = wire_lengths(path, drawing, nets)
+    lines, failed = [], []
+    for group in groups:
+        for layer in METALS:
+            values = {net: lengths[net][layer] for net in group}
+            spread = max(values.values()) - min(values.values())
+            text = ", ".join(f"{net} {value / 1000:.3f}" for net, value in values.items())
+            if spread > grid:
+                failed.append(f"group {' '.join(group)} differs by {spread:g} nm on {layer} ({text} um)")
+            elif any(values.values()):
+                lines.append(f"group {' '.join(group)}: {layer} {text} um")
+    if failed:
+        raise MatchingError(f"matching check: {len(failed)} group(s) over one grid step of {grid} nm: "
+                            + "; ".join(failed))
+    return lines

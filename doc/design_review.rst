@@ -192,6 +192,12 @@ The plan for the pass-gate study, the double-height template with thadl_dlypair_
      - Full grid at code 0 only, the offsets of codes 1 to 15 from one deck that holds a copy at each code, code 15 checked at three points, windows sized for each cell, and the first extracted pdly4 run timed before the count is fixed.
      - the windows of each cell and edge, which the characteriser sizes from a pilot run (section CI time below), and the first extracted pdly4 run (pending: ``plan:cell:thadl_pdly4_1``, ``plan:char:pdly_offsets_shared``)
 
+   * - W4
+     - The fault that drops the equal-length constraint never reached the matching check on the GDS, because z3 was also to re-check the groups and stops the build before the GDS is written. On thadl_dlypair_1 the constraint does nothing, because the two lines are mirror images by construction.
+     - medium
+     - z3 keeps to the rule table, and the matching check judges the groups on the drawn shapes in the build. thadl_dlypair_1's line is placed once and drawn twice, the upper copy mirrored about the VDD rail, so its twin nets are equal by construction, which is stronger than the constraint. The placer's equal-length constraint therefore acts on pdly4, whose taps stand at different places, and the fault that drops it is caught there, in thadl_pdly4_1's build.
+     - the matching check in the build of every cell with equal-length groups (``tests/test_matching.py``: one grid step apart passes, two fail, with the longer wire in either line, and a missing or garbled GDS fails), which thadl_dlypair_1 passes on its seven groups with equal lengths, and the fault entry on thadl_pdly4_1's build (pending: ``plan:fault:equal_length_dropped``)
+
 Findings of the pass-gate study
 -------------------------------
 

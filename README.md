@@ -2,12 +2,13 @@
 
 THADL (transmission-gate hold and delay lines) is a library of delay, hold-fix and programmable delay cells for IHP SG13G2 at 1.2 V. Every cell is non-inverting (X = A) and is generated from Python source: a circuit description gives the schematic, a CP-SAT placer gives the layout, and z3 re-checks the drawn shapes against the layout rules before the GDS is written. The kit's DRC deck, Magic and netgen judge the result through the `signoff` command.
 
-Two single-height cells are drawn so far. They sit on the kit's CoreSite and abut sg13g2_stdcell cells. Both end in a drive-1 inverter, with the output devices of sg13g2_buf_1 (PMOS 1.12 um, NMOS 0.74 um), so their output transitions and load range match the kit's drive-1 cells. The sizes below are the ones that `make library` prints. For comparison, sg13g2_dlygate4sd3_1 is 4.32 x 3.78 um (16.33 um2).
+Three cells are drawn so far. thadl_tgdly4_1 and thadl_hold_1 are single-height cells. They sit on the kit's CoreSite and abut sg13g2_stdcell cells. thadl_dlypair_1 is double height, on the library's own site thadl_DoubleSite (0.48 x 7.56 um, in `cells/lef/thadl_sites.lef`). Both end in a drive-1 inverter, with the output devices of sg13g2_buf_1 (PMOS 1.12 um, NMOS 0.74 um), so their output transitions and load range match the kit's drive-1 cells. The sizes below are the ones that `make library` prints. For comparison, sg13g2_dlygate4sd3_1 is 4.32 x 3.78 um (16.33 um2).
 
 | cell | structure | size |
 |---|---|---|
 | thadl_tgdly4_1 | input inverter, four TGs of 0.13 um length, drive-1 output inverter | 5.28 x 3.78 um (19.96 um2) |
 | thadl_hold_1 | two input inverters, four TGs of 0.9 um length, a middle inverter, drive-1 output inverter | 10.56 x 3.78 um (39.92 um2) |
+| thadl_dlypair_1 | two lines of thadl_tgdly4_1's circuit, A1 to X1 in the lower half and A2 to X2 in the upper half | 5.28 x 7.56 um (39.92 um2) |
 
 The TG gates are tied to the rails through poly bars (NMOS gates to VDD, PMOS gates to VSS), so each TG is a fixed resistor. Both bars enter from the left end of the cell, where their two rail ties stand side by side. The inverters right of the last TG are therefore clear of the bars and can be as tall as the kit's drive-1 devices. The device sizes and the TG length of thadl_hold_1 come from the sizing study (`study/sizing`). The other cells of the first release are listed in `signoff/pending` until they are drawn.
 
@@ -53,11 +54,14 @@ make check      # builds the library and the proving block, then runs the unit t
 2. The CDL schematic is written from the description, never from the layout.
 3. CP-SAT orders and flips the columns, chooses where neighbours share a diffusion, and assigns the channel tracks. The solve uses one worker, seed 1 and the deterministic-time limit in `thadl/layout/solve_limits.toml`. It must end OPTIMAL.
 4. The shapes are drawn in nm and z3 is asked for a violation of the rule table (`thadl/tech/rules.toml`). It must answer unsat within its resource limit.
-5. The GDS goes to `build/gds/` and the CDL and LEF to `build/views/`.
+5. A cell whose description has equal-length groups goes through the matching check. Its GDS is written, read back, and for each group the drawn wire of every net on each metal layer (half the perimeter of the net's merged metal, so L + w for a straight wire) must be equal within one grid step (5 nm). Otherwise the build fails, names the group and its lengths, and keeps no GDS.
+6. The GDS goes to `build/gds/` and the CDL and LEF to `build/views/`, with the site LEF `thadl_sites.lef`.
 
 The build prints each cell's column count, width, area and solve effort. After a change that moves a view, run `make views` and commit `cells/` and `doc/cells/`. The sign-off compares the committed views, datasheets and their input figures with the ones it has just built (Liberty figures within 1 %, every other file exactly).
 
 The row template (`thadl/tech/template.toml`) is read from the kit's cells by `make template`. Do not edit it.
+
+A double-height cell (`height = "double"` in its description) holds two lines. The description lists the lower line's columns once, and its `[mirror]` table names the upper line's nets, so the upper line's devices are the lower ones renamed. The placer orders the lower line alone, and the drawing step draws it and then draws it again mirrored about the middle of the VDD rail. The two lines therefore have the same devices, wires and neighbours, VSS runs along both outer edges and VDD along the middle, and the NWell is one region across the middle rail. The `[double]` section of the template holds the rails, taps, wells and implants that result, and the unit tests hold the drawn cell to it. The two VSS rails are joined by the rows of the block, as every cell's rails are, so z3's connectivity check takes the rails of one net as joined.
 
 The rule table is a copy, so the unit tests compare each of its values and the grid with the kit's KLayout DRC rule values, within 0.001 nm (0.001 nm2 for an area). A rule the kit no longer gives fails, as does a kit file that is missing or cannot be read. When a kit update changes a value, `make test` names the rule, and you edit the table by hand and keep its Layout Rules citation.
 

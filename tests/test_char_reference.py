@@ -5,7 +5,7 @@ from pathlib import Path
 
 from thadl import spice
 from thadl.char import reference
-from thadl.char.characterise import REFERENCE_CELL, collect, grid_of, pin_capacitance, run_cells
+from thadl.char.characterise import KIT_BUFFER, REFERENCE_CELL, collect, grid_of, pin_capacitance, run_cells
 from thadl.corners import corner
 from thadl.liberty import kit_library
 
@@ -19,9 +19,9 @@ def test_kit_delay_cell_within_the_median_bound(tmp_path):
     setting = corner(reference.CORNER)
     kit = kit_library(reference.CORNER)
     grid = grid_of(kit)
-    group = (REFERENCE_CELL, tmp_path / f"{REFERENCE_CELL}.spice", setting, grid)
+    group = (REFERENCE_CELL, tmp_path / f"{REFERENCE_CELL}.spice", setting, grid, KIT_BUFFER)
     jobs = run_cells({reference.CORNER: group}, tmp_path / "runs", min(2, spice.cores()), print)[reference.CORNER]
-    tables = collect(REFERENCE_CELL, setting, grid, jobs)
+    (tables,) = collect(REFERENCE_CELL, setting, grid, jobs, KIT_BUFFER)
     found = reference.errors(tables, kit.one("cell", REFERENCE_CELL))
     print(reference.report(found))
     pin = kit.one("cell", REFERENCE_CELL).one("pin", "A")

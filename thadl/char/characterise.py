@@ -1,5 +1,6 @@
 """Timing, power and pin tables of one cell at one corner"""
 
+import itertools
 import math
 import re
 import statistics
@@ -29,6 +30,43 @@ WINDOW_GRAIN_NS = 0.5
 SCAN_NS = 0.05
 OP_VALUE = re.compile(r"^\s*(i\(vdd_[a-z0-9]+\))\s*=\s*(\S+)\s*$", re.I | re.M)
 
+# A delay must be that of the slowest level of the inputs that the arc does not drive. The timing
+# runs hold those inputs at the level whose pilot run is the slower on both edges, within this.
+SIDE_TOLERANCE_NS = 0.0005
+LEVELS = ("low", "high")
+
+
+class Arc(NamedTuple):
+    """An input and the output that follows it."""
+    input: str
+    output: str
+
+
+KIT_BUFFER = (Arc("A", "X"),)
+
+
+@dataclass(frozen=True)
+class Drive:
+    """What one run drives: an arc, with the inputs of the other arcs held (pin, 0 or 1) and their
+    outputs loaded as the arc's own."""
+    arc: Arc
+    held: tuple = ()
+    idle: tuple = ()
+
+    @property
+    def name(self):
+        """Run folder of the arc, under the cell's; empty for a cell of one arc."""
+        return f"{self.arc.input}_to_{self.arc.output}" if self.held or self.idle else ""
+
+    @property
+    def side(self):
+        return ", ".join(f"{pin} {LEVELS[level]}" for pin, level in self.held)
+
+    def __str__(self):
+        if not (self.held or self.idle):
+            return ""
+        return f"{self.arc.input} to {self.arc.output}" + (f" with {self.side}" if self.held else "")
+
 
 class Settle(NamedTuple):
     """Time in ns after the rising and after the falling ramp."""
@@ -55,7 +93,7 @@ class Grid:
 
 @dataclass
 class Tables:
-    """Everything characterised of one cell at one corner; times in ns, loads in pF, energy in pJ."""
+    """Everything characterised of one arc of a cell at one corner; times in ns, loads in pF, energy in pJ."""
     cell: str
     corner: str
     grid: Grid
@@ -67,7 +105,9 @@ class Tables:
     fall_power: list = field(default_factory=list)
     rise_capacitance: list = field(default_factory=list)
     fall_capacitance: list = field(default_factory=list)
-    leakage: dict = field(default_factory=dict)     # "A" or "!A": pW
+    leakage: dict = field(default_factory=dict)     # the cell's, by input state ("!A1&A2"): pW
+    arc: Arc = KIT_BUFFER[0]
+    held: tuple = ()                                # other inputs during the runs: (pin, 0 or 1)
 
     def fastest_capacitance(self, edge):
         """Input capacitances at the fastest input transition, where the ramp ends before the
@@ -104,15 +144,53 @@ def grid_of(kit_library):
                 shares["slew_lower_threshold_pct_rise"], shares["slew_upper_threshold_pct_rise"])
 
 
-def ports_of(netlist, cell):
-    """Port order of the cell's subcircuit in its netlist."""
+def arcs_of(circuit):
+    """One arc for each output of a circuit description, whose function names exactly one input."""
+    arcs = []
+    for output in circuit.outputs:
+        expression = circuit.function.get(output)
+        if not isinstance(expression, str) or expression not in circuit.inputs:
+            raise CharError(f"{circuit.cell}: {output} = {expression!r}, but the characteriser takes only an "
+                            f"output that follows one input ({', '.join(circuit.inputs)})")
+        arcs.append(Arc(expression, output))
+    for pin in circuit.inputs:
+        count = sum(arc.input == pin for arc in arcs)
+        if count != 1:
+            raise CharError(f"{circuit.cell}: input {pin} drives {count} outputs; each input must drive exactly one")
+    return tuple(arcs)
+
+
+def drives_of(arcs):
+    """{arc: [Drive]} with one drive for each level of the other arcs' inputs."""
+    found = {}
+    for arc in arcs:
+        others = [other for other in arcs if other != arc]
+        idle = tuple(other.output for other in others)
+        found[arc] = [Drive(arc, tuple(zip((other.input for other in others), levels)), idle)
+                      for levels in itertools.product((0, 1), repeat=len(others))]
+    return found
+
+
+def ports_of(netlist, cell, arcs):
+    """Port order of the cell's subcircuit in its netlist, which must hold the arcs' pins and the rails."""
     found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", Path(netlist).read_text(), re.I | re.M)
     if not found:
         raise CharError(f"{netlist} has no .subckt {cell}")
     ports = found[1].split()
-    if sorted(ports) != ["A", "VDD", "VSS", "X"]:
-        raise CharError(f"{cell} has ports {' '.join(ports)}; A, X, VDD and VSS are expected")
+    expected = [arc.input for arc in arcs] + [arc.output for arc in arcs] + ["VDD", "VSS"]
+    if sorted(ports) != sorted(expected):
+        raise CharError(f"{cell} has ports {' '.join(ports)}; {', '.join(expected[:-1])} and VSS are expected")
     return ports
+
+
+def states_of(arcs):
+    """Every level of the arcs' inputs, each as {pin: 0 or 1}, the first input the slowest to change."""
+    inputs = [arc.input for arc in arcs]
+    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def when_of(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
 # decks
@@ -138,24 +216,29 @@ def vector_names(count):
     return names
 
 
-def timing_deck(cell, ports, netlist, corner, grid, slew, settle, loads=None):
-    """One transient of a rising and a falling ramp of one slew, into every load at once."""
+def timing_deck(cell, ports, netlist, corner, grid, slew, settle, drive, loads=None):
+    """One transient of a rising and a falling ramp of one slew on the drive's input, into every load at once."""
     loads = grid.loads if loads is None else loads
     ramp = ramp_ns(slew, grid)
     (rise_start, fall_start), (_, stop) = windows(slew, grid, settle)
     vdd = corner.vdd
-    lines = [f"THADL characterisation: {cell} at {corner.name}, input transition {slew:g} ns",
+    arc = f" {drive}" if str(drive) else ""
+    lines = [f"THADL characterisation: {cell}{arc} at {corner.name}, input transition {slew:g} ns",
              f"* generated by {GENERATOR}"]
     lines += corner.header()
     lines += [f".include {Path(netlist).resolve()}", ""]
     last_point = f"{fall_start + ramp:.6g}"
     for k, load in enumerate(loads):
-        nets = {"A": f"a_{k}", "X": f"x_{k}", "VDD": f"vdd_{k}", "VSS": "0"}
+        nets = {drive.arc.input: f"a_{k}", drive.arc.output: f"x_{k}", "VDD": f"vdd_{k}", "VSS": "0"}
+        nets |= {pin: f"side_{pin.lower()}_{k}" for pin, _ in drive.held}
+        nets |= {pin: f"side_{pin.lower()}_{k}" for pin in drive.idle}
         lines += [f"Vdd_{k} vdd_{k} 0 {vdd:g}",
                   f"Va_{k} a_{k} 0 pwl(0 0 {rise_start:g}n 0 {rise_start + ramp:.6g}n {vdd:g} "
                   f"{fall_start:.6g}n {vdd:g} {last_point}n 0)",
                   f"X{k} {' '.join(nets[port] for port in ports)} {cell}",
                   f"Cload_{k} x_{k} 0 {load:g}p"]
+        lines += [f"V{nets[pin]} {nets[pin]} 0 {level * vdd:g}" for pin, level in drive.held]
+        lines += [f"C{nets[pin]} {nets[pin]} 0 {load:g}p" for pin in drive.idle]
 
     # end on the step grid of the last point of A's drive, a step past the window
     end = spice.stop_time(float(last_point), stop + MAX_STEP_NS, MAX_STEP_NS)
@@ -166,25 +249,32 @@ def timing_deck(cell, ports, netlist, corner, grid, slew, settle, loads=None):
     return "\n".join(lines) + "\n"
 
 
-def leakage_deck(cell, ports, netlist, corner):
-    """Supply current with A held low and held high."""
+def state_label(state):
+    return "".join(str(level) for level in state.values())
+
+
+def leakage_deck(cell, ports, netlist, corner, arcs):
+    """Supply current in every state of the inputs, one copy of the cell each."""
     lines = [f"THADL characterisation: {cell} at {corner.name}, leakage",
              f"* generated by {GENERATOR}"]
     lines += corner.header()
     lines += [f".include {Path(netlist).resolve()}", ""]
-    for state, level in (("low", 0), ("high", corner.vdd)):
-        nets = {"A": f"a_{state}", "X": f"x_{state}", "VDD": f"vdd_{state}", "VSS": "0"}
-        lines += [f"Vdd_{state} vdd_{state} 0 {corner.vdd:g}",
-                  f"Va_{state} a_{state} 0 {level:g}",
-                  f"X{state} {' '.join(nets[port] for port in ports)} {cell}"]
-    lines += ["", ".control", "op", "print i(vdd_low)", "print i(vdd_high)", ".endc", ".end"]
+    states = states_of(arcs)
+    for state in states:
+        label = state_label(state)
+        nets = {port: f"{port.lower()}_{label}" for port in ports} | {"VSS": "0"}
+        lines.append(f"Vdd_{label} vdd_{label} 0 {corner.vdd:g}")
+        lines += [f"V{nets[pin]} {nets[pin]} 0 {level * corner.vdd:g}" for pin, level in state.items()]
+        lines.append(f"X{label} {' '.join(nets[port] for port in ports)} {cell}")
+    lines += ["", ".control", "op"] + [f"print i(vdd_{state_label(state)})" for state in states]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # reading
 
-def read_leakage(log_text, vdd):
-    """Leakage power in pW with A low ("!A") and high ("A")."""
+def read_leakage(log_text, vdd, arcs):
+    """Leakage power in pW in every state of the inputs, by its when ("!A1&A2")."""
     values = {}
     for name, word in OP_VALUE.findall(log_text):
         try:
@@ -192,8 +282,8 @@ def read_leakage(log_text, vdd):
         except ValueError:
             raise CharError(f"{name} is {word!r}, not a number") from None
     found = {}
-    for state, when in (("low", "!A"), ("high", "A")):
-        name = f"i(vdd_{state})"
+    for state in states_of(arcs):
+        name, when = f"i(vdd_{state_label(state)})", when_of(state)
         if name not in values:
             raise CharError(f"the log has no line '{name} = number'")
         found[when] = -values[name] * vdd * 1e12
@@ -239,6 +329,38 @@ def settle_time(path, grid, vdd):
     return Settle(*found)
 
 
+def pilot_delays(path, grid, vdd):
+    """Delays in ns of the pilot run's rising and falling edge."""
+    slew = grid.slews[0]
+    (rise_start, fall_start), (_, stop) = windows(slew, grid, PILOT)
+    waves = waveform.read(path, vector_names(1), stop * 1e-9)
+    found = []
+    for rising, (start, end) in ((True, (rise_start, fall_start)), (False, (fall_start, stop))):
+        delay, _ = waveform.edge(waves.time, waves["v(a_0)"], waves["v(x_0)"], vdd, rising,
+                                 start * 1e-9, end * 1e-9, grid.thresholds)
+        found.append(delay * 1e9)
+    return Settle(*found)
+
+
+def slowest_side(delays):
+    """The drive of [(drive, Settle of delays in ns)] whose edges are both the slowest, within
+    SIDE_TOLERANCE_NS, and how far it falls short of the slowest on its worse edge; of two that
+    fall short alike, the first."""
+    chosen, shortfall = None, None
+    for drive, delay in delays:
+        short = max(max(other.rise - delay.rise, other.fall - delay.fall) for _, other in delays)
+        if shortfall is None or short < shortfall:
+            chosen, shortfall = drive, short
+    if chosen is None:
+        raise CharError("no pilot run to choose a side state from")
+    if shortfall > SIDE_TOLERANCE_NS:
+        figures = "; ".join(f"with {drive.side}: {delay.rise * 1e3:.2f} / {delay.fall * 1e3:.2f} ps"
+                            for drive, delay in delays)
+        raise CharError(f"{chosen.arc.input} to {chosen.arc.output}: no level of the other inputs is the slowest "
+                        f"on both edges within {SIDE_TOLERANCE_NS * 1e3:g} ps (rise / fall: {figures})")
+    return chosen, shortfall
+
+
 def window_of(settle):
     """Settling window of a cell's runs after one edge: the pilot's settle time with a margin, on a coarse grid."""
     if not settle >= 0:
@@ -248,7 +370,7 @@ def window_of(settle):
 
 def measure_run(path, grid, slew, vdd, leakage, settle):
     """Delays, transitions, energies and input charge of every load in one run's waveforms, whose
-    edges are each followed by SETTLE ns."""
+    edges are each followed by SETTLE ns; LEAKAGE is {"rise": pW, "fall": pW} in the state after each edge."""
     (rise_start, fall_start), (_, stop) = windows(slew, grid, settle)
     names = vector_names(len(grid.loads))
     waves = waveform.read(path, names, stop * 1e-9)
@@ -259,8 +381,7 @@ def measure_run(path, grid, slew, vdd, leakage, settle):
     for k, load in enumerate(grid.loads):
         x, supply, source = waves[f"v(x_{k})"], waves[f"i(vdd_{k})"], waves[f"i(va_{k})"]
         point = {}
-        for rising, (start, end), when in ((True, (rise_start, fall_start), "A"),
-                                           (False, (fall_start, stop), "!A")):
+        for rising, (start, end) in ((True, (rise_start, fall_start)), (False, (fall_start, stop))):
             start, end = start * 1e-9, end * 1e-9
             edge = "rise" if rising else "fall"
             try:
@@ -275,7 +396,7 @@ def measure_run(path, grid, slew, vdd, leakage, settle):
 
             # energy from the supply, less leakage and the load's charge
             drawn = -waveform.integral(time, supply, start, end) * vdd
-            energy = drawn - leakage[when] * 1e-12 * (end - start)
+            energy = drawn - leakage[edge] * 1e-12 * (end - start)
             if rising:
                 energy -= load * 1e-12 * vdd * vdd
 
@@ -303,6 +424,7 @@ class Job:
     deck: Path
     folder: Path
     settle: Settle = PILOT
+    drive: Drive = Drive(KIT_BUFFER[0])
 
 
 def run_jobs(jobs, workers, say):
@@ -316,59 +438,82 @@ def run_jobs(jobs, workers, say):
             raise CharError(f"run {job.folder} failed: {error}") from None
         done.append(job)
         what = {"leakage": "leakage", "pilot": "pilot"}.get(job.kind, f"input transition {job.slew:g} ns")
-        say(f"  [{len(done):3d}/{len(jobs)}] {job.cell} {job.corner} {what}: done")
+        arc = f" {job.drive}" if job.kind != "leakage" and str(job.drive) else ""
+        say(f"  [{len(done):3d}/{len(jobs)}] {job.cell}{arc} {job.corner} {what}: done")
         return job
 
     return spice.run_each(jobs, one, workers)
 
 
-def first_runs(cell, netlist, corner, grid, folder):
-    """The leakage run and the pilot run of one cell at one corner, each in a run folder of its own."""
-    ports = ports_of(netlist, cell)
+def first_runs(cell, netlist, corner, grid, folder, arcs):
+    """The leakage run and the pilot runs of one cell at one corner, each in a run folder of its own:
+    a pilot for each arc and each level of the other arcs' inputs."""
+    ports = ports_of(netlist, cell, arcs)
     base = Path(folder) / corner.name / cell
     base.mkdir(parents=True, exist_ok=True)
     leakage = base / "leakage.sp"
-    leakage.write_text(leakage_deck(cell, ports, netlist, corner))
-    pilot = base / "pilot.sp"
-    pilot.write_text(timing_deck(cell, ports, netlist, corner, grid, grid.slews[0], PILOT,
-                                 loads=grid.loads[-1:]))
-    return [Job(cell, corner.name, "leakage", 0.0, leakage, base / "leakage"),
-            Job(cell, corner.name, "pilot", grid.slews[0], pilot, base / "pilot")]
+    leakage.write_text(leakage_deck(cell, ports, netlist, corner, arcs))
+    jobs = [Job(cell, corner.name, "leakage", 0.0, leakage, base / "leakage")]
+    for drives in drives_of(arcs).values():
+        for drive in drives:
+            name = "pilot" + "".join(f"_{pin}_{LEVELS[level]}" for pin, level in drive.held)
+            (base / drive.name).mkdir(parents=True, exist_ok=True)
+            pilot = base / drive.name / f"{name}.sp"
+            pilot.write_text(timing_deck(cell, ports, netlist, corner, grid, grid.slews[0], PILOT, drive,
+                                         loads=grid.loads[-1:]))
+            jobs.append(Job(cell, corner.name, "pilot", grid.slews[0], pilot, base / drive.name / name,
+                            drive=drive))
+    return jobs
 
 
-def timing_runs(cell, netlist, corner, grid, folder, jobs, say):
-    """The timing runs of one cell at one corner, whose windows are sized from its finished pilot run."""
-    pilot = next(job for job in jobs if job.kind == "pilot")
-    try:
-        settle = settle_time(pilot.folder / "waves.txt", grid, corner.vdd)
-    except CharError as error:
-        raise CharError(f"run {pilot.folder}: {error}") from None
-    window = Settle(window_of(settle.rise), window_of(settle.fall))
-    say(f"characterisation: {cell} at {corner.name} settles {settle.rise:.2f} ns after the fastest rising ramp "
-        f"and {settle.fall:.2f} ns after the falling one into {grid.loads[-1]:g} pF, so the edges get "
-        f"{window.rise:g} and {window.fall:g} ns")
-    ports = ports_of(netlist, cell)
+def timing_runs(cell, netlist, corner, grid, folder, jobs, say, arcs):
+    """The timing runs of one cell at one corner. Each arc's runs hold the other inputs at the level of
+    its slowest pilot run, and its windows are sized from that run."""
+    ports = ports_of(netlist, cell, arcs)
     base = Path(folder) / corner.name / cell
     timing = []
-    for n, slew in enumerate(grid.slews):
-        deck = base / f"slew_{n}.sp"
-        deck.write_text(timing_deck(cell, ports, netlist, corner, grid, slew, window))
-        timing.append(Job(cell, corner.name, "timing", slew, deck, base / f"slew_{n}", window))
+    for arc in arcs:
+        pilots = [job for job in jobs if job.kind == "pilot" and job.drive.arc == arc]
+        try:
+            delays = [(job.drive, pilot_delays(job.folder / "waves.txt", grid, corner.vdd)) for job in pilots]
+        except CharError as error:
+            raise CharError(f"pilot runs of {cell} {arc.input} to {arc.output}: {error}") from None
+        drive, shortfall = slowest_side(delays)
+        if drive.held:
+            figures = ", ".join(f"{delay.rise * 1e3:.2f} / {delay.fall * 1e3:.2f} ps with {each.side}"
+                                for each, delay in delays)
+            say(f"characterisation: {cell} {arc.input} to {arc.output} at {corner.name} rises / falls in {figures} "
+                f"at the pilot's point, so its runs hold {drive.side} ({shortfall * 1e3:.2f} ps short of the slowest)")
+        pilot = next(job for job in pilots if job.drive == drive)
+        try:
+            settle = settle_time(pilot.folder / "waves.txt", grid, corner.vdd)
+        except CharError as error:
+            raise CharError(f"run {pilot.folder}: {error}") from None
+        window = Settle(window_of(settle.rise), window_of(settle.fall))
+        say(f"characterisation: {cell}{f' {arc.input} to {arc.output}' if drive.name else ''} at {corner.name} "
+            f"settles {settle.rise:.2f} ns after the fastest rising ramp "
+            f"and {settle.fall:.2f} ns after the falling one into {grid.loads[-1]:g} pF, so the edges get "
+            f"{window.rise:g} and {window.fall:g} ns")
+        for n, slew in enumerate(grid.slews):
+            deck = base / drive.name / f"slew_{n}.sp"
+            deck.write_text(timing_deck(cell, ports, netlist, corner, grid, slew, window, drive))
+            timing.append(Job(cell, corner.name, "timing", slew, deck, base / drive.name / f"slew_{n}", window,
+                              drive))
     return timing
 
 
 def run_cells(groups, folder, workers, say):
-    """Every run of {key: (cell, netlist, corner, grid)}: the leakage and pilot runs of all in one
+    """Every run of {key: (cell, netlist, corner, grid, arcs)}: the leakage and pilot runs of all in one
     pool, then the timing runs of all, each sized from its own pilot; {key: jobs}."""
-    planned = {key: first_runs(cell, netlist, corner, grid, folder)
-               for key, (cell, netlist, corner, grid) in groups.items()}
+    planned = {key: first_runs(cell, netlist, corner, grid, folder, arcs)
+               for key, (cell, netlist, corner, grid, arcs) in groups.items()}
     first = [job for jobs in planned.values() for job in jobs]
     say(f"characterisation: {len(first)} leakage and pilot runs, {workers} at once")
     run_jobs(first, workers, say)
 
     timing = []
-    for key, (cell, netlist, corner, grid) in groups.items():
-        runs = timing_runs(cell, netlist, corner, grid, folder, planned[key], say)
+    for key, (cell, netlist, corner, grid, arcs) in groups.items():
+        runs = timing_runs(cell, netlist, corner, grid, folder, planned[key], say, arcs)
         planned[key] += runs
         timing += runs
     say(f"characterisation: {len(timing)} timing runs, {workers} at once")
@@ -376,29 +521,41 @@ def run_cells(groups, folder, workers, say):
     return planned
 
 
-def collect(cell, corner, grid, jobs):
-    """Tables of one cell and corner from its finished runs."""
-    tables = Tables(cell, corner.name, grid)
+def collect(cell, corner, grid, jobs, arcs):
+    """Tables of each arc of one cell and corner from its finished runs, in the order of the arcs."""
     leakage_job = next(job for job in jobs if job.kind == "leakage")
     log = leakage_job.folder / "ngspice.log"
     try:
-        tables.leakage = read_leakage(log.read_text(errors="replace"), corner.vdd)
+        leakage = read_leakage(log.read_text(errors="replace"), corner.vdd, arcs)
     except (CharError, OSError) as error:
         raise CharError(f"run {leakage_job.folder}: {error}") from None
-    for job in (job for job in jobs if job.kind == "timing"):
-        try:
-            points = measure_run(job.folder / "waves.txt", grid, job.slew, corner.vdd, tables.leakage, job.settle)
-        except CharError as error:
-            raise CharError(f"run {job.folder}: {error}") from None
-        tables.cell_rise.append([point["rise"]["delay"] for point in points])
-        tables.cell_fall.append([point["fall"]["delay"] for point in points])
-        tables.rise_transition.append([point["rise"]["transition"] for point in points])
-        tables.fall_transition.append([point["fall"]["transition"] for point in points])
-        tables.rise_power.append([point["rise"]["energy"] for point in points])
-        tables.fall_power.append([point["fall"]["energy"] for point in points])
-        tables.rise_capacitance.append([point["rise"]["capacitance"] for point in points])
-        tables.fall_capacitance.append([point["fall"]["capacitance"] for point in points])
-    return tables
+    found = []
+    for arc in arcs:
+        runs = [job for job in jobs if job.kind == "timing" and job.drive.arc == arc]
+        if len(runs) != len(grid.slews):
+            raise CharError(f"{cell} {arc.input} to {arc.output} at {corner.name}: {len(runs)} timing runs "
+                            f"for {len(grid.slews)} input transitions")
+        held = runs[0].drive.held
+        tables = Tables(cell, corner.name, grid, leakage=leakage, arc=arc, held=held)
+        edges = {}
+        for edge, level in (("rise", 1), ("fall", 0)):
+            levels = dict(held) | {arc.input: level}
+            edges[edge] = leakage[when_of({other.input: levels[other.input] for other in arcs})]
+        for job in runs:
+            try:
+                points = measure_run(job.folder / "waves.txt", grid, job.slew, corner.vdd, edges, job.settle)
+            except CharError as error:
+                raise CharError(f"run {job.folder}: {error}") from None
+            tables.cell_rise.append([point["rise"]["delay"] for point in points])
+            tables.cell_fall.append([point["fall"]["delay"] for point in points])
+            tables.rise_transition.append([point["rise"]["transition"] for point in points])
+            tables.fall_transition.append([point["fall"]["transition"] for point in points])
+            tables.rise_power.append([point["rise"]["energy"] for point in points])
+            tables.fall_power.append([point["fall"]["energy"] for point in points])
+            tables.rise_capacitance.append([point["rise"]["capacitance"] for point in points])
+            tables.fall_capacitance.append([point["fall"]["capacitance"] for point in points])
+        found.append(tables)
+    return found
 
 
 def pin_capacitance(values):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from thadl.char import CharError
 from thadl import spice
-from thadl.char.characterise import collect, grid_of, pin_capacitance, run_cells
+from thadl.char.characterise import arcs_of, collect, grid_of, pin_capacitance, run_cells
 from thadl.circuits import CircuitError, load
 from thadl.corners import CornerError, corners
 from thadl.liberty import LibertyError, kit_library, number, parse, write_table
@@ -76,48 +76,52 @@ def templates(kit, grid):
     return lines
 
 
-def cell_group(circuit, tables, area):
-    grid = tables.grid
-    (output,), (pin,) = circuit.outputs, circuit.inputs
-    if pin != "A":
-        raise CharError(f"{circuit.cell}: the characteriser drives an input named A, not {pin}")
-    leakage = tables.leakage
-    capacitance = {edge: pin_capacitance(values)
-                   for edge, values in (("rise", tables.fastest_capacitance("rise")),
-                                        ("fall", tables.fastest_capacitance("fall")))}
+def cell_group(circuit, arcs, area):
+    """Liberty group of one cell from the tables of each of its arcs, in the circuit's order."""
+    expected = arcs_of(circuit)
+    if tuple(tables.arc for tables in arcs) != expected:
+        raise CharError(f"{circuit.cell}: tables of the arcs {[tuple(tables.arc) for tables in arcs]}, "
+                        f"but its circuit description has {[tuple(arc) for arc in expected]}")
+    grid = arcs[0].grid
+    leakage = arcs[0].leakage
     lines = [f"  cell ({circuit.cell}) {{",
              f"    area : {number(area)};",
              f'    cell_footprint : "{circuit.footprint}";',
              f"    cell_leakage_power : {number(statistics.fmean(leakage.values()))};"]
-    for when in (f"!{pin}", pin):
-        lines += ["    leakage_power () {", f"      value : {number(leakage[when])};",
+    for when, value in leakage.items():
+        lines += ["    leakage_power () {", f"      value : {number(value)};",
                   f'      when : "{when}";', "    }"]
-    lines += [f"    pin ({output}) {{", '      direction : "output";',
-              f'      function : "{circuit.function[output]}";',
-              f"      min_capacitance : {number(grid.loads[0])};",
-              f"      max_capacitance : {number(grid.loads[-1])};",
-              "      timing () {", f'        related_pin : "{pin}";',
-              "        timing_sense : positive_unate;", "        timing_type : combinational;"]
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += write_table(kind, DELAY_TEMPLATE, grid.slews, grid.loads, getattr(tables, kind), 8)
-    lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
-    for kind in ("rise_power", "fall_power"):
-        lines += write_table(kind, POWER_TEMPLATE, grid.slews, grid.loads, getattr(tables, kind), 8)
-    lines += ["      }", "    }",
-              f"    pin ({pin}) {{", '      direction : "input";',
-              f"      max_transition : {number(grid.slews[-1])};",
-              f"      capacitance : {number((capacitance['rise'][0] + capacitance['fall'][0]) / 2)};",
-              f"      rise_capacitance : {number(capacitance['rise'][0])};",
-              f"      fall_capacitance : {number(capacitance['fall'][0])};",
-              "    }", "  }"]
+    for tables in arcs:
+        output, pin = tables.arc.output, tables.arc.input
+        lines += [f"    pin ({output}) {{", '      direction : "output";',
+                  f'      function : "{circuit.function[output]}";',
+                  f"      min_capacitance : {number(grid.loads[0])};",
+                  f"      max_capacitance : {number(grid.loads[-1])};",
+                  "      timing () {", f'        related_pin : "{pin}";',
+                  "        timing_sense : positive_unate;", "        timing_type : combinational;"]
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += write_table(kind, DELAY_TEMPLATE, grid.slews, grid.loads, getattr(tables, kind), 8)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
+        for kind in ("rise_power", "fall_power"):
+            lines += write_table(kind, POWER_TEMPLATE, grid.slews, grid.loads, getattr(tables, kind), 8)
+        lines += ["      }", "    }"]
+    for tables in arcs:
+        capacitance = {edge: pin_capacitance(tables.fastest_capacitance(edge))[0] for edge in ("rise", "fall")}
+        lines += [f"    pin ({tables.arc.input}) {{", '      direction : "input";',
+                  f"      max_transition : {number(grid.slews[-1])};",
+                  f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
+                  f"      rise_capacitance : {number(capacitance['rise'])};",
+                  f"      fall_capacitance : {number(capacitance['fall'])};",
+                  "    }"]
+    lines.append("  }")
     return lines
 
 
 def render(corner_name, kit, grid, cells):
-    """Liberty text of one corner; cells is a list of (circuit, tables, area)."""
+    """Liberty text of one corner; cells is a list of (circuit, [tables of each arc], area)."""
     lines = header(kit, corner_name) + templates(kit, grid)
-    for circuit, tables, area in cells:
-        lines += cell_group(circuit, tables, area)
+    for circuit, arcs, area in cells:
+        lines += cell_group(circuit, arcs, area)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -185,6 +189,7 @@ def main(argv=None):
         try:
             settings = corners()
             circuits = [load(cell) for cell in args.cells]
+            arcs = {circuit.cell: arcs_of(circuit) for circuit in circuits}
             kits = {name: kit_library(name) for name in settings}
             grids = {name: grid_of(kits[name]) for name in settings}
             areas = {circuit.cell: cell_area(circuit.cell, args.lef) for circuit in circuits}
@@ -196,7 +201,7 @@ def main(argv=None):
                 if not netlist.is_file():
                     raise CharError(f"no extracted netlist {netlist}; run signoff extract first")
                 for name, corner in settings.items():
-                    groups[name, circuit.cell] = (circuit.cell, netlist, corner, grids[name])
+                    groups[name, circuit.cell] = (circuit.cell, netlist, corner, grids[name], arcs[circuit.cell])
             say(f"characterisation: {len(circuits)} cells at {len(settings)} corners")
             started = time.monotonic()
             planned = run_cells(groups, args.runs, args.jobs, say)
@@ -206,8 +211,8 @@ def main(argv=None):
             out = Path(args.out)
             out.mkdir(parents=True, exist_ok=True)
             for name, corner in settings.items():
-                cells = [(circuit, collect(circuit.cell, corner, grids[name], planned[name, circuit.cell]),
-                          areas[circuit.cell]) for circuit in circuits]
+                cells = [(circuit, collect(circuit.cell, corner, grids[name], planned[name, circuit.cell],
+                                           arcs[circuit.cell]), areas[circuit.cell]) for circuit in circuits]
                 path = out / f"thadl_{name}.lib"
                 text = render(name, kits[name], grids[name], cells)
                 faults = footprint_faults(parse(text), kits[name])

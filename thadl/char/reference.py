@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from thadl.char import CharError
-from thadl.char.characterise import REFERENCE_CELL, collect, grid_of, run_cells
+from thadl.char.characterise import KIT_BUFFER, REFERENCE_CELL, collect, grid_of, run_cells
 from thadl.corners import CornerError, corner
 from thadl.liberty import LibertyError, kit_library, table
 
@@ -67,9 +67,10 @@ def main(argv=None):
         setting = corner(CORNER)
         kit = kit_library(CORNER)
         grid = grid_of(kit)
-        jobs = run_cells({CORNER: (REFERENCE_CELL, args.netlist, setting, grid)}, args.runs, args.jobs,
+        jobs = run_cells({CORNER: (REFERENCE_CELL, args.netlist, setting, grid, KIT_BUFFER)}, args.runs, args.jobs,
                          lambda text: print(text, flush=True))[CORNER]
-        found = errors(collect(REFERENCE_CELL, setting, grid, jobs), kit.one("cell", REFERENCE_CELL))
+        (tables,) = collect(REFERENCE_CELL, setting, grid, jobs, KIT_BUFFER)
+        found = errors(tables, kit.one("cell", REFERENCE_CELL))
     except (CharError, CornerError, LibertyError) as error:
         print(f"reference: FAILED: {error}", file=sys.stderr)
         return 1

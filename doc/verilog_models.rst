@@ -38,7 +38,9 @@ Only one change of X can wait on the path at a time. Where a shortest high and l
 Measured pulses
 ---------------
 
-``python3 -m thadl.char.pulse CELL ...`` measures each cell on ``build/extracted/CELL.spice`` and writes ``build/char/pulses.toml``. A is driven by straight ramps of 0.0966 ns from 20 to 80 % of the supply, which is the kit's second index point, and X is loaded by 0.0234 pF. The width of a pulse is taken at 50 % of the supply. A pulse passes when X crosses 50 % of the supply, and the run fails unless X is back within 1 % of its rail at its end. The first run of each polarity, the longest pulse, ends 6 ns after A and measures the time that X takes to come back within 1 % of its rail after the second edge of A. Every later run of that polarity ends twice that time after A, rounded up to 0.5 ns (1 and 1.5 ns for thadl_tgdly4_1, 4 and 4.5 ns for thadl_hold_1 in this version), so each cell's runs last as long as its own output needs. Each polarity is found by a bisection of 12 steps between 0.004 and 4.1 ns, so to 1 ps, and the value is the shortest width that passed. The longest pulse of each polarity also gives the delay of its first edge. The two bisections run side by side, one ngspice process each, with the runs under ``build/char/pulses/CELL``.
+``python3 -m thadl.char.pulse CELL ...`` measures each cell on ``build/extracted/CELL.spice`` and writes ``build/char/pulses.toml``. A is driven by straight ramps of 0.0966 ns from 20 to 80 % of the supply, which is the kit's second index point, and X is loaded by 0.0234 pF. The width of a pulse is taken at 50 % of the supply. A pulse passes when X crosses 50 % of the supply, and the run fails unless X is back within 1 % of its rail at its end. The first run of each polarity, the longest pulse, ends 6 ns after A and measures the time that X takes to come back within 1 % of its rail after the second edge of A. Every later run of that polarity ends twice that time after A, rounded up to 0.5 ns (1 and 1.5 ns for thadl_tgdly4_1, 4 and 4.5 ns for thadl_hold_1 in this version), so each cell's runs last as long as its own output needs. Each polarity is found by a bisection of 12 steps between 0.004 and 4.1 ns, so to 1 ps, and the value is the shortest width that passed. The longest pulse of each polarity also gives the delay of its first edge. The two bisections run side by side, one ngspice process each, with the runs under ``build/char/pulses/CELL/OUTPUT``.
+
+Each output of a cell is measured on its own. In a cell of two lines the other line's input is held low and its output is loaded as the measured one. The file holds one table for each cell and output, named ``[CELL.OUTPUT]`` (``[thadl_tgdly4_1.X]``, ``[thadl_dlypair_1.X1]``), and each table names its input (``input = "A1"``) beside the widths, the delays, the corner, the netlist and the method.
 
 The values below come from ``python3 -m thadl.char.pulse thadl_tgdly4_1 thadl_hold_1`` on the cells as drawn in this version.
 

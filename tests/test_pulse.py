@@ -7,12 +7,14 @@ import pytest
 
 from thadl import spice
 from thadl.char import pulse
+from thadl.char.characterise import Arc, Drive
 from thadl.char.pulse import PulseError
 from thadl.corners import CornerError, corner
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = corner("typ_1p20V_25C")
 NETLIST = ".subckt thadl_fake A X VDD VSS\n.ends\n"
+PAIR_NETLIST = ".subckt thadl_dlypair_1 A1 A2 X1 X2 VDD VSS\n.ends\n"
 TITLE = re.compile(r"^pulse: (\S+), (high|low) pulse of ([\d.]+) ns")
 
 
@@ -25,6 +27,10 @@ def log(**changes):
 def fake_ngspice(monkeypatch, shortest, delays, settles=None):
     """Replace ngspice by a cell whose pulses pass from shortest[polarity] ns on, and whose X is
     back settles(polarity, width) ns after A's second edge (0.5 ns by default)."""
+    monkeypatch.setattr(pulse.spice, "run", fake_run(shortest, delays, settles))
+
+
+def fake_run(shortest, delays, settles=None):
     def run(deck, folder, files=None):
         text = Path(deck).read_text()
         _, polarity, width = TITLE.match(text).groups()
@@ -44,7 +50,7 @@ def fake_ngspice(monkeypatch, shortest, delays, settles=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "ngspice.log").write_text("".join(f"{name} = {word}\n" for name, word in lines.items()))
         return folder
-    monkeypatch.setattr(pulse.spice, "run", run)
+    return run
 
 
 @pytest.fixture
@@ -107,6 +113,22 @@ def test_deck_names_the_pulse_and_measures_a_delay_only_when_asked():
 def test_deck_with_other_ports_fails():
     with pytest.raises(PulseError, match="not A X VDD VSS"):
         pulse.deck("thadl_fake", TYPICAL, 0.25, "high", ["A", "Y", "VDD", "VSS"])
+
+
+def test_deck_of_a_pair_holds_the_other_input_and_loads_the_other_output():
+    drive = Drive(Arc("A2", "X2"), (("A1", 0),), ("X1",))
+    text = pulse.deck("thadl_dlypair_1", TYPICAL, 0.25, "high", ["A1", "A2", "X1", "X2", "VDD", "VSS"], line=drive)
+    print(text)
+    assert TITLE.match(text).groups() == ("thadl_dlypair_1", "high", "0.250000")
+    assert "from A2 to X2 with A1 low at typ_1p20V_25C" in text.splitlines()[0]
+    assert "Xcell side_a1 a side_x1 x vdd 0 thadl_dlypair_1" in text
+    assert "Vside_a1 side_a1 0 0" in text and "Cside_x1 side_x1 0 0.0234p" in text and "Cload x 0 0.0234p" in text
+
+
+def test_deck_of_one_line_on_a_pair_fails():
+    with pytest.raises(PulseError, match="has ports A1 A2 X1 X2 VDD VSS"):
+        pulse.deck("thadl_dlypair_1", TYPICAL, 0.25, "high", ["A1", "A2", "X1", "X2", "VDD", "VSS"],
+                   line=Drive(Arc("A1", "X1")))
 
 
 # reading a log
@@ -298,25 +320,85 @@ def test_unknown_corner_fails(tmp_path, netlist):
 
 
 def test_command_without_netlist_fails(tmp_path, capsys):
-    code = pulse.main(["thadl_fake", "--netlist", str(tmp_path / "{cell}.spice"),
+    code = pulse.main(["thadl_tgdly4_1", "--netlist", str(tmp_path / "{cell}.spice"),
                        "--runs", str(tmp_path / "runs"), "--output", str(tmp_path / "pulses.toml")])
     assert code == 1
     assert "FAILED: no netlist" in capsys.readouterr().err
     assert not (tmp_path / "pulses.toml").exists()
 
 
+def test_command_without_a_circuit_description_fails(tmp_path, netlist, capsys):
+    code = pulse.main(["thadl_fake", "--netlist", str(netlist), "--runs", str(tmp_path / "runs"),
+                       "--output", str(tmp_path / "pulses.toml")])
+    assert code == 1
+    assert "no circuit description for thadl_fake" in capsys.readouterr().err
+    assert not (tmp_path / "pulses.toml").exists()
+
+
+@pytest.mark.parametrize("first, second", [((0.272, 0.251), (0.262, 0.281)), ((0.262, 0.281), (0.272, 0.251))])
+def test_command_measures_each_line_of_a_pair_into_its_own_table(monkeypatch, tmp_path, first, second):
+    # the runs of line 2 are told apart by the arc in their deck's title
+    runs = {"A1": fake_run(dict(zip(("high", "low"), first)), {"high": 0.34, "low": 0.33}),
+            "A2": fake_run(dict(zip(("high", "low"), second)), {"high": 0.35, "low": 0.32})}
+
+    def run(deck, folder, files=None):
+        line = "A2" if " from A2 to X2 " in Path(deck).read_text().splitlines()[0] else "A1"
+        return runs[line](deck, folder, files)
+
+    monkeypatch.setattr(pulse.spice, "run", run)
+    (tmp_path / "thadl_dlypair_1.spice").write_text(PAIR_NETLIST)
+    output = tmp_path / "pulses.toml"
+    code = pulse.main(["thadl_dlypair_1", "--netlist", str(tmp_path / "{cell}.spice"),
+                       "--runs", str(tmp_path / "runs"), "--output", str(output)])
+    print(output.read_text())
+    assert code == 0
+    found = pulse.read(output, "thadl_dlypair_1", [Arc("A1", "X1"), Arc("A2", "X2")])
+    for name, pin, widths, delays in (("X1", "A1", first, (0.34, 0.33)), ("X2", "A2", second, (0.35, 0.32))):
+        assert found[name]["input"] == pin
+        assert (found[name]["high_ns"], found[name]["low_ns"]) == pytest.approx(widths)
+        assert (found[name]["rise_delay_ns"], found[name]["fall_delay_ns"]) == pytest.approx(delays)
+        assert len(list((tmp_path / "runs" / "thadl_dlypair_1" / name / "high").iterdir())) == 14
+    text = output.read_text()
+    assert "[thadl_dlypair_1.X1]" in text and "[thadl_dlypair_1.X2]" in text
+    assert "The other inputs are held low" in text
+
+
 # pulses file
 
 FOUND = {"high": 0.272, "low": 0.251, "rise_delay": 0.3368, "fall_delay": 0.3317}
+PAIR = [Arc("A1", "X1"), Arc("A2", "X2")]
+
+
+def pair_results(high_1=0.262, high_2=0.281):
+    return {"X1": dict(FOUND, input="A1", high=high_1), "X2": dict(FOUND, input="A2", high=high_2)}
+
+
+@pytest.mark.parametrize("high_1, high_2", [(0.262, 0.281), (0.281, 0.262)])
+def test_pulses_file_round_trip_of_one_table_an_output(tmp_path, high_1, high_2):
+    path = tmp_path / "pulses.toml"
+    results = {"thadl_a": {"X": dict(FOUND, input="A")}, "thadl_pair": pair_results(high_1, high_2)}
+    pulse.write(path, results, "typ_1p20V_25C", {"thadl_a": tmp_path / "a.spice", "thadl_pair": tmp_path / "p.spice"})
+    text = path.read_text()
+    print(text)
+    assert [line for line in text.splitlines() if line.startswith("[")] == [
+        "[thadl_a.X]", "[thadl_pair.X1]", "[thadl_pair.X2]"]
+    assert 'input = "A1"' in text and 'corner = "typ_1p20V_25C"' in text
+    assert pulse.read(path, "thadl_a") == {"X": {"input": "A", "high_ns": 0.272, "low_ns": 0.251,
+                                                 "rise_delay_ns": 0.3368, "fall_delay_ns": 0.3317}}
+    pair = pulse.read(path, "thadl_pair", PAIR)
+    assert list(pair) == ["X1", "X2"]
+    assert (pair["X1"]["input"], pair["X1"]["high_ns"], pair["X2"]["input"], pair["X2"]["high_ns"]) == (
+        "A1", high_1, "A2", high_2)
 
 
 def test_pulses_file_keeps_other_cells(tmp_path):
     path = tmp_path / "pulses.toml"
-    pulse.write(path, {"thadl_a": FOUND}, "typ_1p20V_25C", {"thadl_a": tmp_path / "a.spice"})
-    pulse.write(path, {"thadl_b": dict(FOUND, high=1.249)}, "typ_1p20V_25C", {"thadl_b": tmp_path / "b.spice"})
-    assert pulse.read(path, "thadl_a")["high_ns"] == 0.272
-    assert pulse.read(path, "thadl_b") == {"high_ns": 1.249, "low_ns": 0.251,
-                                           "rise_delay_ns": 0.3368, "fall_delay_ns": 0.3317}
+    pulse.write(path, {"thadl_a": {"X": dict(FOUND, input="A")}}, "typ_1p20V_25C", {"thadl_a": tmp_path / "a.spice"})
+    pulse.write(path, {"thadl_b": {"X": dict(FOUND, input="A", high=1.249)}}, "typ_1p20V_25C",
+                {"thadl_b": tmp_path / "b.spice"})
+    assert pulse.read(path, "thadl_a")["X"]["high_ns"] == 0.272
+    assert pulse.read(path, "thadl_b") == {"X": {"input": "A", "high_ns": 1.249, "low_ns": 0.251,
+                                                 "rise_delay_ns": 0.3368, "fall_delay_ns": 0.3317}}
 
 
 def test_missing_pulses_file_fails(tmp_path):
@@ -324,12 +406,19 @@ def test_missing_pulses_file_fails(tmp_path):
         pulse.read(tmp_path / "pulses.toml", "thadl_a")
 
 
+GOOD = "input = 'A'\nhigh_ns = 0.2\nlow_ns = 0.2\nrise_delay_ns = 0.3\nfall_delay_ns = 0.3\n"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("[thadl_a\nhigh_ns = 0.2\n", "cannot be read"),
-    ("[thadl_b]\nhigh_ns = 0.2\n", "no entry for thadl_a"),
-    ("[thadl_a]\nhigh_ns = 0.2\nlow_ns = 0.2\nrise_delay_ns = 0.3\n", "fall_delay_ns is None"),
-    ("[thadl_a]\nhigh_ns = 0.0\nlow_ns = 0.2\nrise_delay_ns = 0.3\nfall_delay_ns = 0.3\n", "high_ns is 0.0"),
-    ("[thadl_a]\nhigh_ns = '0.2'\nlow_ns = 0.2\nrise_delay_ns = 0.3\nfall_delay_ns = 0.3\n", "high_ns is '0.2'"),
+    ("[thadl_a.X\nhigh_ns = 0.2\n", "cannot be read"),
+    ("[thadl_b.X]\n" + GOOD, "no entry for thadl_a"),
+    ("[thadl_a]\nhigh_ns = 0.2\nlow_ns = 0.2\nrise_delay_ns = 0.3\nfall_delay_ns = 0.3\n",
+     "thadl_a.high_ns is 0.2, not a table of one output"),
+    ("[thadl_a.X]\n" + GOOD.replace("input = 'A'\n", ""), "thadl_a.X.input is None"),
+    ("[thadl_a.X]\n" + GOOD.replace("'A'", "''"), "thadl_a.X.input is ''"),
+    ("[thadl_a.X]\n" + GOOD.replace("fall_delay_ns = 0.3\n", ""), "thadl_a.X.fall_delay_ns is None"),
+    ("[thadl_a.X]\n" + GOOD.replace("high_ns = 0.2", "high_ns = 0.0"), "thadl_a.X.high_ns is 0.0"),
+    ("[thadl_a.X]\n" + GOOD.replace("high_ns = 0.2", "high_ns = '0.2'"), "thadl_a.X.high_ns is '0.2'"),
 ])
 def test_garbled_pulses_file_fails(tmp_path, text, message):
     path = tmp_path / "pulses.toml"
@@ -338,12 +427,40 @@ def test_garbled_pulses_file_fails(tmp_path, text, message):
         pulse.read(path, "thadl_a")
 
 
+@pytest.mark.parametrize("results", [
+    {"X1": dict(FOUND, input="A1")},
+    {"X1": dict(FOUND, input="A1"), "X2": dict(FOUND, input="A1")},
+    {"X1": dict(FOUND, input="A1"), "X2": dict(FOUND, input="A2"), "X3": dict(FOUND, input="A3")},
+])
+def test_pulses_file_without_exactly_the_arcs_fails(tmp_path, results):
+    path = tmp_path / "pulses.toml"
+    pulse.write(path, {"thadl_pair": results}, "typ_1p20V_25C", {"thadl_pair": tmp_path / "p.spice"})
+    with pytest.raises(PulseError, match="thadl_pair has the arcs"):
+        pulse.read(path, "thadl_pair", PAIR)
+
+
 def test_garbled_pulses_file_is_not_overwritten(tmp_path):
     path = tmp_path / "pulses.toml"
     path.write_text("[thadl_a\n")
     with pytest.raises(PulseError, match="not overwritten"):
-        pulse.write(path, {"thadl_b": FOUND}, "typ_1p20V_25C", {"thadl_b": tmp_path / "b.spice"})
+        pulse.write(path, {"thadl_b": {"X": dict(FOUND, input="A")}}, "typ_1p20V_25C", {"thadl_b": tmp_path / "b.spice"})
     assert path.read_text() == "[thadl_a\n"
+
+
+def test_other_cell_in_the_former_format_is_not_overwritten(tmp_path):
+    path = tmp_path / "pulses.toml"
+    former = "[thadl_a]\nhigh_ns = 0.2\nlow_ns = 0.2\nrise_delay_ns = 0.3\nfall_delay_ns = 0.3\n"
+    path.write_text(former)
+    with pytest.raises(PulseError, match="not a table of one output, so the file is not overwritten"):
+        pulse.write(path, {"thadl_b": {"X": dict(FOUND, input="A")}}, "typ_1p20V_25C", {"thadl_b": tmp_path / "b.spice"})
+    assert path.read_text() == former
+
+
+def test_cell_in_the_former_format_is_replaced_by_its_new_tables(tmp_path):
+    path = tmp_path / "pulses.toml"
+    path.write_text("[thadl_a]\nhigh_ns = 0.2\nlow_ns = 0.2\nrise_delay_ns = 0.3\nfall_delay_ns = 0.3\n")
+    pulse.write(path, {"thadl_a": {"X": dict(FOUND, input="A")}}, "typ_1p20V_25C", {"thadl_a": tmp_path / "a.spice"})
+    assert pulse.read(path, "thadl_a", [Arc("A", "X")])["X"]["high_ns"] == 0.272
 
 
 # one pulse each way through ngspice

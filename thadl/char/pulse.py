@@ -11,6 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from thadl import spice
+from thadl.char import CharError
+from thadl.char.characterise import KIT_BUFFER, Drive, arcs_of, drives_of
+from thadl.circuits import CircuitError, load
 from thadl.corners import Corner, CornerError, corner as corner_named
 from thadl.stage import stage
 
@@ -48,15 +51,17 @@ SETTLING = ("a_back_s", "x_back_s")
 KEYS = ("high_ns", "low_ns", "rise_delay_ns", "fall_delay_ns")
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
-METHOD = (f"A is driven by straight ramps of {SLEW_NS} ns from 20 to 80 % of vdd, and the width is taken "
-          f"at 50 % of vdd. X is loaded by {LOAD_PF} pF. A pulse reaches X when X crosses 50 % of vdd and "
-          f"is back within {SETTLED * 100:g} % of its rail at the end of the run. The first run, the longest "
-          f"pulse, ends {SETTLE_NS:g} ns after A and gives the time that X takes to return after A's second "
-          f"edge, and every later run ends {WINDOW_MARGIN:g} times that after A. Bisection in {STEPS} steps "
-          f"from {SHORTEST_NS} to {LONGEST_NS} ns, so to "
+METHOD = (f"The input is driven by straight ramps of {SLEW_NS} ns from 20 to 80 % of vdd, and the width is "
+          f"taken at 50 % of vdd. The output is loaded by {LOAD_PF} pF. A pulse reaches the output when the "
+          f"output crosses 50 % of vdd and is back within {SETTLED * 100:g} % of its rail at the end of the run. "
+          f"The first run, the longest pulse, ends {SETTLE_NS:g} ns after the input and gives the time that the "
+          f"output takes to return after the input's second edge, and every later run ends {WINDOW_MARGIN:g} "
+          f"times that after the input. Bisection in {STEPS} steps from {SHORTEST_NS} to {LONGEST_NS} ns, so to "
           f"{(LONGEST_NS - SHORTEST_NS) / 2 ** STEPS * 1000:.0f} ps, with {STEP_PS} ps time steps. "
-          f"The value is the shortest width that passed. The delays, from A to X at 50 % of vdd, come "
+          f"The value is the shortest width that passed. The delays, from input to output at 50 % of vdd, come "
           f"from the first edge of the longest pulses.")
+SIDE_METHOD = " The other inputs are held low, and the other outputs are loaded alike."
+BUFFER = Drive(KIT_BUFFER[0])
 
 
 class PulseError(Exception):
@@ -105,12 +110,15 @@ def window_of(settle):
     return min(SETTLE_NS, math.ceil(settle * WINDOW_MARGIN / WINDOW_GRAIN_NS - 1e-9) * WINDOW_GRAIN_NS)
 
 
-def deck(cell, setting, width, polarity, ports, delay=False, settle=SETTLE_NS):
+def deck(cell, setting, width, polarity, ports, delay=False, settle=SETTLE_NS, line=BUFFER):
+    """One pulse on the input of a line, with the other lines' inputs held at their levels."""
     vdd = setting.vdd
     middle = vdd / 2
-    nets = {"A": "a", "X": "x", "VDD": "vdd", "VSS": "0"}
+    nets = {line.arc.input: "a", line.arc.output: "x", "VDD": "vdd", "VSS": "0"}
+    nets |= {pin: f"side_{pin.lower()}" for pin, _ in line.held}
+    nets |= {pin: f"side_{pin.lower()}" for pin in line.idle}
     if sorted(ports) != sorted(nets):
-        raise PulseError(f"{cell} has ports {' '.join(ports)}, not A X VDD VSS")
+        raise PulseError(f"{cell} has ports {' '.join(ports)}, not {' '.join(nets)}")
     points = drive(width, polarity, vdd)
     stop = stop_ns(points, width, settle)
     last = stop - STEP_PS / 1000
@@ -119,7 +127,8 @@ def deck(cell, setting, width, polarity, ports, delay=False, settle=SETTLE_NS):
     extreme = "max" if polarity == "high" else "min"
     back = SETTLED * vdd if polarity == "high" else (1 - SETTLED) * vdd
     timed = (DELAY,) + SETTLING if delay else ()
-    lines = [f"pulse: {cell}, {polarity} pulse of {width:.6f} ns at {setting.name}",
+    arc = f" from {line}" if str(line) else ""
+    lines = [f"pulse: {cell}, {polarity} pulse of {width:.6f} ns{arc} at {setting.name}",
              *setting.header(),
              ".include cell.spice",
              "",
@@ -127,6 +136,8 @@ def deck(cell, setting, width, polarity, ports, delay=False, settle=SETTLE_NS):
              f"Va a 0 pwl({points})",
              f"Xcell {' '.join(nets[port] for port in ports)} {cell}",
              f"Cload x 0 {LOAD_PF:g}p",
+             *(f"V{nets[pin]} {nets[pin]} 0 {level * vdd:g}" for pin, level in line.held),
+             *(f"C{nets[pin]} {nets[pin]} 0 {LOAD_PF:g}p" for pin in line.idle),
              "",
              f".tran {STEP_PS}p {stop:.6f}n",
              "",
@@ -223,9 +234,10 @@ def setting_of(corner):
     return corner if isinstance(corner, Corner) else corner_named(corner)
 
 
-def shortest_pulses(cell, corner, netlist, folder):
-    """{"high": ns, "low": ns, "rise_delay": ns, "fall_delay": ns}: the shortest pulses on A that reach X,
-    one bisection for each polarity, run side by side, and the delays of the longest pulses' first edges."""
+def shortest_pulses(cell, corner, netlist, folder, line=BUFFER):
+    """{"high": ns, "low": ns, "rise_delay": ns, "fall_delay": ns}: the shortest pulses on the line's input that
+    reach its output, one bisection for each polarity, run side by side, and the delays of the longest pulses'
+    first edges."""
     setting = setting_of(corner)
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -235,19 +247,21 @@ def shortest_pulses(cell, corner, netlist, folder):
     folder = Path(folder)
     count = STEPS + 2
     stop = threading.Event()
+    who = f"{cell} {line.arc.output}" if str(line) else cell
 
     def measure(polarity):
         runs, delays, windows = [], [], [SETTLE_NS]
 
         def trial(width):
             if stop.is_set():
-                raise PulseError(f"{cell} {polarity}: stopped, since the other bisection failed")
+                raise PulseError(f"{who} {polarity}: stopped, since the other bisection failed")
             timed = not runs
             run = folder / polarity / f"{len(runs) + 1:02d}"
             runs.append(run)
             deck_path = folder / "decks" / f"{polarity}_{len(runs):02d}.sp"
             deck_path.parent.mkdir(parents=True, exist_ok=True)
-            deck_path.write_text(deck(cell, setting, width, polarity, ports, delay=timed, settle=windows[-1]))
+            deck_path.write_text(deck(cell, setting, width, polarity, ports, delay=timed, settle=windows[-1],
+                                      line=line))
             try:
                 spice.run(deck_path, run, {"cell.spice": text})
             except spice.SpiceError as error:
@@ -261,9 +275,9 @@ def shortest_pulses(cell, corner, netlist, folder):
                     windows.append(window_of(settle))
                 except PulseError as error:
                     raise PulseError(f"{shown(run)}: {error}") from None
-                say(f"  {cell} {polarity:4}: X is back {settle:.3f} ns after A, so later runs end "
+                say(f"  {who} {polarity:4}: X is back {settle:.3f} ns after A, so later runs end "
                     f"{windows[-1]:g} ns after A")
-            say(f"  {cell} {polarity:4} {len(runs):2d}/{count}: {width:.3f} ns "
+            say(f"  {who} {polarity:4} {len(runs):2d}/{count}: {width:.3f} ns "
                 f"{'reaches X' if passed else 'is swallowed'} (X to {values['x_extreme_v']:.3f} V), {shown(run)}")
             return passed, shown(run)
 
@@ -273,7 +287,7 @@ def shortest_pulses(cell, corner, netlist, folder):
             stop.set()
             raise
 
-    say(f"{cell}: {count} runs a polarity at {setting.name}, {RUNS} at a time, in {shown(folder)}")
+    say(f"{who}: {count} runs a polarity at {setting.name}, {RUNS} at a time, in {shown(folder)}")
     with ThreadPoolExecutor(RUNS) as pool:
         futures = {polarity: pool.submit(measure, polarity) for polarity in POLARITIES}
         errors = [error for error in (future.exception() for future in futures.values()) if error]
@@ -281,35 +295,59 @@ def shortest_pulses(cell, corner, netlist, folder):
         raise next((error for error in errors if "stopped, since" not in str(error)), errors[0])
     (high, rise), (low, fall) = (futures[polarity].result() for polarity in POLARITIES)
     found = {"high": high, "low": low, "rise_delay": round(rise, 6), "fall_delay": round(fall, 6)}
-    say(f"{cell}: shortest high pulse {high:.3f} ns, low pulse {low:.3f} ns, "
+    say(f"{who}: shortest high pulse {high:.3f} ns, low pulse {low:.3f} ns, "
         f"delays {found['rise_delay']:.4f} ns rising and {found['fall_delay']:.4f} ns falling")
     return found
 
 
 # pulses file
 
-def read(path, cell):
-    """{key: ns} of one cell from a pulses file, for each of KEYS."""
-    path = Path(path)
-    if not path.is_file():
-        raise PulseError(f"no pulses file {path}; run python3 -m thadl.char.pulse {cell}")
-    try:
-        entries = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PulseError(f"{path} cannot be read: {error}") from None
-    if not isinstance(entries.get(cell), dict):
-        raise PulseError(f"{path} has no entry for {cell}")
-    found = {}
+def entry_of(path, cell, output, entry):
+    """{"input": pin, key: ns} of one output's table, for each of KEYS."""
+    where = f"{cell}.{output}"
+    if not isinstance(entry, dict):
+        raise PulseError(f"{path}: {where} is {entry!r}, not a table of one output")
+    pin = entry.get("input")
+    if not isinstance(pin, str) or not pin:
+        raise PulseError(f"{path}: {where}.input is {pin!r}, not an input pin")
+    found = {"input": pin}
     for key in KEYS:
-        number = entries[cell].get(key)
+        number = entry.get(key)
         if isinstance(number, bool) or not isinstance(number, (int, float)) or not 0 < number < math.inf:
-            raise PulseError(f"{path}: {cell}.{key} is {number!r}, not a time in ns")
+            raise PulseError(f"{path}: {where}.{key} is {number!r}, not a time in ns")
         found[key] = float(number)
     return found
 
 
-def write(path, results, corner, netlists):
-    """Add or replace the cells of results in a pulses file, keeping the other cells."""
+def read_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PulseError(f"no pulses file {path}; run python3 -m thadl.char.pulse")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PulseError(f"{path} cannot be read: {error}") from None
+
+
+def read(path, cell, arcs=None):
+    """{output: {"input": pin, key: ns}} of one cell from a pulses file, one table an output ([cell.X]).
+    With arcs, the file must hold exactly those outputs, each with its own input."""
+    entries = read_file(path)
+    if not isinstance(entries.get(cell), dict) or not entries[cell]:
+        raise PulseError(f"{path} has no entry for {cell}")
+    found = {output: entry_of(path, cell, output, entry) for output, entry in entries[cell].items()}
+    if arcs is not None:
+        expected = {arc.output: arc.input for arc in arcs}
+        written = {output: entry["input"] for output, entry in found.items()}
+        if written != expected:
+            raise PulseError(f"{path}: {cell} has the arcs {written}, not {expected}")
+        found = {arc.output: found[arc.output] for arc in arcs}
+    return found
+
+
+def write(path, results, corner, netlists, methods=None):
+    """Add or replace the cells of results ({cell: {output: found}}, each found with its "input") in a pulses
+    file, keeping the other cells; methods gives each cell's text of how it was measured (METHOD by default)."""
     path = Path(path)
     entries = {}
     if path.is_file():
@@ -317,14 +355,27 @@ def write(path, results, corner, netlists):
             entries = tomllib.loads(path.read_text())
         except tomllib.TOMLDecodeError as error:
             raise PulseError(f"{path} cannot be read, so it is not overwritten: {error}") from None
-    for cell, found in results.items():
-        entries[cell] = {"high_ns": found["high"], "low_ns": found["low"],
-                         "rise_delay_ns": found["rise_delay"], "fall_delay_ns": found["fall_delay"],
-                         "corner": corner, "netlist": str(shown(netlists[cell])), "measured": METHOD}
-    lines = ["# Shortest pulses on A that reach X, written by python3 -m thadl.char.pulse"]
-    for cell, entry in entries.items():
-        lines += ["", f"[{cell}]"]
-        lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+        for cell, outputs in entries.items():
+            if cell in results:
+                continue
+            try:
+                if not isinstance(outputs, dict):
+                    raise PulseError(f"{path}: {cell} is not a table")
+                for output, entry in outputs.items():
+                    entry_of(path, cell, output, entry)
+            except PulseError as error:
+                raise PulseError(f"{error}, so the file is not overwritten") from None
+    for cell, outputs in results.items():
+        entries[cell] = {output: {"input": found["input"], "high_ns": found["high"], "low_ns": found["low"],
+                                  "rise_delay_ns": found["rise_delay"], "fall_delay_ns": found["fall_delay"],
+                                  "corner": corner, "netlist": str(shown(netlists[cell])),
+                                  "measured": (methods or {}).get(cell, METHOD)}
+                         for output, found in outputs.items()}
+    lines = ["# Shortest pulses on each input that reach its output, written by python3 -m thadl.char.pulse"]
+    for cell, outputs in entries.items():
+        for output, entry in outputs.items():
+            lines += ["", f"[{cell}.{output}]"]
+            lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -338,15 +389,23 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(RUNS_FOLDER), help="folder of the ngspice runs")
     parser.add_argument("--output", default=str(OUTPUT))
     args = parser.parse_args(argv)
-    results, netlists = {}, {}
+    results, netlists, methods = {}, {}, {}
     with stage("pulse measurement"):
         try:
             setting = setting_of(args.corner)
             for cell in args.cells:
+                arcs = arcs_of(load(cell))
+                drives = drives_of(arcs)
                 netlists[cell] = Path(args.netlist.format(cell=cell))
-                results[cell] = shortest_pulses(cell, setting, netlists[cell], Path(args.runs) / cell)
-            path = write(args.output, results, setting.name, netlists)
-        except (PulseError, CornerError, spice.SpiceError) as error:
+                methods[cell] = METHOD + (SIDE_METHOD if len(arcs) > 1 else "")
+                results[cell] = {}
+                for arc in arcs:
+                    # hold every other input low, as the first drive does
+                    found = shortest_pulses(cell, setting, netlists[cell], Path(args.runs) / cell / arc.output,
+                                            drives[arc][0])
+                    results[cell][arc.output] = {"input": arc.input, **found}
+            path = write(args.output, results, setting.name, netlists, methods)
+        except (PulseError, CharError, CircuitError, CornerError, spice.SpiceError) as error:
             print(f"pulse: FAILED: {error}", file=sys.stderr)
             return 1
     say(f"wrote {shown(path)}")

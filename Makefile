@@ -21,8 +21,7 @@ library: $(INSTALLED)
 	$(PYTHON) -m thadl.stage "Verilog models" -- $(PYTHON) -m thadl.views.verilog $(CELLS)
 	$(PYTHON) -m thadl.block.hold_repair --lef build/views/lef --lib build/lib/thadl_typ_1p20V_25C.lib
 	$(PYTHON) -m thadl.stage "delay_cells bench" -- signoff sim signoff/thadl.toml delay_cells --out build/bench -j $(JOBS)
-	$(PYTHON) -m thadl.stage "dlypair_skew bench" -- signoff sim signoff/thadl.toml dlypair_skew --out build/bench_skew \
-		--samples 10 -j $(JOBS)
+	$(PYTHON) -m thadl.stage "dlypair_skew bench" -- signoff sim signoff/thadl.toml dlypair_skew --out build/bench_skew -j $(JOBS)
 	$(PYTHON) -m thadl.stage "datasheets" -- $(PYTHON) -m thadl.views.datasheet $(CELLS) --lib build/lib \
 		--lef build/views/lef --bench build/bench/spec/values.csv --pulses build/char/pulses.toml \
 		--hold-repair build/hold_repair/results.toml --out build/doc/cells

@@ -27,7 +27,8 @@ Cload2 x2 0 23.4f
 Vdd vdd 0 {vdd}
 Va a 0 PWL(0 0 {t_rise} 0 {t_rise + ramp} {vdd} {t_fall} {vdd} {t_fall + ramp} 0)
 
-* Steps of 2 ps keep each skew within 0.01 ps of a run with 0.25 ps steps.
+* Steps of 2 ps keep each skew within 0.02 ps, and each delay within 0.1 ps, of a run with 0.25 ps
+* steps (mismatch seeds 1 to 5 at typ_1p20V_25C, and slow_1p08V_125C without mismatch).
 .tran 2p {t_stop}
 
 * Each line's delay is taken from A at 50 % of the supply to its X at 50 %, for each edge of A,

@@ -10,8 +10,8 @@ from thadl import spice
 from thadl.bench import BenchError, subckt_ports
 from thadl.bench import dlypair_skew as skew
 from thadl.circuits import load
-from thadl.corners import corner
-from thadl.liberty import parse
+from thadl.corners import corner, corners
+from thadl.liberty import parse, read
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dlypair_skew.sp"
@@ -19,6 +19,7 @@ CELL = "thadl_dlypair_1"
 LIMITS = tomllib.loads((ROOT / "signoff" / "thadl.limits.toml").read_text())["spec"]
 CONFIG = tomllib.loads((ROOT / "signoff" / "thadl.toml").read_text())
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+BUILT = ROOT / "build" / "bench_skew" / "spec" / "dlypair_skew"
 TYPICAL = "typ_1p20V_25C"
 
 
@@ -320,6 +321,22 @@ def test_arcs_too_close_to_tell_the_edges_apart_fail(gap, inside):
     faults = skew.liberty_faults(arcs, arcs)
     print(faults)
     assert (faults == []) is inside
+
+
+# The runs of make library: each line's delay at each corner, as the post script printed it, lies
+# on its own arc of the Liberty that the same build characterised.
+
+@pytest.mark.parametrize("name", list(corners()))
+def test_delays_of_make_library_lie_on_their_own_arcs(name):
+    report = BUILT / name / "post.log"
+    library = ROOT / "build" / "lib" / f"thadl_{name}.lib"
+    for path in (report, library):
+        assert path.is_file(), f"no {path}; run make library first"
+    found = skew.read_report(report.read_text(), str(report))
+    delays = {(line, edge): found[skew.delay_name(line, edge)] for line in skew.LINES for edge in skew.EDGES}
+    arcs = skew.arc_delays(read(library), CELL)
+    print(name, delays, arcs)
+    assert skew.liberty_faults(delays, arcs) == []
 
 
 # a small case of its own: a heavier X2 must make line 2 the slower one on both edges

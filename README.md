@@ -37,7 +37,7 @@ make check      # builds the library and the proving block, then runs the unit t
 5. `python3 -m thadl.char.pulse` measures the shortest pulse that each cell passes.
 6. `python3 -m thadl.views.verilog` writes the timed Verilog models.
 7. `python3 -m thadl.block.hold_repair` runs OpenROAD's hold repair with the library loaded.
-8. `signoff sim` runs the delay_cells testbench, and `python3 -m thadl.views.datasheet` writes the datasheets.
+8. `signoff sim` runs the delay_cells and dlypair_skew testbenches, and `python3 -m thadl.views.datasheet` writes the datasheets.
 
 `make block` places and routes the proving block (`block/README.md`) from the views that `make library` wrote, and counts its thadl cells in the final database. `make check` runs it before the sign-off, whose routed check judges the block.
 
@@ -108,6 +108,29 @@ The delay_cells testbench holds both cells to sg13g2_dlygate4sd3_1 on the extrac
 | tgdly4_1_rise_fall | at most 1.15 | 1.015 | 1.039 |
 
 To run the testbench alone while you work on a cell, use `signoff sim signoff/thadl.toml delay_cells --corner typ_1p20V_25C`.
+
+### Matched pair
+
+`benches/dlypair_skew.sp` drives both lines of thadl_dlypair_1 from one ramp of 96.6 ps (20 to 80 %) on A1 and A2 and loads X1 and X2 with 23.4 fF each. The load is a capacitor and not a second pair, so that a mismatch sample moves the pair under test alone, and the ramp and load are a point of the Liberty tables. After each edge of A the deck waits for the windows of thadl_tgdly4_1 (10.5 and 5.5 ns), and a run whose X is still 1 % away from its rail when A falls or at the end is void. The deck writes each line's delay for both edges, from A at 50 % of the supply to X at 50 %, to `dlypair_skew.values` in its run folder. A measure that finds nothing voids the run. signoff then runs the post script `benches/dlypair_skew.py`, which fails on a missing or garbled value and prints these figures:
+
+| figure | meaning |
+|---|---|
+| skew_ps | the larger over both edges of abs(t(X1) - t(X2)), rounded up to 0.001 ps |
+| rise_skew_ps, fall_skew_ps | t(X1) - t(X2) on the rising and on the falling edge of A |
+| line1_rise_delay_ps, line1_fall_delay_ps, line2_rise_delay_ps, line2_fall_delay_ps | each line's delay on each edge |
+
+The row dlypair_skew holds skew_ps to at most 2 ps at both corners, and dlypair_random_skew reports 3 sigma about the mean of skew_ps over 10 mismatch samples at typ_1p20V_25C. `signoff sim` runs each row's own samples, so `make library` runs the bench once with its 10 samples, and `make views` copies the values to `cells/bench/dlypair_skew.csv`. On the layout of this version that run printed:
+
+| figure | typ_1p20V_25C | slow_1p08V_125C | typ_1p20V_25C, 10 samples |
+|---|---|---|---|
+| skew_ps | 0 | 0 | 3.31 to 13.71, 3 sigma about the mean -1.72 to 15.49 |
+| rise_skew_ps | 0 | 0 | -8.19 to 13.71, sigma 7.0 |
+| fall_skew_ps | 0 | 0 | -6.82 to 4.68, sigma 4.25 |
+| line delays, rise / fall | 336.566 / 331.556 ps | 554.159 / 533.422 ps | |
+
+Both lines are extracted with the same devices and parasitics, so their nominal skew is exactly zero, and only mismatch moves it.
+
+`tests/test_dlypair_skew.py` holds the delays that this run printed to the arcs A1 to X1 and A2 to X2 of the Liberty that the same build characterised, at the same ramp and load, within 1 ps. A line's rise and fall arcs must lie more than 2 ps apart, so that a swapped edge fails (the delays above differ by 5.0 ps at typ_1p20V_25C and 20.7 ps at slow_1p08V_125C). Arcs of two equal lines cannot reveal a swapped line, so the test also checks the deck's wiring against the port order of the extracted netlist, and runs one case of its own with 23.4 fF more on X2, where line 2 must be the slower on both edges.
 
 ### Rings under supply ripple
 

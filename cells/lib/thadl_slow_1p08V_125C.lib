@@ -48,6 +48,225 @@ library (thadl_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  cell (thadl_dlypair_1) {
+    area : 39.9168;
+    cell_footprint : "thadl_tgpair";
+    cell_leakage_power : 1310.27;
+    leakage_power () {
+      value : 1021.34;
+      when : "!A1&!A2";
+    }
+    leakage_power () {
+      value : 1310.27;
+      when : "!A1&A2";
+    }
+    leakage_power () {
+      value : 1310.27;
+      when : "A1&!A2";
+    }
+    leakage_power () {
+      value : 1599.2;
+      when : "A1&A2";
+    }
+    pin (X1) {
+      direction : "output";
+      function : "A1";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.364817, 0.522969, 0.600617, 0.718835, 0.90882, 1.22108, 1.73956", \
+            "0.396209, 0.554352, 0.631998, 0.750216, 0.940205, 1.25246, 1.77095", \
+            "0.426979, 0.585098, 0.662734, 0.780948, 0.970939, 1.28321, 1.8017", \
+            "0.48589, 0.64395, 0.721564, 0.839769, 1.02977, 1.34205, 1.86057", \
+            "0.593704, 0.751739, 0.829328, 0.947512, 1.13751, 1.44982, 1.96836", \
+            "0.771042, 0.935404, 1.01416, 1.13302, 1.32311, 1.63533, 2.15382", \
+            "1.04642, 1.22434, 1.30655, 1.4281, 1.61968, 1.93226, 2.45049" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0833861, 0.217606, 0.306236, 0.456417, 0.715201, 1.15507, 1.89444", \
+            "0.0833704, 0.217626, 0.306274, 0.456442, 0.715211, 1.15507, 1.89444", \
+            "0.0833628, 0.217647, 0.306289, 0.456439, 0.715212, 1.15507, 1.89444", \
+            "0.0833763, 0.21769, 0.30631, 0.456478, 0.715226, 1.15507, 1.89444", \
+            "0.0843297, 0.218018, 0.306516, 0.456575, 0.715263, 1.15508, 1.89444", \
+            "0.0924726, 0.224719, 0.311711, 0.459801, 0.716746, 1.15547, 1.89448", \
+            "0.108985, 0.241556, 0.326679, 0.471508, 0.724357, 1.15929, 1.89592" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.351833, 0.507894, 0.580644, 0.687533, 0.853736, 1.12147, 1.56299", \
+            "0.377584, 0.533628, 0.606377, 0.71327, 0.879477, 1.14721, 1.58874", \
+            "0.398866, 0.554895, 0.627646, 0.734545, 0.900759, 1.1685, 1.61004", \
+            "0.435955, 0.591928, 0.664678, 0.771588, 0.937822, 1.20559, 1.64714", \
+            "0.495686, 0.652727, 0.725588, 0.83258, 0.998865, 1.26666, 1.70823", \
+            "0.576563, 0.738749, 0.813115, 0.92144, 1.08866, 1.35668, 1.79817", \
+            "0.671521, 0.843016, 0.92015, 1.03106, 1.20019, 1.46931, 1.91129" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0906891, 0.20743, 0.278686, 0.396526, 0.598328, 0.943756, 1.52952", \
+            "0.0907015, 0.207447, 0.278723, 0.396543, 0.598331, 0.943758, 1.52952", \
+            "0.0906909, 0.207482, 0.278737, 0.396564, 0.598336, 0.94376, 1.52952", \
+            "0.0907518, 0.207571, 0.278794, 0.396585, 0.598353, 0.943763, 1.52952", \
+            "0.0932213, 0.208817, 0.279607, 0.397079, 0.598587, 0.94385, 1.52954", \
+            "0.0994467, 0.215791, 0.286114, 0.402442, 0.6021, 0.94557, 1.53", \
+            "0.111902, 0.229002, 0.298672, 0.413375, 0.610602, 0.951267, 1.53315" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00470262, 0.0046849, 0.00473199, 0.00478363, 0.00483012, 0.00486599, 0.00488776", \
+            "0.00463854, 0.00461922, 0.00466559, 0.00471691, 0.00476374, 0.00480019, 0.00482261", \
+            "0.0046383, 0.00461536, 0.00465966, 0.00471024, 0.00475768, 0.00479534, 0.00481911", \
+            "0.00467124, 0.00463756, 0.00467742, 0.00472591, 0.00477413, 0.00481455, 0.00484164", \
+            "0.00480029, 0.00473062, 0.00476147, 0.00480461, 0.00485275, 0.004897, 0.00492979", \
+            "0.00516722, 0.00500774, 0.00502312, 0.00505438, 0.00509704, 0.00514226, 0.00518072", \
+            "0.00604301, 0.00571448, 0.00570148, 0.00570894, 0.00573516, 0.00577291, 0.00581229" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0073414, 0.00726664, 0.00731521, 0.00736337, 0.00740304, 0.00743176, 0.00745108", \
+            "0.00730376, 0.00722577, 0.00727385, 0.00732201, 0.00736243, 0.00739199, 0.00741226", \
+            "0.00730713, 0.00722288, 0.00726972, 0.0073184, 0.00735997, 0.00739096, 0.00741263", \
+            "0.00734141, 0.00724083, 0.0072845, 0.00733352, 0.00737781, 0.00741189, 0.00743655", \
+            "0.00747554, 0.00732978, 0.0073656, 0.00741231, 0.00745875, 0.00749732, 0.00752674", \
+            "0.00783069, 0.00759993, 0.00762137, 0.00765954, 0.00770494, 0.00774747, 0.00778242", \
+            "0.00868354, 0.00829748, 0.00829133, 0.00830883, 0.0083434, 0.00838417, 0.00842221" \
+          );
+        }
+      }
+    }
+    pin (X2) {
+      direction : "output";
+      function : "A2";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.364817, 0.522969, 0.600617, 0.718835, 0.90882, 1.22108, 1.73956", \
+            "0.396209, 0.554352, 0.631998, 0.750216, 0.940205, 1.25246, 1.77095", \
+            "0.426979, 0.585098, 0.662734, 0.780948, 0.970939, 1.28321, 1.8017", \
+            "0.48589, 0.64395, 0.721564, 0.839769, 1.02977, 1.34205, 1.86057", \
+            "0.593704, 0.751739, 0.829328, 0.947512, 1.13751, 1.44982, 1.96836", \
+            "0.771042, 0.935404, 1.01416, 1.13302, 1.32311, 1.63533, 2.15382", \
+            "1.04642, 1.22434, 1.30655, 1.4281, 1.61968, 1.93226, 2.45049" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0833861, 0.217606, 0.306236, 0.456417, 0.715201, 1.15507, 1.89444", \
+            "0.0833704, 0.217626, 0.306274, 0.456442, 0.715211, 1.15507, 1.89444", \
+            "0.0833628, 0.217647, 0.306289, 0.456439, 0.715212, 1.15507, 1.89444", \
+            "0.0833763, 0.21769, 0.30631, 0.456478, 0.715226, 1.15507, 1.89444", \
+            "0.0843297, 0.218018, 0.306516, 0.456575, 0.715263, 1.15508, 1.89444", \
+            "0.0924726, 0.224719, 0.311711, 0.459801, 0.716746, 1.15547, 1.89448", \
+            "0.108985, 0.241556, 0.326679, 0.471508, 0.724357, 1.15929, 1.89592" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.351833, 0.507894, 0.580644, 0.687533, 0.853736, 1.12147, 1.56299", \
+            "0.377584, 0.533628, 0.606377, 0.71327, 0.879477, 1.14721, 1.58874", \
+            "0.398866, 0.554895, 0.627646, 0.734545, 0.900759, 1.1685, 1.61004", \
+            "0.435955, 0.591928, 0.664678, 0.771588, 0.937822, 1.20559, 1.64714", \
+            "0.495686, 0.652727, 0.725588, 0.83258, 0.998865, 1.26666, 1.70823", \
+            "0.576563, 0.738749, 0.813115, 0.92144, 1.08866, 1.35668, 1.79817", \
+            "0.671521, 0.843016, 0.92015, 1.03106, 1.20019, 1.46931, 1.91129" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0906891, 0.20743, 0.278686, 0.396526, 0.598328, 0.943756, 1.52952", \
+            "0.0907015, 0.207447, 0.278723, 0.396543, 0.598331, 0.943758, 1.52952", \
+            "0.0906909, 0.207482, 0.278737, 0.396564, 0.598336, 0.94376, 1.52952", \
+            "0.0907518, 0.207571, 0.278794, 0.396585, 0.598353, 0.943763, 1.52952", \
+            "0.0932213, 0.208817, 0.279607, 0.397079, 0.598587, 0.94385, 1.52954", \
+            "0.0994467, 0.215791, 0.286114, 0.402442, 0.6021, 0.94557, 1.53", \
+            "0.111902, 0.229002, 0.298672, 0.413375, 0.610602, 0.951267, 1.53315" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A2";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00470262, 0.0046849, 0.00473199, 0.00478363, 0.00483012, 0.00486599, 0.00488776", \
+            "0.00463854, 0.00461922, 0.00466559, 0.00471691, 0.00476374, 0.00480019, 0.00482261", \
+            "0.0046383, 0.00461536, 0.00465966, 0.00471024, 0.00475768, 0.00479534, 0.00481911", \
+            "0.00467124, 0.00463756, 0.00467742, 0.00472591, 0.00477413, 0.00481455, 0.00484164", \
+            "0.00480029, 0.00473062, 0.00476147, 0.00480461, 0.00485275, 0.004897, 0.00492979", \
+            "0.00516722, 0.00500774, 0.00502312, 0.00505438, 0.00509704, 0.00514226, 0.00518072", \
+            "0.00604301, 0.00571448, 0.00570148, 0.00570894, 0.00573516, 0.00577291, 0.00581229" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0073414, 0.00726664, 0.00731521, 0.00736337, 0.00740304, 0.00743176, 0.00745108", \
+            "0.00730376, 0.00722577, 0.00727385, 0.00732201, 0.00736243, 0.00739199, 0.00741226", \
+            "0.00730713, 0.00722288, 0.00726972, 0.0073184, 0.00735997, 0.00739096, 0.00741263", \
+            "0.00734141, 0.00724083, 0.0072845, 0.00733352, 0.00737781, 0.00741189, 0.00743655", \
+            "0.00747554, 0.00732978, 0.0073656, 0.00741231, 0.00745875, 0.00749732, 0.00752674", \
+            "0.00783069, 0.00759993, 0.00762137, 0.00765954, 0.00770494, 0.00774747, 0.00778242", \
+            "0.00868354, 0.00829748, 0.00829133, 0.00830883, 0.0083434, 0.00838417, 0.00842221" \
+          );
+        }
+      }
+    }
+    pin (A1) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00124078;
+      rise_capacitance : 0.0012284;
+      fall_capacitance : 0.00125316;
+    }
+    pin (A2) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00124078;
+      rise_capacitance : 0.0012284;
+      fall_capacitance : 0.00125316;
+    }
+  }
   cell (thadl_hold_1) {
     area : 39.9168;
     cell_footprint : "thadl_hold";

@@ -48,6 +48,225 @@ library (thadl_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  cell (thadl_dlypair_1) {
+    area : 39.9168;
+    cell_footprint : "thadl_tgpair";
+    cell_leakage_power : 199.29;
+    leakage_power () {
+      value : 231.872;
+      when : "!A1&!A2";
+    }
+    leakage_power () {
+      value : 199.29;
+      when : "!A1&A2";
+    }
+    leakage_power () {
+      value : 199.29;
+      when : "A1&!A2";
+    }
+    leakage_power () {
+      value : 166.709;
+      when : "A1&A2";
+    }
+    pin (X1) {
+      direction : "output";
+      function : "A1";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.210697, 0.308971, 0.358099, 0.433255, 0.554359, 0.753589, 1.08444", \
+            "0.238459, 0.336704, 0.385828, 0.460981, 0.582088, 0.781325, 1.11219", \
+            "0.264128, 0.362341, 0.411454, 0.486603, 0.607717, 0.806965, 1.13784", \
+            "0.310662, 0.408842, 0.457936, 0.533077, 0.654196, 0.853458, 1.18435", \
+            "0.386162, 0.4873, 0.536929, 0.612344, 0.733497, 0.932734, 1.26361", \
+            "0.501626, 0.609045, 0.660218, 0.736817, 0.858599, 1.05803, 1.38876", \
+            "0.67843, 0.798213, 0.852598, 0.931659, 1.05476, 1.25446, 1.58524" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0491218, 0.136548, 0.194255, 0.291899, 0.459833, 0.744771, 1.22329", \
+            "0.0490585, 0.136548, 0.194298, 0.291916, 0.459841, 0.744775, 1.22329", \
+            "0.0490628, 0.136576, 0.194309, 0.291942, 0.459845, 0.744777, 1.22329", \
+            "0.0496385, 0.136769, 0.194417, 0.292011, 0.459883, 0.744779, 1.22329", \
+            "0.0534904, 0.139954, 0.196785, 0.293442, 0.460507, 0.744932, 1.22331", \
+            "0.0613249, 0.147748, 0.20359, 0.298575, 0.463787, 0.746521, 1.22389", \
+            "0.0777887, 0.164066, 0.217779, 0.309431, 0.470807, 0.750438, 1.22592" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.213392, 0.310285, 0.355112, 0.420421, 0.521019, 0.68185, 0.946142", \
+            "0.234773, 0.331657, 0.376485, 0.441799, 0.542404, 0.70324, 0.967537", \
+            "0.251848, 0.348701, 0.393531, 0.458855, 0.559471, 0.720317, 0.984619", \
+            "0.27999, 0.377139, 0.422006, 0.487365, 0.588008, 0.74887, 1.01318", \
+            "0.319244, 0.418793, 0.464362, 0.530352, 0.631393, 0.792346, 1.05664", \
+            "0.368811, 0.472377, 0.519223, 0.58644, 0.688511, 0.850158, 1.11481", \
+            "0.422394, 0.534238, 0.583657, 0.653363, 0.757464, 0.920228, 1.18509" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.05687, 0.128912, 0.172242, 0.243269, 0.364403, 0.571686, 0.923891", \
+            "0.0569025, 0.128965, 0.172247, 0.243296, 0.364417, 0.571688, 0.923894", \
+            "0.0569099, 0.128984, 0.172292, 0.243328, 0.36442, 0.57169, 0.923892", \
+            "0.0580196, 0.129475, 0.172624, 0.243518, 0.364523, 0.571726, 0.923903", \
+            "0.0611157, 0.132826, 0.175655, 0.245922, 0.36606, 0.57244, 0.924085", \
+            "0.066953, 0.138931, 0.18149, 0.251134, 0.370283, 0.575408, 0.925667", \
+            "0.0804716, 0.151915, 0.19366, 0.261845, 0.378643, 0.580901, 0.92892" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00574343, 0.00566542, 0.00572389, 0.00578807, 0.00584603, 0.00589063, 0.00592015", \
+            "0.00571591, 0.00563112, 0.00568668, 0.00574986, 0.00580894, 0.00585568, 0.00588735", \
+            "0.00577531, 0.00567845, 0.00572934, 0.00579083, 0.00585122, 0.00590106, 0.0059361", \
+            "0.0059721, 0.00583164, 0.00587257, 0.0059288, 0.00598998, 0.00604457, 0.00608563", \
+            "0.00650717, 0.00625364, 0.00627576, 0.00631912, 0.00637568, 0.00643287, 0.00648064", \
+            "0.00776558, 0.00729944, 0.00728738, 0.00730347, 0.00734318, 0.0073946, 0.00744521", \
+            "0.0106142, 0.00974039, 0.00966399, 0.0096244, 0.0096216, 0.00964685, 0.00968651" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00931572, 0.00906319, 0.00911832, 0.0091742, 0.00922134, 0.0092556, 0.00927836", \
+            "0.00931206, 0.00904842, 0.00910215, 0.00915944, 0.00920845, 0.009245, 0.00926984", \
+            "0.00937694, 0.00909536, 0.0091464, 0.00920435, 0.00925606, 0.0092956, 0.00932316", \
+            "0.00958881, 0.00925143, 0.0092943, 0.00935001, 0.00940459, 0.00944874, 0.0094808", \
+            "0.0101269, 0.00967697, 0.00970266, 0.00975022, 0.00980513, 0.00985407, 0.00989218", \
+            "0.0113892, 0.0107368, 0.0107283, 0.0107532, 0.0107981, 0.0108471, 0.01089", \
+            "0.0142732, 0.0132206, 0.0131429, 0.0131121, 0.0131194, 0.0131496, 0.0131869" \
+          );
+        }
+      }
+    }
+    pin (X2) {
+      direction : "output";
+      function : "A2";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.210697, 0.308971, 0.358099, 0.433255, 0.554359, 0.753589, 1.08444", \
+            "0.238459, 0.336704, 0.385828, 0.460981, 0.582088, 0.781325, 1.11219", \
+            "0.264128, 0.362341, 0.411454, 0.486603, 0.607717, 0.806965, 1.13784", \
+            "0.310662, 0.408842, 0.457936, 0.533077, 0.654196, 0.853458, 1.18435", \
+            "0.386162, 0.4873, 0.536929, 0.612344, 0.733497, 0.932734, 1.26361", \
+            "0.501626, 0.609045, 0.660218, 0.736817, 0.858599, 1.05803, 1.38876", \
+            "0.67843, 0.798213, 0.852598, 0.931659, 1.05476, 1.25446, 1.58524" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0491218, 0.136548, 0.194255, 0.291899, 0.459833, 0.744771, 1.22329", \
+            "0.0490585, 0.136548, 0.194298, 0.291916, 0.459841, 0.744775, 1.22329", \
+            "0.0490628, 0.136576, 0.194309, 0.291942, 0.459845, 0.744777, 1.22329", \
+            "0.0496385, 0.136769, 0.194417, 0.292011, 0.459883, 0.744779, 1.22329", \
+            "0.0534904, 0.139954, 0.196785, 0.293442, 0.460507, 0.744932, 1.22331", \
+            "0.0613249, 0.147748, 0.20359, 0.298575, 0.463787, 0.746521, 1.22389", \
+            "0.0777887, 0.164066, 0.217779, 0.309431, 0.470807, 0.750438, 1.22592" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.213392, 0.310285, 0.355112, 0.420421, 0.521019, 0.68185, 0.946142", \
+            "0.234773, 0.331657, 0.376485, 0.441799, 0.542404, 0.70324, 0.967537", \
+            "0.251848, 0.348701, 0.393531, 0.458855, 0.559471, 0.720317, 0.984619", \
+            "0.27999, 0.377139, 0.422006, 0.487365, 0.588008, 0.74887, 1.01318", \
+            "0.319244, 0.418793, 0.464362, 0.530352, 0.631393, 0.792346, 1.05664", \
+            "0.368811, 0.472377, 0.519223, 0.58644, 0.688511, 0.850158, 1.11481", \
+            "0.422394, 0.534238, 0.583657, 0.653363, 0.757464, 0.920228, 1.18509" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.05687, 0.128912, 0.172242, 0.243269, 0.364403, 0.571686, 0.923891", \
+            "0.0569025, 0.128965, 0.172247, 0.243296, 0.364417, 0.571688, 0.923894", \
+            "0.0569099, 0.128984, 0.172292, 0.243328, 0.36442, 0.57169, 0.923892", \
+            "0.0580196, 0.129475, 0.172624, 0.243518, 0.364523, 0.571726, 0.923903", \
+            "0.0611157, 0.132826, 0.175655, 0.245922, 0.36606, 0.57244, 0.924085", \
+            "0.066953, 0.138931, 0.18149, 0.251134, 0.370283, 0.575408, 0.925667", \
+            "0.0804716, 0.151915, 0.19366, 0.261845, 0.378643, 0.580901, 0.92892" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A2";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00574343, 0.00566542, 0.00572389, 0.00578807, 0.00584603, 0.00589063, 0.00592015", \
+            "0.00571591, 0.00563112, 0.00568668, 0.00574986, 0.00580894, 0.00585568, 0.00588735", \
+            "0.00577531, 0.00567845, 0.00572934, 0.00579083, 0.00585122, 0.00590106, 0.0059361", \
+            "0.0059721, 0.00583164, 0.00587257, 0.0059288, 0.00598998, 0.00604457, 0.00608563", \
+            "0.00650717, 0.00625364, 0.00627576, 0.00631912, 0.00637568, 0.00643287, 0.00648064", \
+            "0.00776558, 0.00729944, 0.00728738, 0.00730347, 0.00734318, 0.0073946, 0.00744521", \
+            "0.0106142, 0.00974039, 0.00966399, 0.0096244, 0.0096216, 0.00964685, 0.00968651" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00931572, 0.00906319, 0.00911832, 0.0091742, 0.00922134, 0.0092556, 0.00927836", \
+            "0.00931206, 0.00904842, 0.00910215, 0.00915944, 0.00920845, 0.009245, 0.00926984", \
+            "0.00937694, 0.00909536, 0.0091464, 0.00920435, 0.00925606, 0.0092956, 0.00932316", \
+            "0.00958881, 0.00925143, 0.0092943, 0.00935001, 0.00940459, 0.00944874, 0.0094808", \
+            "0.0101269, 0.00967697, 0.00970266, 0.00975022, 0.00980513, 0.00985407, 0.00989218", \
+            "0.0113892, 0.0107368, 0.0107283, 0.0107532, 0.0107981, 0.0108471, 0.01089", \
+            "0.0142732, 0.0132206, 0.0131429, 0.0131121, 0.0131194, 0.0131496, 0.0131869" \
+          );
+        }
+      }
+    }
+    pin (A1) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00134744;
+      rise_capacitance : 0.00132304;
+      fall_capacitance : 0.00137184;
+    }
+    pin (A2) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00134744;
+      rise_capacitance : 0.00132304;
+      fall_capacitance : 0.00137184;
+    }
+  }
   cell (thadl_hold_1) {
     area : 39.9168;
     cell_footprint : "thadl_hold";

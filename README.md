@@ -75,6 +75,7 @@ The windows are sized for each cell and corner by a pilot run, which drives one 
 |---|---|---|---|---|
 | thadl_tgdly4_1 | 5.90 / 2.65 ns | 7.5 / 3.5 ns | 8.35 / 4.25 ns | 10.5 / 5.5 ns |
 | thadl_hold_1 | 7.80 / 4.35 ns | 10 / 5.5 ns | 11.15 / 6.90 ns | 14 / 9 ns |
+| thadl_dlypair_1, each line | 5.90 / 2.65 ns | 7.5 / 3.5 ns | 8.35 / 4.25 ns | 10.5 / 5.5 ns |
 
 Every timing run checks again at the end of its own window, at every load and for both edges, so a pilot that chose too short a window fails the characterisation. The energy of an edge is taken over its own window, so the power tables move in the fifth or sixth digit when a window changes: on the tail ngspice's supply current alternates in sign from one step to the next, and the value at the window's end is interpolated between two of those steps.
 
@@ -86,7 +87,7 @@ Every timing run checks again at the end of its own window, at every load and fo
 | capacitance | charge from A during the ramp alone, over the swing, at the fastest input transition |
 | leakage_power | supply power in a DC operating point in every state of the inputs |
 
-A cell of two lines, such as thadl_dlypair_1, has one arc for each output, and its function names the one input that the output follows (X1 = A1). Any other function stops the characterisation, as does an input that drives no output or more than one. Each arc gets the grid, the pilot run and the windows of a single-line cell. While one line is driven, the other line's input is held at a fixed level and its output carries the same load as the driven one. Because a delay must be that of the slowest level of the other input, each arc has two pilot runs, one with the other input low and one with it high. The timing runs hold the level whose pilot delays are the slower on both edges, within 0.5 ps, and the characterisation stops when neither level is. `make library` prints both pilots' delays and the level that it holds. The cell's leakage is written for each of the four input states (when "!A1&!A2" and so on), and the energy of an edge is taken less the leakage of the state after it.
+A cell of two lines, such as thadl_dlypair_1, has one arc for each output, and its function names the one input that the output follows (X1 = A1). Any other function stops the characterisation, as does an input that drives no output or more than one. Each arc gets the grid, the pilot run and the windows of a single-line cell. While one line is driven, the other line's input is held at a fixed level and its output carries the same load as the driven one. Because a delay must be that of the slowest level of the other input, each arc has two pilot runs, one with the other input low and one with it high. The timing runs hold the level whose pilot delays are the slower on both edges, within 0.5 ps, and the characterisation stops when neither level is. `make library` prints both pilots' delays and the level that it holds. On the extracted thadl_dlypair_1 of this version the two levels give the same delays to 0.01 ps at both corners (1084.44 ps rising and 946.14 ps falling at typ_1p20V_25C, 0.0186 ns into 0.3 pF), because the lines share nothing but the rails. The cell's leakage is written for each of the four input states (when "!A1&!A2" and so on), and the energy of an edge is taken less the leakage of the state after it.
 
 The input charge is taken at the fastest ramp, because a slower ramp also holds the Miller charge of the first stage switching. On sg13g2_dlygate4sd3_1 at the typical corner this gives 1.50 / 1.48 fF (rise / fall) against the kit's 1.48 / 1.52 fF, as `tests/test_char_reference.py` prints. A run whose X or supply current has not settled at the end of its window, a measure that finds no crossing, or an ngspice fault stops the characterisation and names the run's folder.
 

@@ -59,7 +59,7 @@ check: library
 BLOCK_CORES ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/thadl_proving_block/base
-BLOCK_VIEWS := $(foreach cell,$(CELLS),build/views/lef/$(cell).lef build/gds/$(cell).gds)
+BLOCK_VIEWS := build/views/lef/thadl_sites.lef $(foreach cell,$(CELLS),build/views/lef/$(cell).lef build/gds/$(cell).gds)
 
 $(BLOCK_VIEWS):
 	@echo "block: $@ is missing, run make library first" >&2

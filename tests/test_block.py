@@ -5,10 +5,11 @@ from pathlib import Path
 import pytest
 
 from thadl.block import FLOP, NAND, BlockError, parse, read
+from thadl.circuits import cells, load
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
-OUTPUTS = {"Y", "X", "Q", "Q_N"}
+OUTPUTS = {"Y", "Q", "Q_N", *(output for cell in cells() for output in load(cell).outputs)}
 SMALL = (CASES / "block_small.toml").read_text()
 
 
@@ -24,7 +25,7 @@ def test_committed_block_counts():
     block = read(ROOT / "block" / "block.toml")
     counts = block.thadl_counts()
     print(f"block: {len(block.instances())} instances, thadl cells {counts}")
-    expected = {cell: length for cell, length in block.rings.items()}
+    expected = dict(block.ring_cells())
     expected[block.hold_cell] = expected.get(block.hold_cell, 0) + block.shift_flops - 1
     assert counts == dict(sorted(expected.items()))
 
@@ -82,8 +83,49 @@ def test_shift_register_has_a_hold_cell_between_each_pair():
 
 def test_smallest_block_builds():
     block = parse(SMALL)
-    assert block.thadl_counts() == {"thadl_hold_1": 2, "thadl_tgdly4_1": 1}
-    assert len(block.instances()) == 2 * 3 + 3
+    assert block.thadl_counts() == {"thadl_dlypair_1": 1, "thadl_hold_1": 2, "thadl_tgdly4_1": 1}
+    assert len(block.instances()) == 4 * 2 + 3 + 3
+
+
+# rings of a cell with two lines
+
+PAIR = 'thadl_dlypair_1 = {cells = 1, lines = [["A1", "X1"], ["A2", "X2"]]}'
+
+
+def test_both_lines_of_one_instance_close_their_own_rings():
+    block = parse(SMALL.replace(PAIR, PAIR.replace("cells = 1", "cells = 2")))
+    instances = by_name(block)
+    print(sorted(name for name in instances if "dlypair" in name))
+    assert block.thadl_counts()["thadl_dlypair_1"] == 2
+    delays = [pins(instances[f"ring_dlypair_1_delay_{index}"]) for index in range(2)]
+    assert "ring_dlypair_1_delay_2" not in instances
+    for line, (source, sink) in enumerate([("A1", "X1"), ("A2", "X2")], start=1):
+        ring = f"dlypair_1_x{line}"
+        nand = pins(instances[f"ring_{ring}_nand"])
+        assert nand["B"] == f"enable_{ring}"
+        assert delays[0][source] == nand["Y"]
+        assert delays[1][source] == delays[0][sink]
+        assert nand["A"] == delays[1][sink]
+        assert pins(instances[f"ring_{ring}_divider_0"])["CLK"] == delays[1][sink]
+        assert pins(instances[f"ring_{ring}_divider_0"])["Q"] != pins(instances[f"ring_{ring}_divider_0"])["Q_N"]
+        assert ("output", f"divided_{ring}") in block.ports()
+
+    # the lines share no net
+    first = {net for pin, net in delays[0].items() if pin.endswith("1")}
+    second = {net for pin, net in delays[0].items() if pin.endswith("2")}
+    assert first and second and not first & second
+
+
+def test_pair_pins_are_in_port_order():
+    instance = by_name(parse(SMALL))["ring_dlypair_1_delay_0"]
+    assert [pin for pin, _ in instance.pins] == ["A1", "A2", "X1", "X2"]
+
+
+def test_ring_names_follow_the_lines():
+    block = parse(SMALL)
+    print(block.rings)
+    assert [(ring.name, ring.input, ring.output) for ring in block.rings] == [
+        ("tgdly4_1", "A", "X"), ("hold_1", "A", "X"), ("dlypair_1_x1", "A1", "X1"), ("dlypair_1_x2", "A2", "X2")]
 
 
 def test_verilog_declares_every_net_once():
@@ -108,7 +150,19 @@ def test_verilog_declares_every_net_once():
     ('hold_cell = "thadl_hold_1"\n', "", "[shift_register] must hold flops, hold_cell, not flops"),
     ('hold_cell = "thadl_hold_1"', 'hold_cell = "sg13g2_dlygate4sd3_1"',
      "[shift_register] hold_cell 'sg13g2_dlygate4sd3_1' is not a cell of the library"),
-    ("thadl_tgdly4_1 = 1\nthadl_hold_1 = 1", "", "[rings] names no delay cell"),
+    ("thadl_tgdly4_1 = 1\nthadl_hold_1 = 1\n" + PAIR, "", "[rings] names no delay cell"),
+    (PAIR, "thadl_dlypair_1 = 1", "[rings] thadl_dlypair_1 has the inputs A1, A2 and the outputs X1, X2"),
+    (PAIR, PAIR.replace('"A1", "X1"', '"A", "X"'), "[rings] thadl_dlypair_1 has no input A (its inputs are A1, A2)"),
+    (PAIR, PAIR.replace('"A1", "X1"', '"A1", "X"'), "[rings] thadl_dlypair_1 has no output X (its outputs are X1, X2)"),
+    (PAIR, PAIR.replace('"A2", "X2"', '"A2", "X1"'), "line A2 to X1: X1 follows A1, not A2"),
+    (PAIR, PAIR.replace(', ["A2", "X2"]', ""), "[rings] thadl_dlypair_1 leaves the input A2 on no ring"),
+    (PAIR, PAIR.replace('["A2", "X2"]', '["A1", "X1"]'), "[rings] thadl_dlypair_1 uses A1 or X1 in two rings"),
+    (PAIR, PAIR.replace('["A2", "X2"]', '["A2"]'), "line ['A2'] is not an [input, output] pair"),
+    (PAIR, PAIR.replace('lines = [["A1", "X1"], ["A2", "X2"]]', "lines = []"), "must list one [input, output] pair"),
+    (PAIR, PAIR.replace("cells = 1", "cells = 0"),
+     "[rings] thadl_dlypair_1 cells must be a whole number of at least 1"),
+    (PAIR, PAIR.replace("cells = 1", "count = 1"), "[rings] thadl_dlypair_1 must hold cells, lines, not count, lines"),
+    ("thadl_tgdly4_1 = 1", 'thadl_tgdly4_1 = {cells = 1, lines = [["A", "X1"]]}', "thadl_tgdly4_1 has no output X1"),
     ("[rings]", "[rings", "cannot read the block description"),
 ])
 def test_description_past_a_limit_or_garbled_fails(old, new, says):
@@ -126,13 +180,12 @@ def test_missing_description_fails(tmp_path):
 
 # ring testbench against the generator
 
-def deck_instances(cell, count):
-    """{instance name: (cell, {pin: net})} of the ring that the ring testbench runs for CELL, with the
-    thadl cells' A X VDD VSS."""
+def deck_instances(ring):
+    """{instance name: (cell, {pin: net})} of the ring that the ring testbench runs for RING."""
     from thadl.bench import ports as bench_ports
     from thadl.bench.ring_jitter import ring_text
     found = {}
-    for line in ring_text(cell, count).splitlines():
+    for line in ring_text(ring).splitlines():
         words = line.split()
         if not words or not words[0].startswith("X"):
             continue
@@ -143,22 +196,26 @@ def deck_instances(cell, count):
     return found
 
 
-@pytest.mark.parametrize("cell", sorted(read(ROOT / "block" / "block.toml").rings))
-def test_ring_testbench_wires_each_ring_as_the_block_does(cell):
+@pytest.mark.parametrize("ring", read(ROOT / "block" / "block.toml").rings, ids=lambda ring: ring.name)
+def test_ring_testbench_wires_each_ring_as_the_block_does(ring):
     block = by_name(read(ROOT / "block" / "block.toml"))
-    short = cell.removeprefix("thadl_")
-    deck = deck_instances(cell, read(ROOT / "block" / "block.toml").rings[cell])
-    _, nand = deck[f"{short}_nand"]
-    _, flop = deck[f"{short}_flop"]
-    chain = [pins(block[name]) for name in sorted(block) if name.startswith(f"ring_{short}_delay_")]
-    built_nand = pins(block[f"ring_{short}_nand"])
-    built_flop = pins(block[f"ring_{short}_divider_0"])
-    print(f"{cell}: testbench NAND {nand}, flop {flop}")
+    deck = deck_instances(ring)
+    _, nand = deck[f"{ring.name}_nand"]
+    _, flop = deck[f"{ring.name}_flop"]
+    _, stage = deck[f"{ring.name}_1"]
+    chain = [pins(block[name]) for name in sorted(block)
+             if name.startswith(f"ring_{ring.cell.removeprefix('thadl_')}_delay_")]
+    built_nand = pins(block[f"ring_{ring.name}_nand"])
+    built_flop = pins(block[f"ring_{ring.name}_divider_0"])
+    print(f"{ring.name}: testbench NAND {nand}, stage {stage}, flop {flop}")
+
+    # the line from the NAND's Y through the same pins
+    assert chain[0][ring.input] == built_nand["Y"] and stage[ring.input] == nand["Y"]
 
     # feedback and enable on the same NAND inputs
-    assert (built_nand["A"] == chain[-1]["X"]) == (nand["A"] == "ring")
+    assert (built_nand["A"] == chain[-1][ring.output]) == (nand["A"] == "ring")
     assert (built_nand["B"].startswith("enable_")) == (nand["B"] == "enable")
 
-    # the first divider flop toggles on the ring's last X
-    assert built_flop["CLK"] == chain[-1]["X"] and flop["CLK"] == "ring"
+    # the first divider flop toggles on the ring's last output
+    assert built_flop["CLK"] == chain[-1][ring.output] and flop["CLK"] == "ring"
     assert built_flop["D"] == built_flop["Q_N"] and flop["D"] == flop["Q_N"]

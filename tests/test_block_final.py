@@ -27,7 +27,7 @@ def judged(text):
 
 def test_clean_dump_passes():
     instances, total = parse(CLEAN)
-    assert total == 40 and len(instances) == 3
+    assert total == 40 and len(instances) == 4
     assert judged(CLEAN) == []
 
 
@@ -51,6 +51,32 @@ def test_one_cell_swapped_for_the_other_fails_in_either_order(removed, added, sa
     line = next(line for line in CLEAN.splitlines() if f" {removed} " in line)
     text = CLEAN.replace(line, line.replace(removed, added))
     assert judged(text) == says
+
+
+# the double-height cell, one instance for both of its rings
+
+PAIR = "instance ring_dlypair_1_delay_0 thadl_dlypair_1 VDD=VDD:POWER VSS=VSS:GROUND\n"
+
+
+def test_double_height_cell_is_counted_once_for_its_two_rings():
+    assert expected()["thadl_dlypair_1"] == 1
+    instances, _ = parse(CLEAN)
+    assert [name for name, cell, _ in instances if cell == "thadl_dlypair_1"] == ["ring_dlypair_1_delay_0"]
+
+
+def test_missing_double_height_cell_fails():
+    assert PAIR in CLEAN
+    assert judged(CLEAN.replace(PAIR, "")) == ["thadl_dlypair_1: 0 in the database, 1 in the netlist"]
+
+
+def test_second_double_height_cell_fails():
+    text = CLEAN.replace("total", PAIR.replace("delay_0", "delay_1") + "total")
+    assert judged(text) == ["thadl_dlypair_1: 2 in the database, 1 in the netlist"]
+
+
+def test_double_height_cell_with_its_ground_open_fails():
+    text = CLEAN.replace(PAIR, PAIR.replace("VSS=VSS:GROUND", "VSS=-"))
+    assert judged(text) == ["ring_dlypair_1_delay_0 (thadl_dlypair_1): VSS is connected to nothing, not VSS:GROUND"]
 
 
 def test_cell_that_the_netlist_lacks_fails():

@@ -282,7 +282,8 @@ def test_netlist_with_other_ports_fails_and_names_the_cell():
 
 
 def test_netlist_ports_on_a_continued_line_are_read():
-    assert shared.subckt_ports(".SUBCKT thadl_hold_1 A X\n+ VDD VSS\n.ends\n", "thadl_hold_1") == shared.DELAY_PORTS
+    text = ".SUBCKT thadl_hold_1 A X\n+ VDD VSS\n.ends\n"
+    assert shared.subckt_ports(text, "thadl_hold_1") == ("A", "X", "VDD", "VSS")
 
 
 def test_netlist_without_the_cell_fails():

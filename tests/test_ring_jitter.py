@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ import pytest
 from thadl import bench as shared, spice
 from thadl.bench import ring_jitter as rj
 from thadl.bench.ring_jitter import BenchError
+from thadl.block import Ring
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ring_jitter.sp"
@@ -146,7 +148,7 @@ def test_one_crossing_too_few_fails():
 def test_waveform_with_too_few_periods_fails():
     columns, _ = ring_data(modulated(count=WANTED - 3))
     with pytest.raises(BenchError, match="move t_stop later"):
-        rj.ring_figures(columns, "thadl_tgdly4_1", VDD)
+        rj.ring_figures(columns, "tgdly4_1", VDD)
 
 
 def test_waveform_with_a_missed_edge_fails():
@@ -156,7 +158,7 @@ def test_waveform_with_a_missed_edge_fails():
     peaks[20] = 0.55
     columns, _ = ring_data(periods, peaks=peaks)
     with pytest.raises(BenchError, match="an edge was missed"):
-        rj.ring_figures(columns, "thadl_tgdly4_1", VDD)
+        rj.ring_figures(columns, "tgdly4_1", VDD)
 
 
 @pytest.mark.parametrize("share, fails", [(1.5001, True), (1.4999, False), (0.4999, True), (0.5001, False)])
@@ -280,50 +282,99 @@ def block():
     return rj.block_rings(BLOCK.read_text())
 
 
+def ring(name):
+    found, = [each for each in rj.bench_rings(block()) if each.name == name]
+    return found
+
+
 def test_every_ring_holds_the_blocks_count():
-    for cell, count in rj.bench_rings(block()).items():
-        found = rj.instances(rj.ring_text(cell, count))
-        assert rj.ring_count(found, cell) == count
-        rj.check_ring(rj.ring_text(cell, count), cell, count)
+    for each in rj.bench_rings(block()):
+        found = rj.instances(rj.ring_text(each))
+        assert rj.ring_count(found, each) == each.length
+        rj.check_ring(rj.ring_text(each), each)
 
 
 def test_reference_ring_runs_beside_the_blocks_rings():
-    assert list(rj.bench_rings(block())) == [*block(), rj.REFERENCE]
+    names = [each.name for each in rj.bench_rings(block())]
+    print(names)
+    assert names == [*(each.name for each in block()), "dlygate4sd3_1"]
 
 
 def test_ring_with_fewer_cells_than_the_block_fails():
-    cell, count = next(iter(block().items()))
-    with pytest.raises(BenchError, match=f"ring of {cell} holds {count} cells, and .* builds {count + 1}"):
-        rj.check_ring(rj.ring_text(cell, count), cell, count + 1)
+    first = block()[0]
+    words = f"{first.name} ring holds {first.length} cells, and .* builds {first.length + 1}"
+    with pytest.raises(BenchError, match=words):
+        rj.check_ring(rj.ring_text(first), replace(first, length=first.length + 1))
 
 
 def test_ring_of_two_cells_is_counted():
-    text = rj.ring_text("thadl_tgdly4_1", 2)
+    two = replace(ring("tgdly4_1"), length=2)
+    text = rj.ring_text(two)
     assert "stage_1" in text
-    assert rj.ring_count(rj.instances(text), "thadl_tgdly4_1") == 2
+    assert rj.ring_count(rj.instances(text), two) == 2
 
 
 def test_ring_without_a_ripple_frequency_fails():
     with pytest.raises(BenchError, match="thadl_pdly4_1 has no ripple frequency"):
-        rj.ring_text("thadl_pdly4_1", 1)
+        rj.ring_text(Ring("pdly4_1", "thadl_pdly4_1", 1, "A", "X"))
 
 
 def test_ring_without_its_nand_fails():
-    text = rj.ring_text("thadl_hold_1", 1).replace("Xhold_1_nand", "Xother_nand")
+    text = rj.ring_text(ring("hold_1")).replace("Xhold_1_nand", "Xother_nand")
     with pytest.raises(BenchError, match="no sg13g2_nand2_1 xhold_1_nand"):
-        rj.check_ring(text, "thadl_hold_1", 1)
+        rj.check_ring(text, ring("hold_1"))
 
 
 def test_flop_fed_from_q_fails():
-    text = rj.ring_text("thadl_hold_1", 1).replace("Xhold_1_flop q qn ring qn", "Xhold_1_flop q qn ring q")
+    text = rj.ring_text(ring("hold_1")).replace("Xhold_1_flop q qn ring qn", "Xhold_1_flop q qn ring q")
     with pytest.raises(BenchError, match="D on q, not on its Q_N"):
-        rj.check_ring(text, "thadl_hold_1", 1)
+        rj.check_ring(text, ring("hold_1"))
 
 
 def test_ring_that_does_not_close_fails():
-    text = rj.ring_text("thadl_tgdly4_1", 1).replace("Xtgdly4_1_1 start ring", "Xtgdly4_1_1 start open")
+    text = rj.ring_text(ring("tgdly4_1")).replace("Xtgdly4_1_1 start ring", "Xtgdly4_1_1 start open")
     with pytest.raises(BenchError, match="does not close"):
-        rj.check_ring(text, "thadl_tgdly4_1", 1)
+        rj.check_ring(text, ring("tgdly4_1"))
+
+
+# rings of the two lines of thadl_dlypair_1
+
+def pair_stage(name):
+    """Ports and nets of the one cell in the ring NAME, as ring.spice wires it."""
+    text = rj.ring_text(ring(name))
+    print(text)
+    (cell, pins), = [found for found in rj.instances(text).values() if found[0] == "thadl_dlypair_1"]
+    line, = [line for line in text.splitlines() if line.endswith(" thadl_dlypair_1")]
+    return line.split()[1:-1], pins
+
+
+@pytest.mark.parametrize("name, runs, held", [("dlypair_1_x1", ("A1", "X1"), ("A2", "X2")),
+                                              ("dlypair_1_x2", ("A2", "X2"), ("A1", "X1"))])
+def test_each_line_runs_through_its_own_pins_with_the_other_held(name, runs, held):
+    nets, pins = pair_stage(name)
+    assert list(pins) == ["A1", "A2", "X1", "X2", "VDD", "VSS"]
+    assert nets == [pins[port] for port in ("A1", "A2", "X1", "X2", "VDD", "VSS")]
+    assert (pins[runs[0]], pins[runs[1]]) == ("start", "ring")
+    assert pins[held[0]] == "vdd_ring" and pins[held[1]] == f"held_{held[1].lower()}_1"
+    assert rj.ring_count(rj.instances(rj.ring_text(ring(name))), ring(name)) == 1
+
+
+def test_pair_line_whose_other_input_is_not_held_fails():
+    text = rj.ring_text(ring("dlypair_1_x1")).replace("start vdd_ring ring", "start 0 ring")
+    with pytest.raises(BenchError, match="has A2 on 0, not held at vdd_ring"):
+        rj.check_ring(text, ring("dlypair_1_x1"))
+
+
+def test_pair_ring_checked_as_the_other_line_fails():
+    # the ring of line 2 read as line 1: its NAND has the other name
+    with pytest.raises(BenchError, match="no sg13g2_nand2_1 xdlypair_1_x1_nand"):
+        rj.check_ring(rj.ring_text(ring("dlypair_1_x2")), ring("dlypair_1_x1"))
+
+
+@pytest.mark.parametrize("source, sink", [("A", "X"), ("A1", "X"), ("A3", "X1")])
+def test_ring_on_pins_that_the_cell_lacks_fails(source, sink):
+    with pytest.raises(BenchError, match="thadl_dlypair_1 has the ports A1 A2 X1 X2 VDD VSS"):
+        rj.ring_text(Ring("dlypair_1", "thadl_dlypair_1", 1, source, sink))
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -331,19 +382,21 @@ def test_ring_that_does_not_close_fails():
     ("Xhold_1_flop q qn", "Xhold_1_flop out qn", "drives Q on out, and the deck measures q"),
     ("reset_b vdd_ring", "reset_b vdd_quiet", "take VDD from vdd_quiet, vdd_ring")])
 def test_ring_off_the_measured_nets_fails(old, new, words):
-    text = rj.ring_text("thadl_hold_1", 1).replace(old, new)
+    text = rj.ring_text(ring("hold_1")).replace(old, new)
     with pytest.raises(BenchError, match=words):
-        rj.check_ring(text, "thadl_hold_1", 1)
+        rj.check_ring(text, ring("hold_1"))
 
 
-@pytest.mark.parametrize("text, words", [("[rings]\nthadl_hold_1 = 0\n", "at least 1"),
-                                         ("[rings]\nthadl_hold_1 = \"one\"\n", "at least 1"),
-                                         ("[rings]\nsg13g2_buf_1 = 1\n", "a thadl cell"),
-                                         ("[divider]\nflops = 8\n", "no \\[rings\\]"),
-                                         ("[rings\n", "can't be read")])
-def test_garbled_block_description_fails(text, words):
+@pytest.mark.parametrize("old, new, words", [("thadl_hold_1 = 1", "thadl_hold_1 = 0", "at least 1"),
+                                             ("thadl_hold_1 = 1", "thadl_hold_1 = \"one\"", "at least 1"),
+                                             ("thadl_hold_1 = 1", "sg13g2_buf_1 = 1", "not a cell of the library"),
+                                             ('["A2", "X2"]', '["A2", "X1"]', "X1 follows A1, not A2"),
+                                             ("[rings]", "[rings", "cannot read")])
+def test_garbled_block_description_fails(old, new, words):
+    text = BLOCK.read_text()
+    assert old in text
     with pytest.raises(BenchError, match=words):
-        rj.block_rings(text)
+        rj.block_rings(text.replace(old, new, 1))
 
 
 def test_deck_settings_match_the_bench():
@@ -361,7 +414,7 @@ def test_deck_settings_match_the_bench():
 def test_signoff_bench_names_every_cell_of_the_rings():
     config = tomllib.loads((ROOT / "signoff" / "thadl.toml").read_text())
     bench, = [entry for entry in config["bench"] if entry["name"] == "ring_jitter"]
-    wanted = {*rj.bench_rings(block()), rj.NAND, rj.FLOP}
+    wanted = {*(each.cell for each in rj.bench_rings(block())), rj.NAND, rj.FLOP}
     assert set(bench["cell"]) == wanted and len(bench["cell"]) == len(wanted)
     assert bench["command"] == "python3 benches/ring_jitter.py"
 
@@ -404,13 +457,13 @@ def bench_folder(tmp_path, environment=None, drop=(), failing=None):
     seen = {}
 
     def fake_run(rings, folder, header, netlist, workers, say):
-        seen.update(rings=dict(rings), workers=workers)
+        seen.update(rings=list(rings), workers=workers)
         texts = {}
-        for cell in rings:
-            if cell == failing:
-                raise BenchError(f"the run of the {rj.short_name(cell)} ring failed: ngspice failed")
-            if cell not in drop:
-                texts[cell] = data_text(columns)
+        for each in rings:
+            if each.name == failing:
+                raise BenchError(f"the run of the {each.name} ring failed: ngspice failed")
+            if each.name not in drop:
+                texts[each.name] = data_text(columns)
         return texts
 
     env = {"SIGNOFF_DIR": str(run), "SIGNOFF_VDD": str(VDD), "SIGNOFF_HEADER": str(run / "header.spice"),
@@ -426,9 +479,9 @@ def test_bench_prints_every_ring_and_the_judged_figures(tmp_path, capsys):
     assert code == 0, out.err
     lines = [line.split(" = ") for line in out.out.splitlines()]
     names = [name for name, _ in lines]
-    for cell in rj.bench_rings(block()):
+    for each in rj.bench_rings(block()):
         for figure in ("period_ps", "rms_jitter_ps", "pp_jitter_ps", "divide_ratio"):
-            assert f"{rj.short_name(cell)}_{figure}" in names
+            assert f"{each.name}_{figure}" in names
     assert names.count("divide_ratio") == names.count("rms_jitter_ps") == len(block())
     values = dict(lines)
     assert float(values["tgdly4_1_period_ps"]) == pytest.approx(500.0, rel=0.01)
@@ -451,13 +504,13 @@ def test_every_locked_row_of_the_bench_is_printed(tmp_path, capsys):
 
 
 def test_ring_whose_run_fails_fails_the_bench_and_is_named(tmp_path, capsys):
-    code, _ = bench_folder(tmp_path, failing="thadl_hold_1")
+    code, _ = bench_folder(tmp_path, failing="hold_1")
     out = capsys.readouterr()
     assert code == 1 and "the run of the hold_1 ring failed" in out.err and out.out == ""
 
 
 def test_ring_without_waveforms_fails(tmp_path, capsys):
-    code, _ = bench_folder(tmp_path, drop={rj.REFERENCE})
+    code, _ = bench_folder(tmp_path, drop={"dlygate4sd3_1"})
     out = capsys.readouterr()
     assert code == 1 and "dlygate4sd3_1 ring has no waveforms" in out.err and out.out == ""
 
@@ -485,7 +538,7 @@ def given(tmp_path, swap=None):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")
     lines = []
-    for cell in (*rj.bench_rings(block()), rj.NAND, rj.FLOP):
+    for cell in dict.fromkeys([*(each.cell for each in rj.bench_rings(block())), rj.NAND, rj.FLOP]):
         names = list(shared.ports(cell))
         if cell == swap:
             names[:2] = names[1::-1]
@@ -509,10 +562,10 @@ def test_run_without_waveforms_or_with_a_fault_names_its_ring(tmp_path, monkeypa
     monkeypatch.setattr(spice, "run", run)
     header, netlist = given(tmp_path)
     with pytest.raises(BenchError, match=words):
-        rj.run_rings({"thadl_tgdly4_1": 1}, tmp_path / "run", header, netlist, 1, print)
+        rj.run_rings([ring("tgdly4_1")], tmp_path / "run", header, netlist, 1, print)
 
 
-@pytest.mark.parametrize("cell", [rj.NAND, rj.FLOP, "thadl_hold_1"])
+@pytest.mark.parametrize("cell", [rj.NAND, rj.FLOP, "thadl_hold_1", "thadl_dlypair_1"])
 def test_netlist_with_other_ports_stops_before_any_run(tmp_path, monkeypatch, cell):
     calls = []
     monkeypatch.setattr(spice, "run", lambda deck, folder, files=None: calls.append(folder))
@@ -535,6 +588,6 @@ def test_each_ring_runs_the_deck_in_its_own_folder(tmp_path, monkeypatch):
     header, netlist = given(tmp_path)
     rings = rj.bench_rings(block())
     texts = rj.run_rings(rings, tmp_path / "run", header, netlist, 2, print)
-    assert set(texts) == set(rings)
-    assert sorted(folder.name for _, folder, _ in calls) == sorted(rj.short_name(cell) for cell in rings)
+    assert set(texts) == {each.name for each in rings}
+    assert sorted(folder.name for _, folder, _ in calls) == sorted(each.name for each in rings)
     assert all(deck == DECK and set(files) == {"header.spice", "cells.spice", rj.RING} for deck, _, files in calls)

@@ -15,5 +15,7 @@ BENCH_SETTLE_NS = {"tgdly4_1": (10.5, 5.5), "hold_1": (16.5, 12.5), "dlygate4sd3
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 # Ripple frequency of each ring of the ring_jitter bench, chosen for 4 to 8 ring periods a ripple
-# cycle at both corners. A ring of the block that has none here fails the bench.
-RIPPLE_HZ = {"thadl_tgdly4_1": 270e6, "thadl_hold_1": 46.6e6, "sg13g2_dlygate4sd3_1": 170e6}
+# cycle at both corners. A ring of the block that has none here fails the bench. Both rings of
+# thadl_dlypair_1 take its entry, since its lines are one line drawn twice.
+RIPPLE_HZ = {"thadl_tgdly4_1": 270e6, "thadl_hold_1": 46.6e6, "thadl_dlypair_1": 270e6,
+             "sg13g2_dlygate4sd3_1": 170e6}

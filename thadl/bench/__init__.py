@@ -5,15 +5,15 @@ import time
 from pathlib import Path
 
 from thadl import spice
+from thadl.circuits import cells, load
 
 
-# ports of the kit cells that the benches wire, in the kit's order; every thadl cell has A X VDD VSS
+# ports of the kit cells that the benches wire, in the kit's order (a thadl cell's come from its circuit description)
 KIT_PORTS = {
     "sg13g2_nand2_1": ("Y", "A", "B", "VDD", "VSS"),
     "sg13g2_dfrbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
     "sg13g2_dlygate4sd3_1": ("X", "A", "VDD", "VSS"),
 }
-DELAY_PORTS = ("A", "X", "VDD", "VSS")
 
 
 class BenchError(Exception):
@@ -24,8 +24,8 @@ def ports(cell):
     """The port order that the benches wire CELL in, or None for a cell they do not know."""
     if cell in KIT_PORTS:
         return KIT_PORTS[cell]
-    if cell.startswith("thadl_"):
-        return DELAY_PORTS
+    if cell in cells():
+        return tuple(load(cell).ports)
     return None
 
 

@@ -4,12 +4,13 @@ import math
 import os
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
 from thadl.bench import BenchError, check_ports, given_file, ports, run_decks, run_folder, workers
 from thadl.bench_cells import RIPPLE_HZ
+from thadl.block import BlockError, Ring, parse as parse_block
 from thadl.char import CharError, waveform
+from thadl.circuits import load
 
 REFERENCE = "sg13g2_dlygate4sd3_1"
 NAND = "sg13g2_nand2_1"
@@ -172,39 +173,53 @@ def short_name(cell):
 
 
 def block_rings(text, source="block/block.toml"):
-    """{cell: count} of the block's [rings]."""
+    """The rings of the block description, as the netlist generator builds them."""
     try:
-        rings = tomllib.loads(text).get("rings")
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{source} can't be read: {error}") from None
-    if not rings:
-        raise BenchError(f"{source} has no [rings]")
-    for cell, count in rings.items():
-        if not cell.startswith("thadl_") or not isinstance(count, int) or isinstance(count, bool) or count < 1:
-            raise BenchError(f"{source} [rings] gives {cell} = {count!r}; "
-                             f"a thadl cell and a count of at least 1 are wanted")
-    return rings
+        return list(parse_block(text).rings)
+    except BlockError as error:
+        raise BenchError(f"{source}: {error}") from None
 
 
 def bench_rings(block):
-    """{cell: count} of every ring that the bench runs: the block's and the reference ring."""
-    return {**block, REFERENCE: 1}
+    """Every ring that the bench runs: the block's and the reference ring."""
+    return [*block, Ring(short_name(REFERENCE), REFERENCE, 1, "A", "X")]
 
 
-def ring_text(cell, count):
-    """ring.spice of one ring: its ripple frequency, the NAND2, the delay cells and the first flop."""
+def ring_text(ring):
+    """ring.spice of one ring: its ripple frequency, the NAND2, the delay cells and the first flop.
+
+    A cell with two lines runs one line at a time, and its other line's input is held high, as the
+    block's NAND2 holds it while that ring's enable is low. The lines are mirrored copies a few ps
+    apart, so two rings running at once would pull each other through the shared supply and the
+    coupling inside the cell, and the run would give the pair's period and jitter, not the line's.
+    On silicon each ring is read with the other ring's enable low for the same reason."""
+    cell = ring.cell
     if cell not in RIPPLE_HZ:
         raise BenchError(f"the ring of {cell} has no ripple frequency in thadl/bench_cells.py")
-    ring = short_name(cell)
-    nets = ["start"] + [f"stage_{index}" for index in range(1, count)] + [FEEDBACK]
-    lines = [f"* the {ring} ring, written by thadl/bench/ring_jitter.py",
+    names = ports(cell)
+    if names is None or ring.input not in names or ring.output not in names:
+        raise BenchError(f"the {ring.name} ring runs from {ring.input} to {ring.output}, "
+                         f"and {cell} has the ports {' '.join(names or ())}")
+    nets = ["start"] + [f"stage_{index}" for index in range(1, ring.length)] + [FEEDBACK]
+    lines = [f"* the {ring.name} ring, written by thadl/bench/ring_jitter.py",
              f".param f_ripple = {RIPPLE_HZ[cell]:g}",
-             f"X{ring}_nand start {FEEDBACK} enable {SUPPLY} 0 {NAND}"]
+             f"X{ring.name}_nand start {FEEDBACK} enable {SUPPLY} 0 {NAND}"]
     for index, (source, sink) in enumerate(zip(nets, nets[1:]), start=1):
-        pins = {"A": source, "X": sink, "VDD": SUPPLY, "VSS": "0"}
-        lines.append(f"X{ring}_{index} {' '.join(pins[port] for port in ports(cell))} {cell}")
-    lines.append(f"X{ring}_flop {FLOP_OUTPUT} qn {FEEDBACK} qn reset_b {SUPPLY} 0 {FLOP}")
+        pins = {port: held_net(cell, port, index) for port in names}
+        pins.update({ring.input: source, ring.output: sink, "VDD": SUPPLY, "VSS": "0"})
+        lines.append(f"X{ring.name}_{index} {' '.join(pins[port] for port in names)} {cell}")
+    lines.append(f"X{ring.name}_flop {FLOP_OUTPUT} qn {FEEDBACK} qn reset_b {SUPPLY} 0 {FLOP}")
     return "\n".join(lines) + "\n"
+
+
+def cell_inputs(cell):
+    """Inputs of a ring's cell: the circuit description's, or A of the reference cell."""
+    return ["A"] if cell == REFERENCE else load(cell).inputs
+
+
+def held_net(cell, port, index):
+    """Net of a port on no ring: an input is held at the ring's supply, an output has a net of its own."""
+    return SUPPLY if port in cell_inputs(cell) else f"held_{port.lower()}_{index}"
 
 
 def instances(text):
@@ -231,56 +246,60 @@ def instances(text):
     return found
 
 
-def ring_count(found, cell):
-    """Delay cells in the ring of CELL, after checking its NAND2, its first divider flop and the
-    nets that the deck measures."""
-    ring = short_name(cell)
-    name = f"x{ring}_nand"
-    if name not in found or found[name][0] != NAND:
-        raise BenchError(f"the ring has no {NAND} {name} for {cell}")
-    nand = found[name][1]
+def ring_count(found, ring):
+    """Delay cells in RING, after checking its NAND2, its first divider flop, the held inputs of its
+    cells and the nets that the deck measures."""
+    cell, name = ring.cell, ring.name
+    nand_name = f"x{name}_nand"
+    if nand_name not in found or found[nand_name][0] != NAND:
+        raise BenchError(f"the ring has no {NAND} {nand_name} for {cell}")
+    nand = found[nand_name][1]
     feedback, net = nand["A"], nand["Y"]
     if nand["B"] in (feedback, net):
-        raise BenchError(f"the {NAND} of the {ring} ring has its enable on the ring")
+        raise BenchError(f"the {NAND} of the {name} ring has its enable on the ring")
     if feedback != FEEDBACK:
-        raise BenchError(f"the {ring} ring feeds back on {feedback}, and the deck measures {FEEDBACK}")
+        raise BenchError(f"the {name} ring feeds back on {feedback}, and the deck measures {FEEDBACK}")
 
     count = 0
     while net != feedback:
-        stages = [pins for each, pins in found.values() if each == cell and pins["A"] == net]
+        stages = [pins for each, pins in found.values() if each == cell and pins[ring.input] == net]
         if len(stages) != 1 or count >= len(found):
-            raise BenchError(f"the {ring} ring's net {net} drives {len(stages)} {cell} instead of one, "
-                             f"so it does not close on the {NAND}'s input A")
-        net = stages[0]["X"]
+            raise BenchError(f"the {name} ring's net {net} drives {len(stages)} {cell} on {ring.input} "
+                             f"instead of one, so it does not close on the {NAND}'s input A")
+        for port in cell_inputs(cell):
+            if port != ring.input and stages[0][port] != SUPPLY:
+                raise BenchError(f"the {name} ring's {cell} has {port} on {stages[0][port]}, "
+                                 f"not held at {SUPPLY}")
+        net = stages[0][ring.output]
         count += 1
 
     flops = [pins for each, pins in found.values() if each == FLOP and pins["CLK"] == feedback]
     if len(flops) != 1:
-        raise BenchError(f"the {ring} ring's feedback {feedback} clocks {len(flops)} {FLOP} instead of one")
+        raise BenchError(f"the {name} ring's feedback {feedback} clocks {len(flops)} {FLOP} instead of one")
     if flops[0]["D"] != flops[0]["Q_N"]:
-        raise BenchError(f"the {ring} ring's {FLOP} has D on {flops[0]['D']}, not on its Q_N")
+        raise BenchError(f"the {name} ring's {FLOP} has D on {flops[0]['D']}, not on its Q_N")
     if flops[0]["Q"] != FLOP_OUTPUT:
-        raise BenchError(f"the {ring} ring's {FLOP} drives Q on {flops[0]['Q']}, "
+        raise BenchError(f"the {name} ring's {FLOP} drives Q on {flops[0]['Q']}, "
                          f"and the deck measures {FLOP_OUTPUT}")
     supplies = {pins["VDD"] for _, pins in found.values()}
     if supplies != {SUPPLY}:
-        raise BenchError(f"the {ring} ring's cells take VDD from {', '.join(sorted(supplies))}, "
+        raise BenchError(f"the {name} ring's cells take VDD from {', '.join(sorted(supplies))}, "
                          f"not from the rippled {SUPPLY} alone")
     return count
 
 
-def check_ring(text, cell, count):
-    """The ring's text must hold the block's count of CELL in a closed ring."""
-    built = ring_count(instances(text), cell)
-    if built != count:
-        raise BenchError(f"the ring of {cell} holds {built} cells, and block/block.toml [rings] builds {count}")
+def check_ring(text, ring):
+    """The ring's text must hold the block's count of its cell in a closed ring."""
+    built = ring_count(instances(text), ring)
+    if built != ring.length:
+        raise BenchError(f"the {ring.name} ring holds {built} cells, and block/block.toml [rings] "
+                         f"builds {ring.length}")
 
 
 # figures
 
-def ring_figures(columns, cell, nominal):
+def ring_figures(columns, ring, nominal):
     """Edges and periods of one ring's run, with its figures."""
-    ring = short_name(cell)
     time = columns["time"]
     threshold = nominal / 2
     edges = measured_edges(rising_crossings(time, vector(columns, FEEDBACK), threshold), ring)
@@ -298,19 +317,18 @@ def ring_figures(columns, cell, nominal):
 
 
 def report(data_texts, block, nominal):
-    """The lines that the bench prints, and the rows of the periods file, from {cell: waveform text}."""
+    """The lines that the bench prints, and the rows of the periods file, from {ring name: waveform text}."""
     lines, rows = [], ["ring,period,start_ns,period_ps"]
     judged = []
-    for cell in bench_rings(block):
-        ring = short_name(cell)
-        if cell not in data_texts:
-            raise BenchError(f"the {ring} ring has no waveforms")
-        columns = read_waveforms(data_texts[cell], f"{ring}/{DATA}")
-        edges, periods, figures = ring_figures(columns, cell, nominal)
-        lines += [f"{ring}_{name} = {number:.10g}" for name, number in figures.items()]
-        rows += [f"{ring},{index},{start * 1e9:.6f},{period * 1e12:.4f}"
+    for ring in bench_rings(block):
+        if ring.name not in data_texts:
+            raise BenchError(f"the {ring.name} ring has no waveforms")
+        columns = read_waveforms(data_texts[ring.name], f"{ring.name}/{DATA}")
+        edges, periods, figures = ring_figures(columns, ring.name, nominal)
+        lines += [f"{ring.name}_{name} = {number:.10g}" for name, number in figures.items()]
+        rows += [f"{ring.name},{index},{start * 1e9:.6f},{period * 1e12:.4f}"
                  for index, (start, period) in enumerate(zip(edges, periods), start=1)]
-        if cell != REFERENCE:
+        if ring.cell != REFERENCE:
             judged += [f"{name} = {figures[name]:.10g}" for name in ("rms_jitter_ps", "divide_ratio")]
     return lines + judged, rows
 
@@ -318,18 +336,17 @@ def report(data_texts, block, nominal):
 # runs
 
 def run_rings(rings, folder, header, netlist, workers, say):
-    """One ngspice run a ring, each in its own folder; {cell: waveform text}. A failed run fails
-    the bench and names its ring."""
+    """One ngspice run a ring, each in its own folder; {ring name: waveform text}. A failed run
+    fails the bench and names its ring."""
     shared = {"header.spice": header.read_text(), "cells.spice": netlist.read_text()}
-    for cell in (*rings, NAND, FLOP):
+    for cell in dict.fromkeys([*(ring.cell for ring in rings), NAND, FLOP]):
         check_ports(shared["cells.spice"], cell, netlist.name)
     runs = {}
-    for cell, count in rings.items():
-        text = ring_text(cell, count)
-        check_ring(text, cell, count)
-        runs[short_name(cell)] = {RING: text}
-    found = run_decks(DECK, folder, shared, runs, DATA, workers, say, lambda ring: f"the {ring} ring")
-    return {cell: found[short_name(cell)] for cell in rings}
+    for ring in rings:
+        text = ring_text(ring)
+        check_ring(text, ring)
+        runs[ring.name] = {RING: text}
+    return run_decks(DECK, folder, shared, runs, DATA, workers, say, lambda name: f"the {name} ring")
 
 
 def supply(environ):

@@ -4,12 +4,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from thadl.circuits import cells as library_cells
+from thadl.circuits import CircuitError, cells as library_cells, load
 
 MODULE = "thadl_proving_block"
 NAND = "sg13g2_nand2_1"
 FLOP = "sg13g2_dfrbp_1"
 SECTIONS = {"rings": None, "divider": {"flops"}, "shift_register": {"flops", "hold_cell"}}
+LINE_KEYS = {"cells", "lines"}
 
 
 class BlockError(Exception):
@@ -24,22 +25,36 @@ class Instance:
 
 
 @dataclass(frozen=True)
+class Ring:
+    """One ring: its NAND2, a chain of LENGTH cells through INPUT to OUTPUT, and its divider."""
+    name: str
+    cell: str
+    length: int
+    input: str
+    output: str
+
+
+@dataclass(frozen=True)
 class Block:
-    rings: dict
+    rings: tuple
     divider_flops: int
     shift_flops: int
     hold_cell: str
 
+    def ring_cells(self):
+        """{cell: chain length}, in the order of the rings."""
+        return {ring.cell: ring.length for ring in self.rings}
+
     def ports(self):
         ports = [("input", "reset_n"), ("input", "shift_clock"), ("input", "shift_in"), ("output", "shift_out")]
-        for cell in self.rings:
-            ports += [("input", f"enable_{ring_name(cell)}"), ("output", f"divided_{ring_name(cell)}")]
+        for ring in self.rings:
+            ports += [("input", f"enable_{ring.name}"), ("output", f"divided_{ring.name}")]
         return ports
 
     def instances(self):
         found = []
-        for cell, length in self.rings.items():
-            found += ring(cell, length, self.divider_flops)
+        for cell, length in self.ring_cells().items():
+            found += ring_cells(cell, length, [ring for ring in self.rings if ring.cell == cell], self.divider_flops)
         found += shift_register(self.shift_flops, self.hold_cell)
         return found
 
@@ -70,25 +85,40 @@ def ring_name(cell):
     return cell.removeprefix("thadl_")
 
 
-def ring(cell, length, divider_flops):
-    name = f"ring_{ring_name(cell)}"
-    nodes = [f"{name}_node_{index}" for index in range(length + 1)]
-    feedback = nodes[-1]
-    # feedback on A, the input nearer Y, as the ring testbench wires it
-    found = [Instance(f"{name}_nand", NAND, (("A", feedback), ("B", f"enable_{ring_name(cell)}"), ("Y", nodes[0])))]
+def nodes(ring):
+    return [f"ring_{ring.name}_node_{index}" for index in range(ring.length + 1)]
 
-    # chain the delay cells
+
+def ring_cells(cell, length, rings, divider_flops):
+    """The rings of one cell: each ring's NAND2 and divider, and one chain of the cell that every
+    ring of the cell runs through, each on its own line."""
+    found = []
+
+    # feedback on A, the input nearer Y, as the ring testbench wires it
+    for ring in rings:
+        net = nodes(ring)
+        found.append(Instance(f"ring_{ring.name}_nand", NAND,
+                              (("A", net[-1]), ("B", f"enable_{ring.name}"), ("Y", net[0]))))
+
+    # chain the delay cells, each line from its own ring's node to the next
+    ports = load(cell).ports
     for index in range(length):
-        found.append(Instance(f"{name}_delay_{index}", cell, (("A", nodes[index]), ("X", nodes[index + 1]))))
+        pins = {}
+        for ring in rings:
+            pins[ring.input] = nodes(ring)[index]
+            pins[ring.output] = nodes(ring)[index + 1]
+        found.append(Instance(f"ring_{ring_name(cell)}_delay_{index}", cell,
+                              tuple((port, pins[port]) for port in ports if port in pins)))
 
     # divide by toggle flops, each clocked by the one before
-    clock = feedback
-    for index in range(divider_flops):
-        count = f"divided_{ring_name(cell)}" if index == divider_flops - 1 else f"{name}_count_{index}"
-        inverse = f"{name}_count_n_{index}"
-        found.append(Instance(f"{name}_divider_{index}", FLOP, (
-            ("CLK", clock), ("D", inverse), ("RESET_B", "reset_n"), ("Q", count), ("Q_N", inverse))))
-        clock = count
+    for ring in rings:
+        clock = nodes(ring)[-1]
+        for index in range(divider_flops):
+            count = f"divided_{ring.name}" if index == divider_flops - 1 else f"ring_{ring.name}_count_{index}"
+            inverse = f"ring_{ring.name}_count_n_{index}"
+            found.append(Instance(f"ring_{ring.name}_divider_{index}", FLOP, (
+                ("CLK", clock), ("D", inverse), ("RESET_B", "reset_n"), ("Q", count), ("Q_N", inverse))))
+            clock = count
     return found
 
 
@@ -111,6 +141,50 @@ def count(section, key, value, least):
     return value
 
 
+def lines_of(cell, value):
+    """Chain length and (input, output) lines of one [rings] entry. A number is the length of a
+    cell with one input and one output. A table gives the length as cells and each ring's line."""
+    try:
+        circuit = load(cell)
+    except CircuitError as error:
+        raise BlockError(f"[rings] {cell}: {error}") from None
+    if not isinstance(value, dict):
+        length = count("rings", cell, value, 1)
+        if len(circuit.inputs) != 1 or len(circuit.outputs) != 1:
+            raise BlockError(f"[rings] {cell} has the inputs {', '.join(circuit.inputs)} and the outputs "
+                             f"{', '.join(circuit.outputs)}, so its entry must give cells and the lines of its rings")
+        return length, [(circuit.inputs[0], circuit.outputs[0])]
+
+    if set(value) != LINE_KEYS:
+        raise BlockError(f"[rings] {cell} must hold {', '.join(sorted(LINE_KEYS))}, not {', '.join(value)}")
+    length = count("rings", f"{cell} cells", value["cells"], 1)
+    lines = value["lines"]
+    if not isinstance(lines, list) or not lines:
+        raise BlockError(f"[rings] {cell} lines must list one [input, output] pair for each ring")
+    found = []
+    for line in lines:
+        if (not isinstance(line, list) or len(line) != 2
+                or not all(isinstance(pin, str) for pin in line)):
+            raise BlockError(f"[rings] {cell} line {line!r} is not an [input, output] pair")
+        source, sink = line
+        if source not in circuit.inputs:
+            raise BlockError(f"[rings] {cell} has no input {source} (its inputs are {', '.join(circuit.inputs)})")
+        if sink not in circuit.outputs:
+            raise BlockError(f"[rings] {cell} has no output {sink} (its outputs are {', '.join(circuit.outputs)})")
+        if circuit.function[sink] != source:
+            raise BlockError(f"[rings] {cell} line {source} to {sink}: {sink} follows "
+                             f"{circuit.function[sink]}, not {source}")
+        if any(source == other or sink == other_sink for other, other_sink in found):
+            raise BlockError(f"[rings] {cell} uses {source} or {sink} in two rings")
+        found.append((source, sink))
+
+    # A spare input would float in the chain, so every input must be on a ring.
+    spare = [pin for pin in circuit.inputs if pin not in {source for source, _ in found}]
+    if spare:
+        raise BlockError(f"[rings] {cell} leaves the input {', '.join(spare)} on no ring")
+    return length, found
+
+
 def parse(text):
     try:
         config = tomllib.loads(text)
@@ -125,13 +199,16 @@ def parse(text):
         if keys is not None and set(config[section]) != keys:
             raise BlockError(f"[{section}] must hold {', '.join(sorted(keys))}, not {', '.join(config[section])}")
 
-    # check the ring cells
+    # check the ring cells and their lines
     known = library_cells()
-    rings = {}
-    for cell, length in config["rings"].items():
+    rings = []
+    for cell, value in config["rings"].items():
         if cell not in known:
             raise BlockError(f"[rings] {cell} is not a cell of the library ({', '.join(known)})")
-        rings[cell] = count("rings", cell, length, 1)
+        length, lines = lines_of(cell, value)
+        for source, sink in lines:
+            name = ring_name(cell) if len(lines) == 1 else f"{ring_name(cell)}_{sink.lower()}"
+            rings.append(Ring(name, cell, length, source, sink))
     if not rings:
         raise BlockError("[rings] names no delay cell")
 
@@ -140,7 +217,7 @@ def parse(text):
     if hold_cell not in known:
         raise BlockError(f"[shift_register] hold_cell {hold_cell!r} is not a cell of the library ({', '.join(known)})")
 
-    return Block(rings, count("divider", "flops", config["divider"]["flops"], 1),
+    return Block(tuple(rings), count("divider", "flops", config["divider"]["flops"], 1),
                  count("shift_register", "flops", config["shift_register"]["flops"], 2), hold_cell)
 
 

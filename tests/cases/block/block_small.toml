@@ -1,7 +1,9 @@
-# Smallest legal block: one cell a ring, one divider flop, two shift register flops
+# Smallest legal block: one cell a ring, one divider flop, two shift register flops, and the
+# two rings of thadl_dlypair_1 through one instance
 [rings]
 thadl_tgdly4_1 = 1
 thadl_hold_1 = 1
+thadl_dlypair_1 = {cells = 1, lines = [["A1", "X1"], ["A2", "X2"]]}
 
 [divider]
 flops = 1

@@ -4,7 +4,8 @@ ring_jitter: one ring of the proving block under supply ripple
 * by thadl/bench/ring_jitter.py from block/block.toml and holds the ring as the proving block builds
 * it: an sg13g2_nand2_1 with the feedback on A (the input nearer Y) and the enable on B, the delay
 * cells in series, the last X fed back on net ring, and the ring's first sg13g2_dfrbp_1 divider
-* flop, clocked from ring, whose Q_N drives its D. It also sets f_ripple for that ring.
+* flop, clocked from ring, whose Q_N drives its D. It also sets f_ripple for that ring. In a ring of
+* one line of a two-line cell, the other line's input is held on vdd_ring.
 .include header.spice
 .include cells.spice
 .include ring.spice

@@ -5,12 +5,13 @@ import subprocess
 from pathlib import Path
 
 from thadl.block import parse
-from thadl.circuits import cells
+from thadl.circuits import cells, load
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = (ROOT / "tests" / "cases" / "block" / "block_small.toml").read_text()
 PLATFORM = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"
 CELLS = cells()
+SITES = "thadl_sites"
 
 # Load the small block and run the hook if asked. remove_buffers and global_connect follow,
 # because those are the flow steps that take thadl cells and skip their supplies.
@@ -46,7 +47,7 @@ foreach inst [[ord::get_db_block] getInsts] {{
 def run(tmp_path, hook, netlist=None, lef_dir=ROOT / "cells" / "lef"):
     path = tmp_path / "block.v"
     path.write_text(netlist or parse(SMALL).verilog())
-    lefs = "\n".join(f"read_lef {lef_dir}/{cell}.lef" for cell in CELLS)
+    lefs = "\n".join(f"read_lef {lef_dir}/{name}.lef" for name in [SITES, *CELLS])
     script = tmp_path / "keep.tcl"
     script.write_text(SCRIPT.format(platform=PLATFORM, root=ROOT, netlist=path, lefs=lefs,
                                     hook=f"source {ROOT}/block/keep_cells.tcl" if hook else ""))
@@ -61,7 +62,8 @@ def run(tmp_path, hook, netlist=None, lef_dir=ROOT / "cells" / "lef"):
 def test_kept_cells_survive_remove_buffers_with_their_supplies(tmp_path):
     result, instances = run(tmp_path, hook=True)
     assert result.returncode == 0
-    assert sorted(words[2] for words in instances) == ["thadl_hold_1", "thadl_hold_1", "thadl_tgdly4_1"]
+    assert sorted(words[2] for words in instances) == [
+        "thadl_dlypair_1", "thadl_hold_1", "thadl_hold_1", "thadl_tgdly4_1"]
     for words in instances:
         assert words[3] == "1"
         assert "VDD=VDD" in words and "VSS=VSS" in words
@@ -69,9 +71,11 @@ def test_kept_cells_survive_remove_buffers_with_their_supplies(tmp_path):
 
 
 def test_unkept_cells_are_taken_by_remove_buffers(tmp_path):
+    # A cell with two outputs is no buffer to remove_buffers, so only it stays, and without dont_touch.
     result, instances = run(tmp_path, hook=False)
     assert result.returncode == 0
-    assert instances == []
+    assert sorted(words[2] for words in instances) == [cell for cell in CELLS if len(load(cell).outputs) > 1]
+    assert all(words[3] == "0" for words in instances)
 
 
 def test_netlist_without_thadl_cells_fails(tmp_path):
@@ -86,6 +90,7 @@ def test_netlist_without_thadl_cells_fails(tmp_path):
 def test_supply_pin_that_global_connect_misses_fails(tmp_path):
     lef_dir = tmp_path / "lef"
     lef_dir.mkdir()
+    (lef_dir / f"{SITES}.lef").write_text((ROOT / "cells" / "lef" / f"{SITES}.lef").read_text())
     for cell in CELLS:
         text = (ROOT / "cells" / "lef" / f"{cell}.lef").read_text()
         if cell == "thadl_hold_1":

@@ -115,9 +115,11 @@ To run the testbench alone while you work on a cell, use `signoff sim signoff/th
 
 ### Rings under supply ripple
 
-`benches/ring_jitter.sp` runs one ring of the proving block on the extracted netlists. Each ring is an sg13g2_nand2_1 (feedback on A, enable on B) and the count of delay cells that `block/block.toml` gives under [rings], and its last X clocks the ring's first sg13g2_dfrbp_1 divider flop, which toggles through Q_N to D. The flop's reset is released before the ring is enabled. The same ring built with one sg13g2_dlygate4sd3_1 runs beside them. Each ring has a supply of its own with a sine ripple of 60 mV peak, whose frequency gives 7 to 12 ripple cycles over the measured periods. The first 3 periods after the enable are left out, and the next 50 are measured between rising crossings of 50 % of the nominal supply.
+`benches/ring_jitter.sp` runs one ring of the proving block on the extracted netlists. Each ring is an sg13g2_nand2_1 (feedback on A, enable on B) and the count of delay cells that `block/block.toml` gives under [rings], and its last X clocks the ring's first sg13g2_dfrbp_1 divider flop, which toggles through Q_N to D. The flop's reset is released before the ring is enabled. The same ring built with one sg13g2_dlygate4sd3_1 runs beside them.
 
-The bench is given to the sign-off as a command, `benches/ring_jitter.py`, which signoff runs once at each corner with the extracted netlists of every cell that the rings hold (the bench's `cell` list, which `tests/test_ring_jitter.py` ties to `block/block.toml`). For each ring the command writes `ring.spice` (the ring, written by `thadl/bench/ring_jitter.py`, with its ripple frequency from `thadl/bench_cells.py`) and runs the deck in a folder of its own under the run's folder, one ngspice process on one thread a ring, as many at once as `JOBS` or the cores allow. Each run estimates its own ring's period without ripple over 1.5 ripple cycles after the enable, then stops after that ring's 3 + 50 periods and two more, with 5 % added for the ripple. A ring whose run fails, or whose waveforms are missing, fails the bench with the ring's name. Before any run, the command checks that $SIGNOFF_NETLIST gives every cell of the rings the port order that the rings are wired in, from one table that both benches read (`thadl/bench/__init__.py`). The command checks each ring against `block/block.toml`, checks the ripple's amplitude, its cycle count, and that the ring's edges meet every sixteenth of its cycle, and prints these figures for each ring, with the ring's short name (such as tgdly4_1) in front:
+thadl_dlypair_1 has one ring for each line, through the pins that `block/block.toml` gives (A1 to X1, A2 to X2), and each runs alone. The other line's input is held at the ring's supply, as the block's NAND holds it while that ring's enable is low, and its output drives nothing. Both rings in one deck would pull each other, because the two lines are a few ps apart, and the figures would then be those of the pair, not of the line. Both rings take the ripple frequency of thadl_dlypair_1. Each ring has a supply of its own with a sine ripple of 60 mV peak, whose frequency gives 7 to 12 ripple cycles over the measured periods. The first 3 periods after the enable are left out, and the next 50 are measured between rising crossings of 50 % of the nominal supply.
+
+The bench is given to the sign-off as a command, `benches/ring_jitter.py`, which signoff runs once at each corner with the extracted netlists of every cell that the rings hold (the bench's `cell` list, which `tests/test_ring_jitter.py` ties to `block/block.toml`). For each ring the command writes `ring.spice` (the ring, written by `thadl/bench/ring_jitter.py`, with its ripple frequency from `thadl/bench_cells.py`) and runs the deck in a folder of its own under the run's folder, one ngspice process on one thread a ring, as many at once as `JOBS` or the cores allow. Each run estimates its own ring's period without ripple over 1.5 ripple cycles after the enable, then stops after that ring's 3 + 50 periods and two more, with 5 % added for the ripple. A ring whose run fails, or whose waveforms are missing, fails the bench with the ring's name. Before any run, the command checks that $SIGNOFF_NETLIST gives every cell of the rings the port order that the rings are wired in, which both benches take from the circuit descriptions and, for the kit's cells, from one table (`thadl/bench/__init__.py`). The command checks each ring against `block/block.toml`, checks the ripple's amplitude, its cycle count, and that the ring's edges meet every sixteenth of its cycle, and prints these figures for each ring, with the ring's name (such as tgdly4_1 or dlypair_1_x1) in front:
 
 | figure | meaning |
 |---|---|
@@ -127,7 +129,7 @@ The bench is given to the sign-off as a command, `benches/ring_jitter.py`, which
 | divide_ratio | ring periods within one period of the flop's Q, taken from the flop period furthest from 2 |
 | ripple_cycles | ripple cycles over the measured periods |
 
-For each ring of the block, rms_jitter_ps and divide_ratio are printed once more under the bare names, which the rows ring_rms_jitter and ring_divide judge. The reference ring's figures are not judged. The figures below come from `signoff sim signoff/thadl.toml ring_jitter` on the cells as drawn in this version.
+For each ring of the block, rms_jitter_ps and divide_ratio are printed once more under the bare names, which the rows ring_rms_jitter and ring_divide judge. The reference ring's figures are not judged. The figures below come from `signoff sim signoff/thadl.toml ring_jitter` on the cells as drawn in this version. The rings of thadl_dlypair_1 are not in the table, because its layout is not drawn yet.
 
 | ring | corner | period (ps) | RMS jitter (ps) | p-p jitter (ps) | divide_ratio | stop time (ns) | analysis time (s) |
 |---|---|---|---|---|---|---|---|

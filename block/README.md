@@ -2,7 +2,15 @@
 
 The proving block puts every row cell of the library on silicon in two kinds of test structure. Each delay cell named in `block.toml` gets a ring oscillator: an sg13g2_nand2_1 whose inputs are the ring's enable pin and its feedback, then the delay cells in series, with the last cell's X fed back to the NAND. The last X also clocks a divider of sg13g2_dfrbp_1 toggle flops (Q_N back to D, Q clocking the next flop), and the divider's last Q drives an output pin. A shift register of sg13g2_dfrbp_1 flops, with one hold cell (thadl_hold_1) between each pair, is clocked from an input pin.
 
-`block.toml` sets the ring lengths, the divider length, the shift register length and the shift register's hold cell. The ring testbench reads the same file.
+thadl_dlypair_1 has two lines, so it gets one ring for each line, both through the same instance. Line 1 runs from A1 to X1 and line 2 from A2 to X2, and each ring has its own NAND, enable pin, divider and output pin. The skew of the pair is read from the two frequencies. Run one ring at a time, with the other ring's enable low, because the two lines are a few ps apart and two rings running together pull each other through the shared supply.
+
+`block.toml` sets the ring lengths, the lines of each ring of a cell with more than one line, the divider length, the shift register length and the shift register's hold cell. The ring testbench reads the same file. A cell with one input and one output is given by its chain length (`thadl_tgdly4_1 = 1`). Any other cell gives the chain length and one [input, output] pair for each ring:
+
+```
+thadl_dlypair_1 = {cells = 1, lines = [["A1", "X1"], ["A2", "X2"]]}
+```
+
+The generator checks each pair against the cell's circuit description. The input and output must be pins of the cell, the output must follow that input, no pin may be on two rings, and every input of the cell must be on a ring, because a spare input would float.
 
 ## Ports
 
@@ -12,21 +20,22 @@ The proving block puts every row cell of the library on silicon in two kinds of 
 | shift_clock | input | clock of the shift register |
 | shift_in | input | serial data into the first flop |
 | shift_out | output | Q of the last flop |
-| enable_CELL | input | starts the ring of CELL when high (for example enable_tgdly4_1) |
-| divided_CELL | output | the ring's frequency divided by 2 to the power of the divider length |
+| enable_RING | input | starts the ring when high (for example enable_tgdly4_1, or enable_dlypair_1_x1 for line 1 of thadl_dlypair_1) |
+| divided_RING | output | the ring's frequency divided by 2 to the power of the divider length |
+
+A ring is named after its cell without the thadl_ prefix, and the ring of each line of a cell with more than one output also after that line's output (dlypair_1_x1, dlypair_1_x2).
 
 ## Instances
 
-The netlist column is what `python3 -m thadl.block` writes from the committed `block.toml`. The final column is the flow's final database of the run named below, without its 199 filler and decap cells.
+These are the instances that `python3 -m thadl.block` writes from the committed `block.toml`. The flow adds port buffers, the placement's repair of reset_n and the clock tree of shift_clock, which are counted in the last run below.
 
-| cell | netlist | final | placed by |
-|---|---|---|---|
-| thadl_tgdly4_1 | 1 | 1 | the tgdly4_1 ring |
-| thadl_hold_1 | 8 | 8 | the hold_1 ring, and 7 in the shift register |
-| sg13g2_nand2_1 | 2 | 2 | one for each ring |
-| sg13g2_dfrbp_1 | 24 | 24 | 8 for each divider, 8 in the shift register |
-| sg13g2_buf_1 | 0 | 10 | port buffers (7) and the placement's repair of reset_n (3) |
-| sg13g2_buf_2 | 0 | 3 | clock tree of shift_clock |
+| cell | netlist | placed by |
+|---|---|---|
+| thadl_tgdly4_1 | 1 | the tgdly4_1 ring |
+| thadl_hold_1 | 8 | the hold_1 ring, and 7 in the shift register |
+| thadl_dlypair_1 | 1 | the dlypair_1_x1 and dlypair_1_x2 rings, one line each |
+| sg13g2_nand2_1 | 4 | one for each ring |
+| sg13g2_dfrbp_1 | 40 | 8 for each divider, 8 in the shift register |
 
 ## Running the flow
 
@@ -53,7 +62,7 @@ To judge the routed block alone, run `signoff run signoff/thadl.toml --only rout
 
 | file | contents |
 |---|---|
-| config.mk | design, platform, the library's LEF, GDS and typical Liberty, DONT_USE_CELLS, core utilization and seed |
+| config.mk | design, platform, the site LEF and the library's LEF, GDS and typical Liberty, the double-height site, DONT_USE_CELLS, core utilization and seed |
 | constraint.sdc | the shift register's clock and I/O delays, and the ring exception |
 | keep_cells.tcl | the PRE_FLOORPLAN_TCL hook that connects the supplies and sets dont_touch |
 
@@ -61,13 +70,17 @@ The netlist is fed to the flow as SYNTH_NETLIST_FILES, so Yosys does not map it 
 
 The hook runs at the start of the floorplan stage, before the floorplan's timing repair and the placement's remove_buffers. It connects VDD and VSS with global_connect first, because global_connect skips dont_touch instances and would otherwise leave every thadl supply pin open. It then sets dont_touch on every thadl instance and on each of their signal nets, so that remove_buffers cannot delete a cell whose function is X = A. The hook fails when a thadl supply pin is still unconnected or when the netlist holds no thadl cell.
 
-Only shift_clock is timed (10 ns). The rings and their dividers have no clock. Each ring's timing loop is broken at its NAND's A to Y arc (the feedback input), so STA's check_setup still reports two combinational loops and 16 unclocked flop pins, and both are expected.
+Only shift_clock is timed (10 ns). The rings and their dividers have no clock. Each ring's timing loop is broken at its NAND's A to Y arc (the feedback input), so STA's check_setup still reports one combinational loop and 8 unclocked flop pins for each ring, and both are expected. A loop through a cell that has no Liberty arcs yet is not reported.
+
+## Double-height rows
+
+thadl_dlypair_1 is 7.56 um tall and sits on its own site, thadl_DoubleSite (0.48 x 7.56 um), which `build/views/lef/thadl_sites.lef` declares. That file comes first in ADDITIONAL_LEFS, because the cell's LEF names the site. ADDITIONAL_SITES passes the site to `initialize_floorplan -additional_sites`, which lays one double-height row over each pair of CoreSite rows that starts on a VSS rail. The platform's Metal1 rails follow the CoreSite rows, so a double-height cell finds VSS on its bottom and top rails and VDD on its middle rail in either orientation. The detailed placer puts it in R0 or MX, and both keep VSS outside.
 
 After the flow, `python3 -m thadl.block.final` reads the final database through OpenROAD. It fails unless the count of each thadl cell equals the netlist's, and unless every thadl instance has VDD on the VDD net and VSS on the VSS net.
 
 ## Last run
 
-These figures come from the `.ci/run` of commit cf58e3c on a clean clone, pinned to two cores (`taskset -c 0,1`), in which `make block` ran with 2 cores for the flow and `signoff run` judged the block with its routed check.
+These figures come from the `.ci/run` of commit cf58e3c on a clean clone, pinned to two cores (`taskset -c 0,1`), in which `make block` ran with 2 cores for the flow and `signoff run` judged the block with its routed check. The block then held the rings of thadl_tgdly4_1 and thadl_hold_1 only, with 2 NANDs, 24 flops, 10 sg13g2_buf_1 and 3 sg13g2_buf_2.
 
 | figure | value |
 |---|---|

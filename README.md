@@ -129,18 +129,22 @@ The bench is given to the sign-off as a command, `benches/ring_jitter.py`, which
 | divide_ratio | ring periods within one period of the flop's Q, taken from the flop period furthest from 2 |
 | ripple_cycles | ripple cycles over the measured periods |
 
-For each ring of the block, rms_jitter_ps and divide_ratio are printed once more under the bare names, which the rows ring_rms_jitter and ring_divide judge. The reference ring's figures are not judged. The figures below come from `signoff sim signoff/thadl.toml ring_jitter` on the cells as drawn in this version. The rings of thadl_dlypair_1 are not in the table, because its layout is not drawn yet.
+For each ring of the block, rms_jitter_ps and divide_ratio are printed once more under the bare names, which the rows ring_rms_jitter and ring_divide judge. The reference ring's figures are not judged. The figures below come from `signoff sim signoff/thadl.toml ring_jitter` on the cells as drawn in this version.
 
 | ring | corner | period (ps) | RMS jitter (ps) | p-p jitter (ps) | divide_ratio | stop time (ns) | analysis time (s) |
 |---|---|---|---|---|---|---|---|
 | thadl_tgdly4_1 | typ_1p20V_25C | 511.06 | 42.64 | 123.04 | 2 | 31.095 | 8.4 |
 | thadl_hold_1 | typ_1p20V_25C | 2916.4 | 191.28 | 536.46 | 2 | 172.85 | 37.1 |
 | sg13g2_dlygate4sd3_1 | typ_1p20V_25C | 824.04 | 47.69 | 135.24 | 2 | 49.41 | 10.5 |
+| thadl_dlypair_1, A1 to X1 | typ_1p20V_25C | 511.03 | 42.63 | 123.04 | 2 | 31.095 | 18.8 |
+| thadl_dlypair_1, A2 to X2 | typ_1p20V_25C | 511.03 | 42.63 | 123.04 | 2 | 31.095 | 19.2 |
 | thadl_tgdly4_1 | slow_1p08V_125C | 875.63 | 86.02 | 245.37 | 2 | 52.40 | 13.5 |
 | thadl_hold_1 | slow_1p08V_125C | 4947.1 | 371.30 | 1053.2 | 2 | 293.43 | 56.4 |
 | sg13g2_dlygate4sd3_1 | slow_1p08V_125C | 1327.7 | 90.40 | 254.56 | 2 | 79.17 | 15.8 |
+| thadl_dlypair_1, A1 to X1 | slow_1p08V_125C | 875.59 | 86.02 | 245.34 | 2 | 52.40 | 32.6 |
+| thadl_dlypair_1, A2 to X2 | slow_1p08V_125C | 875.59 | 86.02 | 245.34 | 2 | 52.40 | 25.4 |
 
-The analysis times are those of the ripple runs in one such run on eight cores, with the three rings of each corner side by side. Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at typ_1p20V_25C (Design review, row S2). Each ring's folder keeps its deck's inputs, its log and its waveforms (`ring_jitter.data`), and the run's folder keeps every measured period (`ring_periods.csv`).
+The analysis times are those of the ripple runs in one such run on eight cores, with the three rings of each corner side by side. The rows of thadl_dlypair_1 come from the same command with `-j 2` under `taskset -c 6,7` on commit 085b93d, which gave the other rows' figures again to the digits shown. Their analysis times are those of four runs sharing two cores. Every ring holds one delay cell. The fastest, that of thadl_tgdly4_1, runs at 511 ps, well above the flop's toggle limit of 275 ps at typ_1p20V_25C (Design review, row S2). Each ring's folder keeps its deck's inputs, its log and its waveforms (`ring_jitter.data`), and the run's folder keeps every measured period (`ring_periods.csv`).
 
 Before the rings ran apart, one deck held all three at each corner, and every ring was simulated at the fastest ring's steps up to the slowest ring's stop time (172.875 ns and 293.43 ns, 105 s and 170 s of analysis time). In the CI runs of commits 99b29ae and 4525bcf on eight cores the periods of the two forms agree within 0.011 % and the RMS jitter within 0.05 ps.
 

@@ -27,15 +27,17 @@ A ring is named after its cell without the thadl_ prefix, and the ring of each l
 
 ## Instances
 
-These are the instances that `python3 -m thadl.block` writes from the committed `block.toml`. The flow adds port buffers, the placement's repair of reset_n and the clock tree of shift_clock, which are counted in the last run below.
+The netlist column is what `python3 -m thadl.block` writes from the committed `block.toml`. The final column is the flow's final database of the run named under Last run, without its 322 filler and decap cells.
 
-| cell | netlist | placed by |
-|---|---|---|
-| thadl_tgdly4_1 | 1 | the tgdly4_1 ring |
-| thadl_hold_1 | 8 | the hold_1 ring, and 7 in the shift register |
-| thadl_dlypair_1 | 1 | the dlypair_1_x1 and dlypair_1_x2 rings, one line each |
-| sg13g2_nand2_1 | 4 | one for each ring |
-| sg13g2_dfrbp_1 | 40 | 8 for each divider, 8 in the shift register |
+| cell | netlist | final | placed by |
+|---|---|---|---|
+| thadl_tgdly4_1 | 1 | 1 | the tgdly4_1 ring |
+| thadl_hold_1 | 8 | 8 | the hold_1 ring, and 7 in the shift register |
+| thadl_dlypair_1 | 1 | 1 | the dlypair_1_x1 and dlypair_1_x2 rings, one line each |
+| sg13g2_nand2_1 | 4 | 4 | one for each ring |
+| sg13g2_dfrbp_1 | 40 | 40 | 8 for each divider, 8 in the shift register |
+| sg13g2_buf_1 | 0 | 16 | port buffers (11) and the placement's repair of reset_n |
+| sg13g2_buf_4 | 0 | 3 | clock tree of shift_clock |
 
 ## Running the flow
 
@@ -80,14 +82,18 @@ After the flow, `python3 -m thadl.block.final` reads the final database through 
 
 ## Last run
 
-These figures come from the `.ci/run` of commit cf58e3c on a clean clone, pinned to two cores (`taskset -c 0,1`), in which `make block` ran with 2 cores for the flow and `signoff run` judged the block with its routed check. The block then held the rings of thadl_tgdly4_1 and thadl_hold_1 only, with 2 NANDs, 24 flops, 10 sg13g2_buf_1 and 3 sg13g2_buf_2.
+These figures come from `make block` on commit 085b93d, with the drawn thadl_dlypair_1, pinned to two cores (`taskset -c 6,7`) with 2 cores for the flow, followed by `signoff run signoff/thadl.toml --only routed`.
 
 | figure | value |
 |---|---|
-| die | 98.6 x 98.6 um |
-| cell area (fillers excluded) | 1716 um2, 45 % of the core |
-| instances in the final database | 247 (48 logic cells, 199 fillers and decaps) |
-| worst setup slack of shift_clock | 7.59 ns |
-| flow | 1.93 CPU minutes, 1.37 wall minutes |
-| cell count | 0.01 wall minutes, 8 of 8 thadl_hold_1 and 1 of 1 thadl_tgdly4_1, all supplies connected |
-| signoff routed (DRC and LVS of the GDS) | passed, no DRC violation, 1344 devices match, within the 4.02 wall minutes of the whole sign-off |
+| die | 114.26 x 114.26 um |
+| cell area (fillers excluded) | 2673 um2, 45 % of the core |
+| instances in the final database | 395 (73 logic cells, 322 fillers and decaps) |
+| worst setup slack of shift_clock | 7.57 ns |
+| flow | 3.01 CPU minutes, 2.00 wall minutes |
+| cell count | 0.01 wall minutes, 1 of 1 thadl_dlypair_1, 8 of 8 thadl_hold_1 and 1 of 1 thadl_tgdly4_1, all supplies connected |
+| signoff routed (DRC and LVS of the GDS) | passed, no DRC violation, 2122 devices match, 0.34 wall minutes |
+
+thadl_dlypair_1 was placed in R0 on the double-height row at 64.26 um, with VSS on the rails at 64.26 and 71.82 um and VDD at 68.04 um. Moved to the row at 26.46 um, it was legalised there in MX by the detailed placer with no placement fault.
+
+Before the rings of thadl_dlypair_1 were added, the `.ci/run` of commit cf58e3c gave a die of 98.6 x 98.6 um, 247 instances (48 logic cells), 1.93 CPU and 1.37 wall minutes for the flow, and 1344 matching devices.

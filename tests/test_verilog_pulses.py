@@ -7,41 +7,47 @@ from pathlib import Path
 
 import pytest
 
-from thadl.char import pulse
 from thadl.circuits import cells, load
-from thadl.liberty import read
-from thadl.views.verilog import Timing, VerilogError, check, number, render, timing_of
+from thadl.liberty import parse, read
+from thadl.views.verilog import Timing, VerilogError, check, number, read_pulses, render, table_value, timing_of
 
 ROOT = Path(__file__).resolve().parent.parent
 PULSES = ROOT / "build" / "char" / "pulses.toml"
 LIBERTY = ROOT / "cells" / "lib" / "thadl_typ_1p20V_25C.lib"
 POINT = "input transition 0.0966 ns, load 0.0234 pF"
 GAP_NS = 10.0
-EVENT = re.compile(r"^X (\d+\.\d{3}) ([01xz])$")
+EVENT = re.compile(r"^(\w+) (\d+\.\d{3}) ([01xz])$")
 
 # made-up timing, with rise above fall and below it
 MADE_UP = [Timing(0.5, 0.45, POINT, 0.2, 0.25, "made up"), Timing(0.45, 0.5, POINT, 0.25, 0.2, "made up")]
+
+
+def timing(**changes):
+    values = dict(rise_ns=0.5, fall_ns=0.45, point=POINT, high_ns=0.2, low_ns=0.25, pulses="made up")
+    return Timing(**(values | changes))
 
 
 def picoseconds(value):
     return round(value, 3)
 
 
-def simulate(text, cell, changes, folder, specify):
-    """X's changes [(ns, level)] while A takes changes [(ns, level)], from A = 0 at time 0."""
+def simulate(text, cell, changes, folder, specify, inputs=("A",), outputs=("X",), driven="A"):
+    """{output: its changes [(ns, level)]} while the input driven takes changes [(ns, level)], from
+    every input at 0 at time 0."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.v").write_text(text)
     steps, now = [], 0.0
     for time, level in changes:
-        steps.append(f"    #{time - now:.3f} a = 1'b{level};")
+        steps.append(f"    #{time - now:.3f} {driven.lower()} = 1'b{level};")
         now = time
+    pins = ", ".join(f".{name}({name.lower()})" for name in [*outputs, *inputs])
     (folder / "bench.v").write_text("\n".join([
         "`timescale 1ns/1ps",
         "module bench;",
-        "  reg a = 1'b0;",
-        "  wire x;",
-        f"  {cell} dut (.X(x), .A(a));",
-        '  always @(x) $display("X %0.3f %b", $realtime, x);',
+        *(f"  reg {name.lower()} = 1'b0;" for name in inputs),
+        *(f"  wire {name.lower()};" for name in outputs),
+        f"  {cell} dut ({pins});",
+        *(f'  always @({name.lower()}) $display("{name} %0.3f %b", $realtime, {name.lower()});' for name in outputs),
         "  initial begin",
         *steps,
         f"    #{GAP_NS:.3f} $finish;",
@@ -52,12 +58,12 @@ def simulate(text, cell, changes, folder, specify):
     subprocess.run(["iverilog", "-g2012", "-Wall", *flags, "-o", "bench.vvp", f"{cell}.v", "bench.v"],
                    cwd=folder, check=True, capture_output=True, text=True)
     output = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, check=True, capture_output=True, text=True).stdout
-    events = []
+    events = {name: [] for name in outputs}
     for line in output.splitlines():
-        if line.startswith("X "):
+        if line.split(" ", 1)[0] in events:
             found = EVENT.match(line)
             assert found, f"unread line from the bench: {line!r}"
-            events.append((float(found[1]), found[2]))
+            events[found[1]].append((float(found[2]), found[3]))
     return events
 
 
@@ -91,24 +97,40 @@ def expected_events(windows, rise, fall, first):
     return found
 
 
-def judge(cell, text, timing, folder, train=False):
-    """Run the bench with and without -gspecify and compare X, window by window."""
-    windows = stimulus(timing, train)
-    changes = [change for edges, _, _ in windows.values() for change in edges]
+def judge(circuit, text, timings, folder, train=False):
+    """Run the bench with and without -gspecify, one input at a time, and compare each output,
+    window by window. An output whose input stays low changes only at the start."""
+    cell = circuit.cell
     misses = []
-    for specify, (rise, fall), what in ((True, (timing.rise_ns, timing.fall_ns), "the specify delays"),
-                                        (False, (timing.high_ns, timing.low_ns), "the filter delays")):
-        mode = "-gspecify" if specify else "no -gspecify"
-        events = simulate(text, cell, changes, folder / mode.replace(" ", "_"), specify)
-        expected = expected_events(windows, rise, fall, fall)
-        starts = [("start", 0.0)] + [(name, start) for name, (_, _, start) in windows.items()]
-        for (name, start), (_, end) in zip(starts, starts[1:] + [(None, math.inf)]):
-            seen = [event for event in events if start <= event[0] < end]
-            verdict = "as expected" if seen == expected[name] else f"MISS, expected {expected[name]}"
-            print(f"  {cell} {mode}, {name}: X {seen or 'stays'} {verdict}")
-            if seen != expected[name]:
-                misses.append(f"{mode} {name}")
-        print(f"  {cell} {mode}: edges after {what} ({number(rise)}, {number(fall)} ns)")
+    for driven, target in ((circuit.function[name], name) for name in circuit.outputs):
+        windows = stimulus(timings[target], train)
+        changes = [change for edges, _, _ in windows.values() for change in edges]
+        for specify in (True, False):
+            mode = "-gspecify" if specify else "no -gspecify"
+
+            def delays(output):
+                timing = timings[output]
+                return (timing.rise_ns, timing.fall_ns) if specify else (timing.high_ns, timing.low_ns)
+
+            events = simulate(text, cell, changes, folder / target / mode.replace(" ", "_"), specify,
+                              circuit.inputs, circuit.outputs, driven)
+            rise, fall = delays(target)
+            expected = expected_events(windows, rise, fall, fall)
+            starts = [("start", 0.0)] + [(name, start) for name, (_, _, start) in windows.items()]
+            for (name, start), (_, end) in zip(starts, starts[1:] + [(None, math.inf)]):
+                seen = [event for event in events[target] if start <= event[0] < end]
+                verdict = "as expected" if seen == expected[name] else f"MISS, expected {expected[name]}"
+                print(f"  {cell} {driven} to {target} {mode}, {name}: {target} {seen or 'stays'} {verdict}")
+                if seen != expected[name]:
+                    misses.append(f"{target} {mode} {name}")
+            for other in circuit.outputs:
+                if other != target:
+                    still = [(picoseconds(delays(other)[1]), "0")]
+                    print(f"  {cell} {driven} to {target} {mode}: {other} {events[other]}")
+                    if events[other] != still:
+                        misses.append(f"{other} moved while {driven} was driven, {mode}")
+            print(f"  {cell} {driven} to {target} {mode}: edges after "
+                  f"{'the specify' if specify else 'the filter'} delays ({number(rise)}, {number(fall)} ns)")
     assert not misses, f"{cell}: {', '.join(misses)}"
 
 
@@ -117,10 +139,13 @@ def judge(cell, text, timing, folder, train=False):
 # The train is exact only where the shortest high and low pulses add up to the delays or more, as here.
 @pytest.mark.parametrize("cell", cells())
 def test_committed_model_passes_the_pulses_that_the_cell_passes(cell, tmp_path):
-    timing = timing_of(cell, read(LIBERTY), PULSES)
-    print(f"{cell}: delays {timing.rise_ns} and {timing.fall_ns} ns from {LIBERTY.relative_to(ROOT)}, "
-          f"shortest pulses {timing.high_ns} ns high and {timing.low_ns} ns low from {PULSES.relative_to(ROOT)}")
-    judge(cell, (ROOT / "cells" / "verilog" / f"{cell}.v").read_text(), timing, tmp_path, train=True)
+    circuit = load(cell)
+    timings = timing_of(circuit, read(LIBERTY), PULSES)
+    for target, timing in timings.items():
+        print(f"{cell} {circuit.function[target]} to {target}: delays {timing.rise_ns} and {timing.fall_ns} ns "
+              f"from {LIBERTY.relative_to(ROOT)}, shortest pulses {timing.high_ns} ns high and {timing.low_ns} ns "
+              f"low from {PULSES.relative_to(ROOT)}")
+    judge(circuit, (ROOT / "cells" / "verilog" / f"{cell}.v").read_text(), timings, tmp_path, train=True)
 
 
 # made-up timing
@@ -129,15 +154,57 @@ def test_committed_model_passes_the_pulses_that_the_cell_passes(cell, tmp_path):
 def test_model_with_made_up_timing(timing, tmp_path):
     print(f"thadl_tgdly4_1: made-up delays {timing.rise_ns} and {timing.fall_ns} ns, "
           f"pulses {timing.high_ns} and {timing.low_ns} ns")
-    judge("thadl_tgdly4_1", render(load("thadl_tgdly4_1"), timing), timing, tmp_path)
+    circuit = load("thadl_tgdly4_1")
+    judge(circuit, render(circuit, {"X": timing}), {"X": timing}, tmp_path)
+
+
+# Each line gets timing of its own, the slower one first and then second, so a model that swaps or
+# shares the lines' timing misses.
+@pytest.mark.parametrize("first, second", [MADE_UP, MADE_UP[::-1]], ids=["x1_rise_above_fall", "x1_rise_below_fall"])
+def test_two_line_model_with_made_up_timing(first, second, tmp_path):
+    circuit = load("thadl_dlypair_1")
+    timings = {"X1": first, "X2": second}
+    for target, timing in timings.items():
+        print(f"thadl_dlypair_1 {target}: made-up delays {timing.rise_ns} and {timing.fall_ns} ns, "
+              f"pulses {timing.high_ns} and {timing.low_ns} ns")
+    judge(circuit, render(circuit, timings), timings, tmp_path, train=True)
+
+
+def test_two_line_model_with_the_lines_swapped_misses(tmp_path):
+    circuit = load("thadl_dlypair_1")
+    timings = {"X1": MADE_UP[0], "X2": MADE_UP[1]}
+    with pytest.raises(AssertionError, match="X1 -gspecify single rising edge"):
+        judge(circuit, render(circuit, {"X1": MADE_UP[1], "X2": MADE_UP[0]}), timings, tmp_path)
 
 
 def test_specify_delays_are_the_liberty_values_as_written():
-    text = render(load("thadl_hold_1"), Timing(1.88534, 1.9103, POINT, 1.249, 1.381, "made up"))
+    text = render(load("thadl_hold_1"), {"X": Timing(1.88534, 1.9103, POINT, 1.249, 1.381, "made up")})
     print(text)
     assert "    (A => X) = (1.88534, 1.9103);" in text
     assert f"// Delays of the typical Liberty at {POINT}" in text
     assert "`timescale 1ns/1ps" in text and "`celldefine" in text
+
+
+def test_each_line_has_its_own_path_and_filter():
+    text = render(load("thadl_dlypair_1"), {"X1": Timing(0.336, 0.331, POINT, 0.272, 0.251, "made up"),
+                                            "X2": Timing(0.338, 0.333, POINT, 0.274, 0.252, "made up")})
+    print(text)
+    assert "module thadl_dlypair_1 (X1, X2, A1, A2);" in text
+    assert "    (A1 => X1) = (0.336, 0.331);\n    (A2 => X2) = (0.338, 0.333);\n" in text
+    assert "  buf #(0.272, 0.251) filter_x1 (passed_x1, A1);" in text
+    assert "  buf #(0.274, 0.252) filter_x2 (passed_x2, A2);" in text
+    assert "  assign X1 = held_x1;" in text and "  assign X2 = held_x2;" in text
+
+
+@pytest.mark.parametrize("timings, message", [
+    ({"X1": timing()}, r"timing for \['X1'\], outputs are \['X1', 'X2'\]"),
+    ({"X1": timing(), "X2": timing(), "X3": timing()}, r"timing for \['X1', 'X2', 'X3'\]"),
+    (timing(), "outputs are"),
+    ({"X1": timing(), "X2": timing(point="input transition 0.0186 ns, load 0.0234 pF")}, "different table points"),
+], ids=["one_line_missing", "one_line_too_many", "not_by_output", "two_table_points"])
+def test_two_line_timing_that_does_not_fit_fails(timings, message):
+    with pytest.raises(VerilogError, match=message):
+        render(load("thadl_dlypair_1"), timings)
 
 
 @pytest.mark.parametrize("value, text", [(0.61234, "0.61234"), (1e-05, "0.00001"), (100.0, "100"), (2, "2")])
@@ -145,16 +212,19 @@ def test_numbers_are_plain_decimals(value, text):
     assert number(value) == text
 
 
-def test_zero_delay_view_without_timing_is_unchanged():
-    text = render(load("thadl_tgdly4_1"))
-    assert "  assign X = A;" in text
+@pytest.mark.parametrize("cell, assigns", [("thadl_tgdly4_1", ["  assign X = A;"]),
+                                           ("thadl_dlypair_1", ["  assign X1 = A1;", "  assign X2 = A2;"])])
+def test_zero_delay_view_without_timing_is_unchanged(cell, assigns):
+    text = render(load(cell))
+    assert all(line in text for line in assigns)
     assert "specify" not in text
 
 
 def test_model_follows_a_in_steps_like_the_logic_check(tmp_path):
     timing = MADE_UP[0]
     changes = [(10.0 * (index + 1), level) for index, level in enumerate([1, 0, 1, 1, 0])]
-    events = simulate(render(load("thadl_tgdly4_1"), timing), "thadl_tgdly4_1", changes, tmp_path, specify=False)
+    events = simulate(render(load("thadl_tgdly4_1"), {"X": timing}), "thadl_tgdly4_1", changes, tmp_path,
+                      specify=False)["X"]
     print(events)
     levels = [next((level for time, level in reversed(events) if time < start + 10.0), None) for start, _ in changes]
     assert levels == [str(level) for _, level in changes]
@@ -162,15 +232,10 @@ def test_model_follows_a_in_steps_like_the_logic_check(tmp_path):
 
 # limits of the timing
 
-def timing(**changes):
-    values = dict(rise_ns=0.5, fall_ns=0.45, point=POINT, high_ns=0.2, low_ns=0.25, pulses="made up")
-    return Timing(**(values | changes))
-
-
 @pytest.mark.parametrize("changes", [dict(high_ns=0.5), dict(low_ns=0.45), dict(high_ns=0.0501),
                                      dict(rise_ns=0.45, fall_ns=0.6999)])
 def test_timing_at_each_limit_is_taken(changes):
-    check(load("thadl_tgdly4_1"), timing(**changes))
+    check(load("thadl_tgdly4_1"), "X", timing(**changes))
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -181,24 +246,42 @@ def test_timing_at_each_limit_is_taken(changes):
 ])
 def test_timing_just_past_each_limit_fails(changes, message):
     with pytest.raises(VerilogError, match=re.escape(message)):
-        check(load("thadl_tgdly4_1"), timing(**changes))
+        check(load("thadl_tgdly4_1"), "X", timing(**changes))
+
+
+# A fault in the second line alone fails and names that line's arc
+@pytest.mark.parametrize("changes, message", [
+    (dict(high_ns=0.5001), "A2 to X2: the shortest high pulse, 0.5001 ns"),
+    (dict(rise_ns=0.45, fall_ns=0.7), "A2 to X2: the rise and fall delays"),
+    (dict(low_ns=None), "A2 to X2: low_ns is None"),
+])
+def test_second_line_just_past_a_limit_fails(changes, message):
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        render(load("thadl_dlypair_1"), {"X1": timing(), "X2": timing(**changes)})
 
 
 @pytest.mark.parametrize("changes", [dict(rise_ns=0.0), dict(fall_ns=-0.1), dict(high_ns=float("nan")),
                                      dict(low_ns=None), dict(rise_ns="0.5"), dict(high_ns=True)])
 def test_garbled_timing_fails(changes):
     with pytest.raises(VerilogError, match="not a time in ns"):
-        render(load("thadl_tgdly4_1"), timing(**changes))
+        render(load("thadl_tgdly4_1"), {"X": timing(**changes)})
 
 
 def test_cell_that_is_not_a_buffer_fails():
     circuit = load("thadl_tgdly4_1")
     circuit.function = {"X": "!A"}
-    with pytest.raises(VerilogError, match="needs X = A"):
-        render(circuit, timing())
+    with pytest.raises(VerilogError, match="needs X = one input, not X = !A"):
+        render(circuit, {"X": timing()})
     circuit.function, circuit.inputs = {"X": "A"}, ["A", "B"]
-    with pytest.raises(VerilogError, match="one input and one output"):
-        render(circuit, timing())
+    with pytest.raises(VerilogError, match="one output for each input"):
+        render(circuit, {"X": timing()})
+
+
+def test_two_outputs_of_one_input_fail():
+    circuit = load("thadl_dlypair_1")
+    circuit.function = {"X1": "A1", "X2": "A1"}
+    with pytest.raises(VerilogError, match="one output for each input"):
+        render(circuit, {"X1": timing(), "X2": timing()})
 
 
 # path delays in Icarus Verilog, which the model is built around
@@ -230,25 +313,108 @@ PROBE_CHANGES = [(10.0, 1), (20.0, 0), (30.0, 1), (30.6, 0), (40.0, 1), (41.2, 0
     ("buf #(1.5) (X, A);", True, [(1.5, "0"), (11.5, "1"), (21.5, "0")]),
 ], ids=["no_specify", "path_alone", "transport_0p5_and_path", "transport_1p0_and_path", "gate_1p5_and_path"])
 def test_icarus_path_delay(body, specify, events, tmp_path):
-    seen = simulate(PATH.format(body=body), "probe", PROBE_CHANGES, tmp_path, specify)
+    seen = simulate(PATH.format(body=body), "probe", PROBE_CHANGES, tmp_path, specify)["X"]
     print(f"{body} {'-gspecify' if specify else 'no -gspecify'}: {seen}")
     assert seen == events
 
 
 # delays from the Liberty
 
+TABLE = '{kind} (t) {{ index_1 ("0.0186, {slew}"); index_2 ("0.001, 0.0234"); values ("1, 2", "3, {value}"); }}'
+
+
+def arc(pin, function, related, value=4, slew="0.0966", fall=None):
+    tables = TABLE.format(kind="cell_rise", slew=slew, value=value)
+    if fall is not None:
+        tables += " " + TABLE.format(kind="cell_fall", slew=slew, value=fall)
+    return f'pin ({pin}) {{ function : "{function}"; timing () {{ related_pin : "{related}"; {tables} }} }}'
+
+
+def pair(*pins):
+    return parse(f"library (x) {{ cell (c) {{ {' '.join(pins)} }} }}").one("cell", "c")
+
+
 def test_delay_is_the_table_entry_at_the_stated_point():
-    from thadl.liberty import parse
-    from thadl.views.verilog import table_value
-    text = ('library (x) { cell (c) { pin (X) { timing () { cell_rise (t) { index_1 ("0.0186, 0.0966"); '
-            'index_2 ("0.001, 0.0234"); values ("1, 2", "3, 4"); } } } } }')
-    assert table_value(parse(text).one("cell", "c"), "cell_rise", (0.0966, 0.0234)) == 4
+    assert table_value(pair(arc("X", "A", "A")), "cell_rise", (0.0966, 0.0234)) == 4
 
 
 def test_delay_off_the_table_points_fails():
-    from thadl.liberty import parse
-    from thadl.views.verilog import table_value
-    text = ('library (x) { cell (c) { pin (X) { timing () { cell_rise (t) { index_1 ("0.0186, 0.1"); '
-            'index_2 ("0.001, 0.0234"); values ("1, 2", "3, 4"); } } } } }')
     with pytest.raises(VerilogError, match="no index point"):
-        table_value(parse(text).one("cell", "c"), "cell_rise", (0.0966, 0.0234))
+        table_value(pair(arc("X", "A", "A", slew="0.1")), "cell_rise", (0.0966, 0.0234))
+
+
+# the two lines given different delays in both orders, so a swap shows
+@pytest.mark.parametrize("first, second", [(4, 5), (5, 4)])
+def test_each_arc_reads_its_own_pin(first, second):
+    group = pair(arc("X1", "A1", "A1", first), arc("X2", "A2", "A2", second))
+    found = [table_value(group, "cell_rise", (0.0966, 0.0234), target, source)
+             for target, source in (("X1", "A1"), ("X2", "A2"))]
+    print(found)
+    assert found == [first, second]
+
+
+@pytest.mark.parametrize("pins, message", [
+    ([arc("X1", "A1", "A1")], "0 groups pin \\(X2\\)"),
+    ([arc("X1", "A1", "A1"), arc("X2", "A2", "A1")], "pin X2 has 0 timing groups from A2"),
+    ([arc("X1", "A1", "A1"), arc("X2", "A1", "A2")], "the Liberty gives X2 = A1"),
+    ([arc("X1", "A1", "A1"), arc("X2", "A2", "A2").replace("} } }", "} } timing () { related_pin : A2; } }")],
+     "pin X2 has 2 timing groups from A2"),
+], ids=["no_pin", "arc_from_the_other_input", "function_of_the_other_input", "two_arcs"])
+def test_garbled_second_arc_fails(pins, message):
+    with pytest.raises(VerilogError, match=message):
+        table_value(pair(*pins), "cell_rise", (0.0966, 0.0234), "X2", "A2")
+
+
+# pulses file
+
+def pulse_table(cell, target, source, high=0.27, low=0.25):
+    return f'[{cell}.{target}]\nhigh_ns = {high}\nlow_ns = {low}\ncorner = "typ_1p20V_25C"\ninput = "{source}"\n'
+
+
+PAIR_ARCS = {"X1": "A1", "X2": "A2"}
+
+
+@pytest.mark.parametrize("first, second", [(0.27, 0.28), (0.28, 0.27)])
+def test_pulses_are_read_for_each_arc(first, second, tmp_path):
+    path = tmp_path / "pulses.toml"
+    path.write_text(pulse_table("c", "X2", "A2", high=second) + pulse_table("c", "X1", "A1", high=first))
+    found = read_pulses(path, "c", PAIR_ARCS)
+    print(found)
+    assert found == {"X1": {"high_ns": first, "low_ns": 0.25}, "X2": {"high_ns": second, "low_ns": 0.25}}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no pulses file"),
+    ("[c.X1\nhigh_ns = 1", "cannot be read"),
+    (pulse_table("d", "X1", "A1"), "has no entry for c"),
+    (pulse_table("c", "X1", "A1"), r"has no table \[c.X2\]"),
+    ('[c]\nhigh_ns = 0.27\nlow_ns = 0.25\ninput = "A1"\n', r"entries \['high_ns', 'input', 'low_ns'\]"),
+    (pulse_table("c", "X1", "A1") + pulse_table("c", "X2", "A1"), "c.X2.input is 'A1', not 'A2'"),
+    (pulse_table("c", "X1", "A1") + pulse_table("c", "X2", "A2").replace('input = "A2"\n', ""),
+     "c.X2.input is None"),
+    (pulse_table("c", "X1", "A1") + pulse_table("c", "X2", "A2") + pulse_table("c", "X3", "A2"),
+     r"entries \['X3'\]"),
+    (pulse_table("c", "X1", "A1") + pulse_table("c", "X2", "A2", low='"0.25"'), "c.X2.low_ns is '0.25'"),
+    (pulse_table("c", "X1", "A1") + pulse_table("c", "X2", "A2", high=0), "c.X2.high_ns is 0"),
+    (pulse_table("c", "X1", "A1") + pulse_table("c", "X2", "A2", high="inf"), "c.X2.high_ns is inf"),
+], ids=["missing", "garbled", "other_cell", "one_line_missing", "flat_table", "input_of_the_other_line",
+        "no_input", "no_such_output", "text", "zero", "infinite"])
+def test_missing_or_garbled_pulses_fail(text, message, tmp_path):
+    path = tmp_path / "pulses.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(VerilogError, match=message):
+        read_pulses(path, "c", PAIR_ARCS)
+
+
+def test_timing_of_both_lines_from_small_files(tmp_path):
+    library = parse("library (x) { cell (thadl_dlypair_1) { " + arc("X1", "A1", "A1", 0.5, fall=0.4)
+                    + arc("X2", "A2", "A2", 0.55, fall=0.45) + " } }")
+    path = tmp_path / "pulses.toml"
+    path.write_text(pulse_table("thadl_dlypair_1", "X1", "A1", 0.2, 0.25)
+                    + pulse_table("thadl_dlypair_1", "X2", "A2", 0.21, 0.26))
+    found = timing_of(load("thadl_dlypair_1"), library, path)
+    print(found)
+    assert [(timing.rise_ns, timing.fall_ns, timing.high_ns, timing.low_ns) for timing in found.values()] == \
+        [(0.5, 0.4, 0.2, 0.25), (0.55, 0.45, 0.21, 0.26)]
+    assert list(found) == ["X1", "X2"]

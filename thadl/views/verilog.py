@@ -3,11 +3,11 @@
 import argparse
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from thadl.char.pulse import PulseError, read as read_pulses
 from thadl.circuits import CircuitError, load
 from thadl.liberty import LibertyError, read, table
 from thadl.views import write_view
@@ -15,6 +15,7 @@ from thadl.views import write_view
 ROOT = Path(__file__).resolve().parents[2]
 CORNER = "typ_1p20V_25C"
 POINT = (0.0966, 0.0234)    # input transition in ns and load in pF, as in the pulse runs
+PULSE_KEYS = ("high_ns", "low_ns")
 
 
 class VerilogError(Exception):
@@ -23,10 +24,10 @@ class VerilogError(Exception):
 
 @dataclass(frozen=True)
 class Timing:
-    rise_ns: float      # A to X delays of the typical Liberty
+    rise_ns: float      # input to output delays of the typical Liberty
     fall_ns: float
     point: str          # the table point of those delays
-    high_ns: float      # shortest high and low pulses on A that reach X
+    high_ns: float      # shortest high and low pulses on the input that reach the output
     low_ns: float
     pulses: str         # where the pulses were measured
 
@@ -36,62 +37,93 @@ def number(value):
     return format(Decimal(repr(float(value))).normalize(), "f")
 
 
-def check(circuit, timing):
-    if len(circuit.inputs) != 1 or len(circuit.outputs) != 1:
-        raise VerilogError(f"{circuit.cell}: the pulse model needs one input and one output")
-    (source,), (target,) = circuit.inputs, circuit.outputs
-    if circuit.function.get(target) != source:
-        raise VerilogError(f"{circuit.cell}: the pulse model needs {target} = {source}")
+def arcs(circuit):
+    """{output: input} of a cell whose every output follows one input of its own."""
+    found = {}
+    for target in circuit.outputs:
+        source = circuit.function.get(target)
+        if source not in circuit.inputs:
+            raise VerilogError(f"{circuit.cell}: the pulse model needs {target} = one input, "
+                               f"not {target} = {source}")
+        found[target] = source
+    unused = [name for name in circuit.inputs if name not in found.values()]
+    if not found or unused or len(set(found.values())) != len(found):
+        raise VerilogError(f"{circuit.cell}: the pulse model needs one output for each input "
+                           f"({', '.join(circuit.inputs)} to {', '.join(circuit.outputs)})")
+    return found
+
+
+def check(circuit, target, timing):
+    """The input of one output, with that arc's timing checked."""
+    source = arcs(circuit).get(target)
+    if source is None:
+        raise VerilogError(f"{circuit.cell} has no output {target}")
+    where = circuit.cell if len(circuit.outputs) == 1 else f"{circuit.cell} {source} to {target}"
     for name in ("rise_ns", "fall_ns", "high_ns", "low_ns"):
         value = getattr(timing, name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise VerilogError(f"{circuit.cell}: {name} is {value!r}, not a time in ns")
+            raise VerilogError(f"{where}: {name} is {value!r}, not a time in ns")
 
     # A pulse is known to pass only once it has lasted the shortest pulse, and X must not move before then
     for pulse, edge, delay in (("high", "rise", timing.rise_ns), ("low", "fall", timing.fall_ns)):
         width = getattr(timing, f"{pulse}_ns")
         if width > delay:
-            raise VerilogError(f"{circuit.cell}: the shortest {pulse} pulse, {width:g} ns, is longer than "
+            raise VerilogError(f"{where}: the shortest {pulse} pulse, {width:g} ns, is longer than "
                                f"the {edge} delay of {delay:g} ns")
 
     # Keep every pulse that passes wider than zero at X, to avoid a glitch of zero width
     difference = round(timing.rise_ns - timing.fall_ns, 6)
     if timing.high_ns <= difference or timing.low_ns <= -difference:
-        raise VerilogError(f"{circuit.cell}: the rise and fall delays ({timing.rise_ns:g}, {timing.fall_ns:g} ns) "
+        raise VerilogError(f"{where}: the rise and fall delays ({timing.rise_ns:g}, {timing.fall_ns:g} ns) "
                            f"differ by a shortest pulse or more ({timing.high_ns:g}, {timing.low_ns:g} ns)")
-    return source, target
+    return source
 
 
-def body(circuit, timing):
-    if timing is None:
+def body(circuit, timings):
+    if timings is None:
         return [f"  assign {name} = {circuit.function[name]};" for name in circuit.outputs]
-    source, target = check(circuit, timing)
-    high, low = number(timing.high_ns), number(timing.low_ns)
-    return [
-        "  wire passed;",
-        "  reg held;",
-        "",
-        f"  // Drop high pulses under {high} ns and low pulses under {low} ns ({timing.pulses})",
-        f"  buf #({high}, {low}) filter (passed, {source});",
-        "",
-        "  // Hold each change until X has taken the one before. With -gspecify, Icarus gives X the latest",
-        "  // value when a path delay runs out, so without the hold a pulse shorter than the delay can be lost.",
-        "  // Without -gspecify the path is dropped and X follows the filter alone.",
-        f"  always @(passed or {target})",
-        f"    if ({target} === held)",
-        "      held = passed;",
-        f"  assign {target} = held;",
-        "",
-        f"  // Delays of the typical Liberty at {timing.point}",
-        "  specify",
-        f"    ({source} => {target}) = ({number(timing.rise_ns)}, {number(timing.fall_ns)});",
-        "  endspecify",
-    ]
+    if not isinstance(timings, dict) or sorted(timings) != sorted(circuit.outputs):
+        given = sorted(timings) if isinstance(timings, dict) else timings
+        raise VerilogError(f"{circuit.cell}: timing for {given}, outputs are {circuit.outputs}")
+    sources = {target: check(circuit, target, timings[target]) for target in circuit.outputs}
+    points = {timing.point for timing in timings.values()}
+    if len(points) != 1:
+        raise VerilogError(f"{circuit.cell}: the delays come from different table points {sorted(points)}")
+
+    # name each line's parts after its output where the cell has more than one
+    def named(name, target):
+        return name if len(circuit.outputs) == 1 else f"{name}_{target.lower()}"
+
+    lines = []
+    for target in circuit.outputs:
+        lines += [f"  wire {named('passed', target)};", f"  reg {named('held', target)};"]
+    for target, source in sources.items():
+        timing = timings[target]
+        high, low = number(timing.high_ns), number(timing.low_ns)
+        on = "" if len(circuit.outputs) == 1 else f" on {source}"
+        lines += ["",
+                  f"  // Drop high pulses under {high} ns and low pulses under {low} ns{on} ({timing.pulses})",
+                  f"  buf #({high}, {low}) {named('filter', target)} ({named('passed', target)}, {source});"]
+    lines += ["",
+              "  // Hold each change until X has taken the one before. With -gspecify, Icarus gives X the latest",
+              "  // value when a path delay runs out, so without the hold a pulse shorter than the delay can be lost.",
+              "  // Without -gspecify the path is dropped and X follows the filter alone."]
+    for target in circuit.outputs:
+        held, passed = named("held", target), named("passed", target)
+        lines += [f"  always @({passed} or {target})",
+                  f"    if ({target} === {held})",
+                  f"      {held} = {passed};",
+                  f"  assign {target} = {held};"]
+    lines += ["", f"  // Delays of the typical Liberty at {points.pop()}", "  specify"]
+    for target, source in sources.items():
+        rise, fall = number(timings[target].rise_ns), number(timings[target].fall_ns)
+        lines.append(f"    ({source} => {target}) = ({rise}, {fall});")
+    return lines + ["  endspecify"]
 
 
-def render(circuit, timing=None, generator="thadl/views/verilog.py"):
-    """The model of a cell. With no timing it is X = A with no delay, which the build writes until
-    the typical Liberty gives the delays."""
+def render(circuit, timings=None, generator="thadl/views/verilog.py"):
+    """The model of a cell, with timings {output: Timing}. With no timing it is X = A with no delay,
+    which the build writes until the typical Liberty gives the delays."""
     source = Path(circuit.source).name if circuit.source else circuit.cell
     signals = circuit.outputs + circuit.inputs
     lines = [f"// {circuit.cell}: generated by {generator} from {source}",
@@ -99,33 +131,92 @@ def render(circuit, timing=None, generator="thadl/views/verilog.py"):
              f"module {circuit.cell} ({', '.join(signals)});"]
     lines += [f"  output {name};" for name in circuit.outputs]
     lines += [f"  input {name};" for name in circuit.inputs]
-    lines += body(circuit, timing)
+    lines += body(circuit, timings)
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-def write(circuit, folder, timing=None):
-    return write_view(folder, f"{circuit.cell}.v", render(circuit, timing))
+def write(circuit, folder, timings=None):
+    return write_view(folder, f"{circuit.cell}.v", render(circuit, timings))
 
 
-def table_value(cell_group, kind, point):
-    """One entry of a delay table of the X pin, at an index point of the table."""
-    slews, loads, rows = table(cell_group.one("pin", "X").one("timing").one(kind))
+# inputs
+
+def arc_timing(cell_group, target, source):
+    """The timing group of one output pin whose related pin is source, checked against the function."""
+    cell = cell_group.args[0]
+    try:
+        pin = cell_group.one("pin", target)
+        function = pin.attribute("function")
+    except LibertyError as error:
+        raise VerilogError(f"{cell}: {error}") from None
+    if function != source:
+        raise VerilogError(f"{cell}: the Liberty gives {target} = {function}, the circuit description "
+                           f"{target} = {source}")
+    found = [group for group in pin.find("timing") if group.attributes.get("related_pin") == source]
+    if len(found) != 1:
+        raise VerilogError(f"{cell}: pin {target} has {len(found)} timing groups from {source}, one expected")
+    return found[0]
+
+
+def table_value(cell_group, kind, point, target="X", source="A"):
+    """One entry of a delay table of one arc, at an index point of the table."""
+    try:
+        slews, loads, rows = table(arc_timing(cell_group, target, source).one(kind))
+    except LibertyError as error:
+        raise VerilogError(f"{cell_group.args[0]} {source} to {target}: {error}") from None
     slew, load = point
     if slew not in slews or load not in loads:
-        raise VerilogError(f"{cell_group.args[0]}: {kind} has no index point at {slew} ns, {load} pF")
+        raise VerilogError(f"{cell_group.args[0]}: {kind} of {target} has no index point at {slew} ns, {load} pF")
     return rows[slews.index(slew)][loads.index(load)]
 
 
-def timing_of(cell, library, pulses_path):
-    """Delays of the typical Liberty and the measured shortest pulses of one cell."""
-    group = library.one("cell", cell)
-    pulses = read_pulses(pulses_path, cell)
+def read_pulses(path, cell, arcs_of):
+    """{output: {high_ns, low_ns}} of one cell from a pulses file, one table [CELL.OUTPUT] an arc."""
+    path = Path(path)
+    if not path.is_file():
+        raise VerilogError(f"no pulses file {path}; run python3 -m thadl.char.pulse {cell}")
+    try:
+        entries = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise VerilogError(f"{path} cannot be read: {error}") from None
+    tables = entries.get(cell)
+    if not isinstance(tables, dict):
+        raise VerilogError(f"{path} has no entry for {cell}")
+    extra = sorted(name for name in tables if name not in arcs_of)
+    if extra:
+        raise VerilogError(f"{path}: {cell} has entries {extra}, which are no outputs of the cell")
+    found = {}
+    for target, source in arcs_of.items():
+        entry = tables.get(target)
+        if not isinstance(entry, dict):
+            raise VerilogError(f"{path} has no table [{cell}.{target}]")
+        if entry.get("input") != source:
+            raise VerilogError(f"{path}: {cell}.{target}.input is {entry.get('input')!r}, not {source!r}")
+        found[target] = {}
+        for key in PULSE_KEYS:
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise VerilogError(f"{path}: {cell}.{target}.{key} is {value!r}, not a time in ns")
+            found[target][key] = float(value)
+    return found
+
+
+def timing_of(circuit, library, pulses_path):
+    """{output: Timing} of one cell: delays of the typical Liberty and the measured shortest pulses."""
+    try:
+        group = library.one("cell", circuit.cell)
+    except LibertyError as error:
+        raise VerilogError(str(error)) from None
+    arcs_of = arcs(circuit)
+    pulses = read_pulses(pulses_path, circuit.cell, arcs_of)
     slew, load = POINT
-    return Timing(table_value(group, "cell_rise", POINT), table_value(group, "cell_fall", POINT),
-                  f"input transition {slew} ns, load {load} pF",
-                  pulses["high_ns"], pulses["low_ns"],
-                  f"measured at {CORNER} on the extracted netlist")
+    return {target: Timing(table_value(group, "cell_rise", POINT, target, source),
+                           table_value(group, "cell_fall", POINT, target, source),
+                           f"input transition {slew} ns, load {load} pF",
+                           pulses[target]["high_ns"], pulses[target]["low_ns"],
+                           f"measured at {CORNER} on the extracted netlist")
+            for target, source in arcs_of.items()}
 
 
 def main(argv=None):
@@ -138,9 +229,10 @@ def main(argv=None):
     try:
         library = read(args.lib)
         for cell in args.cells:
-            path = write(load(cell), args.out, timing_of(cell, library, args.pulses))
+            circuit = load(cell)
+            path = write(circuit, args.out, timing_of(circuit, library, args.pulses))
             print(f"verilog: wrote {path}")
-    except (CircuitError, LibertyError, PulseError, VerilogError) as error:
+    except (CircuitError, LibertyError, VerilogError) as error:
         print(f"verilog: FAILED: {error}", file=sys.stderr)
         return 1
     return 0

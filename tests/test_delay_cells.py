@@ -31,18 +31,20 @@ def within(figure, number):
 
 
 def logs(changes=None, drop=()):
-    """{short name: log} as the deck prints it for each cell: every load at 100 ps delay and 50 ps
-    transition, with changes and drops given by the names that the bench prints."""
+    """{short name: log} as the deck prints it for each cell: every line and load at 100 ps delay and
+    50 ps transition, with changes and drops given by the names that the bench prints."""
     found = {}
     for short in CELLS:
         lines = ["No. of Data Rows : 14019"]
-        for load in dc.LOADS:
-            for kind in dc.KINDS:
-                for edge in dc.EDGES:
-                    name = f"{load}_{edge}_{kind}_ps"
-                    number = (changes or {}).get(f"{short}_{name}", 100.0 if kind == "delay" else 50.0)
-                    if f"{short}_{name}" not in drop:
-                        lines.append(f"{name} = {number}")
+        for line in dc.lines_of(short):
+            for load in dc.LOADS:
+                for kind in dc.KINDS:
+                    for edge in dc.EDGES:
+                        name = f"{load}_{edge}_{kind}_ps"
+                        printed = f"{dc.prefix(short, line)}_{name}"
+                        number = (changes or {}).get(printed, 100.0 if kind == "delay" else 50.0)
+                        if printed not in drop:
+                            lines.append(f"{line}_{name} = {number}")
         lines += ["Total analysis time (seconds) = 7.12511",
                   "Note: Simulation executed from .control section"]
         found[short] = "\n".join(lines) + "\n"
@@ -121,6 +123,45 @@ def test_slew_ratio_needs_the_same_loads():
         dc.slew_ratio({"c23p4f": (1.0, 1.0)}, {"c300f": (1.0, 1.0)})
 
 
+# figures of each line of the pair, reported only; one line is changed at a time, in both orders
+
+@pytest.mark.parametrize("changed, kept", [("x1", "x2"), ("x2", "x1")])
+def test_line_figures_keep_to_their_own_line(changed, kept):
+    found = dc.line_figures(values({f"dlypair_1_{changed}_c300f_rise_slew_ps": 80.0,
+                                    f"dlypair_1_{changed}_c23p4f_fall_delay_ps": 130.0}))
+    print(found)
+    assert sorted(found) == ["dlypair_1_x1_rise_fall", "dlypair_1_x1_slew_ratio",
+                             "dlypair_1_x2_rise_fall", "dlypair_1_x2_slew_ratio"]
+    assert found[f"dlypair_1_{changed}_slew_ratio"] == pytest.approx(1.6)
+    assert found[f"dlypair_1_{changed}_rise_fall"] == pytest.approx(1.3)
+    assert found[f"dlypair_1_{kept}_slew_ratio"] == pytest.approx(1.0)
+    assert found[f"dlypair_1_{kept}_rise_fall"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("slow_at, fast_at", [("c23p4f", "c300f"), ("c300f", "c23p4f")])
+def test_line_slew_ratio_is_the_worst_load(slow_at, fast_at):
+    found = dc.line_figures(values({f"dlypair_1_x2_{slow_at}_fall_slew_ps": 90.0,
+                                    f"dlypair_1_x2_{fast_at}_fall_slew_ps": 60.0}))
+    assert found["dlypair_1_x2_slew_ratio"] == pytest.approx(1.8)
+
+
+def test_line_figures_are_not_judged():
+    judged = {row["figure"].split(".", 1)[1] for row in LIMITS if row.get("figure", "").startswith("delay_cells.")}
+    assert not judged & set(dc.line_figures(values()))
+
+
+def test_line_value_missing_from_the_figures_is_named():
+    found = values()
+    del found["dlypair_1_x2_c23p4f_rise_delay_ps"]
+    with pytest.raises(BenchError, match="no value dlypair_1_x2_c23p4f_rise_delay_ps"):
+        dc.line_figures(found)
+
+
+def test_negative_line_delay_fails():
+    with pytest.raises(BenchError, match="dlypair_1_x1_c23p4f_rise_delay_ps is -5"):
+        dc.line_figures(values({"dlypair_1_x1_c23p4f_rise_delay_ps": -5.0}))
+
+
 # just past each locked limit
 
 @pytest.mark.parametrize("cell", ["hold_1", "tgdly4_1"])
@@ -158,20 +199,33 @@ def test_every_locked_row_of_the_bench_is_computed():
 # missing or garbled input
 
 def test_missing_measure_line_is_named_with_its_cell():
-    with pytest.raises(BenchError, match="hold_1/ngspice.log has no line 'c23p4f_fall_delay_ps = number'"):
+    with pytest.raises(BenchError, match="hold_1/ngspice.log has no line 'x_c23p4f_fall_delay_ps = number'"):
         values(drop={"hold_1_c23p4f_fall_delay_ps"})
+
+
+@pytest.mark.parametrize("line", ["x1", "x2"])
+def test_missing_measure_line_of_one_line_is_named(line):
+    with pytest.raises(BenchError, match=f"dlypair_1/ngspice.log has no line '{line}_c300f_rise_slew_ps = number'"):
+        values(drop={f"dlypair_1_{line}_c300f_rise_slew_ps"})
+
+
+@pytest.mark.parametrize("short, name", [("tgdly4_1", "x1_copy_rise_delay_ps"), ("dlypair_1", "x_copy_rise_delay_ps"),
+                                         ("dlypair_1", "x3_c23p4f_fall_slew_ps")])
+def test_value_of_a_line_that_the_cell_does_not_have_fails(short, name):
+    with pytest.raises(BenchError, match=f"prints {name}, which is no line of {CELLS[short]}"):
+        dc.cell_values(logs()[short] + f"{name} = 120\n", short)
 
 
 @pytest.mark.parametrize("word", ["", "abc", "nan", "1.2.3"])
 def test_value_that_is_not_a_number_is_named(word):
-    text = logs()["tgdly4_1"] + f"c300f_rise_slew_ps = {word}\n"
-    with pytest.raises(BenchError, match="tgdly4_1/ngspice.log: c300f_rise_slew_ps is .*not a number"):
+    text = logs()["tgdly4_1"] + f"x_c300f_rise_slew_ps = {word}\n"
+    with pytest.raises(BenchError, match="tgdly4_1/ngspice.log: x_c300f_rise_slew_ps is .*not a number"):
         dc.cell_values(text, "tgdly4_1")
 
 
 def test_value_printed_twice_differently_fails():
-    with pytest.raises(BenchError, match="hold_1/ngspice.log: copy_rise_delay_ps is printed twice"):
-        dc.cell_values(logs()["hold_1"] + "copy_rise_delay_ps = 99\n", "hold_1")
+    with pytest.raises(BenchError, match="hold_1/ngspice.log: x_copy_rise_delay_ps is printed twice"):
+        dc.cell_values(logs()["hold_1"] + "x_copy_rise_delay_ps = 99\n", "hold_1")
 
 
 def test_values_of_one_cell_are_not_read_as_another_cells():
@@ -179,6 +233,13 @@ def test_values_of_one_cell_are_not_read_as_another_cells():
     assert len(found) == len(dc.LOADS) * len(dc.EDGES) * len(dc.KINDS)
     assert found["hold_1_copy_rise_delay_ps"] == 1752.32
     assert all(name.startswith("hold_1_") for name in found)
+
+
+def test_values_of_each_line_keep_their_line():
+    found = dc.cell_values(logs({"dlypair_1_x2_copy_rise_delay_ps": 241.5})["dlypair_1"], "dlypair_1")
+    assert len(found) == 2 * len(dc.LOADS) * len(dc.EDGES) * len(dc.KINDS)
+    assert found["dlypair_1_x2_copy_rise_delay_ps"] == 241.5 and found["dlypair_1_x1_copy_rise_delay_ps"] == 100.0
+    assert all(name.startswith(("dlypair_1_x1_", "dlypair_1_x2_")) for name in found)
 
 
 def test_negative_delay_fails():
@@ -225,16 +286,22 @@ def instances(text):
 @pytest.mark.parametrize("short", list(CELLS))
 def test_each_cell_is_wired_on_the_nets_that_the_deck_measures(short):
     cell = CELLS[short]
+    by_line = dc.lines_of(short)
     cells, capacitors = instances(dc.cell_text(short))
-    by_a = {}
-    for instance, (name, nets) in cells.items():
-        assert name == cell
-        pins = dict(zip(shared.ports(cell), nets))
-        assert len(nets) == 4 and pins["VDD"] == "vdd" and pins["VSS"] == "0"
-        by_a.setdefault(pins["A"], []).append(pins["X"])
-    assert sorted(by_a["a"]) == sorted(f"x_{load}" for load in dc.LOADS)
-    assert by_a[f"x_{dc.COPY}"] == ["open"] and len(cells) == len(dc.LOADS) + 1
-    assert sorted(capacitors.values()) == sorted((f"x_{load}", farads) for load, farads in dc.CAPACITORS.items())
+    assert len(cells) == len(dc.LOADS) + 1
+    for line, (output, source) in by_line.items():
+        by_a = {}
+        for instance, (name, nets) in cells.items():
+            assert name == cell
+            pins = dict(zip(shared.ports(cell), nets))
+            assert len(nets) == len(shared.ports(cell)) and pins["VDD"] == "vdd" and pins["VSS"] == "0"
+            by_a.setdefault(pins[source], []).append(pins[output])
+        print(short, line, by_a)
+        assert sorted(by_a["a"]) == sorted(f"{line}_{load}" for load in dc.LOADS)
+        assert by_a[f"{line}_{dc.COPY}"] == ["open" if len(by_line) == 1 else f"open_{line}"]
+    assert sorted(capacitors.values()) == sorted((f"{line}_{load}", farads) for line in by_line
+                                                 for load, farads in dc.CAPACITORS.items())
+    assert dc.cell_text(short).endswith(f".control\nset lines = ( {' '.join(by_line)} )\n.endc\n")
 
 
 def test_port_order_of_the_thadl_cells_and_of_the_kit_cell():
@@ -242,6 +309,15 @@ def test_port_order_of_the_thadl_cells_and_of_the_kit_cell():
     assert "\nXhold_1_copy_load x_copy open vdd 0 thadl_hold_1\n" in dc.cell_text("hold_1")
     assert "\nXdlygate4sd3_1_copy x_copy a vdd 0 sg13g2_dlygate4sd3_1\n" in dc.cell_text("dlygate4sd3_1")
     assert "\nCdlygate4sd3_1_c300f x_c300f 0 300f\n" in dc.cell_text("dlygate4sd3_1")
+
+
+def test_both_lines_of_the_pair_share_the_ramp_and_each_has_its_loads():
+    text = dc.cell_text("dlypair_1")
+    print(text)
+    assert "\nXdlypair_1_copy a a x1_copy x2_copy vdd 0 thadl_dlypair_1\n" in text
+    assert "\nXdlypair_1_copy_load x1_copy x2_copy open_x1 open_x2 vdd 0 thadl_dlypair_1\n" in text
+    assert "\nXdlypair_1_c23p4f a a x1_c23p4f x2_c23p4f vdd 0 thadl_dlypair_1\n" in text
+    assert "\nCdlypair_1_x1_c300f x1_c300f 0 300f\nCdlypair_1_x2_c300f x2_c300f 0 300f\n" in text
 
 
 def test_cell_text_says_it_is_generated():
@@ -263,8 +339,11 @@ def test_deck_measures_every_load_of_cell_spice():
     text = DECK.read_text()
     assert [".include header.spice", ".include cells.spice", f".include {dc.CELL}"] == \
         [line for line in text.splitlines() if line.startswith(".include")]
-    loads, = re.findall(r"^foreach load (.*)$", text, re.M)
+    assert re.findall(r"^foreach line (.*)$", text, re.M) == ["$lines"]
+    loads, = re.findall(r"^\s*foreach load (.*)$", text, re.M)
     assert tuple(loads.split()) == dc.LOADS
+    for net in re.findall(r"v\((\w*\{[^)]*)\)", text):
+        assert net == "{$line}_{$load}"
     assert re.findall(r"^\s*foreach edge (.*)$", text, re.M) == [" ".join(dc.EDGES)]
     assert dc.DECK == DECK
 
@@ -282,7 +361,15 @@ def test_netlist_with_other_ports_fails_and_names_the_cell():
 
 
 def test_netlist_ports_on_a_continued_line_are_read():
-    assert shared.subckt_ports(".SUBCKT thadl_hold_1 A X\n+ VDD VSS\n.ends\n", "thadl_hold_1") == shared.DELAY_PORTS
+    found = shared.subckt_ports(".SUBCKT thadl_hold_1 A X\n+ VDD VSS\n.ends\n", "thadl_hold_1")
+    assert found == ("A", "X", "VDD", "VSS")
+
+
+def test_netlist_with_the_lines_of_the_pair_crossed_fails():
+    text = netlist().replace(".subckt thadl_dlypair_1 A1 A2 X1 X2", ".subckt thadl_dlypair_1 A1 A2 X2 X1")
+    with pytest.raises(BenchError, match="gives thadl_dlypair_1 the ports A1 A2 X2 X1 VDD VSS, and the bench wires "
+                                         "A1 A2 X1 X2 VDD VSS"):
+        shared.check_ports(text, "thadl_dlypair_1")
 
 
 def test_netlist_without_the_cell_fails():
@@ -342,10 +429,11 @@ def test_bench_prints_every_value_the_areas_and_the_figures(tmp_path, capsys):
     out = capsys.readouterr()
     assert code == 0, out.err
     names = [name for name, _ in printed(out.out)]
-    wanted = [f"{short}_{load}_{edge}_{kind}_ps" for short in CELLS for load in dc.LOADS
-              for kind in dc.KINDS for edge in dc.EDGES]
+    wanted = [f"{dc.prefix(short, line)}_{load}_{edge}_{kind}_ps" for short in CELLS for line in dc.lines_of(short)
+              for load in dc.LOADS for kind in dc.KINDS for edge in dc.EDGES]
     wanted += ["hold_1_area_um2", "dlygate4sd3_1_area_um2", "hold_1_area_ratio", "hold_1_slew_ratio",
-               "tgdly4_1_slew_ratio", "hold_1_rise_fall", "tgdly4_1_rise_fall"]
+               "tgdly4_1_slew_ratio", "hold_1_rise_fall", "tgdly4_1_rise_fall",
+               "dlypair_1_x1_slew_ratio", "dlypair_1_x1_rise_fall", "dlypair_1_x2_slew_ratio", "dlypair_1_x2_rise_fall"]
     assert names == wanted
     lines = dict(printed(out.out))
     assert float(lines["hold_1_area_um2"]) == 20 and float(lines["dlygate4sd3_1_area_um2"]) == 16
@@ -355,7 +443,7 @@ def test_bench_prints_every_value_the_areas_and_the_figures(tmp_path, capsys):
     assert seen == {"cells": list(CELLS), "folder": tmp_path / "run", "workers": len(CELLS)}
 
 
-@pytest.mark.parametrize("jobs, workers", [("1", 1), ("2", 2), ("3", 3), ("9", 3)])
+@pytest.mark.parametrize("jobs, workers", [("1", 1), ("2", 2), ("3", 3), ("4", 4), ("9", 4)])
 def test_runs_at_once_follow_jobs_up_to_the_cell_count(tmp_path, capsys, jobs, workers):
     code, seen = bench(tmp_path, {"JOBS": jobs})
     assert code == 0, capsys.readouterr().err
@@ -389,7 +477,7 @@ def test_cell_without_a_log_fails(tmp_path, capsys):
 def test_log_without_a_value_fails_the_bench(tmp_path, capsys):
     code, _ = bench(tmp_path, drop={"tgdly4_1_c300f_fall_slew_ps"})
     out = capsys.readouterr()
-    assert code == 1 and "tgdly4_1/ngspice.log has no line 'c300f_fall_slew_ps = number'" in out.err
+    assert code == 1 and "tgdly4_1/ngspice.log has no line 'x_c300f_fall_slew_ps = number'" in out.err
     assert out.out == ""
 
 

@@ -1,7 +1,8 @@
 """Cells of the testbenches"""
 
 # short name in the deck's values: the cell
-CELLS = {"tgdly4_1": "thadl_tgdly4_1", "hold_1": "thadl_hold_1", "dlygate4sd3_1": "sg13g2_dlygate4sd3_1"}
+CELLS = {"tgdly4_1": "thadl_tgdly4_1", "hold_1": "thadl_hold_1", "dlypair_1": "thadl_dlypair_1",
+         "dlygate4sd3_1": "sg13g2_dlygate4sd3_1"}
 
 # Time in ns that each cell of the delay_cells bench gets after the rising and after the falling
 # ramp of A. It is 1.25 times the time after which, in the bench at slow_1p08V_125C, every X stays

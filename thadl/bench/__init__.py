@@ -5,28 +5,53 @@ import time
 from pathlib import Path
 
 from thadl import spice
+from thadl.circuits import CircuitError, cells as described, load
 
 
-# ports of the kit cells that the benches wire, in the kit's order; every thadl cell has A X VDD VSS
+# ports of the kit cells that the benches wire, in the kit's order; a thadl cell has the ports of its
+# circuit description
 KIT_PORTS = {
     "sg13g2_nand2_1": ("Y", "A", "B", "VDD", "VSS"),
     "sg13g2_dfrbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
     "sg13g2_dlygate4sd3_1": ("X", "A", "VDD", "VSS"),
 }
-DELAY_PORTS = ("A", "X", "VDD", "VSS")
+
+# output and input of each line of the kit's delay cells
+KIT_LINES = {"sg13g2_dlygate4sd3_1": {"X": "A"}}
 
 
 class BenchError(Exception):
     pass
 
 
+def circuit_of(cell):
+    try:
+        return load(cell)
+    except CircuitError as error:
+        raise BenchError(str(error)) from None
+
+
 def ports(cell):
     """The port order that the benches wire CELL in, or None for a cell they do not know."""
     if cell in KIT_PORTS:
         return KIT_PORTS[cell]
-    if cell.startswith("thadl_"):
-        return DELAY_PORTS
+    if cell in described():
+        return tuple(circuit_of(cell).ports)
     return None
+
+
+def lines(cell):
+    """{output: input} of each line of a delay cell, in the order of its outputs."""
+    if cell in KIT_LINES:
+        return KIT_LINES[cell]
+    if cell not in described():
+        raise BenchError(f"the benches do not know the lines of {cell}")
+    circuit = circuit_of(cell)
+    found = {output: circuit.function.get(output) for output in circuit.outputs}
+    if not found or any(source not in circuit.inputs for source in found.values()) \
+            or sorted(found.values()) != sorted(circuit.inputs):
+        raise BenchError(f"{cell} is not a set of lines, one output for each input: {circuit.function}")
+    return found
 
 
 def subckt_ports(text, cell, source="cells.spice"):

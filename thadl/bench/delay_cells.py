@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from thadl.bench import BenchError, check_ports, given_file, ports, run_decks, run_folder, workers
+from thadl.bench import BenchError, check_ports, given_file, lines, ports, run_decks, run_folder, workers
 from thadl.bench_cells import BENCH_SETTLE_NS, CELLS, KIT_LEF
 from thadl.views.lef import LefError, file_size
 
@@ -30,29 +30,47 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 # cell.spice
 
-def cell_text(short):
-    """cell.spice of one cell: a copy on each load, each driven from A."""
+def lines_of(short):
+    """{line: (output, input)} of a cell of the bench; each line is named by its output in lower case."""
     if short not in CELLS:
         raise BenchError(f"{short} is not a cell of the bench")
+    return {output.lower(): (output, source) for output, source in lines(CELLS[short]).items()}
+
+
+def prefix(short, line):
+    """The start of the names that the bench prints for one line: the short name, and the line
+    where the cell has more than one."""
+    return short if len(lines_of(short)) == 1 else f"{short}_{line}"
+
+
+def cell_text(short):
+    """cell.spice of one cell: a copy on each load, every input driven from A, and the lines that the
+    deck measures."""
+    by_line = lines_of(short)
     cell = CELLS[short]
     if ports(cell) is None:
         raise BenchError(f"the benches do not know the ports of {cell}")
 
-    def instance(name, a, x):
-        pins = {"A": a, "X": x, "VDD": "vdd", "VSS": "0"}
+    def instance(name, inputs, outputs):
+        pins = {"VDD": "vdd", "VSS": "0"}
+        for line, (output, source) in by_line.items():
+            pins |= {source: inputs(line), output: outputs(line)}
         return f"X{short}_{name} {' '.join(pins[port] for port in ports(cell))} {cell}"
 
     if short not in BENCH_SETTLE_NS:
         raise BenchError(f"{cell} has no windows in BENCH_SETTLE_NS of thadl/bench_cells.py")
     rise, fall = BENCH_SETTLE_NS[short]
-    lines = [f"* {cell} on the loads of the delay_cells bench, written by thadl/bench/delay_cells.py",
-             f".param settle_rise = {rise:g}n",
-             f".param settle_fall = {fall:g}n",
-             instance(COPY, "a", f"x_{COPY}"),
-             instance(f"{COPY}_load", f"x_{COPY}", "open")]
+    opened = "open" if len(by_line) == 1 else "open_{}"
+    text = [f"* {cell} on the loads of the delay_cells bench, written by thadl/bench/delay_cells.py",
+            f".param settle_rise = {rise:g}n",
+            f".param settle_fall = {fall:g}n",
+            instance(COPY, lambda line: "a", lambda line: f"{line}_{COPY}"),
+            instance(f"{COPY}_load", lambda line: f"{line}_{COPY}", opened.format)]
     for load, capacitance in CAPACITORS.items():
-        lines += [instance(load, "a", f"x_{load}"), f"C{short}_{load} x_{load} 0 {capacitance}"]
-    return "\n".join(lines) + "\n"
+        text.append(instance(load, lambda line: "a", lambda line: f"{line}_{load}"))
+        text += [f"C{prefix(short, line)}_{load} {line}_{load} 0 {capacitance}" for line in by_line]
+    text += [".control", f"set lines = ( {' '.join(by_line)} )", ".endc"]
+    return "\n".join(text) + "\n"
 
 
 # reading
@@ -71,17 +89,23 @@ def read_values(text, source=LOG):
 
 
 def cell_values(text, short):
-    """The twelve values of one cell's log, under the names that the bench prints."""
+    """The twelve values of each line of one cell's log, under the names that the bench prints."""
     source = f"{short}/{LOG}"
     printed = read_values(text, source)
     values = {}
-    for load in LOADS:
-        for kind in KINDS:
-            for edge in EDGES:
-                name = f"{load}_{edge}_{kind}_ps"
-                if name not in printed:
-                    raise BenchError(f"{source} has no line '{name} = number'")
-                values[f"{short}_{name}"] = printed[name]
+    wanted = set()
+    for line in lines_of(short):
+        for load in LOADS:
+            for kind in KINDS:
+                for edge in EDGES:
+                    name = f"{line}_{load}_{edge}_{kind}_ps"
+                    if name not in printed:
+                        raise BenchError(f"{source} has no line '{name} = number'")
+                    wanted.add(name)
+                    values[f"{prefix(short, line)}_{load}_{edge}_{kind}_ps"] = printed[name]
+    extra = sorted(set(printed) - wanted)
+    if extra:
+        raise BenchError(f"{source} prints {', '.join(extra)}, which is no line of {CELLS[short]}")
     return values
 
 
@@ -155,6 +179,26 @@ def figures(values, areas):
     }
 
 
+def line_figures(values):
+    """Figures of each line of the cells with more than one, reported and not judged: the slew ratio
+    and the rise and fall ratio of the judged cells, under names with the line in them."""
+
+    def both(name, load, kind):
+        return tuple(value(values, name, load, edge, kind) for edge in EDGES)
+
+    reference = {load: both(REFERENCE, load, "slew") for load in SLEW_LOADS}
+    found = {}
+    for short in CELLS:
+        if short == REFERENCE or len(lines_of(short)) == 1:
+            continue
+        for line in lines_of(short):
+            name = prefix(short, line)
+            found[f"{name}_slew_ratio"] = slew_ratio({load: both(name, load, "slew") for load in SLEW_LOADS},
+                                                     reference)
+            found[f"{name}_rise_fall"] = rise_fall(*both(name, RISE_FALL_LOAD, "delay"))
+    return found
+
+
 def bench_areas(root=".", pdk_root=None):
     """{short name: um2} of the cells whose areas the figures use."""
     return {cell: area(CELLS[cell], root, pdk_root) for cell in ("hold_1", REFERENCE)}
@@ -167,7 +211,7 @@ def report(logs, areas):
         if short not in logs:
             raise BenchError(f"the run of {CELLS[short]} has no log")
         values |= cell_values(logs[short], short)
-    found = figures(values, areas)
+    found = figures(values, areas) | line_figures(values)
     return ([f"{name} = {number:.10g}" for name, number in values.items()]
             + [f"{cell}_area_um2 = {um2:.6g}" for cell, um2 in areas.items()]
             + [f"{name} = {number:.10g}" for name, number in found.items()])

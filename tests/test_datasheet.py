@@ -16,9 +16,10 @@ from thadl.views.datasheet import DatasheetError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-SIZES = {"thadl_tgdly4_1": (5.28, 3.78), "thadl_hold_1": (10.56, 3.78)}
+SIZES = {"thadl_tgdly4_1": (5.28, 3.78), "thadl_hold_1": (10.56, 3.78), "thadl_dlypair_1": (5.28, 7.56)}
 KIT_SIZE = (4.32, 3.78)
 HOLD_RUNS = (CASES / "hold_repair.toml").read_text()
+SKEW = (CASES / "dlypair_skew.csv").read_text()
 
 
 def libraries(prefix):
@@ -37,14 +38,15 @@ def bench_text(drop=None, changes=None):
     return "\n".join(kept) + "\n"
 
 
-def make_sheets(cells=("thadl_hold_1",), ours=None, kits=None, bench=None, pulses=None, hold_repair=None):
+def make_sheets(cells=("thadl_hold_1",), ours=None, kits=None, bench=None, pulses=None, hold_repair=None,
+                skew=SKEW):
     rows = datasheet.spec_rows()
     settings = corners()
     values = datasheet.read_bench(bench if bench is not None else bench_text(), rows, list(settings))
     pulse_text = (CASES / "pulses.toml").read_text() if pulses is None else pulses
     hold_text = HOLD_RUNS if hold_repair is None else hold_repair
     return datasheet.sheets(list(cells), ours or libraries("thadl"), kits or libraries("kit"), SIZES,
-                            KIT_SIZE, values, rows, pulse_text, hold_text, settings)
+                            KIT_SIZE, values, rows, pulse_text, hold_text, settings, skew)
 
 
 def hold_sheet(**changes):
@@ -52,9 +54,9 @@ def hold_sheet(**changes):
     return sheet
 
 
-def swap_edges(library, cell, first, second):
+def swap_edges(library, cell, first, second, pin="X"):
     """Exchange two tables of a cell in a parsed library, so that rise and fall trade values."""
-    timing = library.one("cell", cell).one("pin", "X").one("timing")
+    timing = library.one("cell", cell).one("pin", pin).one("timing")
     one, other = timing.one(first), timing.one(second)
     one.kind, other.kind = second, first
 
@@ -77,7 +79,7 @@ def test_hold_page_from_the_cases_by_hand():
     assert "| high | 0.950 |" in text and "| low | 1.050 |" in text
     assert "reach X at typ_1p20V_25C" in text
     assert "\nBisection of the case, to 1 ps.\n" in text
-    assert "`python3 -m thadl.char.pulse thadl_tgdly4_1 thadl_hold_1`" in text
+    assert "`python3 -m thadl.char.pulse thadl_tgdly4_1 thadl_hold_1 thadl_dlypair_1`" in text
     # hold: the kit cell's shorter edge at typical (fall, 0.38) and the cell's longer edge at slow (fall, 2.5)
     assert "(0.380 ns, its shorter edge at typ_1p20V_25C)" in text
     assert "(2.500 ns, its longer edge at slow_1p08V_125C)" in text
@@ -216,15 +218,20 @@ def test_garbled_bench_values_fail(text, message):
         datasheet.read_bench(text, datasheet.spec_rows(), list(CORNERS))
 
 
-def pulse_entry(cell="thadl_hold_1", **changes):
-    """TOML of one cell's pulses; a change to None drops the key."""
-    entry = {"high_ns": "0.9", "low_ns": "1.0", "corner": '"typ_1p20V_25C"', "measured": '"Bisection."'}
+def pulse_entry(cell="thadl_hold_1", output="X", **changes):
+    """TOML of one line's pulses; a change to None drops the key."""
+    entry = {"high_ns": "0.9", "low_ns": "1.0", "corner": '"typ_1p20V_25C"', "measured": '"Bisection."',
+             "input": '"A"'}
     entry |= changes
-    return f"[{cell}]\n" + "".join(f"{key} = {value}\n" for key, value in entry.items() if value is not None)
+    return f"[{cell}.{output}]\n" + "".join(f"{key} = {value}\n" for key, value in entry.items() if value is not None)
 
 
 @pytest.mark.parametrize("text, message", [
-    (pulse_entry(cell="thadl_tgdly4_1"), r"no table \[thadl_hold_1\]"),
+    (pulse_entry(cell="thadl_tgdly4_1"), r"no table \[thadl_hold_1.X\]"),
+    (pulse_entry(output="Y"), r"entries \['Y'\], which are no outputs"),
+    (pulse_entry().replace("[thadl_hold_1.X]", "[thadl_hold_1]"), r"entries \['corner', 'high_ns'"),
+    (pulse_entry(input=None), "thadl_hold_1.X.input is None, not 'A'"),
+    (pulse_entry(input='"B"'), "thadl_hold_1.X.input is 'B', not 'A'"),
     (pulse_entry(low_ns=None), "low_ns is None"),
     (pulse_entry(low_ns="0"), "low_ns is 0"),
     (pulse_entry(low_ns="-0.1"), "low_ns is -0.1"),
@@ -233,7 +240,7 @@ def pulse_entry(cell="thadl_hold_1", **changes):
     (pulse_entry(corner=None), "corner is None"),
     (pulse_entry(corner='"nokit_tt"'), "corner is 'nokit_tt'"),
     (pulse_entry(measured='" "'), "does not say how it was measured"),
-    ("[thadl_hold_1\nhigh_ns = 0.9\n", "not valid TOML"),
+    ("[thadl_hold_1.X\nhigh_ns = 0.9\n", "not valid TOML"),
 ])
 def test_missing_or_garbled_pulses_fail(text, message):
     with pytest.raises(DatasheetError, match=message):
@@ -242,7 +249,37 @@ def test_missing_or_garbled_pulses_fail(text, message):
 
 def test_pulses_just_above_zero_pass():
     found = datasheet.read_pulses(pulse_entry(high_ns="0.001"), "thadl_hold_1", list(CORNERS))
-    assert (found["high_ns"], found["low_ns"], found["corner"]) == (0.001, 1.0, "typ_1p20V_25C")
+    assert (found["lines"]["X"]["high_ns"], found["lines"]["X"]["low_ns"], found["corner"]) == \
+        (0.001, 1.0, "typ_1p20V_25C")
+
+
+PAIR = {"X1": "A1", "X2": "A2"}
+
+
+def pair_pulses(first=None, second=None, extra=""):
+    first = {"input": '"A1"', **(first or {})}
+    second = {"input": '"A2"', "high_ns": "0.8", **(second or {})}
+    return (pulse_entry("thadl_dlypair_1", "X1", **first) + pulse_entry("thadl_dlypair_1", "X2", **second)
+            + extra)
+
+
+def test_pulses_of_each_line_are_their_own():
+    found = datasheet.read_pulses(pair_pulses(), "thadl_dlypair_1", list(CORNERS), PAIR)
+    assert found["lines"] == {"X1": {"high_ns": 0.9, "low_ns": 1.0}, "X2": {"high_ns": 0.8, "low_ns": 1.0}}
+
+
+@pytest.mark.parametrize("text, message", [
+    (pulse_entry("thadl_dlypair_1", "X1", input='"A1"'), r"no table \[thadl_dlypair_1.X2\]"),
+    (pair_pulses(second={"input": '"A1"'}), "thadl_dlypair_1.X2.input is 'A1', not 'A2'"),
+    (pair_pulses(extra=pulse_entry("thadl_dlypair_1", "X3", input='"A3"')), r"entries \['X3'\]"),
+    (pair_pulses(second={"corner": '"slow_1p08V_125C"'}), "the lines of thadl_dlypair_1 differ in corner"),
+    (pair_pulses(first={"measured": '"Another way."'}), "the lines of thadl_dlypair_1 differ in measured"),
+    (pair_pulses(second={"low_ns": "0"}), "thadl_dlypair_1.X2.low_ns is 0"),
+], ids=["second_line_missing", "input_of_the_other_line", "no_such_output", "corners_differ", "methods_differ",
+        "second_line_zero"])
+def test_missing_or_garbled_pulses_of_a_line_fail(text, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_pulses(text, "thadl_dlypair_1", list(CORNERS), PAIR)
 
 
 def hold_runs_text(run="long_hold_cells", key=None, value=None, drop=False):
@@ -561,3 +598,194 @@ def test_lef_fault_is_a_datasheet_error(tmp_path):
         datasheet.cell_size("thadl_hold_1", tmp_path)
     with pytest.raises(DatasheetError, match="no LEF"):
         datasheet.kit_size(str(tmp_path))
+
+
+# the page of a pair of lines
+
+def pair_sheet(**changes):
+    sheet, = make_sheets(cells=("thadl_dlypair_1",), **changes)
+    return sheet
+
+
+def test_pair_page_from_the_cases_by_hand():
+    sheet = pair_sheet()
+    text = datasheet.page(sheet)
+    print(text)
+    assert sheet.single == "thadl_tgdly4_1" and sheet.figures == []
+    assert "thadl_dlypair_1 is a matched pair of non-inverting delay lines (X1 = A1, X2 = A2) of 24 transistors, " \
+           "5.28 x 7.56 um. Each line has the circuit of thadl_tgdly4_1. A1 passes through an inverter, four " \
+           "transmission gates and an inverter to X1. A2 passes through" in text
+    # delays at 0.0966 ns: line 1 as thadl_tgdly4_1 in the case, line 2 10 ps later on every edge
+    assert "| corner | load (fF) | A1 to X1 rise | A1 to X1 fall | A2 to X2 rise | A2 to X2 fall | " \
+           "thadl_tgdly4_1 rise | thadl_tgdly4_1 fall |" in text
+    assert "| typ_1p20V_25C | 1.0 | 0.240 | 0.230 | 0.250 | 0.240 | 0.240 | 0.230 |" in text
+    assert "| typ_1p20V_25C | 300.0 | 1.100 | 0.950 | 1.110 | 0.960 | 1.100 | 0.950 |" in text
+    # transition at 23.4 fF, typical
+    assert "| typ_1p20V_25C | 23.4 | 0.140 | 0.130 | 0.150 | 0.140 | 0.140 | 0.130 |" in text
+    # areas of the Liberty and the sizes of the LEF
+    assert "| thadl_dlypair_1 | 5.28 | 7.56 | 2.00 | thadl_tgpair |" in text
+    assert "| thadl_tgdly4_1 | 5.28 | 3.78 | 1.00 | thadl_tg4 |" in text
+    assert "thadl_dlypair_1 takes 2.00 times the area of thadl_tgdly4_1" in text
+    # input capacitance of each input, energy of each arc, leakage of the whole cell
+    assert "| typ_1p20V_25C | thadl_dlypair_1 | A1 to X1 | 1.30 | 13.0 | 12.0 | 200.0 |" in text
+    assert "| typ_1p20V_25C | thadl_dlypair_1 | A2 to X2 | 1.40 | 23.0 | 22.0 | 200.0 |" in text
+    assert "| typ_1p20V_25C | thadl_tgdly4_1 | A to X | 1.30 | 13.0 | 12.0 | 100.0 |" in text
+    # skew of the case file
+    assert "| dlypair_skew | without mismatch | at most 2 | 0.800 | 1.300 |" in text
+    assert "| dlypair_random_skew | 3 sigma of 10 mismatch samples | reported, not judged | 2.400 | not run |" in text
+    assert "`signoff sim signoff/thadl.toml dlypair_skew` (committed in cells/bench/dlypair_skew.csv)" in text
+    # pulses of each line
+    assert "| high | 0.220 | 0.230 |\n| low | 0.250 | 0.240 |" in text
+    assert "## When to use it" not in text and "sg13g2_dlygate4sd3_1" not in text
+
+
+def test_pair_plot_has_a_curve_for_each_line_and_the_single_line_at_each_corner():
+    text = datasheet.plot(pair_sheet())
+    root = ElementTree.fromstring(text)
+    assert len(root.findall("{http://www.w3.org/2000/svg}path")) == 6
+    assert "thadl_dlypair_1 A2 to X2, slow_1p08V_125C" in text and "thadl_tgdly4_1, typ_1p20V_25C" in text
+
+
+def test_pair_page_is_the_same_on_every_run():
+    assert datasheet.page(pair_sheet()) == datasheet.page(pair_sheet())
+    assert datasheet.plot(pair_sheet()) == datasheet.plot(pair_sheet())
+
+
+# each line reads its own pin; the lines' tables are exchanged, so a page that mixes them shows
+@pytest.mark.parametrize("exchanged", [False, True])
+def test_each_line_shows_its_own_tables(exchanged):
+    ours = libraries("thadl")
+    if exchanged:
+        for library in ours.values():
+            group = library.one("cell", "thadl_dlypair_1")
+            first, second = group.one("pin", "X1"), group.one("pin", "X2")
+            first.groups, second.groups = second.groups, first.groups
+            for pin, source in ((first, "A1"), (second, "A2")):
+                for child in pin.groups:
+                    child.attributes["related_pin"] = source
+    text = datasheet.page(pair_sheet(ours=ours))
+    row = "| typ_1p20V_25C | 1.0 | 0.250 | 0.240 | 0.240 | 0.230 |" if exchanged else \
+          "| typ_1p20V_25C | 1.0 | 0.240 | 0.230 | 0.250 | 0.240 |"
+    assert row in text
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_pair_plot_takes_the_slower_edge_of_each_line(swapped):
+    ours = libraries("thadl")
+    if swapped:
+        swap_edges(ours["typ_1p20V_25C"], "thadl_dlypair_1", "cell_rise", "cell_fall", pin="X2")
+    group = ours["typ_1p20V_25C"].one("cell", "thadl_dlypair_1")
+    loads, delays = datasheet.delay_curve(group, "thadl_dlypair_1", datasheet.SLEW, "X2", "A2")
+    print(f"swapped {swapped}: {delays}")
+    assert delays == [0.25, 0.35, 1.11]
+
+
+def test_pair_without_skew_values_fails():
+    with pytest.raises(DatasheetError, match="thadl_dlypair_1 has 2 lines, so its page needs the values of the "
+                                             "dlypair_skew bench"):
+        pair_sheet(skew=None)
+
+
+def test_single_line_cells_need_no_skew_values():
+    assert [sheet.skew for sheet in make_sheets(cells=("thadl_hold_1", "thadl_tgdly4_1"), skew=None)] == [None, None]
+
+
+def skew_text(drop=None, changes=None, extra=""):
+    lines = SKEW.splitlines()
+    kept = [lines[0]]
+    for line in lines[1:]:
+        key = tuple(line.split(",")[:2])
+        if key != drop:
+            kept.append((changes or {}).get(key, line))
+    return "\n".join(kept) + "\n" + extra
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header is None"),
+    (skew_text(drop=("dlypair_skew", "slow_1p08V_125C")), "have no dlypair_skew at slow_1p08V_125C"),
+    (skew_text(drop=("dlypair_random_skew", "typ_1p20V_25C")), "have no dlypair_random_skew at typ_1p20V_25C"),
+    (skew_text(extra="dlypair_random_skew,slow_1p08V_125C,2.1,,layout\n"),
+     "give dlypair_random_skew at slow_1p08V_125C, where the row is not judged"),
+    (skew_text(extra="dlypair_skew,typ_1p20V_25C,0.9,,layout\n"), "dlypair_skew at typ_1p20V_25C is given twice"),
+    (skew_text(extra="hold_area_ratio,typ_1p20V_25C,1.9,,layout\n"),
+     "'hold_area_ratio' is no spec row of the dlypair_skew bench"),
+    (skew_text(changes={("dlypair_skew", "typ_1p20V_25C"): "dlypair_skew,typ_1p20V_25C,0.8 ps,,layout"}),
+     "'0.8 ps' is not a number"),
+    (skew_text(changes={("dlypair_skew", "typ_1p20V_25C"): "dlypair_skew,typ_1p20V_25C,inf,,layout"}), "is inf"),
+    (skew_text(changes={("dlypair_skew", "typ_1p20V_25C"): "dlypair_skew,typ_1p20V_25C,0.8,,schematic"}),
+     "not the extracted layout"),
+    (skew_text(changes={("dlypair_skew", "typ_1p20V_25C"): "dlypair_skew,typ_1p20V_25C,0.8"}), "3 fields"),
+], ids=["empty", "systematic_at_slow_missing", "random_missing", "random_at_slow", "twice", "row_of_another_bench",
+        "unit_in_the_value", "infinite", "schematic", "short_line"])
+def test_missing_or_garbled_skew_values_fail(text, message):
+    with pytest.raises(DatasheetError, match=message):
+        pair_sheet(skew=text)
+
+
+def test_skew_rows_in_either_order_give_the_same_page():
+    lines = SKEW.splitlines()
+    reordered = "\n".join([lines[0], *reversed(lines[1:])]) + "\n"
+    assert datasheet.page(pair_sheet(skew=reordered)) == datasheet.page(pair_sheet())
+
+
+@pytest.mark.parametrize("pin, key, value, message", [
+    ("X2", "function", "A1", "gives X2 = A1"),
+    ("X2", "related_pin", "A1", "pin X2 has 0 timing groups from A2"),
+    ("X1", "timing_sense", "negative_unate", "disagree on the timing sense"),
+])
+def test_garbled_arc_of_a_line_fails(pin, key, value, message):
+    ours = libraries("thadl")
+    group = ours["slow_1p08V_125C"].one("cell", "thadl_dlypair_1").one("pin", pin)
+    target = group if key == "function" else group.one("timing")
+    target.attributes[key] = value
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.page(pair_sheet(ours=ours))
+
+
+def test_pair_without_its_second_output_pin_fails():
+    ours = libraries("thadl")
+    group = ours["typ_1p20V_25C"].one("cell", "thadl_dlypair_1")
+    group.groups = [child for child in group.groups if child.args != ["X2"]]
+    with pytest.raises(DatasheetError, match=r"0 groups pin \(X2\)"):
+        datasheet.page(pair_sheet(ours=ours))
+
+
+def test_pair_without_the_cell_of_one_line_in_the_liberty_fails():
+    ours = libraries("thadl")
+    for library in ours.values():
+        library.groups = [group for group in library.groups if group.args != ["thadl_tgdly4_1"]]
+    with pytest.raises(DatasheetError, match="0 characterised cells of one line have the circuit of its lines"):
+        pair_sheet(ours=ours)
+
+
+@pytest.mark.parametrize("line", [0, 1])
+def test_pair_whose_lines_differ_fails(line, monkeypatch):
+    circuit = load("thadl_dlypair_1")
+    index = [column.name for column in circuit.columns].index(f"tg2_{line + 1}")
+    column = circuit.columns[index]
+    circuit.columns[index] = Column(column.name, replace(column.nmos, w=300), column.pmos)
+    monkeypatch.setattr(datasheet, "circuit_of", lambda cell: circuit if cell == "thadl_dlypair_1" else load(cell))
+    with pytest.raises(DatasheetError, match="the lines have different circuits"):
+        pair_sheet()
+
+
+def test_broken_line_fails():
+    found = datasheet.stages(load("thadl_dlypair_1"))
+    broken = [stage for stage in found if stage.name != "tg3_2"]
+    with pytest.raises(DatasheetError, match="0 stages follow net n2_2 on the line from A2 to X2"):
+        datasheet.chain(broken, "A2", "X2", "thadl_dlypair_1")
+
+
+def test_line_chain_is_in_signal_order():
+    found = datasheet.stages(load("thadl_dlypair_1"))
+    line = datasheet.chain(list(reversed(found)), "A2", "X2", "thadl_dlypair_1")
+    assert [stage.name for stage in line] == ["input_2", "tg1_2", "tg2_2", "tg3_2", "tg4_2", "output_2"]
+
+
+def test_command_fails_without_the_skew_values_of_a_pair(tmp_path, capsys):
+    code = datasheet.main(["thadl_dlypair_1", "--lib", str(CASES), "--skew", str(tmp_path / "nothing"),
+                           "--out", str(tmp_path / "out")])
+    err = capsys.readouterr().err
+    print(err)
+    assert code == 1 and "no dlypair_skew values" in err
+    assert not (tmp_path / "out").exists()

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = "thadl/views/datasheet.py"
 REFERENCE = "sg13g2_dlygate4sd3_1"
 BENCH = "delay_cells"
+SKEW_BENCH = "dlypair_skew"
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # table points, in the Liberty units (ns, pF)
@@ -85,12 +86,17 @@ class Sheet:
     size: tuple           # width, height in um
     kit_size: tuple
     figures: list         # (spec row, {corner: value})
-    pulse: dict           # high_ns, low_ns, corner, measured and the cells of the run
+    pulse: dict           # corner, measured, the cells of the run, and high_ns and low_ns of each line
     hold_runs: dict       # the hold repair runs that a hold cell's page quotes, None for other cells
     typical: str
     slow: str
     characterised: list   # cells of the thadl Liberty, in its order
     thresholds: tuple     # delay, lower and upper slew threshold in % of the supply
+    arcs: dict = None     # output: input of each line, in the order of the outputs
+    skew: list = None     # (spec row, {corner: value}) of the skew bench, for a cell of two lines
+    single: str = None    # for a cell of two lines, the cell of one line whose circuit each line repeats
+    single_libraries: dict = None
+    single_size: tuple = None
 
 
 # Liberty
@@ -102,12 +108,23 @@ def cell_of(library, cell, source):
     return found[0]
 
 
-def tables(cell_group, cell, source):
-    """{kind: (slews, loads, rows)} of the A to X timing and power tables."""
+def related(pin, kind, source, cell):
+    """The one group of a kind in an output pin whose related_pin is source."""
+    found = [group for group in pin.find(kind) if group.attributes.get("related_pin") == source]
+    if len(found) != 1:
+        raise DatasheetError(f"{cell}: pin {pin.args[0]} has {len(found)} {kind} groups from {source}, "
+                             f"one expected")
+    return found[0]
+
+
+def tables(cell_group, cell, source, target="X", input_pin="A"):
+    """{kind: (slews, loads, rows)} of the timing and power tables of one arc."""
     try:
-        pin = cell_group.one("pin", "X")
-        found = {kind: table(pin.one("timing").one(kind)) for kind in TIMING_KINDS}
-        found |= {kind: table(pin.one("internal_power").one(kind)) for kind in POWER_KINDS}
+        pin = cell_group.one("pin", target)
+        timing = related(pin, "timing", input_pin, f"{cell} in {source}")
+        power = related(pin, "internal_power", input_pin, f"{cell} in {source}")
+        found = {kind: table(timing.one(kind)) for kind in TIMING_KINDS}
+        found |= {kind: table(power.one(kind)) for kind in POWER_KINDS}
     except LibertyError as error:
         raise DatasheetError(f"{cell} in {source}: {error}") from None
     for kind, (slews, loads, rows) in found.items():
@@ -143,19 +160,19 @@ def attribute(group, name, cell):
     return value
 
 
-def input_capacitance(cell_group, cell):
+def input_capacitance(cell_group, cell, name="A"):
     try:
-        pin = cell_group.one("pin", "A")
+        pin = cell_group.one("pin", name)
     except LibertyError as error:
         raise DatasheetError(f"{cell}: {error}") from None
     return attribute(pin, "capacitance", cell)
 
 
-def function_of(cell_group, cell):
-    """The function of X and its sense, as the Liberty gives them."""
+def function_of(cell_group, cell, target="X", input_pin="A"):
+    """The function of an output and the sense of its arc, as the Liberty gives them."""
     try:
-        pin = cell_group.one("pin", "X")
-        return pin.attribute("function"), pin.one("timing").attribute("timing_sense")
+        pin = cell_group.one("pin", target)
+        return pin.attribute("function"), related(pin, "timing", input_pin, cell).attribute("timing_sense")
     except LibertyError as error:
         raise DatasheetError(f"{cell}: {error}") from None
 
@@ -227,15 +244,36 @@ def listed(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def structure(found):
-    """One sentence on the chain from A to X, runs of one kind counted."""
+def structure(found, source="A", target="X"):
+    """One sentence on the chain from an input to its output, runs of one kind counted."""
     runs = []
     for stage in found:
         if runs and runs[-1][0] == stage.kind:
             runs[-1][1] += 1
         else:
             runs.append([stage.kind, 1])
-    return f"A passes through {listed([counted(kind, count) for kind, count in runs])} to X."
+    return f"{source} passes through {listed([counted(kind, count) for kind, count in runs])} to {target}."
+
+
+def chain(found, source, target, cell):
+    """The stages from one input to its output, in signal order; a broken or branching line fails."""
+    line, net = [], source
+    while net != target:
+        following = [stage for stage in found if net in (stage.source, stage.target) and stage not in line
+                     and (stage.source == net or stage.kind == "transmission gate")]
+        if len(following) != 1:
+            raise DatasheetError(f"{cell}: {len(following)} stages follow net {net} on the line from {source} "
+                                 f"to {target}, one expected")
+        stage, = following
+        line.append(stage)
+        net = stage.target if stage.source == net else stage.source
+    return line
+
+
+def signature(line):
+    """Kinds and sizes of a line's stages, which two lines with one circuit share."""
+    return [(stage.kind, stage.nmos.w, stage.nmos.l, stage.pmos.w, stage.pmos.l, stage.nmos.model,
+             stage.pmos.model) for stage in line]
 
 
 def um(nm):
@@ -265,7 +303,7 @@ def bench_rows(rows, cell):
     return found
 
 
-def read_bench(text, rows, corner_names, source="the bench values"):
+def read_bench(text, rows, corner_names, source="the bench values", what="spec row"):
     """{row name: {corner: value}} of a values.csv; every row of the bench at every corner."""
     reader = csv.reader(io.StringIO(text))
     header = next(reader, None)
@@ -278,7 +316,7 @@ def read_bench(text, rows, corner_names, source="the bench values"):
             raise DatasheetError(f"{source} line {number}: {len(line)} fields, {len(CSV_HEADER)} expected")
         name, where, text_value, _, netlist = line
         if name not in known:
-            raise DatasheetError(f"{source} line {number}: {name!r} is no spec row")
+            raise DatasheetError(f"{source} line {number}: {name!r} is no {what}")
         if where not in corner_names:
             raise DatasheetError(f"{source} line {number}: {where!r} is no corner")
         if netlist != "layout":
@@ -309,26 +347,67 @@ def bench_figures(values, rows, cell, corner_names):
     return figures
 
 
-def read_pulses(text, cell, corner_names, source="the pulse file"):
-    """Shortest high and low pulses of one cell in ns, its corner and the cells of the run."""
+def skew_rows(rows):
+    found = [row for row in rows if str(row.get("figure", "")).startswith(f"{SKEW_BENCH}.")]
+    if not found:
+        raise DatasheetError(f"no spec row judges a figure of the {SKEW_BENCH} bench")
+    return found
+
+
+def read_skew(text, rows, corner_names, source="the skew values"):
+    """(spec row, {corner: value}) of each row of the skew bench, at each of the row's corners."""
+    wanted = skew_rows(rows)
+    values = read_bench(text, wanted, corner_names, source, f"spec row of the {SKEW_BENCH} bench")
+    figures = []
+    for row in wanted:
+        corners_of_row = row.get("corners", corner_names)
+        have = values.get(row["name"], {})
+        missing = [corner for corner in corners_of_row if corner not in have]
+        if missing:
+            raise DatasheetError(f"{source} have no {row['name']} at {', '.join(missing)}")
+        extra = [corner for corner in have if corner not in corners_of_row]
+        if extra:
+            raise DatasheetError(f"{source} give {row['name']} at {', '.join(extra)}, where the row is not judged")
+        figures.append((row, {corner: have[corner] for corner in corners_of_row}))
+    return figures
+
+
+def read_pulses(text, cell, corner_names, arcs=None, source="the pulse file"):
+    """Shortest high and low pulses of each line of one cell in ns, from one table [CELL.OUTPUT] a
+    line, with their corner and method, which the lines share, and the cells of the run."""
+    arcs = arcs or {"X": "A"}
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{source}: not valid TOML ({error})") from None
-    entry = data.get(cell)
-    if not isinstance(entry, dict):
-        raise DatasheetError(f"{source} has no table [{cell}]")
-    if entry.get("corner") not in corner_names:
-        raise DatasheetError(f"{source}: {cell}.corner is {entry.get('corner')!r}, not one of {corner_names}")
-    if not isinstance(entry.get("measured"), str) or not entry["measured"].strip():
-        raise DatasheetError(f"{source}: {cell} does not say how it was measured")
-    found = {"corner": entry["corner"], "measured": entry["measured"].strip(),
-             "cells": [name for name, value in data.items() if isinstance(value, dict)]}
-    for key in ("high_ns", "low_ns"):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise DatasheetError(f"{source}: {cell}.{key} is {value!r}, not a width in ns above zero")
-        found[key] = float(value)
+    entries = data.get(cell)
+    if not isinstance(entries, dict):
+        raise DatasheetError(f"{source} has no table [{cell}.{next(iter(arcs))}]")
+    extra = sorted(name for name in entries if name not in arcs)
+    if extra:
+        raise DatasheetError(f"{source}: {cell} has entries {extra}, which are no outputs of the cell")
+    found = {"cells": [name for name, value in data.items() if isinstance(value, dict)], "lines": {}}
+    for target, input_pin in arcs.items():
+        name = f"{cell}.{target}"
+        entry = entries.get(target)
+        if not isinstance(entry, dict):
+            raise DatasheetError(f"{source} has no table [{name}]")
+        if entry.get("input") != input_pin:
+            raise DatasheetError(f"{source}: {name}.input is {entry.get('input')!r}, not {input_pin!r}")
+        if entry.get("corner") not in corner_names:
+            raise DatasheetError(f"{source}: {name}.corner is {entry.get('corner')!r}, not one of {corner_names}")
+        if not isinstance(entry.get("measured"), str) or not entry["measured"].strip():
+            raise DatasheetError(f"{source}: {name} does not say how it was measured")
+        for key, value in (("corner", entry["corner"]), ("measured", entry["measured"].strip())):
+            if found.setdefault(key, value) != value:
+                raise DatasheetError(f"{source}: the lines of {cell} differ in {key}")
+        found["lines"][target] = {}
+        for key in ("high_ns", "low_ns"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise DatasheetError(f"{source}: {name}.{key} is {value!r}, not a width in ns above zero")
+            found["lines"][target][key] = float(value)
     return found
 
 
@@ -462,20 +541,20 @@ def shorter(rise, fall):
     return min(rise, fall)
 
 
-def edges(libraries, cell, kind, slew, load, source="the Liberty"):
-    """{corner: (rise, fall)} of delay or transition at one point."""
+def edges(libraries, cell, kind, slew, load, source="the Liberty", target="X", input_pin="A"):
+    """{corner: (rise, fall)} of delay or transition of one arc at one point."""
     names = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
              "energy": POWER_KINDS}[kind]
     found = {}
     for corner, group in libraries.items():
-        data = tables(group, cell, f"{source} of {corner}")
+        data = tables(group, cell, f"{source} of {corner}", target, input_pin)
         found[corner] = tuple(point(data, name, slew, load) for name in names)
     return found
 
 
-def delay_curve(group, cell, slew):
-    """(loads, slower-edge delays) of one cell at one input transition, in pF and ns."""
-    data = tables(group, cell, "the Liberty")
+def delay_curve(group, cell, slew, target="X", input_pin="A"):
+    """(loads, slower-edge delays) of one arc at one input transition, in pF and ns."""
+    data = tables(group, cell, "the Liberty", target, input_pin)
     slews, loads, _ = data["cell_rise"]
     rise_rows, fall_rows = data["cell_rise"][2], data["cell_fall"][2]
     if data["cell_fall"][:2] != (slews, loads):
@@ -719,31 +798,45 @@ def pulse_section(sheet):
     lines = ["## Shortest pulse", ""]
     lines += [f"These are the shortest pulses on A that reach X at {sheet.pulse['corner']}. A shorter "
               f"pulse does not reach X.", ""]
+    widths = sheet.pulse["lines"]["X"]
     lines += markdown_table(["pulse on A", "shortest width (ns)"],
-                            [["high", ns(sheet.pulse["high_ns"])], ["low", ns(sheet.pulse["low_ns"])]])
+                            [["high", ns(widths["high_ns"])], ["low", ns(widths["low_ns"])]])
     return lines + ["", sheet.pulse["measured"], ""]
 
 
+def sense_of(sheet):
+    """The sense of every arc, checked against the circuit's function at every corner."""
+    cell = sheet.cell
+    senses = set()
+    for target, source in sheet.arcs.items():
+        for corner, group in sheet.libraries.items():
+            function, sense = function_of(group, cell, target, source)
+            if function != source:
+                raise DatasheetError(f"{cell}: the Liberty of {corner} gives {target} = {function}, "
+                                     f"the circuit description {target} = {source}")
+            senses.add(sense_words(sense, cell))
+    if len(senses) != 1:
+        raise DatasheetError(f"{cell}: the corners or lines disagree on the timing sense")
+    return senses.pop()
+
+
+def tg_lengths(found):
+    return sorted({stage.nmos.l for stage in found if stage.kind == "transmission gate"}
+                  | {stage.pmos.l for stage in found if stage.kind == "transmission gate"})
+
+
 def page(sheet):
+    if len(sheet.arcs) > 1:
+        return lines_page(sheet)
     cell = sheet.cell
     found = stages(sheet.circuit)
     footprint = footprint_of(sheet)
-    if sheet.circuit.inputs != ["A"] or sheet.circuit.outputs != ["X"]:
-        raise DatasheetError(f"{cell}: a page is written for one input A and one output X")
+    if sheet.arcs != {"X": "A"}:
+        raise DatasheetError(f"{cell}: a page of one line is written for one input A and one output X")
     expression = sheet.circuit.function["X"]
-    senses = set()
-    for corner, group in sheet.libraries.items():
-        function, sense = function_of(group, cell)
-        if function != expression:
-            raise DatasheetError(f"{cell}: the Liberty of {corner} gives X = {function}, "
-                                 f"the circuit description X = {expression}")
-        senses.add(sense_words(sense, cell))
-    if len(senses) != 1:
-        raise DatasheetError(f"{cell}: the corners disagree on the timing sense")
-    sense, = senses
+    sense = sense_of(sheet)
     role = "hold-fix cell" if cell.startswith("thadl_hold") else "delay cell"
-    lengths = sorted({stage.nmos.l for stage in found if stage.kind == "transmission gate"}
-                     | {stage.pmos.l for stage in found if stage.kind == "transmission gate"})
+    lengths = tg_lengths(found)
     width, height = sheet.size
     kit_width, kit_height = sheet.kit_size
     delay, lower, upper = sheet.thresholds
@@ -816,11 +909,152 @@ def page(sheet):
     return "\n".join(lines)
 
 
+def arc_name(target, source):
+    return f"{source} to {target}"
+
+
+def lines_edge_table(sheet, kind):
+    """Delay or transition of each line beside those of the cell of one line."""
+    ours = {arc: {load: edges(sheet.libraries, sheet.cell, kind, SLEW, load, "the Liberty", *arc)
+                  for load in LOADS} for arc in sheet.arcs.items()}
+    single = {load: edges(sheet.single_libraries, sheet.single, kind, SLEW, load) for load in LOADS}
+    header = ["corner", "load (fF)"]
+    header += [f"{arc_name(*arc)} {edge}" for arc in ours for edge in ("rise", "fall")]
+    header += [f"{sheet.single} rise", f"{sheet.single} fall"]
+    rows = [[corner, femto(load), *(ns(value) for arc in ours for value in ours[arc][load][corner]),
+             *map(ns, single[load][corner])] for corner in sheet.libraries for load in LOADS]
+    return markdown_table(header, rows)
+
+
+def lines_power_table(sheet):
+    rows = []
+    for corner in sheet.libraries:
+        entries = [(sheet.cell, sheet.libraries[corner], target, source) for target, source in sheet.arcs.items()]
+        entries.append((sheet.single, sheet.single_libraries[corner], "X", "A"))
+        for cell, group, target, source in entries:
+            rise, fall = edges({corner: group}, cell, "energy", SLEW, ENERGY_LOAD, "the Liberty",
+                               target, source)[corner]
+            rows.append([corner, cell, arc_name(target, source),
+                         f"{input_capacitance(group, cell, source) * 1000:.2f}",
+                         f"{rise * 1000:.1f}", f"{fall * 1000:.1f}",
+                         f"{attribute(group, 'cell_leakage_power', cell):.1f}"])
+    header = ["corner", "cell", "line", "input capacitance (fF)", "energy, output rising (fJ)",
+              "energy, output falling (fJ)", "cell leakage (pW)"]
+    return markdown_table(header, rows)
+
+
+STATISTIC_WORDS = {"3sigma": "3 sigma", "sigma": "sigma", "sigma/mean": "sigma over mean", "mean": "mean"}
+
+
+def skew_words(row):
+    """What a row of the skew bench takes, from its spec entry."""
+    if not row.get("samples"):
+        return "without mismatch"
+    statistic = row.get("statistic")
+    if statistic is None:
+        return f"every one of {row['samples']} mismatch samples"
+    if statistic not in STATISTIC_WORDS:
+        raise DatasheetError(f"spec row {row['name']}: the page does not know the statistic {statistic!r}")
+    return f"{STATISTIC_WORDS[statistic]} of {row['samples']} mismatch samples"
+
+
+def skew_section(sheet):
+    header = ["row", "taken", "limit", *(f"{corner} (ps)" for corner in sheet.libraries)]
+    rows = [[row["name"], skew_words(row), "reported, not judged" if row.get("stretch") else limit_words(row),
+             *(f"{values[corner]:.3f}" if corner in values else "not run" for corner in sheet.libraries)]
+            for row, values in sheet.skew]
+    lines = ["## Skew", "",
+             f"The {SKEW_BENCH} testbench drives both lines of {sheet.cell} together and measures the skew "
+             f"between their outputs in ps. Systematic skew is taken on the extracted netlist without "
+             f"mismatch, and random skew over mismatch samples with fixed seeds.", ""]
+    return lines + markdown_table(header, rows) + [""]
+
+
+def lines_pulse_section(sheet):
+    arcs = list(sheet.arcs.items())
+    lines = ["## Shortest pulse", "",
+             f"These are the shortest pulses on each input that reach its output at {sheet.pulse['corner']}. "
+             f"A shorter pulse does not reach the output.", ""]
+    lines += markdown_table(["pulse on the input", *(f"{arc_name(*arc)} (ns)" for arc in arcs)],
+                            [[pulse, *(ns(sheet.pulse["lines"][target][f"{pulse}_ns"]) for target, _ in arcs)]
+                             for pulse in ("high", "low")])
+    return lines + ["", sheet.pulse["measured"], ""]
+
+
+def lines_page(sheet):
+    """The page of a cell of two or more lines, each with the circuit of sheet.single."""
+    cell, single = sheet.cell, sheet.single
+    found = stages(sheet.circuit)
+    footprint = footprint_of(sheet)
+    sense = sense_of(sheet)
+    lengths = tg_lengths(found)
+    width, height = sheet.size
+    single_width, single_height = sheet.single_size
+    delay, lower, upper = sheet.thresholds
+    models = sorted({device.model for device in sheet.circuit.devices})
+    functions = ", ".join(f"{target} = {source}" for target, source in sheet.arcs.items())
+    routes = " ".join(structure(chain(found, source, target, cell), source, target)
+                      for target, source in sheet.arcs.items())
+    areas = {name: attribute(groups[sheet.typical], "area", name)
+             for name, groups in ((cell, sheet.libraries), (single, sheet.single_libraries))}
+    single_footprints = {group.attributes.get("cell_footprint", "none") for group in sheet.single_libraries.values()}
+    if len(single_footprints) != 1:
+        raise DatasheetError(f"{single}: cell_footprint differs by corner")
+
+    lines = [f"<!-- generated by {GENERATOR}; do not edit -->", f"# {cell}", "",
+             f"{cell} is a matched pair of {sense} delay lines ({functions}) of {2 * len(found)} transistors, "
+             f"{width:.2f} x {height:.2f} um. Each line has the circuit of {single}. {routes}"]
+    if lengths:
+        lines[-1] += (f" The transmission gates are {' and '.join(um(length) for length in lengths)} um "
+                      f"long and their gates are tied to the rails (NMOS to VDD, PMOS to VSS), "
+                      f"so each acts as a fixed resistor.")
+    lines += ["", "## Devices", "",
+              f"Each stage is one column of one PMOS over one NMOS. The devices are the kit's "
+              f"{listed(models)}.", ""]
+    lines += device_table(found)
+    lines += ["", "## Size", "",
+              f"The areas are those of the Liberty. {cell} takes {areas[cell] / areas[single]:.2f} times the "
+              f"area of {single}.", ""]
+    lines += markdown_table(["cell", "width (um)", "height (um)", "area (um2)", "footprint"],
+                            [[cell, f"{width:.2f}", f"{height:.2f}", f"{areas[cell]:.2f}", footprint],
+                             [single, f"{single_width:.2f}", f"{single_height:.2f}", f"{areas[single]:.2f}",
+                              single_footprints.pop()]])
+    lines += ["", "## Timing", "",
+              f"Delays from each input to its output are taken at {delay:g} % of the supply and transitions from "
+              f"{lower:g} to {upper:g} %, with a straight ramp of {SLEW:g} ns on the input. Every value is in ns "
+              f"and is a point of the Liberty tables, those of {single} from the same Liberty.", "",
+              "### Delay", ""]
+    lines += lines_edge_table(sheet, "delay")
+    lines += ["", "### Transition", ""]
+    lines += lines_edge_table(sheet, "transition")
+    lines += ["", f"![Slower edge of the delay of each line against the load]({cell}.svg)", "",
+              f"The plot shows the slower edge of the delay of each line and of {single} at an input transition "
+              f"of {SLEW:g} ns, at every load of the Liberty tables.", "",
+              "## Input capacitance and power", "",
+              f"Energy is the rise_power and fall_power of the Liberty at an input transition of "
+              f"{SLEW:g} ns and a load of {femto(ENERGY_LOAD)} fF. It is the energy drawn from the supply in one "
+              f"edge of the output, less leakage and the charge of the load. Leakage is the cell_leakage_power "
+              f"of the Liberty, for the whole cell.", ""]
+    lines += lines_power_table(sheet)
+    lines += [""] + skew_section(sheet) + lines_pulse_section(sheet)
+    lines += ["## Source of the figures", "",
+              f"Timing, capacitance, energy, leakage and area of {cell} and {single} come from the Liberty files "
+              f"of the characterisation `python3 -m thadl.char.library {' '.join(sheet.characterised)}`, run on "
+              f"the netlists that `signoff extract` writes (committed in cells/lib). The skew figures come from "
+              f"the run `signoff sim signoff/thadl.toml {SKEW_BENCH}` (committed in cells/bench/{SKEW_BENCH}.csv). "
+              f"The pulse widths come from the run `python3 -m thadl.char.pulse {' '.join(sheet.pulse['cells'])}` "
+              f"(committed in cells/bench/pulses.toml).", "",
+              f"This page and its plot are generated by {GENERATOR}. Do not edit them. Regenerate them with "
+              f"`python3 -m thadl.views.datasheet` after the Liberty files, the skew values or the pulse widths "
+              f"change.", ""]
+    return "\n".join(lines)
+
+
 # plot
 
 PLOT_WIDTH, PLOT_HEIGHT = 760, 400
 LEFT, RIGHT, TOP, BOTTOM = 64, 290, 40, 56
-COLOURS = ("#1f5fa8", "#c0392b")
+COLOURS = ("#1f5fa8", "#c0392b", "#2e7d32")
 DASHES = ("", "6 4")
 MANTISSAS = (1, 2, 2.5, 5)
 
@@ -840,11 +1074,21 @@ def axis_step(top, ticks=8):
 
 def plot(sheet):
     """SVG of the slower-edge delay against load, the cell and the kit cell at each corner."""
+    if len(sheet.arcs) == 1:
+        curves = [(sheet.cell, sheet.cell, sheet.libraries, "X", "A"), (REFERENCE, REFERENCE, sheet.kits, "X", "A")]
+        title = f"{sheet.cell}: slower edge of the delay from A to X, input transition {SLEW:g} ns"
+    else:
+        curves = [(f"{sheet.cell} {arc_name(target, source)}", sheet.cell, sheet.libraries, target, source)
+                  for target, source in sheet.arcs.items()]
+        curves.append((sheet.single, sheet.single, sheet.single_libraries, "X", "A"))
+        title = f"{sheet.cell}: slower edge of the delay of each line, input transition {SLEW:g} ns"
+    if len(curves) > len(COLOURS):
+        raise DatasheetError(f"{sheet.cell}: {len(curves)} curves a corner, the plot has {len(COLOURS)} colours")
     series = []
-    for cell_index, (cell, groups) in enumerate(((sheet.cell, sheet.libraries), (REFERENCE, sheet.kits))):
+    for curve_index, (label, cell, groups, target, source) in enumerate(curves):
         for corner_index, corner in enumerate(sheet.libraries):
-            loads, delays = delay_curve(groups[corner], cell, SLEW)
-            series.append((f"{cell}, {corner}", COLOURS[cell_index], DASHES[corner_index],
+            loads, delays = delay_curve(groups[corner], cell, SLEW, target, source)
+            series.append((f"{label}, {corner}", COLOURS[curve_index], DASHES[corner_index],
                            [(load * 1000, delay) for load, delay in zip(loads, delays)]))
 
     x_top = max(x for *_, points in series for x, _ in points)
@@ -863,7 +1107,6 @@ def plot(sheet):
         return f"{TOP + inner_height - value / y_top * inner_height:.1f}"
 
     text = html.escape
-    title = f"{sheet.cell}: slower edge of the delay from A to X, input transition {SLEW:g} ns"
     lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{PLOT_WIDTH}" height="{PLOT_HEIGHT}" '
              f'viewBox="0 0 {PLOT_WIDTH} {PLOT_HEIGHT}" font-family="sans-serif" font-size="12">',
              f"<!-- generated by {GENERATOR} from the Liberty files; do not edit -->",
@@ -925,8 +1168,42 @@ def cell_size(cell, folder):
         raise DatasheetError(str(error)) from None
 
 
-def sheets(cells, libraries, kits, sizes, reference_size, bench_values, rows, pulses, hold_repair, settings):
-    """A Sheet for each cell; libraries and kits are {corner: library group}."""
+def arcs_of(circuit):
+    """{output: input} of a cell whose every output follows one input of its own."""
+    found = {target: circuit.function.get(target) for target in circuit.outputs}
+    if not found or sorted(map(str, found.values())) != sorted(circuit.inputs):
+        raise DatasheetError(f"{circuit.cell}: a page is written for lines of one input and one output each, "
+                             f"not {circuit.function}")
+    return found
+
+
+def single_of(cell, circuit, arcs, characterised):
+    """The cell of one line among those characterised whose circuit each line of a cell repeats."""
+    found = stages(circuit)
+    lines = [signature(chain(found, source, target, cell)) for target, source in arcs.items()]
+    if any(line != lines[0] for line in lines):
+        raise DatasheetError(f"{cell}: the lines have different circuits")
+    matches = []
+    for other in characterised:
+        if other == cell:
+            continue
+        other_circuit = circuit_of(other)
+        other_arcs = arcs_of(other_circuit)
+        if len(other_arcs) != 1:
+            continue
+        (target, source), = other_arcs.items()
+        if signature(chain(stages(other_circuit), source, target, other)) == lines[0]:
+            matches.append(other)
+    if len(matches) != 1:
+        raise DatasheetError(f"{cell}: {len(matches)} characterised cells of one line have the circuit of "
+                             f"its lines ({', '.join(matches) or 'none'}), one expected")
+    return matches[0]
+
+
+def sheets(cells, libraries, kits, sizes, reference_size, bench_values, rows, pulses, hold_repair, settings,
+           skew=None):
+    """A Sheet for each cell; libraries and kits are {corner: library group}, skew the text of the skew
+    bench's values or None."""
     names = list(settings)
     typical = [name for name, corner in settings.items() if corner.process == "tt"]
     slow = [name for name, corner in settings.items() if corner.process == "ss"]
@@ -944,17 +1221,38 @@ def sheets(cells, libraries, kits, sizes, reference_size, bench_values, rows, pu
         raise DatasheetError(f"the Liberty files have different thresholds: {by_library}")
     shares, = set(by_library.values())
 
+    def groups(cell):
+        return {name: cell_of(libraries[name], cell, f"the thadl Liberty of {name}") for name in names}
+
+    def size(cell):
+        if cell not in sizes:
+            raise DatasheetError(f"no size of {cell}; its LEF is needed")
+        return sizes[cell]
+
     found = []
     for cell in cells:
-        found.append(Sheet(
-            cell=cell, circuit=circuit_of(cell),
-            libraries={name: cell_of(libraries[name], cell, f"the thadl Liberty of {name}") for name in names},
+        circuit = circuit_of(cell)
+        arcs = arcs_of(circuit)
+        sheet = Sheet(
+            cell=cell, circuit=circuit, libraries=groups(cell),
             kits={name: cell_of(kits[name], REFERENCE, f"the kit's Liberty of {name}") for name in names},
-            size=sizes[cell], kit_size=reference_size,
-            figures=bench_figures(bench_values, rows, cell, names),
-            pulse=read_pulses(pulses, cell, names),
+            size=size(cell), kit_size=reference_size, figures=[],
+            pulse=read_pulses(pulses, cell, names, arcs),
             hold_runs=read_hold_runs(hold_repair, cell, names) if cell.startswith("thadl_hold") else None,
-            typical=typical[0], slow=slow[0], characterised=characterised, thresholds=shares))
+            typical=typical[0], slow=slow[0], characterised=characterised, thresholds=shares, arcs=arcs)
+
+        # the bench figures of a single line, the skew and the cell of one line for a pair
+        if len(arcs) == 1:
+            sheet.figures = bench_figures(bench_values, rows, cell, names)
+        else:
+            if skew is None:
+                raise DatasheetError(f"{cell} has {len(arcs)} lines, so its page needs the values of the "
+                                     f"{SKEW_BENCH} bench")
+            sheet.skew = read_skew(skew, rows, names)
+            sheet.single = single_of(cell, circuit, arcs, characterised)
+            sheet.single_libraries = groups(sheet.single)
+            sheet.single_size = size(sheet.single)
+        found.append(sheet)
     return found
 
 
@@ -992,6 +1290,8 @@ def main(argv=None):
                         help="pulses.toml of python3 -m thadl.char.pulse")
     parser.add_argument("--hold-repair", default=str(ROOT / "cells" / "bench" / "hold_repair.toml"),
                         help=f"results.toml of {HOLD_REPAIR}")
+    parser.add_argument("--skew", default=str(ROOT / "cells" / "bench" / f"{SKEW_BENCH}.csv"),
+                        help=f"values.csv of the {SKEW_BENCH} testbench, which a cell of two lines needs")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--out", default=str(ROOT / "build" / "doc" / "cells"))
     args = parser.parse_args(argv)
@@ -1018,10 +1318,17 @@ def main(argv=None):
         if not path.is_file():
             raise DatasheetError(f"no hold repair results {path}")
         hold_repair = path.read_text()
-        sizes = {cell: cell_size(cell, args.lef) for cell in cells}
+        skew = None
+        if any(len(arcs_of(circuit_of(cell))) > 1 for cell in cells):
+            path = Path(args.skew)
+            if not path.is_file():
+                raise DatasheetError(f"no {SKEW_BENCH} values {path}")
+            skew = path.read_text()
+        characterised = [group.args[0] for group in libraries[first].find("cell")]
+        sizes = {cell: cell_size(cell, args.lef) for cell in dict.fromkeys([*cells, *characterised])}
         reference_size = kit_size(os.environ.get("PDK_ROOT"))
         texts = render(sheets(cells, libraries, kits, sizes, reference_size, values, rows, pulses, hold_repair,
-                                     settings))
+                              settings, skew))
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for name, text in texts.items():

@@ -148,4 +148,137 @@ library (thadl_slow_1p08V_125C) {
       capacitance : 0.0007;
     }
   }
+  cell (thadl_dlypair_1) {
+    area : 2;
+    cell_footprint : "thadl_tgpair";
+    cell_leakage_power : 200;
+    pin (X1) {
+      direction : "output";
+      function : "A1";
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.3, 0.5, 1.7", \
+            "0.4, 0.55, 1.8" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.08, 0.2, 1.9", \
+            "0.09, 0.22, 1.9" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.3, 0.5, 1.5", \
+            "0.38, 0.53, 1.6" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.09, 0.2, 1.5", \
+            "0.1, 0.21, 1.5" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.01, 0.01, 0.01", \
+            "0.01, 0.011, 0.012" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.01, 0.01, 0.01", \
+            "0.009, 0.01, 0.011" \
+          );
+        }
+      }
+    }
+    pin (X2) {
+      direction : "output";
+      function : "A2";
+      timing () {
+        related_pin : "A2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.31, 0.51, 1.71", \
+            "0.41, 0.56, 1.81" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.09, 0.21, 1.91", \
+            "0.1, 0.23, 1.91" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.31, 0.51, 1.51", \
+            "0.39, 0.54, 1.61" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.1, 0.21, 1.51", \
+            "0.11, 0.22, 1.51" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A2";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.021, 0.022" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.02, 0.02, 0.02", \
+            "0.019, 0.02, 0.021" \
+          );
+        }
+      }
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.0013;
+    }
+    pin (A2) {
+      direction : "input";
+      capacitance : 0.0014;
+    }
+  }
 }

@@ -148,4 +148,137 @@ library (thadl_typ_1p20V_25C) {
       capacitance : 0.0007;
     }
   }
+  cell (thadl_dlypair_1) {
+    area : 2;
+    cell_footprint : "thadl_tgpair";
+    cell_leakage_power : 200;
+    pin (X1) {
+      direction : "output";
+      function : "A1";
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.2, 0.3, 1", \
+            "0.24, 0.34, 1.1" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.05, 0.13, 1.2", \
+            "0.05, 0.14, 1.2" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.2, 0.3, 0.9", \
+            "0.23, 0.33, 0.95" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.05, 0.12, 0.9", \
+            "0.06, 0.13, 0.9" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.01, 0.01, 0.01", \
+            "0.012, 0.013, 0.014" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.01, 0.01, 0.01", \
+            "0.011, 0.012, 0.013" \
+          );
+        }
+      }
+    }
+    pin (X2) {
+      direction : "output";
+      function : "A2";
+      timing () {
+        related_pin : "A2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.21, 0.31, 1.01", \
+            "0.25, 0.35, 1.11" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.06, 0.14, 1.21", \
+            "0.06, 0.15, 1.21" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.21, 0.31, 0.91", \
+            "0.24, 0.34, 0.96" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.06, 0.13, 0.91", \
+            "0.07, 0.14, 0.91" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A2";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.02, 0.02, 0.02", \
+            "0.022, 0.023, 0.024" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.3");
+          values ( \
+            "0.02, 0.02, 0.02", \
+            "0.021, 0.022, 0.023" \
+          );
+        }
+      }
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.0013;
+    }
+    pin (A2) {
+      direction : "input";
+      capacitance : 0.0014;
+    }
+  }
 }

@@ -9,8 +9,11 @@ CELLS = {"tgdly4_1": "thadl_tgdly4_1", "hold_1": "thadl_hold_1", "dlypair_1": "t
 # within 0.5 % of its rail and the supply current, averaged over 0.5 ns, stays below 0.1 uA (the
 # characteriser's test), rounded up to 0.5 ns. The current also holds the inner nodes, which move
 # the next edge's delay: a rising window of 12 ns in place of 15.74 ns moved a falling delay of
-# thadl_hold_1 by 2.8 ps. The deck voids a run whose X is 1 % away at either end.
-BENCH_SETTLE_NS = {"tgdly4_1": (10.5, 5.5), "hold_1": (16.5, 12.5), "dlygate4sd3_1": (11.0, 5.5)}
+# thadl_hold_1 by 2.8 ps. The deck voids a run whose X is 1 % away at either end. thadl_dlypair_1
+# settles later after the rising ramp than thadl_tgdly4_1 (8.90 against 8.35 ns), because its supply
+# carries the current of both lines.
+BENCH_SETTLE_NS = {"tgdly4_1": (10.5, 5.5), "hold_1": (16.5, 12.5), "dlypair_1": (11.5, 5.5),
+                   "dlygate4sd3_1": (11.0, 5.5)}
 
 # the kit's standard-cell LEF, under PDK_ROOT
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"

@@ -789,3 +789,15 @@ def test_command_fails_without_the_skew_values_of_a_pair(tmp_path, capsys):
     print(err)
     assert code == 1 and "no dlypair_skew values" in err
     assert not (tmp_path / "out").exists()
+
+
+def test_cell_of_one_output_and_two_inputs_is_no_candidate_for_the_single_line(monkeypatch):
+    select = load("thadl_tgdly4_1")
+    select.inputs, select.function = ["A", "S"], {"X": "A"}
+
+    def described(cell):
+        return select if cell == "thadl_tgdly4_1" else load(cell)
+
+    monkeypatch.setattr(datasheet, "circuit_of", described)
+    with pytest.raises(DatasheetError, match="0 characterised cells of one line have the circuit of its lines"):
+        pair_sheet()

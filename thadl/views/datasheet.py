@@ -1188,10 +1188,9 @@ def single_of(cell, circuit, arcs, characterised):
         if other == cell:
             continue
         other_circuit = circuit_of(other)
-        other_arcs = arcs_of(other_circuit)
-        if len(other_arcs) != 1:
+        if len(other_circuit.outputs) != 1 or other_circuit.inputs != list(other_circuit.function.values()):
             continue
-        (target, source), = other_arcs.items()
+        (target, source), = other_circuit.function.items()
         if signature(chain(stages(other_circuit), source, target, other)) == lines[0]:
             matches.append(other)
     if len(matches) != 1:

@@ -632,7 +632,8 @@ def test_pair_page_from_the_cases_by_hand():
     assert "| typ_1p20V_25C | thadl_tgdly4_1 | A to X | 1.30 | 13.0 | 12.0 | 100.0 |" in text
     # skew of the case file
     assert "| dlypair_skew | without mismatch | at most 2 | 0.800 | 1.300 |" in text
-    assert "| dlypair_random_skew | 3 sigma of 10 mismatch samples | reported, not judged | 2.400 | not run |" in text
+    assert "| dlypair_random_skew | mean less and plus 3 sigma, 10 mismatch samples | reported, not judged | " \
+           "-1.500 to 6.300 | not run |" in text
     assert "`signoff sim signoff/thadl.toml dlypair_skew` (committed in cells/bench/dlypair_skew.csv)" in text
     # pulses of each line
     assert "| high | 0.220 | 0.230 |\n| low | 0.250 | 0.240 |" in text
@@ -690,11 +691,15 @@ def test_single_line_cells_need_no_skew_values():
     assert [sheet.skew for sheet in make_sheets(cells=("thadl_hold_1", "thadl_tgdly4_1"), skew=None)] == [None, None]
 
 
+RANDOM = '"typ_1p20V_25C, 3sigma of 10 samples"'
+
+
 def skew_text(drop=None, changes=None, extra=""):
+    """The skew case with lines dropped or replaced, by their first three fields as written."""
     lines = SKEW.splitlines()
     kept = [lines[0]]
     for line in lines[1:]:
-        key = tuple(line.split(",")[:2])
+        key = line.rsplit(",", 2)[0]
         if key != drop:
             kept.append((changes or {}).get(key, line))
     return "\n".join(kept) + "\n" + extra
@@ -702,24 +707,49 @@ def skew_text(drop=None, changes=None, extra=""):
 
 @pytest.mark.parametrize("text, message", [
     ("", "header is None"),
-    (skew_text(drop=("dlypair_skew", "slow_1p08V_125C")), "have no dlypair_skew at slow_1p08V_125C"),
-    (skew_text(drop=("dlypair_random_skew", "typ_1p20V_25C")), "have no dlypair_random_skew at typ_1p20V_25C"),
-    (skew_text(extra="dlypair_random_skew,slow_1p08V_125C,2.1,,layout\n"),
-     "give dlypair_random_skew at slow_1p08V_125C, where the row is not judged"),
-    (skew_text(extra="dlypair_skew,typ_1p20V_25C,0.9,,layout\n"), "dlypair_skew at typ_1p20V_25C is given twice"),
+    (skew_text(drop="dlypair_skew,slow_1p08V_125C,1.3"), "give dlypair_skew at slow_1p08V_125C 0 times, 1 expected"),
+    (skew_text(drop=f"dlypair_random_skew,{RANDOM},6.3"), "give dlypair_random_skew at typ_1p20V_25C 1 times, "
+                                                        "2 expected"),
+    (skew_text(extra=f"dlypair_random_skew,{RANDOM},7.0,,layout\n"), "dlypair_random_skew at typ_1p20V_25C 3 times"),
+    (skew_text(extra='dlypair_random_skew,"slow_1p08V_125C, 3sigma of 10 samples",2.1,,layout\n'),
+     "dlypair_random_skew is given at 'slow_1p08V_125C, 3sigma of 10 samples'"),
+    (skew_text(extra="dlypair_random_skew,typ_1p20V_25C,2.1,,layout\n"),
+     "dlypair_random_skew is given at 'typ_1p20V_25C', not at 'typ_1p20V_25C, 3sigma of 10 samples'"),
+    (skew_text(extra='dlypair_random_skew,"typ_1p20V_25C, 3sigma of 30 samples",2.1,,layout\n'),
+     "is given at 'typ_1p20V_25C, 3sigma of 30 samples'"),
+    (skew_text(extra="dlypair_skew,nokit_tt,0.9,,layout\n"), "dlypair_skew is given at 'nokit_tt'"),
+    (skew_text(extra="dlypair_skew,typ_1p20V_25C,0.9,,layout\n"), "give dlypair_skew at typ_1p20V_25C 2 times"),
     (skew_text(extra="hold_area_ratio,typ_1p20V_25C,1.9,,layout\n"),
      "'hold_area_ratio' is no spec row of the dlypair_skew bench"),
-    (skew_text(changes={("dlypair_skew", "typ_1p20V_25C"): "dlypair_skew,typ_1p20V_25C,0.8 ps,,layout"}),
+    (skew_text(changes={"dlypair_skew,typ_1p20V_25C,0.8": "dlypair_skew,typ_1p20V_25C,0.8 ps,,layout"}),
      "'0.8 ps' is not a number"),
-    (skew_text(changes={("dlypair_skew", "typ_1p20V_25C"): "dlypair_skew,typ_1p20V_25C,inf,,layout"}), "is inf"),
-    (skew_text(changes={("dlypair_skew", "typ_1p20V_25C"): "dlypair_skew,typ_1p20V_25C,0.8,,schematic"}),
+    (skew_text(changes={"dlypair_skew,typ_1p20V_25C,0.8": "dlypair_skew,typ_1p20V_25C,inf,,layout"}), "is inf"),
+    (skew_text(changes={"dlypair_skew,typ_1p20V_25C,0.8": "dlypair_skew,typ_1p20V_25C,0.8,,schematic"}),
      "not the extracted layout"),
-    (skew_text(changes={("dlypair_skew", "typ_1p20V_25C"): "dlypair_skew,typ_1p20V_25C,0.8"}), "3 fields"),
-], ids=["empty", "systematic_at_slow_missing", "random_missing", "random_at_slow", "twice", "row_of_another_bench",
+    (skew_text(changes={"dlypair_skew,typ_1p20V_25C,0.8": "dlypair_skew,typ_1p20V_25C,0.8"}), "3 fields"),
+], ids=["empty", "systematic_at_slow_missing", "one_end_of_the_band", "three_ends", "random_at_slow",
+        "random_without_its_statistic", "other_sample_count", "no_corner", "twice", "row_of_another_bench",
         "unit_in_the_value", "infinite", "schematic", "short_line"])
 def test_missing_or_garbled_skew_values_fail(text, message):
     with pytest.raises(DatasheetError, match=message):
         pair_sheet(skew=text)
+
+
+# the ends of the band in either order
+@pytest.mark.parametrize("first, second", [("-1.5", "6.3"), ("6.3", "-1.5")])
+def test_band_of_random_skew_is_low_to_high(first, second):
+    text = skew_text(changes={f"dlypair_random_skew,{RANDOM},-1.5": f"dlypair_random_skew,{RANDOM},{first},,layout",
+                              f"dlypair_random_skew,{RANDOM},6.3": f"dlypair_random_skew,{RANDOM},{second},,layout"})
+    sheet = pair_sheet(skew=text)
+    assert dict((row["name"], values) for row, values in sheet.skew)["dlypair_random_skew"] == \
+        {"typ_1p20V_25C": (-1.5, 6.3)}
+
+
+def test_statistic_that_the_page_does_not_know_fails():
+    rows = [dict(row, statistic="sigma") if row["name"] == "dlypair_random_skew" else row
+            for row in datasheet.spec_rows()]
+    with pytest.raises(DatasheetError, match="does not know how signoff writes 'sigma'"):
+        datasheet.read_skew(SKEW, rows, list(CORNERS))
 
 
 def test_skew_rows_in_either_order_give_the_same_page():

@@ -22,6 +22,11 @@ GENERATOR = "thadl/views/datasheet.py"
 REFERENCE = "sg13g2_dlygate4sd3_1"
 BENCH = "delay_cells"
 SKEW_BENCH = "dlypair_skew"
+
+# Statistics over mismatch samples that the skew page takes: how many values signoff writes for each
+# corner, and how the page names them. For 3sigma they are the mean less and plus 3 sigma.
+BANDS = {"3sigma": 2}
+BAND_WORDS = {"3sigma": "mean less and plus 3 sigma"}
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # table points, in the Liberty units (ns, pF)
@@ -354,21 +359,57 @@ def skew_rows(rows):
     return found
 
 
+def sample_where(row, corner):
+    """The where column that signoff writes for a row over mismatch samples at one corner."""
+    if row.get("statistic") not in BANDS:
+        raise DatasheetError(f"spec row {row['name']}: the page does not know how signoff writes "
+                             f"{row.get('statistic')!r} of its samples")
+    return f"{corner}, {row['statistic']} of {row['samples']} samples"
+
+
 def read_skew(text, rows, corner_names, source="the skew values"):
-    """(spec row, {corner: value}) of each row of the skew bench, at each of the row's corners."""
-    wanted = skew_rows(rows)
-    values = read_bench(text, wanted, corner_names, source, f"spec row of the {SKEW_BENCH} bench")
+    """(spec row, {corner: value}) of each row of the skew bench, at each of the row's corners. A row
+    over mismatch samples gives the two ends of its band, (low, high)."""
+    wanted = {row["name"]: row for row in skew_rows(rows)}
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, None)
+    if header != CSV_HEADER:
+        raise DatasheetError(f"{source}: header is {header}, not {CSV_HEADER}")
+    found = {}
+    for number, line in enumerate(reader, start=2):
+        if len(line) != len(CSV_HEADER):
+            raise DatasheetError(f"{source} line {number}: {len(line)} fields, {len(CSV_HEADER)} expected")
+        name, where, text_value, _, netlist = line
+        row = wanted.get(name)
+        if row is None:
+            raise DatasheetError(f"{source} line {number}: {name!r} is no spec row of the {SKEW_BENCH} bench")
+        places = {sample_where(row, corner) if row.get("samples") else corner: corner
+                  for corner in row.get("corners", corner_names)}
+        if where not in places:
+            raise DatasheetError(f"{source} line {number}: {name} is given at {where!r}, not at "
+                                 f"{' or '.join(map(repr, places))}")
+        if netlist != "layout":
+            raise DatasheetError(f"{source} line {number}: {name} is from the {netlist!r} netlist, "
+                                 f"not the extracted layout")
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise DatasheetError(f"{source} line {number}: {text_value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{source} line {number}: {name} is {text_value}")
+        found.setdefault(name, {}).setdefault(places[where], []).append(value)
+
     figures = []
-    for row in wanted:
-        corners_of_row = row.get("corners", corner_names)
-        have = values.get(row["name"], {})
-        missing = [corner for corner in corners_of_row if corner not in have]
-        if missing:
-            raise DatasheetError(f"{source} have no {row['name']} at {', '.join(missing)}")
-        extra = [corner for corner in have if corner not in corners_of_row]
-        if extra:
-            raise DatasheetError(f"{source} give {row['name']} at {', '.join(extra)}, where the row is not judged")
-        figures.append((row, {corner: have[corner] for corner in corners_of_row}))
+    for name, row in wanted.items():
+        have = found.get(name, {})
+        values = {}
+        for corner in row.get("corners", corner_names):
+            count = BANDS[row["statistic"]] if row.get("samples") else 1
+            given = have.get(corner, [])
+            if len(given) != count:
+                raise DatasheetError(f"{source} give {name} at {corner} {len(given)} times, {count} expected")
+            values[corner] = tuple(sorted(given)) if row.get("samples") else given[0]
+        figures.append((row, values))
     return figures
 
 
@@ -943,25 +984,23 @@ def lines_power_table(sheet):
     return markdown_table(header, rows)
 
 
-STATISTIC_WORDS = {"3sigma": "3 sigma", "sigma": "sigma", "sigma/mean": "sigma over mean", "mean": "mean"}
-
-
 def skew_words(row):
     """What a row of the skew bench takes, from its spec entry."""
     if not row.get("samples"):
         return "without mismatch"
-    statistic = row.get("statistic")
-    if statistic is None:
-        return f"every one of {row['samples']} mismatch samples"
-    if statistic not in STATISTIC_WORDS:
-        raise DatasheetError(f"spec row {row['name']}: the page does not know the statistic {statistic!r}")
-    return f"{STATISTIC_WORDS[statistic]} of {row['samples']} mismatch samples"
+    return f"{BAND_WORDS[row['statistic']]}, {row['samples']} mismatch samples"
+
+
+def skew_value(value):
+    if isinstance(value, tuple):
+        return " to ".join(f"{end:.3f}" for end in value)
+    return f"{value:.3f}"
 
 
 def skew_section(sheet):
     header = ["row", "taken", "limit", *(f"{corner} (ps)" for corner in sheet.libraries)]
     rows = [[row["name"], skew_words(row), "reported, not judged" if row.get("stretch") else limit_words(row),
-             *(f"{values[corner]:.3f}" if corner in values else "not run" for corner in sheet.libraries)]
+             *(skew_value(values[corner]) if corner in values else "not run" for corner in sheet.libraries)]
             for row, values in sheet.skew]
     lines = ["## Skew", "",
              f"The {SKEW_BENCH} testbench drives both lines of {sheet.cell} together and measures the skew "

@@ -24,7 +24,7 @@ library: $(INSTALLED)
 	$(PYTHON) -m thadl.stage "dlypair_skew bench" -- signoff sim signoff/thadl.toml dlypair_skew --out build/bench_skew -j $(JOBS)
 	$(PYTHON) -m thadl.stage "datasheets" -- $(PYTHON) -m thadl.views.datasheet $(CELLS) --lib build/lib \
 		--lef build/views/lef --bench build/bench/spec/values.csv --pulses build/char/pulses.toml \
-		--hold-repair build/hold_repair/results.toml --out build/doc/cells
+		--hold-repair build/hold_repair/results.toml --skew build/bench_skew/spec/values.csv --out build/doc/cells
 
 # built views into cells/, for commit
 views: library

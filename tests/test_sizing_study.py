@@ -139,7 +139,12 @@ def test_bench_is_that_of_the_sign_off_deck():
     assert spice.stop_time(sizing.T_FALL + sizing.RAMP, sizing.T_STOP, sizing.STEP) - sizing.T_FALL - sizing.RAMP >= fall - 1e-15
     for short in CELLS:
         cell = dc.cell_text(short)
-        loads = {net: number(word) for net, word in re.findall(r"^C\w+ x_(\w+) 0 (\S+)$", cell, re.M)}
-        assert loads == pytest.approx({load: value for load, value in sizing.LOADS.items() if value})
-        assert re.search(rf"^X\w+ .*\bx_{sizing.COPY}\b.* {CELLS[short]}$", cell, re.M)
+        found = {}
+        for line, net, word in re.findall(r"^C\w+ (x\d*)_(\w+) 0 (\S+)$", cell, re.M):
+            found.setdefault(line, {})[net] = number(word)
+        print(short, "lines", sorted(found))
+        assert found
+        for line, loads in found.items():
+            assert loads == pytest.approx({load: value for load, value in sizing.LOADS.items() if value})
+            assert re.search(rf"^X\w+ .*\b{line}_{sizing.COPY}\b.* {CELLS[short]}$", cell, re.M)
     assert tuple(sizing.LOADS) == dc.LOADS

@@ -1,7 +1,7 @@
 Verilog models
 ==============
 
-The Verilog model of a delay or hold cell follows A with the delays of the typical Liberty, and it passes exactly the pulses that the extracted cell passes at typ_1p20V_25C. Icarus Verilog ignores ``PATHPULSE$`` and the pulse plusargs, so the pulse limits are built into the model itself. ``thadl.views.verilog.render`` writes the model from the circuit description and a ``Timing``, which holds the two delays, the table point that they come from, and the shortest high and low pulses.
+The Verilog model of a delay or hold cell follows A with the delays of the typical Liberty, and it passes exactly the pulses that the extracted cell passes at typ_1p20V_25C. Icarus Verilog ignores ``PATHPULSE$`` and the pulse plusargs, so the pulse limits are built into the model itself. ``thadl.views.verilog.render`` writes the model from the circuit description and a ``Timing``, which holds the two delays, the table point that they come from, and the shortest high and low pulses. A cell of two lines, such as thadl_dlypair_1, gets the filter, the hold and the path below once for each line (``(A1 => X1)`` and ``(A2 => X2)``), each with the delays of its own arc and the pulses of its own output.
 
 The model
 ---------

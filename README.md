@@ -104,7 +104,7 @@ The Verilog models pass exactly the pulses that the cells pass, with the delays 
 
 ## Testbenches
 
-The delay_cells testbench holds both cells to sg13g2_dlygate4sd3_1 on the extracted netlists at both corners of the configuration. Its command, `benches/delay_cells.py`, runs the deck `benches/delay_cells.sp` once for each cell (thadl_tgdly4_1, thadl_hold_1 and sg13g2_dlygate4sd3_1, as `thadl/bench_cells.py` lists them), each in a folder of its own and as many at once as `JOBS` or the cores allow. In each run one ramp of 96.6 ps (20 to 80 %) drives three copies of the cell, and X is loaded by a copy of the same cell, by 23.4 fF and by 300 fF. Each cell gets its own time after each edge of A, from the table in `thadl/bench_cells.py`: 10.5 and 5.5 ns for thadl_tgdly4_1, 16.5 and 12.5 ns for thadl_hold_1 and 11 and 5.5 ns for sg13g2_dlygate4sd3_1, after the rising and the falling ramp. Each is 1.25 times the time after which every X of that cell stays within 0.5 % of its rail and the supply current stays below 0.1 uA at slow_1p08V_125C, because the inner nodes of thadl_hold_1 move its next delay (a rising window of 12 ns in place of 15.74 ns moved a falling delay by 2.8 ps). A run whose X is still 1 % away from its rail when A falls or at the end is void, and a run that fails fails the testbench and names its cell. The command prints every delay and transition under the cell's short name, takes the areas from the LEF views and prints the five figures that the specification judges. The figures below come from `signoff run signoff/thadl.toml --only spec` on the cells as drawn in this version.
+The delay_cells testbench holds the delay cells to sg13g2_dlygate4sd3_1 on the extracted netlists at both corners of the configuration. Its command, `benches/delay_cells.py`, runs the deck `benches/delay_cells.sp` once for each cell (thadl_tgdly4_1, thadl_hold_1, thadl_dlypair_1 and sg13g2_dlygate4sd3_1, as `thadl/bench_cells.py` lists them), each in a folder of its own and as many at once as `JOBS` or the cores allow. In each run one ramp of 96.6 ps (20 to 80 %) drives three copies of the cell, and X is loaded by a copy of the same cell, by 23.4 fF and by 300 fF. In thadl_dlypair_1 the ramp drives both lines, and X1 and X2 are loaded alike (X1 by A1 of the copy, X2 by A2). Each cell gets its own time after each edge of A, from the table in `thadl/bench_cells.py`: 10.5 and 5.5 ns for thadl_tgdly4_1, 16.5 and 12.5 ns for thadl_hold_1, 11.5 and 5.5 ns for thadl_dlypair_1 and 11 and 5.5 ns for sg13g2_dlygate4sd3_1, after the rising and the falling ramp. Each is 1.25 times the time after which every X of that cell stays within 0.5 % of its rail and the supply current stays below 0.1 uA at slow_1p08V_125C, because the inner nodes of thadl_hold_1 move its next delay (a rising window of 12 ns in place of 15.74 ns moved a falling delay by 2.8 ps). A run whose X is still 1 % away from its rail when A falls or at the end is void, and a run that fails fails the testbench and names its cell. The command prints every delay and transition under the cell's short name (with the line, as dlypair_1_x1, for a cell of two lines), takes the areas from the LEF views and prints the five figures that the specification judges, and the same figures of thadl_dlypair_1's lines, which no row judges. The figures below come from `signoff run signoff/thadl.toml --only spec` on the cells as drawn in this version.
 
 | figure | limit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
@@ -113,6 +113,8 @@ The delay_cells testbench holds both cells to sg13g2_dlygate4sd3_1 on the extrac
 | hold_1_rise_fall | at most 1.15 | 1.013 | 1.080 |
 | tgdly4_1_slew_ratio | at most 1.5 | 1.213 | 1.224 |
 | tgdly4_1_rise_fall | at most 1.15 | 1.015 | 1.039 |
+| dlypair_1_x1_slew_ratio, dlypair_1_x2_slew_ratio | none | 1.213 | 1.223 |
+| dlypair_1_x1_rise_fall, dlypair_1_x2_rise_fall | none | 1.015 | 1.039 |
 
 To run the testbench alone while you work on a cell, use `signoff sim signoff/thadl.toml delay_cells --corner typ_1p20V_25C`.
 

@@ -227,10 +227,10 @@ def pulse_entry(cell="thadl_hold_1", output="X", **changes):
 
 
 @pytest.mark.parametrize("text, message", [
-    (pulse_entry(cell="thadl_tgdly4_1"), r"no table \[thadl_hold_1.X\]"),
+    (pulse_entry(cell="thadl_tgdly4_1"), "has no entry for thadl_hold_1"),
     (pulse_entry(output="Y"), r"entries \['Y'\], which are no outputs"),
     (pulse_entry().replace("[thadl_hold_1.X]", "[thadl_hold_1]"), r"entries \['corner', 'high_ns'"),
-    (pulse_entry(input=None), "thadl_hold_1.X.input is None, not 'A'"),
+    (pulse_entry(input=None), "thadl_hold_1.X.input is None, not an input pin"),
     (pulse_entry(input='"B"'), "thadl_hold_1.X.input is 'B', not 'A'"),
     (pulse_entry(low_ns=None), "low_ns is None"),
     (pulse_entry(low_ns="0"), "low_ns is 0"),

@@ -302,8 +302,8 @@ def shortest_pulses(cell, corner, netlist, folder, line=BUFFER):
 
 # pulses file
 
-def entry_of(path, cell, output, entry):
-    """{"input": pin, key: ns} of one output's table, for each of KEYS."""
+def entry_of(path, cell, output, entry, keys=KEYS):
+    """{"input": pin, key: ns} of one output's table, for each of keys."""
     where = f"{cell}.{output}"
     if not isinstance(entry, dict):
         raise PulseError(f"{path}: {where} is {entry!r}, not a table of one output")
@@ -311,11 +311,30 @@ def entry_of(path, cell, output, entry):
     if not isinstance(pin, str) or not pin:
         raise PulseError(f"{path}: {where}.input is {pin!r}, not an input pin")
     found = {"input": pin}
-    for key in KEYS:
+    for key in keys:
         number = entry.get(key)
         if isinstance(number, bool) or not isinstance(number, (int, float)) or not 0 < number < math.inf:
             raise PulseError(f"{path}: {where}.{key} is {number!r}, not a time in ns")
         found[key] = float(number)
+    return found
+
+
+def outputs_of(data, cell, arcs, keys=KEYS, source="the pulse file"):
+    """{output: {"input": pin, key: ns}} of one cell of a read pulses file, for exactly the outputs of
+    arcs ({output: input}), each naming its own input."""
+    tables = data.get(cell)
+    if not isinstance(tables, dict):
+        raise PulseError(f"{source} has no entry for {cell}")
+    extra = sorted(name for name in tables if name not in arcs)
+    if extra:
+        raise PulseError(f"{source}: {cell} has entries {extra}, which are no outputs of the cell")
+    found = {}
+    for output, pin in arcs.items():
+        if not isinstance(tables.get(output), dict):
+            raise PulseError(f"{source} has no table [{cell}.{output}]")
+        found[output] = entry_of(source, cell, output, tables[output], keys)
+        if found[output]["input"] != pin:
+            raise PulseError(f"{source}: {cell}.{output}.input is {found[output]['input']!r}, not {pin!r}")
     return found
 
 

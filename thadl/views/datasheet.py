@@ -12,6 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from thadl.bench_cells import CELLS as BENCH_CELLS, KIT_LEF
+from thadl.char import pulse
+from thadl.char.pulse import PulseError
 from thadl.circuits import CircuitError, load
 from thadl.corners import LIMITS, CornerError, corners
 from thadl.liberty import LibertyError, kit_library, read, table
@@ -421,20 +423,13 @@ def read_pulses(text, cell, corner_names, arcs=None, source="the pulse file"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{source}: not valid TOML ({error})") from None
-    entries = data.get(cell)
-    if not isinstance(entries, dict):
-        raise DatasheetError(f"{source} has no table [{cell}.{next(iter(arcs))}]")
-    extra = sorted(name for name in entries if name not in arcs)
-    if extra:
-        raise DatasheetError(f"{source}: {cell} has entries {extra}, which are no outputs of the cell")
+    try:
+        lines = pulse.outputs_of(data, cell, arcs, ("high_ns", "low_ns"), source)
+    except PulseError as error:
+        raise DatasheetError(str(error)) from None
     found = {"cells": [name for name, value in data.items() if isinstance(value, dict)], "lines": {}}
-    for target, input_pin in arcs.items():
-        name = f"{cell}.{target}"
-        entry = entries.get(target)
-        if not isinstance(entry, dict):
-            raise DatasheetError(f"{source} has no table [{name}]")
-        if entry.get("input") != input_pin:
-            raise DatasheetError(f"{source}: {name}.input is {entry.get('input')!r}, not {input_pin!r}")
+    for target in arcs:
+        name, entry = f"{cell}.{target}", data[cell][target]
         if entry.get("corner") not in corner_names:
             raise DatasheetError(f"{source}: {name}.corner is {entry.get('corner')!r}, not one of {corner_names}")
         if not isinstance(entry.get("measured"), str) or not entry["measured"].strip():
@@ -442,13 +437,7 @@ def read_pulses(text, cell, corner_names, arcs=None, source="the pulse file"):
         for key, value in (("corner", entry["corner"]), ("measured", entry["measured"].strip())):
             if found.setdefault(key, value) != value:
                 raise DatasheetError(f"{source}: the lines of {cell} differ in {key}")
-        found["lines"][target] = {}
-        for key in ("high_ns", "low_ns"):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value <= 0:
-                raise DatasheetError(f"{source}: {name}.{key} is {value!r}, not a width in ns above zero")
-            found["lines"][target][key] = float(value)
+        found["lines"][target] = {key: lines[target][key] for key in ("high_ns", "low_ns")}
     return found
 
 

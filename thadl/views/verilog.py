@@ -3,11 +3,12 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from thadl.char import pulse
+from thadl.char.pulse import PulseError
 from thadl.circuits import CircuitError, load
 from thadl.liberty import LibertyError, read, table
 from thadl.views import write_view
@@ -173,33 +174,11 @@ def table_value(cell_group, kind, point, target="X", source="A"):
 
 def read_pulses(path, cell, arcs_of):
     """{output: {high_ns, low_ns}} of one cell from a pulses file, one table [CELL.OUTPUT] an arc."""
-    path = Path(path)
-    if not path.is_file():
-        raise VerilogError(f"no pulses file {path}; run python3 -m thadl.char.pulse {cell}")
     try:
-        entries = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise VerilogError(f"{path} cannot be read: {error}") from None
-    tables = entries.get(cell)
-    if not isinstance(tables, dict):
-        raise VerilogError(f"{path} has no entry for {cell}")
-    extra = sorted(name for name in tables if name not in arcs_of)
-    if extra:
-        raise VerilogError(f"{path}: {cell} has entries {extra}, which are no outputs of the cell")
-    found = {}
-    for target, source in arcs_of.items():
-        entry = tables.get(target)
-        if not isinstance(entry, dict):
-            raise VerilogError(f"{path} has no table [{cell}.{target}]")
-        if entry.get("input") != source:
-            raise VerilogError(f"{path}: {cell}.{target}.input is {entry.get('input')!r}, not {source!r}")
-        found[target] = {}
-        for key in PULSE_KEYS:
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-                raise VerilogError(f"{path}: {cell}.{target}.{key} is {value!r}, not a time in ns")
-            found[target][key] = float(value)
-    return found
+        found = pulse.outputs_of(pulse.read_file(path), cell, arcs_of, PULSE_KEYS, str(path))
+    except PulseError as error:
+        raise VerilogError(str(error)) from None
+    return {output: {key: entry[key] for key in PULSE_KEYS} for output, entry in found.items()}
 
 
 def timing_of(circuit, library, pulses_path):

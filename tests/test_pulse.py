@@ -476,3 +476,16 @@ def test_extracted_tgdly4_1_in_ngspice(tmp_path, width, passed):
     found = pulse.read_log(folder)
     print(width, found)
     assert pulse.judge(found, "high", TYPICAL.vdd, width, folder) is passed
+
+
+@pytest.mark.parametrize("first, second", [("thadl_a", "thadl_b"), ("thadl_b", "thadl_a")])
+def test_file_is_the_same_whichever_cell_was_measured_first(first, second, tmp_path):
+    netlists = {"thadl_a": tmp_path / "a.spice", "thadl_b": tmp_path / "b.spice"}
+    results = {cell: {"X": dict(FOUND, input="A", high=high)} for cell, high in (("thadl_a", 0.272), ("thadl_b", 1.249))}
+    fresh = pulse.write(tmp_path / "fresh.toml", results, "typ_1p20V_25C", netlists)
+    path = tmp_path / "pulses.toml"
+    pulse.write(path, {first: results[first]}, "typ_1p20V_25C", netlists)
+    pulse.write(path, {second: results[second]}, "typ_1p20V_25C", netlists)
+    print(path.read_text())
+    assert path.read_text() == fresh.read_text()
+    assert path.read_text().index("[thadl_a.X]") < path.read_text().index("[thadl_b.X]")

@@ -390,9 +390,10 @@ def write(path, results, corner, netlists, methods=None):
                                   "corner": corner, "netlist": str(shown(netlists[cell])),
                                   "measured": (methods or {}).get(cell, METHOD)}
                          for output, found in outputs.items()}
+    # cells and outputs in name order, so the file does not depend on the runs before it
     lines = ["# Shortest pulses on each input that reach its output, written by python3 -m thadl.char.pulse"]
-    for cell, outputs in entries.items():
-        for output, entry in outputs.items():
+    for cell, outputs in sorted(entries.items()):
+        for output, entry in sorted(outputs.items()):
             lines += ["", f"[{cell}.{output}]"]
             lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
     path.parent.mkdir(parents=True, exist_ok=True)

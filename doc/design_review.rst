@@ -366,3 +366,64 @@ The projection scales the measured cells. tgdly2_1 and nrdly_1 are taken as thad
      - about 150
 
 Eight ngspice runs at once gave a speed-up of 5.6 on this machine, and the block flow, the hold repair runs and the study's serial parts add about 3 wall minutes. On eight cores the nine cells should then take about 30 wall minutes, within the specification's 60. On two cores they come to about 80, over the 60 and within the hard limit of 120. pdly4's characterisation and its arcs and logic in the sign-off are about half of the total, so they are timed first when pdly4_1 is drawn (pending: ``plan:budget:two_cores``).
+
+The third cell
+--------------
+
+thadl_dlypair_1 cost about twice what the projection gave it. These figures come from two runs of ``.ci/run`` on clean clones of main with three cells, one on eight cores (commit 93708df, whose only failure was the order of the pulse file, fixed in the next commit) and one under ``taskset -c 0,1`` (commit 667578e, green), each with the machine otherwise idle but for a few seconds of unit tests during the first. The columns for two cells are the runs after the change in section CI time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 8 cores, two cells (CPU / wall min)
+     - 8 cores, three cells
+     - 2 cores, two cells
+     - 2 cores, three cells
+   * - install, build, pass-gate study, extraction
+     - 1.74 / 0.80
+     - 2.22 / 1.26
+     - 1.88 / 1.17
+     - 2.26 / 1.65
+   * - characterisation, two corners
+     - 2.73 / 0.47
+     - 6.46 / 1.00
+     - 2.66 / 1.40
+     - 6.38 / 3.28
+   * - pulse measurement
+     - 0.95 / 0.51
+     - 2.41 / 1.26
+     - 0.89 / 0.45
+     - 1.79 / 0.92
+   * - hold repair runs
+     - 0.93 / 0.86
+     - 1.03 / 0.97
+     - 0.86 / 0.81
+     - 0.83 / 0.79
+   * - delay_cells and dlypair_skew testbenches, datasheets
+     - 0.88 / 0.29
+     - 2.13 / 0.48
+     - 0.73 / 0.39
+     - 1.66 / 0.89
+   * - block flow and cell count
+     - 2.18 / 1.26
+     - 3.19 / 1.63
+     - 1.81 / 1.32
+     - 2.77 / 1.85
+   * - unit tests
+     - 2.54 / 0.91
+     - 3.25 / 1.39
+     - 2.09 / 1.29
+     - 3.04 / 2.05
+   * - sign-off
+     - 4.51 / 1.18
+     - 7.63 / 1.78
+     - 4.23 / 2.26
+     - 6.75 / 3.41
+   * - whole run (``/usr/bin/time``)
+     - 16.59 / 6.40
+     - 28.45 / 9.89
+     - 15.27 / 9.22
+     - 25.60 / 14.93
+
+The pair added about 11 CPU-minutes, where the projection gave 6.2. Summed over its run folders in the eight-core run, its characterisation took 3.76 CPU-minutes against 0.97 for thadl_tgdly4_1, and its pulses 1.13 against 0.35. Each of its two arcs is characterised on the whole cell, with the other line held, so every run carries twice the devices, and each arc has a pilot run for each level of the other input. The sign-off grew by 3.1 CPU-minutes with its arcs and logic of two arcs, its two rings and the dlypair_skew testbench with its 10 samples, which ``make library`` also runs (0.73 CPU-minutes) so that the datasheet can quote it. The projection for the nine cells rises by the same 5 CPU-minutes to about 155, and tgdly8_1, which has twice the devices of thadl_tgdly4_1 on one arc, is still taken at 6.2.

@@ -89,11 +89,11 @@ def test_smallest_block_builds():
 
 # rings of a cell with two lines
 
-PAIR = 'thadl_dlypair_1 = {cells = 1, lines = [["A1", "X1"], ["A2", "X2"]]}'
+PAIR = "thadl_dlypair_1 = 1"
 
 
 def test_both_lines_of_one_instance_close_their_own_rings():
-    block = parse(SMALL.replace(PAIR, PAIR.replace("cells = 1", "cells = 2")))
+    block = parse(SMALL.replace(PAIR, "thadl_dlypair_1 = 2"))
     instances = by_name(block)
     print(sorted(name for name in instances if "dlypair" in name))
     assert block.thadl_counts()["thadl_dlypair_1"] == 2
@@ -151,18 +151,7 @@ def test_verilog_declares_every_net_once():
     ('hold_cell = "thadl_hold_1"', 'hold_cell = "sg13g2_dlygate4sd3_1"',
      "[shift_register] hold_cell 'sg13g2_dlygate4sd3_1' is not a cell of the library"),
     ("thadl_tgdly4_1 = 1\nthadl_hold_1 = 1\n" + PAIR, "", "[rings] names no delay cell"),
-    (PAIR, "thadl_dlypair_1 = 1", "[rings] thadl_dlypair_1 has the inputs A1, A2 and the outputs X1, X2"),
-    (PAIR, PAIR.replace('"A1", "X1"', '"A", "X"'), "[rings] thadl_dlypair_1 has no input A (its inputs are A1, A2)"),
-    (PAIR, PAIR.replace('"A1", "X1"', '"A1", "X"'), "[rings] thadl_dlypair_1 has no output X (its outputs are X1, X2)"),
-    (PAIR, PAIR.replace('"A2", "X2"', '"A2", "X1"'), "line A2 to X1: X1 follows A1, not A2"),
-    (PAIR, PAIR.replace(', ["A2", "X2"]', ""), "[rings] thadl_dlypair_1 leaves the input A2 on no ring"),
-    (PAIR, PAIR.replace('["A2", "X2"]', '["A1", "X1"]'), "[rings] thadl_dlypair_1 uses A1 or X1 in two rings"),
-    (PAIR, PAIR.replace('["A2", "X2"]', '["A2"]'), "line ['A2'] is not an [input, output] pair"),
-    (PAIR, PAIR.replace('lines = [["A1", "X1"], ["A2", "X2"]]', "lines = []"), "must list one [input, output] pair"),
-    (PAIR, PAIR.replace("cells = 1", "cells = 0"),
-     "[rings] thadl_dlypair_1 cells must be a whole number of at least 1"),
-    (PAIR, PAIR.replace("cells = 1", "count = 1"), "[rings] thadl_dlypair_1 must hold cells, lines, not count, lines"),
-    ("thadl_tgdly4_1 = 1", 'thadl_tgdly4_1 = {cells = 1, lines = [["A", "X1"]]}', "thadl_tgdly4_1 has no output X1"),
+    (PAIR, "thadl_dlypair_1 = {cells = 1}", "[rings] thadl_dlypair_1 must be a whole number of at least 1"),
     ("[rings]", "[rings", "cannot read the block description"),
 ])
 def test_description_past_a_limit_or_garbled_fails(old, new, says):
@@ -171,6 +160,21 @@ def test_description_past_a_limit_or_garbled_fails(old, new, says):
         parse(SMALL.replace(old, new, 1))
     print(error.value)
     assert says in str(error.value)
+
+
+@pytest.mark.parametrize("function, says", [
+    ({"X1": "A1", "X2": "!A2"}, "X2 = '!A2' does not follow one input"),
+    ({"X1": "A1", "X2": "A1"}, "input A1 drives 2 outputs"),
+], ids=["inverted", "one_input_twice"])
+def test_ring_cell_that_is_no_set_of_lines_fails(function, says, monkeypatch):
+    import thadl.block as block
+    circuit = load("thadl_dlypair_1")
+    circuit.function = function
+    monkeypatch.setattr(block, "load", lambda cell: circuit if cell == "thadl_dlypair_1" else load(cell))
+    with pytest.raises(BlockError) as error:
+        parse(SMALL)
+    print(error.value)
+    assert f"[rings] thadl_dlypair_1: thadl_dlypair_1: {says}" in str(error.value)
 
 
 def test_missing_description_fails(tmp_path):

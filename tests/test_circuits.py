@@ -1,5 +1,7 @@
 """Circuit descriptions and the CDL writer"""
 
+import re
+
 import pytest
 
 from thadl.circuits import CircuitError, cells, load, read_circuit
@@ -143,3 +145,23 @@ def test_double_height_without_a_mirror_fails(tmp_path):
     text = GOOD.replace('footprint = "thadl_case"', 'footprint = "thadl_case"\nheight = "double"')
     with pytest.raises(CircuitError, match=r"needs a \[mirror\] table"):
         read_circuit(write(tmp_path, text))
+
+
+# lines: each output following one input of its own
+
+def test_lines_of_a_pair():
+    assert load("thadl_dlypair_1").lines() == {"X1": "A1", "X2": "A2"}
+    assert load("thadl_tgdly4_1").lines() == {"X": "A"}
+
+
+@pytest.mark.parametrize("function, inputs, message", [
+    ({"X1": "!A1", "X2": "A2"}, ["A1", "A2"], "X1 = '!A1' does not follow one input"),
+    ({"X1": "A1"}, ["A1", "A2"], "X2 = None does not follow one input"),
+    ({"X1": "A1", "X2": "A1"}, ["A1", "A2"], "input A1 drives 2 outputs"),
+    ({"X1": "A1", "X2": "A2"}, ["A1", "A2", "A3"], "input A3 drives 0 outputs"),
+], ids=["inverted", "output_without_function", "one_input_twice", "spare_input"])
+def test_cell_that_is_no_set_of_lines_fails(function, inputs, message):
+    circuit = load("thadl_dlypair_1")
+    circuit.function, circuit.inputs = function, inputs
+    with pytest.raises(CircuitError, match=re.escape(message)):
+        circuit.lines()

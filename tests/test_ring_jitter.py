@@ -390,7 +390,7 @@ def test_ring_off_the_measured_nets_fails(old, new, words):
 @pytest.mark.parametrize("old, new, words", [("thadl_hold_1 = 1", "thadl_hold_1 = 0", "at least 1"),
                                              ("thadl_hold_1 = 1", "thadl_hold_1 = \"one\"", "at least 1"),
                                              ("thadl_hold_1 = 1", "sg13g2_buf_1 = 1", "not a cell of the library"),
-                                             ('["A2", "X2"]', '["A2", "X1"]', "X1 follows A1, not A2"),
+                                             ("thadl_dlypair_1 = 1", "thadl_dlypair_1 = {cells = 1}", "at least 1"),
                                              ("[rings]", "[rings", "cannot read")])
 def test_garbled_block_description_fails(old, new, words):
     text = BLOCK.read_text()

@@ -270,17 +270,17 @@ def test_garbled_timing_fails(changes):
 def test_cell_that_is_not_a_buffer_fails():
     circuit = load("thadl_tgdly4_1")
     circuit.function = {"X": "!A"}
-    with pytest.raises(VerilogError, match="needs X = one input, not X = !A"):
+    with pytest.raises(VerilogError, match="X = '!A' does not follow one input"):
         render(circuit, {"X": timing()})
     circuit.function, circuit.inputs = {"X": "A"}, ["A", "B"]
-    with pytest.raises(VerilogError, match="one output for each input"):
+    with pytest.raises(VerilogError, match="input B drives 0 outputs"):
         render(circuit, {"X": timing()})
 
 
 def test_two_outputs_of_one_input_fail():
     circuit = load("thadl_dlypair_1")
     circuit.function = {"X1": "A1", "X2": "A1"}
-    with pytest.raises(VerilogError, match="one output for each input"):
+    with pytest.raises(VerilogError, match="input A1 drives 2 outputs"):
         render(circuit, {"X1": timing(), "X2": timing()})
 
 

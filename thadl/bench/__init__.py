@@ -46,12 +46,10 @@ def lines(cell):
         return KIT_LINES[cell]
     if cell not in described():
         raise BenchError(f"the benches do not know the lines of {cell}")
-    circuit = circuit_of(cell)
-    found = {output: circuit.function.get(output) for output in circuit.outputs}
-    if not found or any(source not in circuit.inputs for source in found.values()) \
-            or sorted(found.values()) != sorted(circuit.inputs):
-        raise BenchError(f"{cell} is not a set of lines, one output for each input: {circuit.function}")
-    return found
+    try:
+        return circuit_of(cell).lines()
+    except CircuitError as error:
+        raise BenchError(f"{cell} is not a set of lines: {error}") from None
 
 
 def subckt_ports(text, cell, source="cells.spice"):

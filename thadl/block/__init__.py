@@ -10,7 +10,6 @@ MODULE = "thadl_proving_block"
 NAND = "sg13g2_nand2_1"
 FLOP = "sg13g2_dfrbp_1"
 SECTIONS = {"rings": None, "divider": {"flops"}, "shift_register": {"flops", "hold_cell"}}
-LINE_KEYS = {"cells", "lines"}
 
 
 class BlockError(Exception):
@@ -141,48 +140,12 @@ def count(section, key, value, least):
     return value
 
 
-def lines_of(cell, value):
-    """Chain length and (input, output) lines of one [rings] entry. A number is the length of a
-    cell with one input and one output. A table gives the length as cells and each ring's line."""
+def lines_of(cell):
+    """(input, output) of each line of one ring cell, a ring each, from its circuit description."""
     try:
-        circuit = load(cell)
+        return [(source, output) for output, source in load(cell).lines().items()]
     except CircuitError as error:
         raise BlockError(f"[rings] {cell}: {error}") from None
-    if not isinstance(value, dict):
-        length = count("rings", cell, value, 1)
-        if len(circuit.inputs) != 1 or len(circuit.outputs) != 1:
-            raise BlockError(f"[rings] {cell} has the inputs {', '.join(circuit.inputs)} and the outputs "
-                             f"{', '.join(circuit.outputs)}, so its entry must give cells and the lines of its rings")
-        return length, [(circuit.inputs[0], circuit.outputs[0])]
-
-    if set(value) != LINE_KEYS:
-        raise BlockError(f"[rings] {cell} must hold {', '.join(sorted(LINE_KEYS))}, not {', '.join(value)}")
-    length = count("rings", f"{cell} cells", value["cells"], 1)
-    lines = value["lines"]
-    if not isinstance(lines, list) or not lines:
-        raise BlockError(f"[rings] {cell} lines must list one [input, output] pair for each ring")
-    found = []
-    for line in lines:
-        if (not isinstance(line, list) or len(line) != 2
-                or not all(isinstance(pin, str) for pin in line)):
-            raise BlockError(f"[rings] {cell} line {line!r} is not an [input, output] pair")
-        source, sink = line
-        if source not in circuit.inputs:
-            raise BlockError(f"[rings] {cell} has no input {source} (its inputs are {', '.join(circuit.inputs)})")
-        if sink not in circuit.outputs:
-            raise BlockError(f"[rings] {cell} has no output {sink} (its outputs are {', '.join(circuit.outputs)})")
-        if circuit.function[sink] != source:
-            raise BlockError(f"[rings] {cell} line {source} to {sink}: {sink} follows "
-                             f"{circuit.function[sink]}, not {source}")
-        if any(source == other or sink == other_sink for other, other_sink in found):
-            raise BlockError(f"[rings] {cell} uses {source} or {sink} in two rings")
-        found.append((source, sink))
-
-    # A spare input would float in the chain, so every input must be on a ring.
-    spare = [pin for pin in circuit.inputs if pin not in {source for source, _ in found}]
-    if spare:
-        raise BlockError(f"[rings] {cell} leaves the input {', '.join(spare)} on no ring")
-    return length, found
 
 
 def parse(text):
@@ -205,7 +168,8 @@ def parse(text):
     for cell, value in config["rings"].items():
         if cell not in known:
             raise BlockError(f"[rings] {cell} is not a cell of the library ({', '.join(known)})")
-        length, lines = lines_of(cell, value)
+        length = count("rings", cell, value, 1)
+        lines = lines_of(cell)
         for source, sink in lines:
             name = ring_name(cell) if len(lines) == 1 else f"{ring_name(cell)}_{sink.lower()}"
             rings.append(Ring(name, cell, length, source, sink))

@@ -10,6 +10,7 @@ from typing import NamedTuple
 
 from thadl import spice
 from thadl.char import CharError
+from thadl.circuits import CircuitError
 from thadl.char import waveform
 from thadl.liberty import LibertyError, numbers
 
@@ -145,19 +146,12 @@ def grid_of(kit_library):
 
 
 def arcs_of(circuit):
-    """One arc for each output of a circuit description, whose function names exactly one input."""
-    arcs = []
-    for output in circuit.outputs:
-        expression = circuit.function.get(output)
-        if not isinstance(expression, str) or expression not in circuit.inputs:
-            raise CharError(f"{circuit.cell}: {output} = {expression!r}, but the characteriser takes only an "
-                            f"output that follows one input ({', '.join(circuit.inputs)})")
-        arcs.append(Arc(expression, output))
-    for pin in circuit.inputs:
-        count = sum(arc.input == pin for arc in arcs)
-        if count != 1:
-            raise CharError(f"{circuit.cell}: input {pin} drives {count} outputs; each input must drive exactly one")
-    return tuple(arcs)
+    """One arc for each line of a circuit description, in the order of its outputs."""
+    try:
+        lines = circuit.lines()
+    except CircuitError as error:
+        raise CharError(f"the characteriser takes only outputs that each follow one input: {error}") from None
+    return tuple(Arc(source, output) for output, source in lines.items())
 
 
 def drives_of(arcs):

@@ -72,6 +72,22 @@ class Circuit:
     def devices(self):
         return [device for column in self.columns for device in (column.nmos, column.pmos)]
 
+    def lines(self):
+        """{output: input} of a cell made of lines, each output following one input of its own."""
+        found = {}
+        for output in self.outputs:
+            source = self.function.get(output)
+            if source not in self.inputs:
+                raise CircuitError(f"{self.cell}: {output} = {source!r} does not follow one input "
+                                   f"({', '.join(self.inputs)})")
+            found[output] = source
+        for pin in self.inputs:
+            count = list(found.values()).count(pin)
+            if count != 1:
+                raise CircuitError(f"{self.cell}: input {pin} drives {count} outputs; each input must "
+                                   f"drive exactly one")
+        return found
+
     def nets(self):
         found = []
         for device in self.devices:

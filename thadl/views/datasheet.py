@@ -1198,11 +1198,10 @@ def cell_size(cell, folder):
 
 def arcs_of(circuit):
     """{output: input} of a cell whose every output follows one input of its own."""
-    found = {target: circuit.function.get(target) for target in circuit.outputs}
-    if not found or sorted(map(str, found.values())) != sorted(circuit.inputs):
-        raise DatasheetError(f"{circuit.cell}: a page is written for lines of one input and one output each, "
-                             f"not {circuit.function}")
-    return found
+    try:
+        return circuit.lines()
+    except CircuitError as error:
+        raise DatasheetError(f"a page is written for lines of one input and one output each: {error}") from None
 
 
 def single_of(cell, circuit, arcs, characterised):

@@ -40,18 +40,10 @@ def number(value):
 
 def arcs(circuit):
     """{output: input} of a cell whose every output follows one input of its own."""
-    found = {}
-    for target in circuit.outputs:
-        source = circuit.function.get(target)
-        if source not in circuit.inputs:
-            raise VerilogError(f"{circuit.cell}: the pulse model needs {target} = one input, "
-                               f"not {target} = {source}")
-        found[target] = source
-    unused = [name for name in circuit.inputs if name not in found.values()]
-    if not found or unused or len(set(found.values())) != len(found):
-        raise VerilogError(f"{circuit.cell}: the pulse model needs one output for each input "
-                           f"({', '.join(circuit.inputs)} to {', '.join(circuit.outputs)})")
-    return found
+    try:
+        return circuit.lines()
+    except CircuitError as error:
+        raise VerilogError(f"the pulse model needs one line for each output: {error}") from None
 
 
 def check(circuit, target, timing):

@@ -3,7 +3,7 @@
 [rings]
 thadl_tgdly4_1 = 1
 thadl_hold_1 = 1
-thadl_dlypair_1 = {cells = 1, lines = [["A1", "X1"], ["A2", "X2"]]}
+thadl_dlypair_1 = 1
 
 [divider]
 flops = 1

@@ -4,13 +4,7 @@ The proving block puts every row cell of the library on silicon in two kinds of 
 
 thadl_dlypair_1 has two lines, so it gets one ring for each line, both through the same instance. Line 1 runs from A1 to X1 and line 2 from A2 to X2, and each ring has its own NAND, enable pin, divider and output pin. The skew of the pair is read from the two frequencies. Run one ring at a time, with the other ring's enable low, because the two lines are a few ps apart and two rings running together pull each other through the shared supply.
 
-`block.toml` sets the ring lengths, the lines of each ring of a cell with more than one line, the divider length, the shift register length and the shift register's hold cell. The ring testbench reads the same file. A cell with one input and one output is given by its chain length (`thadl_tgdly4_1 = 1`). Any other cell gives the chain length and one [input, output] pair for each ring:
-
-```
-thadl_dlypair_1 = {cells = 1, lines = [["A1", "X1"], ["A2", "X2"]]}
-```
-
-The generator checks each pair against the cell's circuit description. The input and output must be pins of the cell, the output must follow that input, no pin may be on two rings, and every input of the cell must be on a ring, because a spare input would float.
+`block.toml` sets the chain length of each ring cell (`thadl_tgdly4_1 = 1`), the divider length, the shift register length and the shift register's hold cell. The ring testbench reads the same file. The lines of a cell come from its circuit description: each output must follow one input of its own, and every input must drive one output, so no input of the chain floats. A cell of several lines gets one ring for each line, all through the same chain.
 
 ## Ports
 

@@ -291,7 +291,7 @@ def test_arcs_are_read_by_related_pin():
 def test_arc_from_the_other_line_is_not_taken():
     # X1 timed from A2 is no arc of line 1
     arcs = delays()
-    with pytest.raises(BenchError, match="pin X1 has 0 timing arcs from A1"):
+    with pytest.raises(BenchError, match="pin X1 has 0 timing groups from A1"):
         skew.arc_delays(parse(liberty(arcs, pins=(("X1", "A2"), ("X2", "A1")))), CELL)
 
 

@@ -152,6 +152,14 @@ def table(group):
     return first, second, rows
 
 
+def related(pin, kind, source):
+    """The one group of a kind in an output pin whose related_pin is source."""
+    found = [group for group in pin.find(kind) if group.attributes.get("related_pin") == source]
+    if len(found) != 1:
+        raise LibertyError(f"pin {pin.args[0]} has {len(found)} {kind} groups from {source}, one expected")
+    return found[0]
+
+
 def kit_library(corner):
     """The kit's Liberty of a corner of the same name."""
     root = os.environ.get("PDK_ROOT")

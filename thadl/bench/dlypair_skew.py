@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from thadl.bench import BenchError, run_folder
-from thadl.liberty import LibertyError, table
+from thadl.liberty import LibertyError, related, table
 
 LINES = (1, 2)
 EDGES = ("rise", "fall")
@@ -145,13 +145,9 @@ def arc_delays(library, cell, slew_ns=RAMP_NS, load_pf=LOAD_PF):
     try:
         cell_group = library.one("cell", cell)
         for line in LINES:
-            pin = cell_group.one("pin", f"X{line}")
-            arcs = [group for group in pin.find("timing")
-                    if group.attributes.get("related_pin") == f"A{line}"]
-            if len(arcs) != 1:
-                raise BenchError(f"{cell}: pin X{line} has {len(arcs)} timing arcs from A{line}, one expected")
+            arc = related(cell_group.one("pin", f"X{line}"), "timing", f"A{line}")
             for edge in EDGES:
-                first, second, rows = table(arcs[0].one(f"cell_{edge}"))
+                first, second, rows = table(arc.one(f"cell_{edge}"))
                 found[(line, edge)] = interpolate(first, second, rows, slew_ns, load_pf) * 1e3
     except LibertyError as error:
         raise BenchError(f"{cell}: {error}") from None

@@ -16,7 +16,7 @@ from thadl.char import pulse
 from thadl.char.pulse import PulseError
 from thadl.circuits import CircuitError, load
 from thadl.corners import LIMITS, CornerError, corners
-from thadl.liberty import LibertyError, kit_library, read, table
+from thadl.liberty import LibertyError, kit_library, read, related, table
 from thadl.views.lef import LefError, file_size
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -115,21 +115,12 @@ def cell_of(library, cell, source):
     return found[0]
 
 
-def related(pin, kind, source, cell):
-    """The one group of a kind in an output pin whose related_pin is source."""
-    found = [group for group in pin.find(kind) if group.attributes.get("related_pin") == source]
-    if len(found) != 1:
-        raise DatasheetError(f"{cell}: pin {pin.args[0]} has {len(found)} {kind} groups from {source}, "
-                             f"one expected")
-    return found[0]
-
-
 def tables(cell_group, cell, source, target="X", input_pin="A"):
     """{kind: (slews, loads, rows)} of the timing and power tables of one arc."""
     try:
         pin = cell_group.one("pin", target)
-        timing = related(pin, "timing", input_pin, f"{cell} in {source}")
-        power = related(pin, "internal_power", input_pin, f"{cell} in {source}")
+        timing = related(pin, "timing", input_pin)
+        power = related(pin, "internal_power", input_pin)
         found = {kind: table(timing.one(kind)) for kind in TIMING_KINDS}
         found |= {kind: table(power.one(kind)) for kind in POWER_KINDS}
     except LibertyError as error:
@@ -179,7 +170,7 @@ def function_of(cell_group, cell, target="X", input_pin="A"):
     """The function of an output and the sense of its arc, as the Liberty gives them."""
     try:
         pin = cell_group.one("pin", target)
-        return pin.attribute("function"), related(pin, "timing", input_pin, cell).attribute("timing_sense")
+        return pin.attribute("function"), related(pin, "timing", input_pin).attribute("timing_sense")
     except LibertyError as error:
         raise DatasheetError(f"{cell}: {error}") from None
 

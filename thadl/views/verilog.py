@@ -10,7 +10,7 @@ from pathlib import Path
 from thadl.char import pulse
 from thadl.char.pulse import PulseError
 from thadl.circuits import CircuitError, load
-from thadl.liberty import LibertyError, read, table
+from thadl.liberty import LibertyError, read, related, table
 from thadl.views import write_view
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -146,10 +146,10 @@ def arc_timing(cell_group, target, source):
     if function != source:
         raise VerilogError(f"{cell}: the Liberty gives {target} = {function}, the circuit description "
                            f"{target} = {source}")
-    found = [group for group in pin.find("timing") if group.attributes.get("related_pin") == source]
-    if len(found) != 1:
-        raise VerilogError(f"{cell}: pin {target} has {len(found)} timing groups from {source}, one expected")
-    return found[0]
+    try:
+        return related(pin, "timing", source)
+    except LibertyError as error:
+        raise VerilogError(f"{cell}: {error}") from None
 
 
 def table_value(cell_group, kind, point, target="X", source="A"):

@@ -6,11 +6,10 @@ import statistics
 import sys
 from pathlib import Path
 
-from thadl.bench import BenchError, check_ports, given_file, ports, run_decks, run_folder, workers
+from thadl.bench import BenchError, check_ports, given_file, lines as cell_lines, ports, run_decks, run_folder, workers
 from thadl.bench_cells import RIPPLE_HZ
 from thadl.block import BlockError, Ring, parse as parse_block
 from thadl.char import CharError, waveform
-from thadl.circuits import load
 
 REFERENCE = "sg13g2_dlygate4sd3_1"
 NAND = "sg13g2_nand2_1"
@@ -182,7 +181,8 @@ def block_rings(text, source="block/block.toml"):
 
 def bench_rings(block):
     """Every ring that the bench runs: the block's and the reference ring."""
-    return [*block, Ring(short_name(REFERENCE), REFERENCE, 1, "A", "X")]
+    (output, source), = cell_lines(REFERENCE).items()
+    return [*block, Ring(short_name(REFERENCE), REFERENCE, 1, source, output)]
 
 
 def ring_text(ring):
@@ -212,14 +212,9 @@ def ring_text(ring):
     return "\n".join(lines) + "\n"
 
 
-def cell_inputs(cell):
-    """Inputs of a ring's cell: the circuit description's, or A of the reference cell."""
-    return ["A"] if cell == REFERENCE else load(cell).inputs
-
-
 def held_net(cell, port, index):
     """Net of a port on no ring: an input is held at the ring's supply, an output has a net of its own."""
-    return SUPPLY if port in cell_inputs(cell) else f"held_{port.lower()}_{index}"
+    return SUPPLY if port in cell_lines(cell).values() else f"held_{port.lower()}_{index}"
 
 
 def instances(text):
@@ -266,7 +261,7 @@ def ring_count(found, ring):
         if len(stages) != 1 or count >= len(found):
             raise BenchError(f"the {name} ring's net {net} drives {len(stages)} {cell} on {ring.input} "
                              f"instead of one, so it does not close on the {NAND}'s input A")
-        for port in cell_inputs(cell):
+        for port in cell_lines(cell).values():
             if port != ring.input and stages[0][port] != SUPPLY:
                 raise BenchError(f"the {name} ring's {cell} has {port} on {stages[0][port]}, "
                                  f"not held at {SUPPLY}")

@@ -1,5 +1,6 @@
 """Figures of the sign-off benches, computed from what their decks print"""
 
+import math
 import re
 import time
 from pathlib import Path
@@ -18,6 +19,16 @@ KIT_PORTS = {
 
 # output and input of each line of the kit's delay cells
 KIT_LINES = {"sg13g2_dlygate4sd3_1": {"X": "A"}}
+
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def printed_number(word, name, source):
+    """A value that a deck or script printed, as a finite number; anything else is a BenchError."""
+    if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
+        raise BenchError(f"{source}: {name} is {word!r}, not a number")
+    return float(word)
 
 
 class BenchError(Exception):

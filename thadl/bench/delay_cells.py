@@ -1,12 +1,12 @@
 """The delay_cells bench: one ngspice run a cell, and its figures"""
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
-from thadl.bench import BenchError, check_ports, given_file, lines, ports, run_decks, run_folder, workers
+from thadl.bench import (BenchError, check_ports, given_file, lines, ports, printed_number, run_decks, run_folder,
+                         workers)
 from thadl.bench_cells import BENCH_SETTLE_NS, CELLS, KIT_LEF
 from thadl.views.lef import LefError, file_size
 
@@ -25,7 +25,6 @@ CELL = "cell.spice"
 LOG = "ngspice.log"
 
 VALUE = re.compile(r"^\s*(\w+_ps)\s*=(.*)$", re.M)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 # cell.spice
@@ -80,11 +79,13 @@ def read_values(text, source=LOG):
     values = {}
     for name, word in VALUE.findall(text):
         word = word.strip()
-        if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-            raise BenchError(f"{source}: {name} is {word!r}, not a number (did its measure fail?)")
-        if name in values and values[name] != float(word):
+        try:
+            value = printed_number(word, name, source)
+        except BenchError as error:
+            raise BenchError(f"{error} (did its measure fail?)") from None
+        if name in values and values[name] != value:
             raise BenchError(f"{source}: {name} is printed twice, as {values[name]:g} and {word}")
-        values[name] = float(word)
+        values[name] = value
     return values
 
 

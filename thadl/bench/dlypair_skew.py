@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from thadl.bench import BenchError, run_folder
+from thadl.bench import BenchError, printed_number, run_folder
 from thadl.liberty import LibertyError, related, table
 
 LINES = (1, 2)
@@ -14,7 +14,6 @@ EDGES = ("rise", "fall")
 VALUES = "dlypair_skew.values"
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 # the point of the Liberty tables that the deck drives: ramp of A (20 to 80 %) and load of each X
 RAMP_NS = 0.0966
@@ -56,9 +55,7 @@ def read_delays(text, source=VALUES):
             raise BenchError(f"{source}, line {number}: {name} is not a value of the bench")
         if name in found:
             raise BenchError(f"{source}: {name} is given twice")
-        if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-            raise BenchError(f"{source}: {name} is {word!r}, not a number")
-        if float(word) <= 0:
+        if printed_number(word, name, source) <= 0:
             raise BenchError(f"{source}: {name} is {word}, so its measure caught the wrong edge")
         found[name] = float(word)
     missing = [name for name in NAMES if name not in found]
@@ -110,9 +107,7 @@ def read_report(text, source="the bench's report"):
         name, word = match.groups()
         if name in found:
             raise BenchError(f"{source}: {name} is printed twice")
-        if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-            raise BenchError(f"{source}: {name} is {word!r}, not a number")
-        found[name] = float(word)
+        found[name] = printed_number(word, name, source)
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise BenchError(f"{source} has no {', '.join(missing)}")

@@ -301,22 +301,17 @@ def bench_rows(rows, cell):
     return found
 
 
-def read_bench(text, rows, corner_names, source="the bench values", what="spec row"):
-    """{row name: {corner: value}} of a values.csv; every row of the bench at every corner."""
+def values_csv(text, source):
+    """(line number, row, where, value) of each line of a values.csv that signoff writes, each taken
+    on the extracted layout and a finite number."""
     reader = csv.reader(io.StringIO(text))
     header = next(reader, None)
     if header != CSV_HEADER:
         raise DatasheetError(f"{source}: header is {header}, not {CSV_HEADER}")
-    known = {row["name"] for row in rows}
-    found = {}
     for number, line in enumerate(reader, start=2):
         if len(line) != len(CSV_HEADER):
             raise DatasheetError(f"{source} line {number}: {len(line)} fields, {len(CSV_HEADER)} expected")
         name, where, text_value, _, netlist = line
-        if name not in known:
-            raise DatasheetError(f"{source} line {number}: {name!r} is no {what}")
-        if where not in corner_names:
-            raise DatasheetError(f"{source} line {number}: {where!r} is no corner")
         if netlist != "layout":
             raise DatasheetError(f"{source} line {number}: {name} is from the {netlist!r} netlist, "
                                  f"not the extracted layout")
@@ -326,6 +321,18 @@ def read_bench(text, rows, corner_names, source="the bench values", what="spec r
             raise DatasheetError(f"{source} line {number}: {text_value!r} is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{source} line {number}: {name} is {text_value}")
+        yield number, name, where, value
+
+
+def read_bench(text, rows, corner_names, source="the bench values", what="spec row"):
+    """{row name: {corner: value}} of a values.csv; every row of the bench at every corner."""
+    known = {row["name"] for row in rows}
+    found = {}
+    for number, name, where, value in values_csv(text, source):
+        if name not in known:
+            raise DatasheetError(f"{source} line {number}: {name!r} is no {what}")
+        if where not in corner_names:
+            raise DatasheetError(f"{source} line {number}: {where!r} is no corner")
         if where in found.setdefault(name, {}):
             raise DatasheetError(f"{source} line {number}: {name} at {where} is given twice")
         found[name][where] = value
@@ -364,15 +371,8 @@ def read_skew(text, rows, corner_names, source="the skew values"):
     """(spec row, {corner: value}) of each row of the skew bench, at each of the row's corners. A row
     over mismatch samples gives the two ends of its band, (low, high)."""
     wanted = {row["name"]: row for row in skew_rows(rows)}
-    reader = csv.reader(io.StringIO(text))
-    header = next(reader, None)
-    if header != CSV_HEADER:
-        raise DatasheetError(f"{source}: header is {header}, not {CSV_HEADER}")
     found = {}
-    for number, line in enumerate(reader, start=2):
-        if len(line) != len(CSV_HEADER):
-            raise DatasheetError(f"{source} line {number}: {len(line)} fields, {len(CSV_HEADER)} expected")
-        name, where, text_value, _, netlist = line
+    for number, name, where, value in values_csv(text, source):
         row = wanted.get(name)
         if row is None:
             raise DatasheetError(f"{source} line {number}: {name!r} is no spec row of the {SKEW_BENCH} bench")
@@ -381,15 +381,6 @@ def read_skew(text, rows, corner_names, source="the skew values"):
         if where not in places:
             raise DatasheetError(f"{source} line {number}: {name} is given at {where!r}, not at "
                                  f"{' or '.join(map(repr, places))}")
-        if netlist != "layout":
-            raise DatasheetError(f"{source} line {number}: {name} is from the {netlist!r} netlist, "
-                                 f"not the extracted layout")
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise DatasheetError(f"{source} line {number}: {text_value!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{source} line {number}: {name} is {text_value}")
         found.setdefault(name, {}).setdefault(places[where], []).append(value)
 
     figures = []

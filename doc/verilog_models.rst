@@ -39,7 +39,7 @@ A cell with select pins, such as thadl_pdly4_1, passes pulses several times shor
    * - ``line``
      - Takes each change of the filter's output after the delay of the present code less the filter's delay of that edge, as a transport delay (``line <= #(...) passed``), so every pulse that passes the filter comes out, each edge the code's delay after A. The delays of code 0 to 15 are those of the typical Liberty's timing group of each code (the group whose ``when`` gives those levels). A select pin that is x or z takes the delays of the unconditional arc, which is that of the slowest code.
    * - window checks
-     - Flag a change of a select pin inside its window after an edge of A (see Select windows below).
+     - Flag a change of a select pin inside its window after an edge of A, and hold X unknown through ``unknown``, which masks X (``assign X = unknown ? 1'bx : line``) while the delay line goes on beneath it (see Select windows below).
    * - ``specify``
      - One conditional path for each code, ``if (S0 == 1'b0 && S1 == 1'b0 && S2 == 1'b0 && S3 == 1'b0 && PATHS) (A => X) = (rise, fall);`` for code 0, and a ``$setuphold`` for each window. ``PATHS`` is 0, so no path is enabled, and with no ``ifnone`` path Icarus then adds no delay of its own. The paths keep the Liberty's delays of each code in the model for the tools that read them.
 
@@ -50,7 +50,7 @@ Select windows
 
 A change of a select pin while an edge of A travels through that pin's stage can put a pulse on X, and ``python3 -m thadl.char.select`` measures, for each pin, the window around each edge of A in which it does. The typical Liberty holds each window as a non-sequential setup and hold on the pin, related to A (``non_seq_setup_rising`` with ``rise_constraint`` for a rising pin after a rising A, and so on), and the model reads them at the input transition of the delays. A window from ``start`` to ``end`` ns after the edge is the setup ``-start`` and the hold ``end``.
 
-The model writes each window twice. ``$setuphold(posedge A, posedge S3, -start, end);`` in the specify block serves simulators that run timing checks. Icarus Verilog 13 parses timing checks and runs none of them, so an ``always`` block on each edge of the pin also compares the time since the last edge of A with the window. A change strictly inside it prints a line such as ``bench.dut: S3 rose 1.100 ns after A rose, inside its window of 0.922247 to 1.86893 ns`` and makes X unknown until the slowest code's edge would have come out, where X takes A again. A change at either limit, or outside, passes unflagged. The writer fails on a window of a pin that is no select pin, a window given twice, one that does not start after the edge and end after its start, and one that ends no earlier than the slowest code's delay of its edge.
+The model writes each window twice. ``$setuphold(posedge A, posedge S3, -start, end);`` in the specify block serves simulators that run timing checks. Icarus Verilog 13 parses timing checks and runs none of them, so an ``always`` block on each edge of the pin also compares the time since the last edge of A with the window. A change strictly inside it prints a line such as ``bench.dut: S3 rose 1.100 ns after A rose, inside its window of 0.922247 to 1.86893 ns`` and makes X unknown until the slowest code's edge would have come out, whatever edges the delay line still carries; X then follows the delay line again. Where several changes are flagged, the latest of their times ends the hold. A change at either limit, or outside, passes unflagged. The writer fails on a window of a pin that is no select pin, a window given twice, one that does not start after the edge and end after its start, and one that ends no earlier than the slowest code's delay of its edge.
 
 Path delays in Icarus Verilog 13
 --------------------------------

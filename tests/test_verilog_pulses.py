@@ -663,6 +663,58 @@ def test_x_is_unknown_after_a_flagged_change(tmp_path):
                       (picoseconds(10.0 + timings["X"].rise_ns), "1")]
 
 
+# A flagged change that comes before the present code's edge: that edge is still in the delay line and
+# must not end the unknown X. On the committed model at code 0, S2 rises 0.9 ns after A rises, inside
+# its window and before code 0's edge; X is unknown until 10 ns + the slowest code's rise delay.
+@pytest.mark.parametrize("specify", [True, False], ids=["gspecify", "no_gspecify"])
+def test_committed_pdly4_x_stays_unknown_past_the_present_codes_edge(specify, tmp_path):
+    circuit = load("thadl_pdly4_1")
+    timing = timing_of(circuit, read(LIBERTY), ROOT / "cells" / "bench" / "pulses.toml")["X"]
+    assert timing.codes[0][0] > 0.9
+    events, flags = run_bench((ROOT / "cells" / "verilog" / "thadl_pdly4_1.v").read_text(), circuit.cell,
+                              [(10.0, "A", 1), (10.9, "S2", 1)], tmp_path, specify, {})
+    print(flags, events)
+    assert len(flags) == 1
+    assert events == [(picoseconds(timing.codes[0][1]), "0"), (10.9, "x"), (picoseconds(10.0 + timing.rise_ns), "1")]
+
+
+# The same on the case model, after each edge of A: S3 rises 0.52 ns after A rises (code 0's rise is
+# 0.53778 ns) and S2 rises 0.45 ns after A falls (code 0's fall is 0.49778 ns)
+@pytest.mark.parametrize("a_level, pin, after", [(1, "S3", 0.52), (0, "S2", 0.45)], ids=["a_rises", "a_falls"])
+@pytest.mark.parametrize("specify", [True, False], ids=["gspecify", "no_gspecify"])
+def test_x_stays_unknown_past_the_present_codes_edge(a_level, pin, after, specify, tmp_path):
+    circuit, timings = case_timing()
+    timing = timings["X"]
+    first, slowest = (timing.codes[0][1], timing.rise_ns) if a_level else (timing.codes[0][0], timing.fall_ns)
+    assert after < timing.codes[0][1 - a_level]
+    events, flags = run_bench(render(circuit, timings), circuit.cell, [(10.0, "A", a_level), (10.0 + after, pin, 1)],
+                              tmp_path, specify, {"A": 1 - a_level})
+    print(flags, events)
+    assert len(flags) == 1
+    assert events == [(picoseconds(first), str(1 - a_level)), (picoseconds(10.0 + after), "x"),
+                      (picoseconds(10.0 + slowest), str(a_level))]
+
+
+# Two flagged changes after the two edges of a pulse on A that the filter drops, A rising at 10 ns and
+# falling at 10.1 ns: S3 rises inside its window after the rise (0.5 to 1.1 ns) and before its window
+# after the fall (0.45 ns), and S2 rises inside its window after the fall (0.4 to 0.6 ns). X stays
+# unknown until the later of the two ends (the fall's, 10.1 + 1.32078 ns, against the rise's,
+# 10 + 1.40678 ns), whichever change comes first.
+@pytest.mark.parametrize("steps", [
+    [(10.52, "S3", 1), (10.55, "S2", 1)],
+    [(10.51, "S2", 1), (10.53, "S3", 1)],
+], ids=["later_end_flagged_last", "later_end_flagged_first"])
+def test_x_stays_unknown_until_the_latest_end_of_two_flagged_changes(steps, tmp_path):
+    circuit, timings = case_timing()
+    timing = timings["X"]
+    assert 10.1 + timing.fall_ns > 10.0 + timing.rise_ns
+    events, flags = run_bench(render(circuit, timings), circuit.cell,
+                              [(10.0, "A", 1), (10.1, "A", 0), *steps], tmp_path, True, {})
+    print(flags, events)
+    assert len(flags) == 2
+    assert events == [(picoseconds(timing.codes[0][1]), "0"), (steps[0][0], "x"),
+                      (picoseconds(10.1 + timing.fall_ns), "0")]
+
 def test_select_model_holds_the_checks_for_other_simulators():
     circuit, timings = case_timing()
     text = render(circuit, timings)

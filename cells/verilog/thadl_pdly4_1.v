@@ -40,35 +40,45 @@ module thadl_pdly4_1 (X, A, S0, S1, S2, S3);
     endcase
     line <= #(passed === 1'b1 ? rise - 0.271 : fall - 0.171) passed;
   end
-  assign X = line;
 
   // Flag a change of a select pin inside its window after an edge of A, where the cell can
-  // put a pulse on X, and make X unknown until the slowest code's edge would have come out
-  realtime rose_at = -1.0e9, fell_at = -1.0e9;
+  // put a pulse on X, and hold X unknown until the slowest code's edge would have come out; of
+  // several flagged changes, the latest such time ends the hold. The hold masks X and the delay
+  // line goes on beneath it, so an edge that the line still carries does not end it.
+  realtime rose_at = -1.0e9, fell_at = -1.0e9, unknown_until = -1.0e9, released = -1.0e9;
+  reg unknown = 1'b0;
   always @(posedge A) rose_at = $realtime;
   always @(negedge A) fell_at = $realtime;
+
+  task hold_unknown(input real end_time);
+    begin
+      unknown = 1'b1;
+      if (end_time > unknown_until) unknown_until = end_time;
+      released <= #(end_time - $realtime) end_time;
+    end
+  endtask
+
+  // A release lands within half of the 1 ps precision of its time; the latest one ends the hold
+  always @(released) if ($realtime > unknown_until - 0.001) unknown = 1'b0;
+  assign X = unknown ? 1'bx : line;
   always @(posedge S2) begin
     if ($realtime - rose_at > 0.828001 && $realtime - rose_at < 1.07391) begin
       $display("%m: S2 rose %0.3f ns after A rose, inside its window of 0.828001 to 1.07391 ns", $realtime - rose_at);
-      line = 1'bx;
-      line <= #(rose_at + 2.16196 - $realtime) passed;
+      hold_unknown(rose_at + 2.16196);
     end
     if ($realtime - fell_at > 0.628389 && $realtime - fell_at < 0.914709) begin
       $display("%m: S2 rose %0.3f ns after A fell, inside its window of 0.628389 to 0.914709 ns", $realtime - fell_at);
-      line = 1'bx;
-      line <= #(fell_at + 2.1267 - $realtime) passed;
+      hold_unknown(fell_at + 2.1267);
     end
   end
   always @(posedge S3) begin
     if ($realtime - rose_at > 0.922247 && $realtime - rose_at < 1.86893) begin
       $display("%m: S3 rose %0.3f ns after A rose, inside its window of 0.922247 to 1.86893 ns", $realtime - rose_at);
-      line = 1'bx;
-      line <= #(rose_at + 2.16196 - $realtime) passed;
+      hold_unknown(rose_at + 2.16196);
     end
     if ($realtime - fell_at > 0.753525 && $realtime - fell_at < 1.80148) begin
       $display("%m: S3 rose %0.3f ns after A fell, inside its window of 0.753525 to 1.80148 ns", $realtime - fell_at);
-      line = 1'bx;
-      line <= #(fell_at + 2.1267 - $realtime) passed;
+      hold_unknown(fell_at + 2.1267);
     end
   end
 

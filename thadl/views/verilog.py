@@ -199,9 +199,9 @@ def select_body(circuit, timing, source, point, target="X"):
     lines += [f"      default: begin rise = {slowest[0]}; fall = {slowest[1]}; end",
               "    endcase",
               f"    line <= #(passed === 1'b1 ? rise - {high} : fall - {low}) passed;",
-              "  end",
-              f"  assign {target} = line;"]
-    lines += window_monitor(circuit, timing, source, slowest)
+              "  end"]
+    monitor = window_monitor(circuit, timing, source, slowest, target)
+    lines += monitor or [f"  assign {target} = line;"]
     lines += ["",
               f"  // Delays of the typical Liberty at {point}, one path for each code",
               "  // The delay line carries them. Icarus runs a path as an inertial delay from the latest change",
@@ -219,17 +219,32 @@ def select_body(circuit, timing, source, point, target="X"):
     return lines + ["  endspecify"]
 
 
-def window_monitor(circuit, timing, source, slowest):
-    """Checks that flag a change of a select pin inside its window and make X unknown until the slowest
+def window_monitor(circuit, timing, source, slowest, target):
+    """Checks that flag a change of a select pin inside its window and hold X unknown until the slowest
     code's edge would have come out; Icarus Verilog does not run the timing checks of the specify block."""
     if not timing.windows:
         return []
     lines = ["",
              f"  // Flag a change of a select pin inside its window after an edge of {source}, where the cell can",
-             "  // put a pulse on X, and make X unknown until the slowest code's edge would have come out",
-             "  realtime rose_at = -1.0e9, fell_at = -1.0e9;",
+             "  // put a pulse on X, and hold X unknown until the slowest code's edge would have come out; of",
+             "  // several flagged changes, the latest such time ends the hold. The hold masks X and the delay",
+             "  // line goes on beneath it, so an edge that the line still carries does not end it.",
+             "  realtime rose_at = -1.0e9, fell_at = -1.0e9, unknown_until = -1.0e9, released = -1.0e9;",
+             "  reg unknown = 1'b0;",
              f"  always @(posedge {source}) rose_at = $realtime;",
-             f"  always @(negedge {source}) fell_at = $realtime;"]
+             f"  always @(negedge {source}) fell_at = $realtime;",
+             "",
+             "  task hold_unknown(input real end_time);",
+             "    begin",
+             "      unknown = 1'b1;",
+             "      if (end_time > unknown_until) unknown_until = end_time;",
+             "      released <= #(end_time - $realtime) end_time;",
+             "    end",
+             "  endtask",
+             "",
+             "  // A release lands within half of the 1 ps precision of its time; the latest one ends the hold",
+             "  always @(released) if ($realtime > unknown_until - 0.001) unknown = 1'b0;",
+             f"  assign {target} = unknown ? 1'bx : line;"]
     for pin in circuit.selects:
         for pin_edge in EDGES:
             windows = [window for window in timing.windows if window.pin == pin and window.pin_edge == pin_edge]
@@ -245,8 +260,7 @@ def window_monitor(circuit, timing, source, slowest):
                 lines += [f"    if ($realtime - {at} > {start} && $realtime - {at} < {end}) begin",
                           f'      $display("%m: {pin} {moved} %0.3f ns after {source} {edge}, inside its window of '
                           f'{start} to {end} ns", $realtime - {at});',
-                          "      line = 1'bx;",
-                          f"      line <= #({at} + {delay} - $realtime) passed;",
+                          f"      hold_unknown({at} + {delay});",
                           "    end"]
             lines.append("  end")
     return lines

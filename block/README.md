@@ -4,7 +4,7 @@ The proving block puts every row cell of the library on silicon in two kinds of 
 
 thadl_dlypair_1 has two lines, so it gets one ring for each line, both through the same instance. Line 1 runs from A1 to X1 and line 2 from A2 to X2, and each ring has its own NAND, enable pin, divider and output pin. The skew of the pair is read from the two frequencies. Run one ring at a time, with the other ring's enable low, because the two lines are a few ps apart and two rings running together pull each other through the shared supply.
 
-thadl_pdly4_1 takes its code from four input pins of the block, one for each select pin (S0 to S3). Change the code only while the ring's enable is low. A select that switches while an edge travels through the cell can cut or stretch that edge's pulse, and the cell's select timing is not characterised yet.
+thadl_pdly4_1 takes its code from four input pins of the block, one for each select pin (S0 to S3). Change the code only while the ring's enable is low. A select that switches while an edge travels through the cell can cut or stretch that edge's pulse, and the datasheet of thadl_pdly4_1 gives the windows after each edge of A in which it does (Select timing).
 
 `block.toml` sets the chain length of each ring cell (`thadl_tgdly4_1 = 1`), the divider length, the shift register length and the shift register's hold cell. The ring testbench reads the same file. The lines of a cell come from its circuit description: each output must follow one input of its own, and every input must drive one output, so no input of the chain floats. A cell of several lines gets one ring for each line, all through the same chain.
 

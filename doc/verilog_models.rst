@@ -50,7 +50,7 @@ Select windows
 
 A change of a select pin while an edge of A travels through that pin's stage can put a pulse on X, and ``python3 -m thadl.char.select`` measures, for each pin, the window around each edge of A in which it does. The typical Liberty holds each window as a non-sequential setup and hold on the pin, related to A (``non_seq_setup_rising`` with ``rise_constraint`` for a rising pin after a rising A, and so on), and the model reads them at the input transition of the delays. A window from ``start`` to ``end`` ns after the edge is the setup ``-start`` and the hold ``end``.
 
-The model writes each window twice. ``$setuphold(posedge A, posedge S3, -start, end);`` in the specify block serves simulators that run timing checks. Icarus Verilog 13 parses timing checks and runs none of them, so an ``always`` block on each edge of the pin also compares the time since the last edge of A with the window. A change strictly inside it prints a line such as ``bench.dut: S3 rose 1.100 ns after A rose, inside its window of 0.922247 to 1.86893 ns`` and makes X unknown until the slowest code's edge would have come out, whatever edges the delay line still carries; X then follows the delay line again. Where several changes are flagged, the latest of their times ends the hold. A change at either limit, or outside, passes unflagged. The writer fails on a window of a pin that is no select pin, a window given twice, one that does not start after the edge and end after its start, and one that ends no earlier than the slowest code's delay of its edge.
+The model writes each window twice. ``$setuphold(posedge A, posedge S3, -start, end);`` in the specify block serves simulators that run timing checks. Icarus Verilog 13 parses timing checks and runs none of them, so an ``always`` block on each edge of the pin also compares the time since the last edge of A with the window. A change strictly inside it prints a line such as ``bench.dut: S3 rose 1.100 ns after A rose, inside its window of 0.922247 to 1.86893 ns`` and makes X unknown until the slowest code's edge would have come out, whatever edges the delay line still carries; X then follows the delay line again. Where several changes are flagged, the latest of their times ends the hold. A change at either limit, or outside, passes unflagged. The check times a change from the latest edge of A of each sense only, so a change inside the window of an earlier edge that is still in the cell, with a later edge of A outside its own window, passes unflagged; ``tests/test_verilog_pulses.py`` keeps that case as an expected failure. The writer fails on a window of a pin that is no select pin, a window given twice, one that does not start after the edge and end after its start, and one that ends no earlier than the slowest code's delay of its edge.
 
 Path delays in Icarus Verilog 13
 --------------------------------

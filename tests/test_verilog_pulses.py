@@ -715,6 +715,21 @@ def test_x_stays_unknown_until_the_latest_end_of_two_flagged_changes(steps, tmp_
     assert events == [(picoseconds(timing.codes[0][1]), "0"), (steps[0][0], "x"),
                       (picoseconds(10.1 + timing.fall_ns), "0")]
 
+
+# The window check times a change from the latest edge of A of each sense alone. On the committed model
+# at code 0, A rises at 10 ns, falls at 10.3 ns and rises again at 10.5 ns (pulses that pass the filter),
+# and S3 rises at 11.0 ns: 1.0 ns after the first rise, inside S3's window of 0.922 to 1.869 ns while
+# that edge is still in the cell, but 0.5 ns after the second rise and 0.7 ns after the fall, outside
+# both of their windows. The change should be flagged; the model does not flag it (a listed miss).
+@pytest.mark.xfail(strict=True, reason="the window check times a select change from the latest edge of A "
+                                       "of each sense only, not from earlier edges still in the cell")
+def test_change_inside_the_window_of_an_earlier_edge_still_in_the_cell_is_flagged(tmp_path):
+    circuit = load("thadl_pdly4_1")
+    events, flags = run_bench((ROOT / "cells" / "verilog" / "thadl_pdly4_1.v").read_text(), circuit.cell,
+                              [(10.0, "A", 1), (10.3, "A", 0), (10.5, "A", 1), (11.0, "S3", 1)], tmp_path, True, {})
+    print(flags, events)
+    assert len(flags) == 1
+
 def test_select_model_holds_the_checks_for_other_simulators():
     circuit, timings = case_timing()
     text = render(circuit, timings)

@@ -730,6 +730,7 @@ def test_change_inside_the_window_of_an_earlier_edge_still_in_the_cell_is_flagge
     print(flags, events)
     assert len(flags) == 1
 
+
 def test_select_model_holds_the_checks_for_other_simulators():
     circuit, timings = case_timing()
     text = render(circuit, timings)

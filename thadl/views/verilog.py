@@ -221,7 +221,8 @@ def select_body(circuit, timing, source, point, target="X"):
 
 def window_monitor(circuit, timing, source, slowest, target):
     """Checks that flag a change of a select pin inside its window and hold X unknown until the slowest
-    code's edge would have come out; Icarus Verilog does not run the timing checks of the specify block."""
+    code's edge would have come out, ending in the assignment of X; Icarus Verilog does not run the timing
+    checks of the specify block. No windows give no lines, and the caller assigns X the delay line."""
     if not timing.windows:
         return []
     lines = ["",

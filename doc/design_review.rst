@@ -651,3 +651,5 @@ With the select windows, the pdly_codes testbench, the ring of thadl_pdly4_1 and
      - 152.03 / 82.70
 
 The stages that cost most are pdly4's characterisation (46.3 CPU-minutes of the 59.68 in the eight-core run, 14 runs a corner), the sign-off, and the pulse measurement, which runs two searches at a time whatever the cores. In the eight-core sign-off the spec check took 948 s, most of it the pdly4 ring of ring_jitter at slow_1p08V_125C, one single-threaded ngspice run of about 12 minutes (the ring costs about 19 CPU-minutes at both corners), and the 12 runs of pdly_codes (about 12 CPU-minutes). arcs took 344 s and logic 315 s. The faults check took 127 s for its three faults, since the clean runs of the spec rows that pdly_select_swap must fail are those of the spec check. ``make library`` runs pdly_codes at both corners without its mismatch samples (3.00 CPU-minutes), so those two runs are made again in the sign-off. On two cores CI took 82.7 wall minutes, over the specification's 60 and within the hard limit of 120.
+
+Two later runs on clean clones of d2e9bae, with the same cells, benches and faults (the Verilog model of thadl_pdly4_1 holds its unknown X in a reg of its own), were both green with SIGNOFF OPEN, each alone on the machine. On eight cores the stages summed to 98.5 CPU-minutes and the run took 29.8 wall minutes from the clone to the last line of its log; under ``taskset -c 0,1`` they summed to 83.7 CPU-minutes and the run took 46.5 wall minutes (characterisation 31.72 / 16.41, pulse measurement 8.03 / 4.19, sign-off 27.31 / 15.58, its spec check 850 s). Each stage cost about half the CPU-minutes of the runs in the table, on the same decks, so the difference lies in the machine: two-core CI with four cells fits the specification's 60 minutes on the machine of the later runs and not on that of the earlier ones. CI with every cell is not timed yet (pending: ``plan:budget:two_cores``).
